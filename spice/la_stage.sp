@@ -1,0 +1,23 @@
+.subckt la_stage inp inn outp outn nbias vcc vdd vss nx=8 rload=48 wload=4u mtail=24 rtail=140 rtop=2
+* resistor lengths from ohms: rppd 260 ohm/sq plus 70 ohm um of heads, rsil 7 ohm/sq plus 9 ohm um
+.param lload={(rload*wload*1e6-70)/260*1e-6}
+.param ltail={(rtail*wload*1e6-70)/260*1e-6}
+.param ltop={(rtop*10-9)/7*1e-6}
+
+* bias
+xrref vdd nbias vss rppd w=1u l=12u $ 200 uA reference at typ
+xmref nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u $ tail unit, wide for low overdrive
+
+* pair
+xq1 outn inp tail vss npn13G2 Nx={nx} $ large nx keeps re well below 1/gm
+xq2 outp inn tail vss npn13G2 Nx={nx}
+
+* loads
+xrtop vcc top vss rsil w=10u l={ltop} $ lowers this stage's high level so the next pair keeps vbc under 0.3 V
+xrlp top outp vss rppd w={wload} l={lload}
+xrln top outn vss rppd w={wload} l={lload}
+
+* tail
+xrtail tail sink vss rppd w={wload} l={ltail} $ drops the emitter node so the nmos drain stays under 1.32 V
+xmtail sink nbias vss vss sg13_lv_nmos w=8u l=0.5u m={mtail}
+.ends la_stage
