@@ -29,7 +29,6 @@ TIA_CM_BELOW_VCC = 0.4
 # bench clocks and controls
 CLOCK_CM_BELOW_VCC = 0.3
 CLOCK_SWING = 0.2
-CLOCK_EDGE = 25e-12
 CLOCK_START = 20e-12
 SUPPLY_RAMP = 0.2e-9
 RESET_RELEASE = 0.6e-9
@@ -101,9 +100,7 @@ def deck(header, netlist, ladder, phase_sel, t_stop, raw_name):
     points = pwl_points(starts, levels, TIA_EDGE_2080 / 0.6)
     # bench sources sit on the supply nodes, so they ramp with the supplies at power-up
     tia_cm = f"-{TIA_CM_BELOW_VCC}"
-    high, low = f"{-CLOCK_CM_BELOW_VCC + CLOCK_SWING:g}", f"{-CLOCK_CM_BELOW_VCC - CLOCK_SWING:g}"
     ramp = f"{SUPPLY_RAMP * 1e12:g}p"
-    width = UI / 2 - CLOCK_EDGE
 
     lines = [
         "snorx lane, pad to level shifters",
@@ -128,11 +125,11 @@ def deck(header, netlist, ladder, phase_sel, t_stop, raw_name):
         "* bench phases, 50 ohm a side",
     ]
     for k in range(8):
-        delay = f"{(CLOCK_START + k * STEP) * 1e12:.4f}p"
-        timing = f"{delay} {CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {width * 1e12:.4f}p {UI * 1e12:.4f}p"
+        # sine phases carry no breakpoints, which would cut the time step sixteen times a UI
+        phase_deg = -360 * (CLOCK_START + k * STEP) / UI
         lines += [
-            f"vph{k}p ph{k}ps vcc pulse({{{low}}} {{{high}}} {timing})",
-            f"vph{k}n ph{k}ns vcc pulse({{{high}}} {{{low}}} {timing})",
+            f"vph{k}p ph{k}ps vcc sin({-CLOCK_CM_BELOW_VCC:g} {CLOCK_SWING:g} {1 / UI:.6g} 0 0 {phase_deg:.4f})",
+            f"vph{k}n ph{k}ns vcc sin({-CLOCK_CM_BELOW_VCC:g} {-CLOCK_SWING:g} {1 / UI:.6g} 0 0 {phase_deg:.4f})",
             f"rph{k}p ph{k}ps ph{k}p 50",
             f"rph{k}n ph{k}ns ph{k}n 50",
         ]
@@ -160,7 +157,7 @@ def deck(header, netlist, ladder, phase_sel, t_stop, raw_name):
             f"xlp{name} out{name} {name} vload vload sg13_lv_pmos w=2u l=0.13u",
         ]
 
-    saved = " ".join(f"v({name})" for name in SIGNALS)
+    saved = " ".join(f"v({name})" for name in SIGNALS) + " v(xlane.dlp) v(xlane.dln)"
     lines += [
         "",
         ".option noinit klu",
@@ -219,6 +216,9 @@ def lane(folder, header, netlist, vdd, vcc):
     if errors > len(payload) // 4:
         raise LaneError(f"the received bits do not align with the sent PRBS7: {errors} errors at the best offset {offset}")
     power = measure.average_power(t, [vectors["i(vcc)"], vectors["i(vdd)"]], [vcc, vdd], *times["t_power"])
+    width_ui, height, _ = measure.eye(t, vectors["v(xlane.dlp)"] - vectors["v(xlane.dln)"], UI, *times["t_power"])
+    print(f"sampler_eye_width_ui = {width_ui:.3f}")
+    print(f"sampler_eye_height_mv = {height * 1e3:.1f}")
     print(f"bits = {len(payload)}")
     print(f"errors = {errors}")
     print(f"power_w = {power:.5f}")

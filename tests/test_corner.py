@@ -42,3 +42,20 @@ def test_power_window_covers_the_payload():
     start, stop = times["t_power"]
     assert stop - start == pytest.approx(96 * corner.UI)
     assert times["t_stop"] > stop
+
+
+def test_bench_phases_step_45_degrees_later_in_order():
+    lines = corner.deck("h", "n", "l", 0, 5e-9, "x.raw").split("\n")
+    phases = []
+    for k in range(8):
+        positive = next(line for line in lines if line.startswith(f"vph{k}p "))
+        negative = next(line for line in lines if line.startswith(f"vph{k}n "))
+        words_p = positive.split("sin(")[1].rstrip(")").split()
+        words_n = negative.split("sin(")[1].rstrip(")").split()
+        assert float(words_p[1]) == -float(words_n[1]) > 0
+        assert float(words_p[2]) == pytest.approx(10.3125e9)
+        phases.append(float(words_p[5]))
+    steps = np.diff(phases)
+    assert np.allclose(steps, -45.0)
+    rising = -phases[0] / 360 * corner.UI
+    assert rising == pytest.approx(corner.CLOCK_START)

@@ -118,3 +118,46 @@ def test_pick_phase_without_flags_fails():
         measure.pick_phase([0] * 8)
     with pytest.raises(measure.MeasureError):
         measure.pick_phase([1, 0, 0, 0, 1, 0, 0, 0])
+
+
+def nrz(bits, ui, amplitude, edge, jitter, dt=0.1e-12):
+    """NRZ of linear edges, each crossing moved by +jitter/2 or -jitter/2 in turn."""
+    t = np.arange(0, len(bits) * ui, dt)
+    v = np.full_like(t, amplitude * (2 * bits[0] - 1))
+    shift = jitter / 2
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        shift = -shift
+        centre = n * ui + shift
+        start, end = centre - edge / 2, centre + edge / 2
+        level_before, level_after = amplitude * (2 * bits[n - 1] - 1), amplitude * (2 * bits[n] - 1)
+        ramp = np.clip((t - start) / (end - start), 0, 1)
+        after = t >= start
+        v[after] = level_before + (level_after - level_before) * ramp[after]
+    return t, v
+
+
+def test_eye_of_known_width_and_height():
+    ui = 100e-12
+    bits = prbs7(127).astype(int)
+    t, v = nrz(bits, ui, 0.2, 20e-12, 30e-12)
+    width, height, centre = measure.eye(t, v, ui, 2 * ui, 120 * ui)
+    assert width == pytest.approx(0.7, abs=0.01)
+    assert height == pytest.approx(0.4, abs=0.005)
+    assert centre == pytest.approx(0.5, abs=0.02)
+
+
+def test_eye_width_without_jitter_and_with_more_jitter():
+    ui = 100e-12
+    bits = prbs7(127).astype(int)
+    t, v = nrz(bits, ui, 0.2, 20e-12, 0.0)
+    assert measure.eye(t, v, ui, 2 * ui, 120 * ui)[0] == pytest.approx(1.0, abs=0.01)
+    t, v = nrz(bits, ui, 0.2, 20e-12, 40e-12)
+    assert measure.eye(t, v, ui, 2 * ui, 120 * ui)[0] == pytest.approx(0.6, abs=0.01)
+
+
+def test_eye_of_flat_signal_fails():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(t, np.full_like(t, 0.1), 100e-12, 0, 1e-9)

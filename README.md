@@ -19,7 +19,18 @@ Every figure comes from the run named beside it. "Schematic" means the first-cut
 
 | figure | value | limit | source | run |
 |---|---|---|---|---|
-| PRBS7 bit errors, 40 mVppd packet after 600 mVppd, typ | see below | 0 | schematic | `signoff run signoff/snorx.toml`, bench lane, typ |
+| PRBS7 bit errors in the 40 mVppd packet after the 600 mVppd packet, typ | 0 of 96 bits | 0 | schematic | `make lane` (bench lane, typ) |
+| bits compared, typ | 96 | at least 96 | schematic | `make lane` |
+| power from pad to demux output (VCC, and VDD of bias, DAC and level shifters), typ | 0.589 W | at most 1.3 W | schematic | `make lane` |
+| edge flags set by the weak preamble, typ | flags 3 and 4 | | schematic | `make lane` |
+| phase selected from those flags by round(c + 4) mod 8, typ | 0 | | schematic | `make lane` |
+| PRBS7 bit errors, slow_cold and fast | 0 of 96 bits at each | 0 | schematic | `signoff sim signoff/snorx.toml lane --corner slow,slow_cold,fast` |
+| PRBS7 bit errors, slow | no figure: every edge flag reads set, so no phase is picked | 0 | schematic | the same |
+| eye at the sampler bank's feed, payload, slow_cold and fast | 0.93 and 0.94 UI wide, 454 and 695 mV high | | schematic | the same |
+| power, slow_cold and fast | 0.439 and 0.770 W | | schematic | the same |
+| channel loss, 3 dB point | 5.16 GHz | 5.16 GHz | model | `pytest tests/test_channel.py` |
+
+Ninety-six bits with no error show that the lane carries data. They prove no low error rate, and ngspice's devices make no noise in a transient run. The lane uses offset code 32 and a phase code taken from its own first transistor run, as described in `signoff/pending` under `lane_codes`. The sampler bank is not drawn, so the all-corner lane row, which asks for the extracted bank, stays open. The lane bench is described in `docs/lane.md`.
 
 ## Use
 

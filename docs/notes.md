@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while bringing the lane up, with its cause and its fix.
+Each entry is a failure met while bringing the lane up, with its cause and its fix. Figures come from schematic runs at typ unless a corner is named. Block-level figures come from the block testbenches used during bring-up, which are not kept in the repository, so they are design history rather than results. Results are in the README, each with the run that made it.
 
 ## Transient results that move with the time step
 
@@ -61,3 +61,15 @@ The first level shifter had a 120 uA tail and two inverters and took 172 to 221 
 ## Swing of the divider and demux latches over corners (open)
 
 Each block mirrors its tail current from an rppd into a diode-connected NMOS on VDD, so a latch swing moves by -20 % to +18 % across the corners. The window between the CML class's 250 mV floor and the 0.3 V base-collector limit is only about ±9 % wide. At the fast corner the demux2 latches reach 0.40 V of base-collector forward bias (about 0.32 V from the static swing and 40 to 70 mV of undershoot after each toggle) and div2 about 0.35 V. At slow and slow_cold the swing falls to 225 and 210 mV. The mux switches share one tail, the div2 reset devices are split in two to keep Vce under 1.6 V, and a shorter tail device cut the undershoot from 53 to 36 mV, but the spread needs a swing-regulated bias (a replica load that sets I·R), which is not built yet.
+
+## Lane operating point that does not converge
+
+With every block on transistors, the lane's operating point failed in gmin stepping, source stepping and ngspice's transient fallback, also with node sets on the edge flags' clear inverters and looser tolerances. Eight samplers and eight sticky flags fed from a balanced idle input leave many balanced latches, and the self-heating nodes of the HBTs reported NaN during the iterations. The lane now powers up from zero with `uic`. VCC and VDD ramp up in 200 ps, every bench source sits on the supply node that it follows, so it ramps with it, and rst_n is released at 0.6 ns, well inside the 1 ns of idle.
+
+## Breakpoints of the bench phases
+
+Eight trapezoidal phases put sixteen breakpoints in every UI, and ngspice cut its time step at each one. The first 400 ps of the lane took 1,102 time points with trapezoidal phases and 414 with sine phases of the same frequency, amplitude and timing, so the bench phases are sines. With the KLU solver the trapezoidal version also stopped with "Timestep too small" at the first edge of phase 5, while the sine version runs under KLU, which is 1.4 times faster than the default solver on this lane.
+
+## Every edge flag sets when flag_clr falls at the slow corner (open)
+
+In the lane at the slow corner (ss, wcs, VCC 2.375 V, VDD 1.14 V, 100 °C), all eight flags read cleared while flag_clr is high and all eight read set within 0.5 ns after it falls, before the weak preamble could have set more than two or three of them. The lane then has no edge centre to pick a phase from and stops. The simultaneous set points at the sticky stage's release from clear rather than at the data, which matches the clear-release hazards met at typ (the floating switch node and the kicked threshold reference). The flag has not been simulated on its own at this corner yet.
