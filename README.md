@@ -26,6 +26,7 @@ Every figure comes from the run named beside it. "Schematic" means the first-cut
 | phase selected from those flags by round(c + 4) mod 8, typ | 0 | | schematic | `make lane` |
 | PRBS7 bit errors, slow_cold and fast | 0 of 96 bits at each | 0 | schematic | `signoff sim signoff/snorx.toml lane --corner slow,slow_cold,fast` |
 | PRBS7 bit errors, slow | no figure: every edge flag reads set, so no phase is picked | 0 | schematic | the same |
+| eye at the sampler bank's feed, payload, typ | 0.934 UI wide, 553 mV high | | schematic | `make test` (signoff run, bench lane, typ) |
 | eye at the sampler bank's feed, payload, slow_cold and fast | 0.93 and 0.94 UI wide, 454 and 695 mV high | | schematic | the same |
 | power, slow_cold and fast | 0.439 and 0.770 W | | schematic | the same |
 | channel loss, 3 dB point | 5.16 GHz | 5.16 GHz | model | `pytest tests/test_channel.py` |
