@@ -41,6 +41,9 @@ SHIFTER_DELAY = 0.4e-9
 
 SIGNALS = [f"d{k}" for k in range(8)] + ["cko"] + [f"f{k}" for k in range(8)]
 
+# ngspice and the kit's OSDI models report a bad device as ERROR and may still run on
+TROUBLE = re.compile(r"(?m)^.*(?:Error|ERROR|error:|aborted|Timestep too small|singular matrix).*$")
+
 
 class LaneError(Exception):
     pass
@@ -179,7 +182,7 @@ def simulate(folder, name, text):
     done = subprocess.run(["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     report = log.read_text(errors="replace") if log.exists() else ""
-    trouble = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|singular matrix).*$", report + done.stdout)
+    trouble = TROUBLE.findall(report + done.stdout)
     if done.returncode != 0 or trouble:
         raise LaneError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(trouble[:3]) or 'see ' + str(log)}")
     return raw.read_raw(folder / f"{name}.raw")

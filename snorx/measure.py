@@ -83,14 +83,12 @@ def eye(t, v, ui, t_start, t_stop):
     phase = np.sort(((times - t_start) / ui) % 1.0)
     gaps = np.diff(np.concatenate([phase, [phase[0] + 1.0]]))
 
-    def height_at(centre):
-        strobes = t_start + (centre + np.arange(int((t_stop - t_start) / ui) + 1)) * ui
-        strobes = strobes[(strobes >= tw[0]) & (strobes <= tw[-1])]
-        values = np.interp(strobes, tw, vw)
-        high, low = values[values > 0], values[values < 0]
-        return float(high.min() + (-low).min()) if len(high) and len(low) else 0.0
-
     widest = int(np.argmax(gaps))
     width_ui = float(gaps[widest])
     centre = (phase[widest] + width_ui / 2) % 1.0
-    return width_ui, height_at(centre), float(centre)
+
+    strobes = t_start + (centre + np.arange(int((t_stop - t_start) / ui) + 1)) * ui
+    values = np.interp(strobes[(strobes >= tw[0]) & (strobes <= tw[-1])], tw, vw)
+    high, low = values[values > 0], values[values < 0]
+    height = float(high.min() + (-low).min()) if len(high) and len(low) else 0.0
+    return width_ui, height, float(centre)

@@ -59,3 +59,15 @@ def test_bench_phases_step_45_degrees_later_in_order():
     assert np.allclose(steps, -45.0)
     rising = -phases[0] / 360 * corner.UI
     assert rising == pytest.approx(corner.CLOCK_START)
+
+
+@pytest.mark.parametrize("line, bad", [
+    ("OSDI(debug) n.x1.nr1: ERROR: calculated effective r3_cmc resistor length is <= 0.0", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 8.06e-11", True),
+    ("Error: incomplete or empty netlist", True),
+    ("Warning: singular matrix:  check node x.s", True),
+    ("errors = 0", False),
+    ("No. of Data Rows : 4969", False),
+])
+def test_trouble_lines(line, bad):
+    assert bool(corner.TROUBLE.findall("ok\n" + line + "\n")) == bad
