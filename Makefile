@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane lane-behavioural plots test pytest signoff pending clean
+.PHONY: all setup build lane plots test pytest signoff pending clean
 
 all: build
 
@@ -35,9 +35,6 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build spec
-
-lane-behavioural: build
-	signoff sim benches/behavioural/bringup.toml lane --corner typ
 
 plots: setup
 	$(PYTHON) -m snorx.channel build/channel.sp --plot docs/img/channel_loss.png

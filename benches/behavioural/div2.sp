@@ -1,13 +1,0 @@
-.subckt div2 CKP CKN RSTN QP QN VCC VDD VSS
-* master takes the inverted slave while the clock is low; reset holds both low
-bm VSS m i = 1m*(0.5+0.5*tanh((v(RSTN)-0.6)/0.05))*(0.5-0.5*tanh((v(CKP)-v(CKN))/0.03))*(-tanh(5*v(s))-v(m)) + 1m*(0.5-0.5*tanh((v(RSTN)-0.6)/0.05))*(-1-v(m))
-cm m VSS 1f
-rm m VSS 1g
-bs VSS s i = 1m*(0.5+0.5*tanh((v(RSTN)-0.6)/0.05))*(0.5+0.5*tanh((v(CKP)-v(CKN))/0.03))*(tanh(5*v(m))-v(s)) + 1m*(0.5-0.5*tanh((v(RSTN)-0.6)/0.05))*(-1-v(s))
-cs s VSS 1f
-rs s VSS 1g
-bqp qp VSS v = v(VCC)-0.2+0.15*v(s)
-bqn qn VSS v = v(VCC)-0.2-0.15*v(s)
-rqp qp QP 50
-rqn qn QN 50
-.ends div2
