@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Findings S1 to S6 come from a second reading of the plan and the specification, in which nothing was simulated. A finding whose part is not built yet keeps its rule in the part's description and stands in ``signoff/pending`` until that part and its test exist.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Findings S1 to S6 come from a second reading of the plan and the specification, in which nothing was simulated. Findings L1 to L5 come from the review of the first transistor lane in the section below. A finding whose part is not built yet keeps its rule in the part's description and stands in ``signoff/pending`` until that part and its test exist.
 
 .. list-table::
    :header-rows: 1
@@ -21,79 +21,119 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The rule c + 4 over flag positions k picks half a step early, because flag k marks an edge at k + 1/2, and with 18 ps of jitter 0.4 to 3 % of bursts end more than one step off.
      - high
      - The centre is the circular centroid of k + 1/2, and the pick is round(c + 4) mod 8 with ties rounding up, in the Python reference and the RTL alike.
-     - Now: ``tests/test_measure.py`` holds the rule to directed cases (flags 3 and 4 give phase 0, a single flag gives a tie that rounds up). Later: the cocotb cases and the 10,000-burst run.
+     - The logic's pick (``rtl/phase_pick.sv`` and ``snorx/logic.py``) uses exact integer sign tests and equals ``snorx.measure.pick_phase`` over all 255 flag patterns in ``tests/test_logic.py``. The cocotb cases, the acquisition row and the blocks bench's pick-error figures hold it in use. A second look adds a 16-word tally after the walk, cut to three bits, and moves the phase by one step when its pick disagrees.
    * - R3
      - A divider reset from a word-clock register stops the clock that would release it, and a phase select of all zeros selects no clock.
      - high
      - div_rst is the bench's rst_n through the level shifter, never a logic register. phase_sel resets to phase 0 and is never zero.
-     - Now: the lane drives RSTN from the 1.2 V rst_n source straight into the dividers. Later: the cocotb case with the divider chain gated by div_rst.
+     - The cocotb case reset_with_divider_chain takes clk_word from a model of the divider chain gated by div_rst, with reset at the start and mid-run, and every word is checked for a phase_sel that is not zero.
    * - R4
      - Idle noise after trim sets a few random flags in most words, which the plan's first burst rule called a burst, so calibration aborts itself.
      - high
      - A burst is a contiguous cluster of flagged phases whose centre holds within one step for four words. Anything else is idle.
-     - Later: model idle runs with the residual offset swept from 0 to 5 sigma, and the 10,000-burst run at the worst trimmed offset.
+     - The logic counts a word whose data sits at one level as quiet, and such a word starts no burst. The blocks bench rows idle_no_burst and idle_calibration run 10,000 idle words at residual offsets of 0 to 5 sigma, and the cocotb case idle_noise_declares_no_burst runs the same rule in the RTL.
    * - R5
      - The kit's npn13G2 area mismatch gives a raw offset two to three times the plan's first estimate, which a 25 mV DAC cannot cover.
      - high
      - The first stage's pair and followers are large devices, and the DAC spans 40 mV or more with an LSB near 1.3 mV, its unit current mirrored from the first stage's tail.
-     - Now: the first-cut front end in ``spice/``. Later: the offset bench with 20 fixed-seed samples and the cal_fail case.
+     - The offset bench runs 20 fixed-seed mismatch samples at slow and slow_cold. The worst trimmed offset is 2.26 mV at slow and 1.60 mV at slow_cold (row offset_trimmed, met), the raw sigma 7.32 and 5.52 mV (row offset_raw_sigma), and the DAC range about ±65 mV at slow and ±48 mV at slow_cold. The LSB is 2.76 to 3.14 mV at slow, larger than the fix intended, which the design notes record as open. The cocotb cases calibration_fails_high_offset and calibration_fails_low_offset cover cal_fail.
    * - R6
      - A flag clear that lasts a whole word every word leaves the flags cleared all the time.
      - medium
      - flag_clr is one 1.289 GHz cycle after each rising clk_word edge, made in the shift-and-load.
-     - Now: the lane bench prints the eight flags of the weak preamble from the transistor flags. Later: the cocotb read-then-clear case.
+     - The cocotb case flags_read_before_clear, and the lane's flag_clr pulse.
    * - R7
      - With a separate search window and a two-word walk step, acquisition takes most of the 200 ns stretch.
      - medium
      - The search reuses the detection words, and the phase walks one step a word through overlapping pairs.
-     - Later: the cocotb sweep of preamble start and starting phase, and the lock-time histogram of the 10,000-burst run.
+     - The cocotb case acquisition_sweep (worst 13 words) and the blocks bench figure acquire_p999_ns.
    * - R8
      - A weak burst with no guard time after a locked strong one still shows a cluster, so no search starts.
      - medium
      - In a burst, a centre that moves restarts the search (see S4 for the threshold).
-     - Later: model and cocotb cases of a strong burst followed by a weak one at offsets of 1 to 7 steps.
+     - The cocotb cases no_guard_shift_1 to no_guard_shift_7 and the blocks bench row acquisition_no_guard. The search restarts when the 4-word centroid implies a phase one step or more away in two words running.
    * - R9
      - A burst that starts during a calibration trial is hidden by the trial code.
      - medium
      - One full successive approximation after reset before ready, then idle tracking by one LSB, and a burst restores the good code.
-     - Later: the cocotb case starting a burst at each trial and tracking step.
+     - The cocotb cases burst_at_sar_trial_0 to burst_at_sar_trial_5, burst_at_tracking_step_up and burst_at_tracking_step_down.
    * - R10
      - The tree's natural lane order 0, 4, 2, 6, 1, 5, 3, 7 lets each bench use its own order while data128 is scrambled.
      - medium
      - demux8 rewires its outputs so that D0 to D7 are in time order, and every bench and the RTL use that order.
-     - Now: the lane bench decodes D0 to D7 in time order and aligns them with the sent PRBS7. Later: the level-shifter streams replayed through the shift-and-load model and the RTL.
+     - Partly. The cocotb case prbs7_payload_through_model checks the order (swapping the two loads gives 181 errors). Missing: the replay of the lane's level-shifter streams through the shift-and-load and the RTL, which comes with the shift-and-load.
    * - R11
      - The plan's run times left out the lane's repeated block runs, the faults and the drawn bank's checks.
      - medium
      - Lean block measurements, bursts that stop at 400 ns, and second-order stage recursions in the model.
-     - Later: a make target that times each bench, and a model test on the cost per bit.
+     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us, and the bench-times make target times each bench. The lane and blocks benches still exceed their run-time budgets, and their times are not yet recorded.
    * - S1
      - A clean burst with little jitter puts every edge between the same two samples, so exactly one flag is set and a rule that needs two or more flags calls it idle.
      - high
      - A cluster of one flagged phase, or one with a one-phase hole, is a burst.
-     - Held for the plan. The lane's own phase pick already takes a single flag. Later: low-jitter bursts at every arrival phase in the logic bench and the acquisition run.
+     - The cocotb cases clean_burst_phase_0 to clean_burst_phase_7 and the blocks bench row acquisition_every_phase.
    * - S2
      - flag_clr, one cycle after clk_word rises, can clear the flags before synchroniser flops that are clocked late by the clock tree have sampled them.
      - high
      - flag_clr starts late enough after clk_word rises to clear the clock tree's insertion delay, and the flag inputs' hold is constrained at slow and fast.
-     - Held for the plan. Later: the shift-and-load bench and the flow's hold constraint on the flag inputs.
+     - Not built. It comes with the shift-and-load and the flow's hold constraint on the flag inputs.
    * - S3
      - A weak payload with wide edges flags six or more phases, reads as idle, and offset tracking then walks with the data.
      - high
      - Once a burst is detected, dac_code is frozen until several consecutive words show no flags or all flags.
-     - Held for the plan. Later: a weak, wide-edged payload case in the logic bench.
+     - The cocotb case weak_payload_frozen_dac. dac_code is frozen from detection until quiet words end the burst.
    * - S4
      - A no-guard burst whose centre moved by one to two steps keeps the old phase, outside the one-step limit.
      - high
      - In a burst, the search restarts when the filtered centre implies a phase one step or more away.
-     - Held for the plan. Later: no-guard bursts with random phase shifts in the 10,000-burst run.
+     - The cocotb cases no_guard_shift_1 to no_guard_shift_7 and the blocks bench row acquisition_no_guard. The search restarts when the 4-word centroid implies a phase one step or more away in two words running.
    * - S5
      - No row judges the transistor edge flags, the phase walk or the unselected mux inputs, so a miswired flag or mux input passes every row.
      - medium
      - A transistor bench compares all eight flags with the samples across a clear and walks phase_sel through all eight phases and the wrap.
-     - Held for the plan. Now: the lane picks its phase from its own transistor flags, so a dead flag set moves the pick. Later: the flag and phase-walk bench counted in lane.errors.
+     - Partly. The one-flag bench judges a single transistor flag, and the lane prints its transistor flags beside the model's. Missing: the bench that compares all eight flags with the samples across a clear and walks phase_sel through all eight phases and the wrap.
    * - S6
      - The rows on the extracted sampler bank have no source of an extracted netlist in a configuration of kind models, so they would run on the schematic.
      - high
      - The phase_step and lane benches build and extract the drawn bank in the same run and fail when it is missing.
-     - Held for the plan. The rows stay in ``signoff/pending`` until the bank is drawn.
+     - Not built. The rows stay in ``signoff/pending`` until the bank is drawn.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed as built. The reviewers read every netlist in ``spice/`` and the lane bench, looked at the typical lane's waveforms (the LA output eye, D0 to D7 and CKO), and ran one edge flag at typ and slow with A and B held equal, one clock buffer and flag_clr falling at 2.05 ns, under the corner headers of the sign-off run. A raw-file reader written apart from the project's decoded the typical lane again and found no error in 96 bits on the falling edges of CKO, with the nearest D transition 376 ps from a used edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The sticky stage of the edge flag compares single-ended nodes with a VCC divider. At slow the cleared FP lies between 2.151 and 2.231 V and the no-edge level of mp reaches 2.286 V, while the divider gives 2.211 to 2.226 V. With equal inputs the flag sets 0.25 ns after flag_clr falls, so every flag of the slow lane reads set and the lane gives no figure.
+     - high
+     - Set and hold are decided differentially, or against a replica of the same load and tail, with at least 50 mV between every decision node and its threshold at every corner.
+     - Partly. ``spice/edge_flag.sp`` decides differentially throughout. The edge pulse is gated by the flag's clock into an edge pair under the sticky stage, and a cross-coupled pair holds the state. The one-flag bench ``flag`` (``python3 -m snorx.flag``) runs at every corner under the rows flag_false_sets, flag_missed_sets, flag_hold_lost and flag_clear_failed (at most 0) and flag_margin (at least 50 mV). Missing: a lane run at slow, whose row stays in ``signoff/pending`` until the sampler bank is drawn.
+   * - L2
+     - Each block mirrors its tails from its own rppd on VDD. Latch swings move by -20 % to +18 % over the corners, demux2 reaches 0.40 V of base-collector forward bias at fast against 0.3 V, and div2 and demux2 swing only 210 to 225 mV at slow and slow_cold against 250 mV.
+     - high
+     - One bias block sets its current by a reference voltage across an rppd and mirrors it to every CML tail, so that the product of current and load holds over the corners.
+     - Not met. ``spice/cml_bias.sp`` puts VCC/3 across an rppd through an npn13G2 follower whose Vbe a multiplier cancels, with no loop, and mirrors the current into a replica and an NMOS follower that drives NBIAS, which is within 5 % by 1 ns after power-up at every corner. Every CML tail takes 2 um by 0.5 um per 100 uA from NBIAS. The blocks bench prints latch_swing_min_mv, latch_swing_max_mv and vbc_max_v at every corner under the rows latch_swing_min (at least 250 mV), latch_swing_max (at most 320 mV) and latch_vbc_max (at most 0.3 V). After three recorded attempts (the shared bandgap bias, re-sized loads, the loop-free bias) the forward bias is 0.338 V at typ and 0.382 V at fast, and the smallest swing is under 250 mV at slow (210.3 mV, phase mux) and slow_cold (226.2 mV, first divider's slave). The edge flag's output, whose loads are sized for 200 mV, is under the floor at every corner. The rows stay in ``signoff/pending`` with these figures.
+   * - L3
+     - The clock buffer has an rppd tail under its pair, so its current, and with it the clock swing at the samplers, the flags and the mux, follows the bench phases' common mode and VCC.
+     - medium
+     - A current-source tail from the bias block.
+     - Partly. ``clk_buf`` has an npn13G2 cascode over an NBIAS tail, and the blocks bench prints clock_swing_mv at every corner (row clock_swing, printed, no limit). Missing: the phase-step rows, which come with the drawn sampler bank.
+   * - L4
+     - The lane runs two transients at a 1 ps maximum step, about 15 CPU minutes a corner (7 CPU s a bit) against a budget of 3 to 5.
+     - medium
+     - One transient on the logic's codes. A coarser step is kept only if the bits and the eye agree with those at 1 ps.
+     - Partly. The lane runs one transient on the logic's codes, and the bench-times make target times it. The comparison at two maximum steps is in the design notes. The lane still exceeds its run-time budget (see R11).
+   * - L5
+     - Clear wins over set while flag_clr is high, for one 1.289 GHz cycle a word, so 8 of every 128 UI set no flag, and a model without that window is optimistic.
+     - medium
+     - A set-dominant flag, or the measured window in the model's flags and the logic's reference.
+     - The flag is set-dominant. Only the rising edge of flag_clr makes a short clear pulse, and an edge sampled after it sets the flag. The flag bench measures the blind window (row flag_blind, printed), 139 to 333 ps over the corners against the whole 776 ps before, and the blocks bench passes the window it measures to the model as t_blind.

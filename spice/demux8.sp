@@ -1,25 +1,25 @@
 .subckt demux8 DP DN CKP CKN RSTN D0P D0N D1P D1N D2P D2N D3P D3N
-+ D4P D4N D5P D5N D6P D6N D7P D7N CKOP CKON VCC VDD VSS
++ D4P D4N D5P D5N D6P D6N D7P D7N CKOP CKON NBIAS VCC VDD VSS
 
 * dividers
 * dividers two and three take their clock inverted and toggle half a stage period after the stage above launches
-xdiv1 CKP CKN RSTN ck1p ck1n VCC VDD VSS div2
-xdiv2 ck1n ck1p RSTN ck2p ck2n VCC VDD VSS div2
-xdiv3 ck2n ck2p RSTN CKOP CKON VCC VDD VSS div2
+xdiv1 CKP CKN RSTN ck1p ck1n NBIAS VCC VDD VSS div2
+xdiv2 ck1n ck1p RSTN ck2p ck2n NBIAS VCC VDD VSS div2
+xdiv3 ck2n ck2p RSTN CKOP CKON NBIAS VCC VDD VSS div2
 
 * stage 1
-xdmx1 DP DN ck1p ck1n s1ep s1en s1lp s1ln VCC VDD VSS demux2
+xdmx1 DP DN ck1p ck1n s1ep s1en s1lp s1ln NBIAS VCC VDD VSS demux2
 
 * stage 2
-xdmx2a s1lp s1ln ck2p ck2n b26p b26n b04p b04n VCC VDD VSS demux2
-xdmx2b s1ep s1en ck2p ck2n b37p b37n b15p b15n VCC VDD VSS demux2
+xdmx2a s1lp s1ln ck2p ck2n b26p b26n b04p b04n NBIAS VCC VDD VSS demux2
+xdmx2b s1ep s1en ck2p ck2n b37p b37n b15p b15n NBIAS VCC VDD VSS demux2
 
 * stage 3
 * a late output holds the earlier of its two bits, so the tree's natural order 0 4 2 6 1 5 3 7 is undone here
-xdmx3a b04p b04n CKOP CKON D4P D4N D0P D0N VCC VDD VSS demux2
-xdmx3b b15p b15n CKOP CKON D5P D5N D1P D1N VCC VDD VSS demux2
-xdmx3c b26p b26n CKOP CKON D6P D6N D2P D2N VCC VDD VSS demux2
-xdmx3d b37p b37n CKOP CKON D7P D7N D3P D3N VCC VDD VSS demux2
+xdmx3a b04p b04n CKOP CKON D4P D4N D0P D0N NBIAS VCC VDD VSS demux2
+xdmx3b b15p b15n CKOP CKON D5P D5N D1P D1N NBIAS VCC VDD VSS demux2
+xdmx3c b26p b26n CKOP CKON D6P D6N D2P D2N NBIAS VCC VDD VSS demux2
+xdmx3d b37p b37n CKOP CKON D7P D7N D3P D3N NBIAS VCC VDD VSS demux2
 
 * wire estimates
 xwck1p ck1p VSS cparasitic c=6f $ 30 um

@@ -1,8 +1,5 @@
-.subckt div2 CKP CKN RSTN QP QN VCC VDD VSS
+.subckt div2 CKP CKN RSTN QP QN NBIAS VCC VDD VSS
 
-* bias
-xrref VDD bias VSS rppd w=1u l=12u $ 226 uA reference at typ
-xmref bias bias VSS VSS sg13_lv_nmos w=12u l=0.3u ng=3 $ low vgs halves the vdd sensitivity of the swing
 xrcas1 VCC vcas VSS rppd w=0.5u l=38u $ 50 uA divider puts vcas at 0.6 vcc
 xrcas2 vcas VSS VSS rppd w=0.5u l=57u $ 50 uA divider puts vcas at 0.6 vcc
 
@@ -14,23 +11,23 @@ xrfp1 ckp_ef ckp_lo VSS rppd w=1u l=0.6u $ 0.1 V clock shift
 xrfn1 ckn_ef ckn_lo VSS rppd w=1u l=0.6u $ 0.1 V clock shift
 xrfp2 ckp_lo ckp_sink VSS rppd w=1u l=3.2u $ sink drain 0.5 V below the emitter
 xrfn2 ckn_lo ckn_sink VSS rppd w=1u l=3.2u $ sink drain 0.5 V below the emitter
-xmfp ckp_sink bias VSS VSS sg13_lv_nmos w=24u l=0.3u ng=6 $ 0.45 mA, twice the reference
-xmfn ckn_sink bias VSS VSS sg13_lv_nmos w=24u l=0.3u ng=6 $ 0.45 mA, twice the reference
+xmfp ckp_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
+xmfn ckn_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
 
 * reset level shift
 * rst_y sits at vcc while RSTN is low and 0.55 V below it otherwise
 xrrst VCC rst_y VSS rppd w=1u l=4.5u $ 0.55 V drop out of reset
 xqrk rst_y vcas rst_k VSS npn13G2 Nx=1 $ cascode keeps the switch drain near 1 V in reset
 xmrsw rst_k RSTN rst_s VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ 50 mV at 0.45 mA
-xmrst rst_s bias VSS VSS sg13_lv_nmos w=24u l=0.3u ng=6 $ 0.45 mA, twice the reference
+xmrst rst_s NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
 xqrf VCC rst_y rst_ef VSS npn13G2 Nx=1 $ 0.45 mA drives two reset devices
 xrrf rst_ef rst_sink VSS rppd w=1u l=4.9u $ sink drain 0.6 V below the emitter in reset
-xmrf rst_sink bias VSS VSS sg13_lv_nmos w=24u l=0.3u ng=6 $ 0.45 mA, twice the reference
+xmrf rst_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
 
 * master, transparent while the clock is low
 * reset pulls mp and QP low, and the first output edge after release follows a rising clock
-xrm1 VCC mp VSS rppd w=2u l=1.44u $ 250 mV swing at 1.13 mA
-xrm2 VCC mn VSS rppd w=2u l=1.44u $ 250 mV swing at 1.13 mA
+xrm1 VCC mp VSS rppd w=2u l=1.41u $ 275 mV swing at 1.13 mA at typ
+xrm2 VCC mn VSS rppd w=2u l=1.41u $ 275 mV swing at 1.13 mA at typ
 xqm1 mn QN m_d VSS npn13G2 Nx=1 $ 1.13 mA is near peak ft at nx=1
 xqm2 mp QP m_d VSS npn13G2 Nx=1 $ 1.13 mA is near peak ft at nx=1
 xqm3 mn mp m_h VSS npn13G2 Nx=1 $ matches the data pair
@@ -39,11 +36,11 @@ xqm5 m_d ckn_lo m_t VSS npn13G2 Nx=1 $ matches the data pair
 xqm6 m_h ckp_lo m_t VSS npn13G2 Nx=1 $ matches the data pair
 xqm7 mp rst_y m_r VSS npn13G2 Nx=1 $ splits the reset path to hold vce below 1.6 V
 xqm8 m_r rst_ef m_t VSS npn13G2 Nx=1 $ takes the whole tail in reset
-xmm m_t bias VSS VSS sg13_lv_nmos w=60u l=0.3u ng=15 $ 1.13 mA, five times the reference
+xmm m_t NBIAS VSS VSS sg13_lv_nmos w=22.6u l=0.5u ng=4 $ 1.13 mA
 
 * slave, transparent while the clock is high
-xrs1 VCC QP VSS rppd w=2u l=1.44u $ 250 mV swing at 1.13 mA
-xrs2 VCC QN VSS rppd w=2u l=1.44u $ 250 mV swing at 1.13 mA
+xrs1 VCC QP VSS rppd w=2u l=1.41u $ 275 mV swing at 1.13 mA at typ
+xrs2 VCC QN VSS rppd w=2u l=1.41u $ 275 mV swing at 1.13 mA at typ
 xqs1 QN mp s_d VSS npn13G2 Nx=1 $ 1.13 mA is near peak ft at nx=1
 xqs2 QP mn s_d VSS npn13G2 Nx=1 $ 1.13 mA is near peak ft at nx=1
 xqs3 QN QP s_h VSS npn13G2 Nx=1 $ matches the data pair
@@ -52,6 +49,6 @@ xqs5 s_d ckp_lo s_t VSS npn13G2 Nx=1 $ matches the data pair
 xqs6 s_h ckn_lo s_t VSS npn13G2 Nx=1 $ matches the data pair
 xqs7 QP rst_y s_r VSS npn13G2 Nx=1 $ splits the reset path to hold vce below 1.6 V
 xqs8 s_r rst_ef s_t VSS npn13G2 Nx=1 $ takes the whole tail in reset
-xms s_t bias VSS VSS sg13_lv_nmos w=60u l=0.3u ng=15 $ 1.13 mA, five times the reference
+xms s_t NBIAS VSS VSS sg13_lv_nmos w=22.6u l=0.5u ng=4 $ 1.13 mA
 
 .ends div2

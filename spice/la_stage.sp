@@ -4,10 +4,6 @@
 .param ltail={(rtail*wload*1e6-70)/260*1e-6}
 .param ltop={(rtop*10-9)/7*1e-6}
 
-* bias
-xrref vdd nbias vss rppd w=1u l=12u $ 200 uA reference at typ
-xmref nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u $ tail unit, wide for low overdrive
-
 * pair
 xq1 outn inp tail vss npn13G2 Nx={nx} $ large nx keeps re well below 1/gm
 xq2 outp inn tail vss npn13G2 Nx={nx}
@@ -19,5 +15,5 @@ xrln top outn vss rppd w={wload} l={lload}
 
 * tail
 xrtail tail sink vss rppd w={wload} l={ltail} $ drops the emitter node so the nmos drain stays under 1.32 V
-xmtail sink nbias vss vss sg13_lv_nmos w=8u l=0.5u m={mtail}
+xmtail sink nbias vss vss sg13_lv_nmos w=4u l=0.5u m={mtail} $ 200 ua a unit
 .ends la_stage

@@ -1,31 +1,34 @@
 .subckt lane PADP PADN PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N PH4P PH4N PH5P PH5N PH6P PH6N PH7P PH7N RSTN C0 C1 C2 C3 C4 C5 S0 S1 S2 S3 S4 S5 S6 S7 CLR D0 D1 D2 D3 D4 D5 D6 D7 CKO F0 F1 F2 F3 F4 F5 F6 F7 VCC VDD VSS
 
+* bias
+xbias nbias VCC VDD VSS cml_bias
+
 * front end
 xterm PADP PADN inp inn VCC VSS rx_term
-xla inp inn dlp dln C0 C1 C2 C3 C4 C5 VCC VDD VSS la
+xla inp inn dlp dln C0 C1 C2 C3 C4 C5 nbias VCC VDD VSS la
 
 * clock buffers
-xck0 PH0P PH0N ck0p ck0n VCC VDD VSS clk_buf
-xck1 PH1P PH1N ck1p ck1n VCC VDD VSS clk_buf
-xck2 PH2P PH2N ck2p ck2n VCC VDD VSS clk_buf
-xck3 PH3P PH3N ck3p ck3n VCC VDD VSS clk_buf
-xck4 PH4P PH4N ck4p ck4n VCC VDD VSS clk_buf
-xck5 PH5P PH5N ck5p ck5n VCC VDD VSS clk_buf
-xck6 PH6P PH6N ck6p ck6n VCC VDD VSS clk_buf
-xck7 PH7P PH7N ck7p ck7n VCC VDD VSS clk_buf
+xck0 PH0P PH0N ck0p ck0n nbias VCC VDD VSS clk_buf
+xck1 PH1P PH1N ck1p ck1n nbias VCC VDD VSS clk_buf
+xck2 PH2P PH2N ck2p ck2n nbias VCC VDD VSS clk_buf
+xck3 PH3P PH3N ck3p ck3n nbias VCC VDD VSS clk_buf
+xck4 PH4P PH4N ck4p ck4n nbias VCC VDD VSS clk_buf
+xck5 PH5P PH5N ck5p ck5n nbias VCC VDD VSS clk_buf
+xck6 PH6P PH6N ck6p ck6n nbias VCC VDD VSS clk_buf
+xck7 PH7P PH7N ck7p ck7n nbias VCC VDD VSS clk_buf
 
 * samplers
-xbank dlp dln ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n q0p q0n q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n q6p q6n q7p q7n VCC VDD VSS sampler_bank
+xbank dlp dln ck0p ck0n ck1p ck1n ck2p ck2n ck3p ck3n ck4p ck4n ck5p ck5n ck6p ck6n ck7p ck7n q0p q0n q1p q1n q2p q2n q3p q3n q4p q4n q5p q5n q6p q6n q7p q7n nbias VCC VDD VSS sampler_bank
 
 * edge flags
-xflag0 q0p q0n q1p q1n ck7p ck7n CLR fl0p fl0n VCC VDD VSS edge_flag
-xflag1 q1p q1n q2p q2n ck0p ck0n CLR fl1p fl1n VCC VDD VSS edge_flag
-xflag2 q2p q2n q3p q3n ck1p ck1n CLR fl2p fl2n VCC VDD VSS edge_flag
-xflag3 q3p q3n q4p q4n ck2p ck2n CLR fl3p fl3n VCC VDD VSS edge_flag
-xflag4 q4p q4n q5p q5n ck3p ck3n CLR fl4p fl4n VCC VDD VSS edge_flag
-xflag5 q5p q5n q6p q6n ck4p ck4n CLR fl5p fl5n VCC VDD VSS edge_flag
-xflag6 q6p q6n q7p q7n ck5p ck5n CLR fl6p fl6n VCC VDD VSS edge_flag
-xflag7 q7p q7n q0p q0n ck6p ck6n CLR fl7p fl7n VCC VDD VSS edge_flag
+xflag0 q0p q0n q1p q1n ck7p ck7n CLR fl0p fl0n nbias VCC VDD VSS edge_flag
+xflag1 q1p q1n q2p q2n ck0p ck0n CLR fl1p fl1n nbias VCC VDD VSS edge_flag
+xflag2 q2p q2n q3p q3n ck1p ck1n CLR fl2p fl2n nbias VCC VDD VSS edge_flag
+xflag3 q3p q3n q4p q4n ck2p ck2n CLR fl3p fl3n nbias VCC VDD VSS edge_flag
+xflag4 q4p q4n q5p q5n ck3p ck3n CLR fl4p fl4n nbias VCC VDD VSS edge_flag
+xflag5 q5p q5n q6p q6n ck4p ck4n CLR fl5p fl5n nbias VCC VDD VSS edge_flag
+xflag6 q6p q6n q7p q7n ck5p ck5n CLR fl6p fl6n nbias VCC VDD VSS edge_flag
+xflag7 q7p q7n q0p q0n ck6p ck6n CLR fl7p fl7n nbias VCC VDD VSS edge_flag
 
 * wires to the phase mux, 100 um each
 rwq0p q0p qm0p r={10*res_rpara} tc1=3.53m $ 100 um at 0.1 ohm/um
@@ -94,27 +97,27 @@ rwc7n ck7n cm7n r={10*res_rpara} tc1=3.53m
 xcc7n cm7n VSS cparasitic c=20f
 
 * phase selection
-xmux qm0p qm0n qm1p qm1n qm2p qm2n qm3p qm3n qm4p qm4n qm5p qm5n qm6p qm6n qm7p qm7n cm0p cm0n cm1p cm1n cm2p cm2n cm3p cm3n cm4p cm4n cm5p cm5n cm6p cm6n cm7p cm7n S0 S1 S2 S3 S4 S5 S6 S7 mdp mdn mcp mcn VCC VDD VSS phase_mux
+xmux qm0p qm0n qm1p qm1n qm2p qm2n qm3p qm3n qm4p qm4n qm5p qm5n qm6p qm6n qm7p qm7n cm0p cm0n cm1p cm1n cm2p cm2n cm3p cm3n cm4p cm4n cm5p cm5n cm6p cm6n cm7p cm7n S0 S1 S2 S3 S4 S5 S6 S7 mdp mdn mcp mcn nbias VCC VDD VSS phase_mux
 
 * demultiplexer
-xdemux mdp mdn mcp mcn RSTN dm0p dm0n dm1p dm1n dm2p dm2n dm3p dm3n dm4p dm4n dm5p dm5n dm6p dm6n dm7p dm7n ckop ckon VCC VDD VSS demux8
+xdemux mdp mdn mcp mcn RSTN dm0p dm0n dm1p dm1n dm2p dm2n dm3p dm3n dm4p dm4n dm5p dm5n dm6p dm6n dm7p dm7n ckop ckon nbias VCC VDD VSS demux8
 
 * level shifters
-xlsd0 dm0p dm0n D0 VCC VDD VSS level_shift
-xlsd1 dm1p dm1n D1 VCC VDD VSS level_shift
-xlsd2 dm2p dm2n D2 VCC VDD VSS level_shift
-xlsd3 dm3p dm3n D3 VCC VDD VSS level_shift
-xlsd4 dm4p dm4n D4 VCC VDD VSS level_shift
-xlsd5 dm5p dm5n D5 VCC VDD VSS level_shift
-xlsd6 dm6p dm6n D6 VCC VDD VSS level_shift
-xlsd7 dm7p dm7n D7 VCC VDD VSS level_shift
-xlsck ckop ckon CKO VCC VDD VSS level_shift
-xlsf0 fl0p fl0n F0 VCC VDD VSS level_shift
-xlsf1 fl1p fl1n F1 VCC VDD VSS level_shift
-xlsf2 fl2p fl2n F2 VCC VDD VSS level_shift
-xlsf3 fl3p fl3n F3 VCC VDD VSS level_shift
-xlsf4 fl4p fl4n F4 VCC VDD VSS level_shift
-xlsf5 fl5p fl5n F5 VCC VDD VSS level_shift
-xlsf6 fl6p fl6n F6 VCC VDD VSS level_shift
-xlsf7 fl7p fl7n F7 VCC VDD VSS level_shift
+xlsd0 dm0p dm0n D0 nbias VCC VDD VSS level_shift
+xlsd1 dm1p dm1n D1 nbias VCC VDD VSS level_shift
+xlsd2 dm2p dm2n D2 nbias VCC VDD VSS level_shift
+xlsd3 dm3p dm3n D3 nbias VCC VDD VSS level_shift
+xlsd4 dm4p dm4n D4 nbias VCC VDD VSS level_shift
+xlsd5 dm5p dm5n D5 nbias VCC VDD VSS level_shift
+xlsd6 dm6p dm6n D6 nbias VCC VDD VSS level_shift
+xlsd7 dm7p dm7n D7 nbias VCC VDD VSS level_shift
+xlsck ckop ckon CKO nbias VCC VDD VSS level_shift
+xlsf0 fl0p fl0n F0 nbias VCC VDD VSS level_shift
+xlsf1 fl1p fl1n F1 nbias VCC VDD VSS level_shift
+xlsf2 fl2p fl2n F2 nbias VCC VDD VSS level_shift
+xlsf3 fl3p fl3n F3 nbias VCC VDD VSS level_shift
+xlsf4 fl4p fl4n F4 nbias VCC VDD VSS level_shift
+xlsf5 fl5p fl5n F5 nbias VCC VDD VSS level_shift
+xlsf6 fl6p fl6n F6 nbias VCC VDD VSS level_shift
+xlsf7 fl7p fl7n F7 nbias VCC VDD VSS level_shift
 .ends lane

@@ -1,4 +1,4 @@
-.subckt level_shift INP INN OUT VCC VDD VSS
+.subckt level_shift INP INN OUT NBIAS VCC VDD VSS
 
 * followers and divider
 xq1 VCC INP followp VSS npn13G2 Nx=1 $ 160 uA set by the divider
@@ -10,10 +10,8 @@ xr4 gaten VSS VSS rppd w=0.5u l=11u $ lower leg, gate near 0.9 V at typ
 xc1 followp gatep cap_cmim w=7u l=7u $ 75 fF, edges bypass the upper leg
 xc2 follown gaten cap_cmim w=7u l=7u $ 75 fF, edges bypass the upper leg
 
-* bias
-xr5 VDD bias VSS rppd w=0.5u l=24u $ about 45 uA reference
-xm1 bias bias VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ reference diode
-xm2 tail bias VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 $ 0.7 mA tail, low vdsat
+* tail
+xm2 tail NBIAS VSS VSS sg13_lv_nmos w=14u l=0.5u ng=7 $ 0.7 mA tail
 
 * pair with mirror load
 * The pair inputs are crossed, so stage falls when INP is high and the inverter restores the polarity.

@@ -24,13 +24,13 @@ xmi5p c5b c5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmi5n c5b c5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * unit sources
-xmu0 d0 nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=1 $ 0.3 of the tail unit, about 50 uA for 1.4 mV steps
-xmu1 d1 nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=2
-xmu2 d2 nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=4
-xmu3 d3 nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=8
-xmu4 d4 nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=16
-xmu5 d5 nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=32
-xmux sp nbias vss vss sg13_lv_nmos w=2.4u l=0.5u m=1 $ extra unit on tp makes code 32 zero
+xmu0 d0 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=1 $ 0.3 of the first stage's tail unit, 60 uA for 1.4 mV steps
+xmu1 d1 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=2
+xmu2 d2 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=4
+xmu3 d3 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=8
+xmu4 d4 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=16
+xmu5 d5 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=32
+xmux sp nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=1 $ extra unit on tp makes code 32 zero
 
 * steering
 xms0n sn c0 d0 vss sg13_lv_nmos w=1u l=0.13u m=1

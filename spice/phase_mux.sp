@@ -1,10 +1,8 @@
 .subckt phase_mux D0P D0N D1P D1N D2P D2N D3P D3N D4P D4N D5P D5N D6P D6N D7P D7N
 + CK0P CK0N CK1P CK1N CK2P CK2N CK3P CK3N CK4P CK4N CK5P CK5N CK6P CK6N CK7P CK7N
-+ S0 S1 S2 S3 S4 S5 S6 S7 DOP DON COP CON VCC VDD VSS
++ S0 S1 S2 S3 S4 S5 S6 S7 DOP DON COP CON NBIAS VCC VDD VSS
 
-* bias
-xrref VDD bias VSS rppd w=1u l=12u $ 226 uA reference at typ
-xmref bias bias VSS VSS sg13_lv_nmos w=12u l=0.3u ng=3 $ low vgs halves the vdd sensitivity of the swing
+* cascode bias
 xrcas1 VCC vcas VSS rppd w=0.5u l=38u $ 50 uA divider puts vcas at 0.6 vcc
 xrcas2 vcas VSS VSS rppd w=0.5u l=57u $ 50 uA divider puts vcas at 0.6 vcc
 
@@ -12,8 +10,8 @@ xrcas2 vcas VSS VSS rppd w=0.5u l=57u $ 50 uA divider puts vcas at 0.6 vcc
 * both selects of a phase step share the one tail, so the output averages the two inputs
 
 * data mux
-xrdp VCC DOP VSS rppd w=4u l=1.48u $ 250 mV swing at 2.26 mA
-xrdn VCC DON VSS rppd w=4u l=1.48u $ 250 mV swing at 2.26 mA
+xrdp VCC DOP VSS rppd w=4u l=1.54u $ 275 mV swing at 2.26 mA at typ
+xrdn VCC DON VSS rppd w=4u l=1.54u $ 275 mV swing at 2.26 mA at typ
 xwdp DOP VSS cparasitic c=10f $ 50 um collector bus
 xwdn DON VSS cparasitic c=10f $ 50 um collector bus
 xqd0a DON D0P d_e0 VSS npn13G2 Nx=1 $ 2.26 mA is peak ft at nx=1
@@ -48,11 +46,11 @@ xqd7a DON D7P d_e7 VSS npn13G2 Nx=1 $ 2.26 mA is peak ft at nx=1
 xqd7b DOP D7N d_e7 VSS npn13G2 Nx=1 $ 2.26 mA is peak ft at nx=1
 xqd7c d_e7 vcas d_k7 VSS npn13G2 Nx=1 $ same size as the pair it carries
 xmd7 d_k7 S7 d_sum VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ 70 mV at 2.26 mA
-xmdsrc d_sum bias VSS VSS sg13_lv_nmos w=120u l=0.3u ng=30 $ 2.26 mA, ten times the reference
+xmdsrc d_sum NBIAS VSS VSS sg13_lv_nmos w=45.2u l=0.5u ng=8 $ 2.26 mA
 
 * clock mux
-xrcp VCC COP VSS rppd w=4u l=1.48u $ 250 mV swing at 2.26 mA
-xrcn VCC CON VSS rppd w=4u l=1.48u $ 250 mV swing at 2.26 mA
+xrcp VCC COP VSS rppd w=4u l=1.54u $ 275 mV swing at 2.26 mA at typ
+xrcn VCC CON VSS rppd w=4u l=1.54u $ 275 mV swing at 2.26 mA at typ
 xwcp COP VSS cparasitic c=10f $ 50 um collector bus
 xwcn CON VSS cparasitic c=10f $ 50 um collector bus
 xqc0a CON CK4P c_e0 VSS npn13G2 Nx=1 $ 2.26 mA is peak ft at nx=1
@@ -87,6 +85,6 @@ xqc7a CON CK3P c_e7 VSS npn13G2 Nx=1 $ 2.26 mA is peak ft at nx=1
 xqc7b COP CK3N c_e7 VSS npn13G2 Nx=1 $ 2.26 mA is peak ft at nx=1
 xqc7c c_e7 vcas c_k7 VSS npn13G2 Nx=1 $ same size as the pair it carries
 xmc7 c_k7 S7 c_sum VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ 70 mV at 2.26 mA
-xmcsrc c_sum bias VSS VSS sg13_lv_nmos w=120u l=0.3u ng=30 $ 2.26 mA, ten times the reference
+xmcsrc c_sum NBIAS VSS VSS sg13_lv_nmos w=45.2u l=0.5u ng=8 $ 2.26 mA
 
 .ends phase_mux

@@ -1,4 +1,4 @@
-.subckt sampler_bank DP DN CK0P CK0N CK1P CK1N CK2P CK2N CK3P CK3N CK4P CK4N CK5P CK5N CK6P CK6N CK7P CK7N Q0P Q0N Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N Q5P Q5N Q6P Q6N Q7P Q7N VCC VDD VSS
+.subckt sampler_bank DP DN CK0P CK0N CK1P CK1N CK2P CK2N CK3P CK3N CK4P CK4N CK5P CK5N CK6P CK6N CK7P CK7N Q0P Q0N Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N Q5P Q5N Q6P Q6N Q7P Q7N NBIAS VCC VDD VSS
 
 * data line, fed at the middle
 * taps sit 20, 60, 100 and 140 um out on each arm
@@ -80,12 +80,12 @@ rrck7n CK7N clk7n r={5*res_rpara} tc1=3.53m $ 50 um
 xcck7n clk7n VSS cparasitic c=10f $ 50 um
 
 * samplers
-xs0 dpl4 dnl4 clk0p clk0n Q0P Q0N VCC VDD VSS sampler
-xs1 dpl2 dnl2 clk1p clk1n Q1P Q1N VCC VDD VSS sampler
-xs2 dpr1 dnr1 clk2p clk2n Q2P Q2N VCC VDD VSS sampler
-xs3 dpr3 dnr3 clk3p clk3n Q3P Q3N VCC VDD VSS sampler
-xs4 dpr4 dnr4 clk4p clk4n Q4P Q4N VCC VDD VSS sampler
-xs5 dpr2 dnr2 clk5p clk5n Q5P Q5N VCC VDD VSS sampler
-xs6 dpl1 dnl1 clk6p clk6n Q6P Q6N VCC VDD VSS sampler
-xs7 dpl3 dnl3 clk7p clk7n Q7P Q7N VCC VDD VSS sampler
+xs0 dpl4 dnl4 clk0p clk0n Q0P Q0N NBIAS VCC VDD VSS sampler
+xs1 dpl2 dnl2 clk1p clk1n Q1P Q1N NBIAS VCC VDD VSS sampler
+xs2 dpr1 dnr1 clk2p clk2n Q2P Q2N NBIAS VCC VDD VSS sampler
+xs3 dpr3 dnr3 clk3p clk3n Q3P Q3N NBIAS VCC VDD VSS sampler
+xs4 dpr4 dnr4 clk4p clk4n Q4P Q4N NBIAS VCC VDD VSS sampler
+xs5 dpr2 dnr2 clk5p clk5n Q5P Q5N NBIAS VCC VDD VSS sampler
+xs6 dpl1 dnl1 clk6p clk6n Q6P Q6N NBIAS VCC VDD VSS sampler
+xs7 dpl3 dnl3 clk7p clk7n Q7P Q7N NBIAS VCC VDD VSS sampler
 .ends sampler_bank

@@ -45,7 +45,7 @@ def test_power_window_covers_the_payload():
 
 
 def test_bench_phases_step_45_degrees_later_in_order():
-    lines = corner.deck("h", "n", "l", 0, 5e-9, "x.raw").split("\n")
+    lines = corner.deck("h", "n", "l", 0, 32, 5e-9, "x.raw").split("\n")
     phases = []
     for k in range(8):
         positive = next(line for line in lines if line.startswith(f"vph{k}p "))
@@ -71,3 +71,67 @@ def test_bench_phases_step_45_degrees_later_in_order():
 ])
 def test_trouble_lines(line, bad):
     assert bool(corner.TROUBLE.findall("ok\n" + line + "\n")) == bad
+
+
+def test_deck_carries_the_codes_and_the_step():
+    text = corner.deck("h", "n", "l", 5, 0b101001, 5e-9, "x.raw", max_step=2e-12)
+    sources = {line.split()[0]: line.split()[2] for line in text.split("\n") if line.startswith(("vc", "vs"))}
+    assert [sources[f"vc{bit}"] for bit in range(6)] == ["vdd", "0", "0", "vdd", "0", "vdd"]
+    assert [sources[f"vs{k}"] for k in range(8)] == ["0"] * 5 + ["vdd"] + ["0"] * 2
+    assert "tran 5p 5000.0p 0 2p uic" in text
+
+
+def test_instances_connect_ports_by_name(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt buf INP INN OUTP\n+ OUTN NBIAS VCC VSS w=1u\nr1 inp outp 1\n.ends buf\n")
+    ports = corner.subckt_ports(cells)
+    assert ports == {"buf": ["inp", "inn", "outp", "outn", "nbias", "vcc", "vss"]}
+    nets = {"inp": "a", "inn": "b", "outp": "c", "outn": "d", "nbias": "nb", "vcc": "vcc", "vss": "0"}
+    assert corner.instance("x1", "buf", ports, nets) == "x1 a b c d nb vcc 0 buf"
+    del nets["nbias"]
+    with pytest.raises(corner.LaneError):
+        corner.instance("x1", "buf", ports, nets)
+    with pytest.raises(corner.LaneError):
+        corner.instance("x1", "nokit_buf", ports, nets)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_model_flags_mark_the_edges_between_adjacent_samples(reverse):
+    ui = corner.UI
+    t = np.arange(0, 40 * ui, ui / 64)
+    # 1010 data whose edges fall at 0.35 UI, between the instants of samplers 2 and 3
+    v = np.where(((t / ui - 0.35) // 1) % 2 == 0, 1.0, -1.0)
+    t_phase = (np.arange(8) + 0.5) * ui / 8
+    expected = [0, 0, 1, 0, 0, 0, 0, 0]
+    if reverse:
+        t_phase = t_phase[::-1].copy()
+        expected = [0, 0, 0, 0, 1, 0, 0, 0]
+    flags = corner.model_flags(t_phase, t, v, 10 * ui, 20 * ui)
+    assert flags == expected
+
+
+def test_model_flags_of_a_still_input_are_clear_and_need_the_window():
+    ui = corner.UI
+    t = np.arange(0, 40 * ui, ui / 64)
+    t_phase = (np.arange(8) + 0.5) * ui / 8
+    assert corner.model_flags(t_phase, t, np.ones_like(t), 10 * ui, 20 * ui) == [0] * 8
+    with pytest.raises(corner.LaneError):
+        corner.model_flags(t_phase, t, np.ones_like(t), 10 * ui, 60 * ui)
+
+
+def test_eye_error_is_relative_to_the_transistors():
+    assert corner.eye_error_pct(0.9, 0.75) == pytest.approx(20.0)
+    assert corner.eye_error_pct(0.6, 0.75) == pytest.approx(20.0)
+
+
+def test_singular_matrix_inside_a_completed_stepping_is_no_trouble():
+    settled = ("Note: Starting dynamic gmin stepping\n"
+               "Warning: singular matrix:  check node q.xbank.xs3.xqsd2.qnpn13g2#collector\n"
+               "\nNote: Dynamic gmin stepping completed\n\nNo. of Data Rows : 6772\n")
+    assert corner.trouble(settled) == []
+    failed = ("Note: Starting dynamic gmin stepping\n"
+              "Warning: singular matrix:  check node xbank.dnr2\n"
+              "Warning: Dynamic gmin stepping failed\n")
+    assert len(corner.trouble(failed)) == 1
+    later = settled + "Warning: singular matrix:  check node x.s\n"
+    assert len(corner.trouble(later)) == 1

@@ -1,0 +1,101 @@
+module burst_detect (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic [7:0]      flags,
+  input  logic [7:0]      ones,
+  input  logic [2:0]      hold_words,
+  input  logic [3:0]      quiet_words,
+  output logic            in_burst,
+  output logic            in_burst_next,
+  output logic            burst_start,
+  output logic [7:0][2:0] window_counts,
+  output logic            window_valid,
+  output logic [2:0]      window_phase
+);
+
+  logic [2:0]      run_q, run_d;
+  logic [2:0]      anchor_q, anchor_d;
+  logic [3:0]      quiet_q, quiet_d;
+  logic            in_burst_q, in_burst_d;
+  logic [2:0][7:0] window_q;
+
+  // this word's cluster and centre
+  logic            cluster;
+  logic [2:0]      word_phase;
+  logic [7:0][2:0] word_counts;
+
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      word_counts[k]   = {2'b00, flags[k]};
+      window_counts[k] = 3'(flags[k]) + 3'(window_q[0][k]) + 3'(window_q[1][k]) + 3'(window_q[2][k]);
+    end
+  end
+
+  flag_cluster u_cluster (
+    .flags   (flags),
+    .cluster (cluster)
+  );
+
+  phase_pick u_word_pick (
+    .counts (word_counts),
+    .valid  (),
+    .phase  (word_phase)
+  );
+
+  phase_pick u_window_pick (
+    .counts (window_counts),
+    .valid  (window_valid),
+    .phase  (window_phase)
+  );
+
+  // an idle line's data sits at one level, a burst's does not
+  localparam logic [7:0] ONE_SIDED = 8'd16;
+
+  logic one_sided;
+
+  assign one_sided = ones <= ONE_SIDED || ones >= 8'd128 - ONE_SIDED;
+
+  // centre held within one step of the run's first word
+  logic [2:0] distance;
+  assign distance = word_phase - anchor_q;
+
+  always_comb begin
+    run_d    = run_q;
+    anchor_d = anchor_q;
+    if (!cluster) begin
+      run_d = 3'd0;
+    end else if (run_q == 3'd0 || !(distance == 3'd0 || distance == 3'd1 || distance == 3'd7)) begin
+      run_d    = 3'd1;
+      anchor_d = word_phase;
+    end else if (run_q != 3'd7) begin
+      run_d = run_q + 3'd1;
+    end
+
+    quiet_d = 4'd0;
+    if (flags == 8'h00 || flags == 8'hff || one_sided) quiet_d = (quiet_q == 4'd15) ? quiet_q : quiet_q + 4'd1;
+
+    if (in_burst_q) in_burst_d = quiet_d < quiet_words;
+    else            in_burst_d = cluster && run_d >= hold_words && !one_sided;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run_q      <= 3'd0;
+      anchor_q   <= 3'd0;
+      quiet_q    <= 4'd0;
+      in_burst_q <= 1'b0;
+      window_q   <= '0;
+    end else begin
+      run_q      <= run_d;
+      anchor_q   <= anchor_d;
+      quiet_q    <= quiet_d;
+      in_burst_q <= in_burst_d;
+      window_q   <= {window_q[1], window_q[0], flags};
+    end
+  end
+
+  assign in_burst      = in_burst_q;
+  assign in_burst_next = in_burst_d;
+  assign burst_start   = in_burst_d && !in_burst_q;
+
+endmodule

@@ -1,0 +1,443 @@
+from functools import lru_cache
+
+PHASES = 8
+WORD_BITS = 128
+WORD_MASK = (1 << WORD_BITS) - 1
+ALL_FLAGS = (1 << PHASES) - 1
+
+# register map
+REG_CONTROL = 0
+REG_STATUS = 1
+REG_CODES = 2
+REG_ERRORS = 3
+REG_THRESHOLDS = 4
+REG_OVERRIDE = 5
+
+# reset values of the thresholds
+HOLD_WORDS = 4
+QUIET_WORDS = 8
+TIMEOUT_WORDS = 16
+
+DETECT_WORDS = 4
+LOOK_WORDS = 16
+ONE_SIDED = 16
+CLUSTER_SPAN = 5
+CAL_SETTLE = 2
+CAL_GUARD = 6
+DAC_ZERO = 32
+DAC_MAX = 63
+ERROR_COUNT_MAX = 0xFFFF
+
+IDLE, SEARCH, WALK, LOCKED, HOLD = range(5)
+
+
+def nonnegative(a, b):
+    """Sign test of a + b/sqrt(2) >= 0 in integers, exact because sqrt(2) is irrational."""
+    if a >= 0 and b >= 0:
+        return True
+    if a <= 0 and b <= 0:
+        return False
+    if a > 0:
+        return 2 * a * a > b * b
+    return b * b > 2 * a * a
+
+
+def edge_side(counts, axis):
+    """True when the edge vector lies on or anticlockwise of the direction of flag `axis`."""
+    n = lambda k: counts[(axis + k) % PHASES]
+    a = n(2) - n(6)
+    b = n(1) + n(3) - n(5) - n(7)
+    return nonnegative(a, b)
+
+
+def pick_phase_code(counts):
+    """round(c + 4) mod 8, ties up, with c the circular centroid of k + 1/2 weighted by counts[k] (0 to 16).
+
+    The centre lies in sector m, between the directions of flags m - 1 (included) and m, so the
+    pick is m + 4. None when the flagged edges have no circular centre.
+    """
+    return _pick(tuple(counts))
+
+
+@lru_cache(maxsize=4096)
+def _pick(counts):
+    if len(counts) != PHASES or any(not 0 <= n <= LOOK_WORDS for n in counts):
+        raise ValueError(f"flag counts {counts} are not eight counts of 0 to {LOOK_WORDS}")
+    sides = [edge_side(counts, axis) for axis in range(PHASES)]
+    for m in range(PHASES):
+        if sides[m - 1] and not sides[m]:
+            return (m + 4) % PHASES
+    return None
+
+
+def flag_counts(*words):
+    return tuple(sum((word >> k) & 1 for word in words) for k in range(PHASES))
+
+
+@lru_cache(maxsize=1 << 16)
+def pick_window(words):
+    return pick_phase_code(flag_counts(*words))
+
+
+def is_cluster(flags):
+    """One to five adjacent flagged phases, circularly, with at most one unflagged phase inside."""
+    for start in range(PHASES):
+        if not (flags >> start) & 1:
+            continue
+        window = 0
+        for k in range(CLUSTER_SPAN):
+            window |= ((flags >> ((start + k) % PHASES)) & 1) << k
+        outside = flags & ~sum(1 << ((start + k) % PHASES) for k in range(CLUSTER_SPAN))
+        if outside & ALL_FLAGS:
+            continue
+        span = window.bit_length()
+        if span - bin(window).count("1") <= 1:
+            return True
+    return False
+
+
+def centre_away(counts, phase):
+    """True when the centroid c implies a phase c + 4 one step or more from `phase`.
+
+    The test is the sign of the edge vector against the directions of positions phase - 5 and
+    phase - 3, whose sines reduce to a + b(1 + sqrt(2)), that is (a + b) + 2b/sqrt(2).
+    """
+    return _away(tuple(counts), phase % PHASES)
+
+
+@lru_cache(maxsize=4096)
+def _away(counts, phase):
+    def side(position):
+        n = lambda k: counts[(position + k) % PHASES]
+        a = n(0) + n(3) - n(4) - n(7)
+        b = n(1) + n(2) - n(5) - n(6)
+        return a, b
+
+    a_low, b_low = side(phase - 5)
+    a_high, b_high = side(phase - 3)
+    above_low = nonnegative(a_low + b_low, 2 * b_low) and (a_low, b_low) != (0, 0)
+    below_high = not nonnegative(a_high + b_high, 2 * b_high)
+    return not (above_low and below_high)
+
+
+@lru_cache(maxsize=1 << 16)
+def window_away(words, phase):
+    return centre_away(flag_counts(*words), phase)
+
+
+CLUSTER = [is_cluster(flags) for flags in range(1 << PHASES)]
+WORD_PICK = [pick_phase_code(flag_counts(flags)) if flags else None for flags in range(1 << PHASES)]
+
+
+def near(a, b):
+    return (a - b) % PHASES in (0, 1, PHASES - 1)
+
+
+def walk(position, target):
+    """Next half-step position toward phase `target`: {j}, {j, j+1}, {j+1, j+2}, ..., {t}."""
+    remaining = (2 * target - position) % (2 * PHASES)
+    if remaining == 0:
+        return position
+    up = remaining <= PHASES
+    if position % 2 == 0:
+        step = 1 if up else -1
+    elif remaining in (1, 2 * PHASES - 1):
+        return 2 * target
+    else:
+        step = 2 if up else -2
+    return (position + step) % (2 * PHASES)
+
+
+def phase_select(position):
+    low = position >> 1
+    select = 1 << low
+    if position & 1:
+        select |= 1 << ((low + 1) % PHASES)
+    return select
+
+
+def successive_approximation(sign_of_code):
+    """Offset search from code 32 down to bit 0, a trial bit cleared when the output reads high."""
+    code = DAC_ZERO
+    for bit in range(5, -1, -1):
+        if sign_of_code(code):
+            code &= ~(1 << bit)
+        if bit > 0:
+            code |= 1 << (bit - 1)
+    return code, code in (0, DAC_MAX)
+
+
+def prbs_errors(word, history, order):
+    """Mismatches of a self-synchronising check over one word, history holding the previous 31 bits."""
+    taps = {7: (6, 7), 31: (28, 31)}[order]
+    stream = (word << 31) | history
+    check = stream ^ (stream << taps[0]) ^ (stream << taps[1])
+    return ((check >> 31) & WORD_MASK).bit_count()
+
+
+class Output:
+    __slots__ = ("phase_sel", "dac_code", "ready", "cal_fail", "search_timeout", "in_burst", "locked",
+                 "target", "good_code", "word_errors", "error_count")
+
+    def __getitem__(self, name):
+        return getattr(self, name)
+
+    def as_dict(self):
+        return {name: getattr(self, name) for name in self.__slots__}
+
+
+class Logic:
+    def __init__(self):
+        # synchroniser and word capture
+        self.sync1 = 0
+        self.sync2 = 0
+        self.ones_q = 0
+        self.data_q = 0
+
+        # burst detector
+        self.run = 0
+        self.anchor = 0
+        self.quiet = 0
+        self.in_burst = False
+        self.window = (0, 0, 0)
+
+        # edge search and walk
+        self.state = IDLE
+        self.target = 0
+        self.words = 0
+        self.timeout = False
+        self.restart = False
+        self.position = 0
+        self.tally = (0,) * PHASES
+        self.tally_words = 0
+        self.looking = False
+
+        # offset calibration
+        self.active = False
+        self.count = 0
+        self.bit = 5
+        self.trial = DAC_ZERO
+        self.good = DAC_ZERO
+        self.decision = False
+        self.up = True
+        self.ready = False
+        self.cal_fail = False
+        self.dac = DAC_ZERO
+
+        # prbs checker
+        self.history = 0
+        self.word_errors = 0
+        self.error_count = 0
+
+        # registers
+        self.prbs31 = False
+        self.track_enable = True
+        self.hold_words = HOLD_WORDS
+        self.quiet_words = QUIET_WORDS
+        self.timeout_words = TIMEOUT_WORDS
+        self.force_phase_enable = False
+        self.force_phase = 0
+        self.force_dac_enable = False
+        self.force_dac = DAC_ZERO
+
+        self._write = None
+
+    def write(self, address, value):
+        """Register write, taken at the next step's clock edge."""
+        self._write = (address, value)
+
+    def read(self, address):
+        if address == REG_CONTROL:
+            return int(self.prbs31) | int(self.track_enable) << 3
+        if address == REG_STATUS:
+            return (int(self.ready) | int(self.cal_fail) << 1 | int(self.timeout) << 2
+                    | int(self.in_burst) << 3 | int(self.state == LOCKED) << 4)
+        if address == REG_CODES:
+            return self.dac | self.good << 8 | self.target << 16 | phase_select(self.position) << 24
+        if address == REG_ERRORS:
+            return self.error_count | self.word_errors << 16
+        if address == REG_THRESHOLDS:
+            return self.hold_words | self.quiet_words << 4 | self.timeout_words << 8
+        if address == REG_OVERRIDE:
+            return (int(self.force_phase_enable) | self.force_phase << 4
+                    | int(self.force_dac_enable) << 8 | self.force_dac << 16)
+        return 0
+
+    def step(self, flags, ones, data=None):
+        """One rising clk_word edge: flags as they stand at the edge, ones of the word captured at it.
+
+        data (the captured 128-bit word) steps the PRBS checker; without it the checker holds.
+        """
+        write = self._write
+        self._write = None
+        control = write[1] if write and write[0] == REG_CONTROL else 0
+        recalibrate = bool(control & 2)
+        clear_errors = bool(control & 4)
+
+        # burst detector; an idle line's data sits at one level, a burst's does not
+        s = self.sync2
+        one_sided = self.ones_q <= ONE_SIDED or self.ones_q >= WORD_BITS - ONE_SIDED
+        valid = CLUSTER[s]
+        word_pick = WORD_PICK[s]
+        run, anchor = self.run, self.anchor
+        if not valid:
+            run = 0
+        elif run == 0 or not near(word_pick, anchor):
+            run, anchor = 1, word_pick
+        else:
+            run = min(run + 1, 7)
+        quiet = min(self.quiet + 1, 15) if s in (0, ALL_FLAGS) or one_sided else 0
+        if self.in_burst:
+            in_burst = quiet < self.quiet_words
+        else:
+            in_burst = valid and run >= self.hold_words and not one_sided
+        burst_start = in_burst and not self.in_burst
+        window = (s,) + self.window
+        window_pick = pick_window(window)
+
+        # edge search
+        state, target, words, timeout, restart = self.state, self.target, self.words, self.timeout, False
+        walk_target = self.force_phase if self.force_phase_enable else self.target
+        if self.state == IDLE:
+            if burst_start:
+                timeout = False
+                if window_pick is not None:
+                    state, target = WALK, window_pick
+                else:
+                    state, words = SEARCH, 0
+        elif self.state == SEARCH:
+            if not in_burst:
+                state = IDLE
+            else:
+                words = min(self.words + 1, 63)
+                if words >= DETECT_WORDS and window_pick is not None:
+                    state, target = WALK, window_pick
+                elif words >= self.timeout_words:
+                    state, timeout = HOLD, True
+        elif self.state == WALK:
+            if self.position == 2 * walk_target:
+                state = LOCKED if in_burst else IDLE
+        else:
+            if not in_burst:
+                state = IDLE
+            elif window_pick is not None and window_away(window, self.target):
+                if self.restart:
+                    state, words, timeout = SEARCH, 0, False
+                else:
+                    restart = True
+
+        # second look over the search words and the twelve after them
+        tally, tally_words, looking = self.tally, self.tally_words, self.looking
+        if state == WALK and self.state in (IDLE, SEARCH):
+            tally, tally_words, looking = flag_counts(*window), len(window), True
+        elif self.looking and in_burst:
+            if self.tally_words < LOOK_WORDS:
+                tally = tuple(n + ((s >> k) & 1) for k, n in enumerate(self.tally))
+                tally_words = self.tally_words + 1
+            elif self.state == LOCKED and state == LOCKED:
+                # a flag on the tail of the edge spread is set in nearly every word, so four words can
+                # read it as a full flag and tie; sixteen words move the phase by one step if they differ
+                looking = False
+                second = pick_phase_code(tuple(n >> 2 for n in self.tally))
+                if second is not None and (second - self.target) % PHASES in (1, PHASES - 1):
+                    state, target = WALK, second
+        if state not in (WALK, LOCKED):
+            looking = False
+
+        position = walk(self.position, walk_target)
+
+        # offset calibration
+        hold = in_burst or self.force_dac_enable
+        enabled = not self.ready or self.track_enable
+        high = self.ones_q > WORD_BITS // 2
+        active, count, bit, trial, good = self.active, self.count, self.bit, self.trial, self.good
+        decision, up, ready, cal_fail = self.decision, self.up, self.ready, self.cal_fail
+        if recalibrate:
+            active, count, bit, trial, good = False, 0, 5, DAC_ZERO, DAC_ZERO
+            up, ready, cal_fail = True, False, False
+        elif hold or not enabled:
+            active, count = False, 0
+        elif not self.active:
+            active, count = True, 0
+        else:
+            count = self.count + 1
+            if self.count == CAL_SETTLE:
+                decision = high
+            if self.count == CAL_SETTLE + CAL_GUARD:
+                count = 0
+                if not self.ready:
+                    code = self.trial & ~(1 << self.bit) if self.decision else self.trial
+                    if self.bit > 0:
+                        code |= 1 << (self.bit - 1)
+                        bit, trial, good = self.bit - 1, code, code
+                    else:
+                        good, ready, cal_fail, up = code, True, code in (0, DAC_MAX), True
+                        trial = min(code + 1, DAC_MAX)
+                else:
+                    if self.up and not self.decision and self.good < DAC_MAX:
+                        good = self.good + 1
+                    elif not self.up and self.decision and self.good > 0:
+                        good = self.good - 1
+                    up = not self.up
+                    trial = min(good + 1, DAC_MAX) if up else good
+        if self.force_dac_enable:
+            dac = self.force_dac
+        elif active and count <= CAL_SETTLE:
+            dac = trial
+        else:
+            dac = good
+
+        # prbs checker
+        word_errors, error_count, history = self.word_errors, self.error_count, self.history
+        if data is not None:
+            word_errors = prbs_errors(self.data_q, self.history, 31 if self.prbs31 else 7)
+            error_count = min(self.error_count + word_errors, ERROR_COUNT_MAX)
+            history = self.data_q >> (WORD_BITS - 31)
+        if clear_errors:
+            error_count = 0
+
+        # registers
+        if write:
+            address, value = write
+            if address == REG_CONTROL:
+                self.prbs31 = bool(value & 1)
+                self.track_enable = bool(value & 8)
+            elif address == REG_THRESHOLDS:
+                self.hold_words = value & 7
+                self.quiet_words = (value >> 4) & 15
+                self.timeout_words = (value >> 8) & 63
+            elif address == REG_OVERRIDE:
+                self.force_phase_enable = bool(value & 1)
+                self.force_phase = (value >> 4) & 7
+                self.force_dac_enable = bool(value & 0x100)
+                self.force_dac = (value >> 16) & 63
+
+        # commit
+        self.sync2, self.sync1 = self.sync1, flags & ALL_FLAGS
+        self.ones_q = ones
+        if data is not None:
+            self.data_q = data & WORD_MASK
+        self.run, self.anchor, self.quiet, self.in_burst = run, anchor, quiet, in_burst
+        self.window = window[:3]
+        self.state, self.target, self.words, self.timeout, self.restart = state, target, words, timeout, restart
+        self.position = position
+        self.tally, self.tally_words, self.looking = tally, tally_words, looking
+        self.active, self.count, self.bit, self.trial, self.good = active, count, bit, trial, good
+        self.decision, self.up, self.ready, self.cal_fail, self.dac = decision, up, ready, cal_fail, dac
+        self.word_errors, self.error_count, self.history = word_errors, error_count, history
+        return self.output()
+
+    def output(self):
+        out = Output()
+        out.phase_sel = phase_select(self.position)
+        out.dac_code = self.dac
+        out.ready = self.ready
+        out.cal_fail = self.cal_fail
+        out.search_timeout = self.timeout
+        out.in_burst = self.in_burst
+        out.locked = self.state == LOCKED
+        out.target = self.target
+        out.good_code = self.good
+        out.word_errors = self.word_errors
+        out.error_count = self.error_count
+        return out

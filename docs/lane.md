@@ -1,8 +1,50 @@
-# Lane bench
+# Lane and block benches
 
-The lane bench (`python3 -m snorx.corner lane`, run by `signoff` as bench `lane`) carries a burst sequence from the TIA model through the channel and the pads to the level-shifter outputs in ngspice, with every block on transistors, and compares the received bits with those sent. It writes its decks into the run folder that `signoff` gives it, from `$SIGNOFF_HEADER` (models, temperature, `vdd` and `vcc`), `$SIGNOFF_NETLIST` (the listed blocks) and the levels above them (`spice/la.sp`, `spice/demux8.sp`, `spice/lane.sp`).
+Two command benches of `snorx.corner` simulate the receiver at the run's own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with every block on transistors. The blocks bench (`python3 -m snorx.corner blocks`) measures the blocks that the model needs and runs the model's 10,000-burst acquisition on them. The lane bench (`python3 -m snorx.corner lane`) measures the same blocks, runs the logic on the model to find its codes, and then carries the lane's packet sequence from the TIA model to the level-shifter outputs in one transient at those codes. Each bench writes its decks into the run folder that `signoff` gives it and shares no result with the other.
 
-## Stimulus
+## Block measurements
+
+The measurements run two ngspice processes at a time. Every deck holds the bias block, and the transient and small-signal decks hold the termination, the LA with the offset DAC, the eight clock buffers fed from the lane's bench phases, and the sampler bank, with the lane's 100 um wires to the phase mux on every sampler output and clock.
+
+| run | deck | what it gives |
+|---|---|---|
+| steps | transient at the lane's maximum step, started from its operating point | each LA stage's fit and the eight sampling instants |
+| small | DC sweeps at codes 24, 32 and 40 and a `.noise` run at code 32, default solver | nominal offset, DAC LSB, DC gain and input-referred noise |
+| flag | `snorx.flag.blind_window` | the flags' blind window after flag_clr rises |
+| swing | `snorx.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
+
+The steps run starts from its operating point instead of from zero, so that the bias has settled before the first step. Its input is held at -40 mVppd until then, because the sampler bank has no operating point that converges with the LA balanced, and the slaves and the LA output are given node sets in the state that input gives. The held input leaves the LA's devices unevenly heated at the start, so each stage's fit carries its own input offset. The TIA model (50 ohm a side, no channel, 15 ps edges) then steps between plus and minus 4, 40 and 600 mVppd, 250 ps at each level, and sends a 40 mVppd 1010 pattern whose bits last one UI plus 2.5 ps, so that its edges walk through one UI against the clocks in 46 bits.
+
+Each LA stage is fitted to the model's stage, a gain, a second-order low pass (natural frequency and damping), a delay and `v_sat * tanh(x / v_sat)`, from its own differential input and output over all three step sizes together. An input offset is fitted beside it and printed but not passed on, because the model takes the amplifier's offset at its input. Every sample of the fit is weighted by the output swing expected around it, so that the small steps set the linear part and the large ones set `v_sat`. A stage whose fit leaves more than 5 % rms of its output swing fails the bench.
+
+The sampling instants are found from the samplers' decisions during the sweep. Each decision is read from Q 0.6 UI after the rising edge of the sampler's clock at the bank's clock pins. For each sampler, the offsets from its clock edges at which the sign of the data line at the bank's input predicts its decisions form one interval, searched within half a UI of the edges and about one sweep step (2.5 ps) wide. The samplers share nearly one aperture offset, so the offset that explains the most decisions of all eight together is found to a fraction of the step, and each sampler's instant is that offset from its own clock edges, held within its own interval. Instants are given modulo one UI in the lane's time frame, in which bench phase k rises at 20 ps + k x 12.12 ps. The bench fails when a sampler leaves more than two decisions unexplained, when its interval is not one interval bounded on both sides, when the shared offset spreads over more than two sweep steps, or when a vector is missing.
+
+The offset is the LA input at which the DC sweep at code 32 nulls the output, with its sign reversed. The DAC LSB is the move of that null from code 24 to code 40 divided by 16, and a higher code must move the output up. The `.noise` run is taken with 1 mV across the pads and every bench phase held low, so that every master tracks, for the same reason as the steps run, and its output noise from 1 MHz to 100 GHz is referred to the LA input through the run's mid-band gain. Self-heating lowers the gain below some tens of MHz, where little of the noise lies, so the DC slope is not used there.
+
+## Blocks bench
+
+The model's acquisition run (`snorx.model.acquisition`) and payload run take the measured parameters with the offset set to the specification's bound on the trimmed offset, 5 mV, at every corner. The bench prints the measured half LSB beside it.
+
+| figure | meaning |
+|---|---|
+| `acquired_pct`, `bursts`, `acquire_p999_ns` | share of bursts within one step of the eye centre by 400 ns, bursts run, time by which 99.9 % have their phase (model) |
+| `payload_errors` | errors in a 20,000-bit payload at 5 ppm (model) |
+| other figures of `snorx.model.acquisition` | arrival-phase and no-guard sweeps, idle bursts declared, calibration, pick error, bits simulated (model) |
+| `latch_swing_min_mv`, `latch_swing_max_mv`, `vbc_max_v`, `clock_swing_mv` | from `snorx.swing.measure` |
+| `blind_ps` | flag blind window |
+| `half_lsb_mv`, `worst_trimmed_offset_mv` | half the measured DAC LSB, and the trimmed offset that the model holds |
+| `stageN_gain`, `stageN_fn_ghz`, `stageN_zeta`, `stageN_delay_ps`, `stageN_vsat_mv`, `stageN_offset_mv`, `stageN_fit_rms_pct` | LA stage fits |
+| `t0_ps` to `t7_ps` | sampling instants |
+| `la_dc_gain`, `la_noise_gain`, `noise_in_rms_uv`, `noise_out_rms_mv` | LA gain at the null (DC) and in mid-band, and the noise |
+| `offset_nominal_mv`, `dac_lsb_mv` | nominal offset at code 32 and the DAC LSB |
+
+## Lane bench
+
+The lane bench measures the blocks as above, without the swing run and the 10,000 bursts. The logic reference (`snorx.logic.Logic`) then runs on the model's word stream (`snorx.model.WordLink`) from reset, with the measured nominal offset and a live DAC code. It calibrates on idle words, and then the lane's packet sequence arrives at the lane's phase to the bench clocks, except that the weak packet has a 4,800-bit preamble. Its payload is the lane's 96 PRBS7 bits and 24 more. The codes are those standing as the weak payload begins, and phase_sel must then select one phase. The RTL (`snorx.rtl.run`, Icarus) runs on the same words from reset, and the bench fails if it differs from the reference on any output of any word.
+
+The whole transistor lane then runs once with that phase and DAC code. Its own stimulus keeps the 16-bit preamble. The flags are read from the level shifters once the weak preamble has passed, and the model's flags for the same stimulus are printed beside them. They come from the model's sampler-input waveform sampled at the measured instants, between the fall of flag_clr and the time the flags are read, less the level shifters' delay.
+
+### Stimulus
 
 | item | value |
 |---|---|
@@ -14,22 +56,24 @@ The lane bench (`python3 -m snorx.corner lane`, run by `signoff` as bench `lane`
 | bench phases | eight 10.3125 GHz sines 45 degrees apart, common mode VCC - 0.3 V, 0.2 V amplitude a side open circuit, through 50 ohm a side |
 | rst_n | low until 0.6 ns, then a 50 ps edge to VDD through 100 ohm |
 | flag_clr | high until two UI after the weak packet reaches the LA, then low |
-| offset code | 32 |
+| codes | phase_sel and dac_code from the logic on the model |
 | loads | each level-shifter output drives an sg13_lv inverter (1 um and 2 um) on a separate supply |
 
-The lane starts from zero volts with `uic`. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows.
+The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 1 ps.
 
-## Runs and figures
+### Figures
 
-The first run stops once the weak preamble has passed the edge flags. The flags are read from the level shifters at that time, and the phase is picked as round(c + 4) mod 8, where c is the circular centroid of k + 1/2 over the set flags k (ties round up). The second run carries the whole sequence with that phase selected. D0 to D7 are sampled at the falling edges of CKO and concatenated in time order, the 96 payload bits are aligned once with the sent PRBS7 at the offset with the fewest errors, and the errors at that offset are counted.
+D0 to D7 are sampled at the falling edges of CKO and concatenated in time order, the 96 payload bits are aligned once with the sent PRBS7 at the offset with the fewest errors, and the errors at that offset are counted. Both eyes come from `snorx.measure.eye` over the payload.
 
 | figure | meaning |
 |---|---|
-| `flag0` to `flag7` | edge flags after the weak preamble |
-| `edge_centre`, `phase_sel` | the flagged edges' centre (in phase steps) and the phase picked |
-| `offset_code` | the offset DAC code used |
-| `sampler_eye_width_ui`, `sampler_eye_height_mv` | eye of the LA output at the sampler bank's feed over the payload, from the zero crossings folded on one UI |
+| `logic_words`, `logic_locked` | words run by the logic on the model, and whether it was locked as the payload began |
+| `phase_sel`, `dac_code` | the phase (0 to 7) and DAC code used |
+| `flag0` to `flag7`, `model_flag0` to `model_flag7` | edge flags after the weak preamble, transistors and model |
+| `sampler_eye_width_ui`, `sampler_eye_height_mv` | eye of v(xlane.dlp) - v(xlane.dln) over the payload (transistors) |
+| `model_eye_width_ui`, `model_eye_height_mv` | the model's eye at the sampler input for the same stimulus and code |
+| `eye_width_error_pct`, `eye_height_error_pct` | model against transistors, relative to the transistors |
 | `bits`, `errors` | payload bits compared and bit errors |
 | `power_w` | mean power drawn from VCC and VDD over the payload |
 
-The script exits non-zero when ngspice reports an error, the raw file is short or garbled, no flag is set, or the best alignment has more than a quarter of the bits wrong.
+The script exits non-zero when ngspice reports an error, a raw file is short, garbled or missing, a fit or search fails, the logic does not calibrate, the RTL differs from the reference, or the best alignment has more than a quarter of the bits wrong.

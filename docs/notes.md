@@ -1,75 +1,281 @@
 # Design notes
 
-Each entry is a failure met while bringing the lane up, with its cause and its fix. Figures come from schematic runs at typ unless a corner is named. Block-level figures come from the block testbenches used during bring-up, which are not kept in the repository, so they are design history rather than results. Results are in the README, each with the run that made it.
+Each entry is a failure met while bringing up the lane, with its cause, its fix and the figures that showed it. Figures come from schematic runs at typ unless a corner is named. Where an entry names no bench, its figures come from hand decks. Hand decks are block testbenches and single runs made by hand during design. They are not kept in the repository, so their figures are design history rather than results. Results are in the README, each with the run that made it.
 
-## Transient results that move with the time step
+## Simulator
+
+### Transient results that move with the time step
 
 A CML pair driven hard enough to saturate gave an output edge whose time moved by about 27 ps for every picosecond of maximum time step (143 ps at 2 ps, 124 ps at 0.25 ps, typ). The same pair with lighter loads, out of saturation, moved by less than 0.01 ps. The kit's npn13G2 is VBIC, and its stored charge in saturation is integrated poorly by ngspice. Every HBT is therefore kept out of saturation (base-collector forward bias of 0.3 V at most) at the largest input, and every block is checked at two time steps when its timing matters.
 
-## Transient that fails at its first step
+### Transient that fails at its first step
 
 With npn13G2 in the circuit, a transient whose print step is below about 2 ps stops at the initial time point with "Timestep too small", at any maximum step. Every bench uses a print step of 5 ps and sets the resolution with the maximum step instead (`tran 5p STOP 0 1p`).
 
-## Lane run dominated by the channel ladder
-
-The first channel ladder modelled 80 mm of trace in 352 sections with five skin and five dielectric branches each, about 8,000 lines a side. The behavioural lane then took 240 s of CPU for its first 4.5 ns, against 30 s with a lumped stand-in for the channel. The channel is now 25 mm of package and board trace with a larger skin coefficient, still 3 dB down at 5.16 GHz, in 83 sections with four branches of each kind (1,600 lines a side). Its pulse stays within 5 % of the peak of the FFT of S21 and its AC response within 0.5 dB to 10 GHz, as the channel tests require.
-
-## Channel model that was not causal
-
-With R = Rdc + Rs·sqrt(f) and G = ω·C·tanδ taken as real, and L and C constant, the line is not causal, and the FFT pulse grew a precursor of about 100 ps that no ladder can follow (10 % of peak apart). The skin term now carries an equal internal reactance, Rs·sqrt(f)·(1 + j), and C falls slowly with frequency, C·(f/5 GHz)^-ν with ν = (2/π)·atan(tanδ), so that G(f) keeps its form. The pulse error then fell to under 3 %.
-
-## Conditional device lost in the sign-off netlist
-
-The first limiting-amplifier stage chose between an rsil top resistor and a wire with `.if (rtop > 0)`. The sign-off command copies a cell's elements out of such a block, so both were placed, and the zero-length rsil stopped the run. Every stage now has its rsil top resistor, the third one 2 ohm.
-
-## Follower-fed limiting stages over the Vce limit
-
-A differential pair fed from emitter followers, with its collector load at VCC, sees a Vce of about 2·Vbe + 0.1 V, 1.75 to 1.9 V, against the npn13G2 limit of 1.6 V. The three stages are therefore coupled collector to base, and an rsil top resistor sets each stage's high level so that the next pair's base-collector forward bias stays at 0.29 V or less at 600 mVppd.
-
-## Limiting stage gain and DAC range
-
-At Nx = 2 a stage gave 4.6 dB, because the kit's emitter resistance (28.5/Nx ohm) and its high-injection knee (2.25 mA per Nx) took most of the gain. Nx of 8 to 10 at lower current density with higher loads gives 10 to 11 dB a stage. The same higher transconductance cut the first DAC's range to ±31 mV, so its unit current was raised from 0.25 to 0.3 of a tail unit.
-
-## NMOS tails under high emitter nodes
-
-The LA's emitter nodes reach 1.7 V at the fast corner with overdrive. An rppd of 90 to 140 ohm sits between each pair and its NMOS tail, so no drain exceeds 0.88 V.
-
-## Clock buffer tail
-
-The clock buffer's emitter node sits near 1.45 V, too high for an NMOS tail, and input followers would push Vce over 1.6 V. The buffer uses an rppd tail directly under its pair, so its VDD port is unused.
-
-## Sampler faster than its clock-to-Q window
-
-With a 3.5 mA slave the sampler's clock-to-Q was 8 ps, under the 15 ps floor. The slave was cut to 0.7 mA and the master to 1.5 mA, which gives 21.6 to 23.4 ps and saves power.
-
-## Edge flag that lost or gained its state
-
-When CLR fell, the clear switch's NMOS drain floated up to 1.68 V and the held state collapsed. A 150 uA rppd bleed holds that node, and the clear switch is driven one inverter later so the two switches overlap. A cleared flag then drifted toward set, because the threshold reference of the sticky stage was kicked by about 70 mV each clock. A 216 fF cap_cmim on the reference and Nx = 2 devices in that stage stop the drift.
-
-## Node names that differ only in case
-
-The sampler bank's internal clock net `ck0p` was the same net as its port `CK0P`, because ngspice node names are not case-sensitive. Internal nets are named `clk0p` and so on.
-
-## Long flag wires
-
-With the samplers in natural order along the data line, the wires from sampler 0 to flag 7 and from buffer 7 to flag 0 were about 300 um, and sampler 0's clock-to-Q grew to 27 to 34 ps. The bank places the samplers in the order 0 7 1 6 2 5 3 4 from the left end, so every sampler is within 80 um of both ring neighbours.
-
-## Level shifter too slow
-
-The first level shifter had a 120 uA tail and two inverters and took 172 to 221 ps at typ, because an sg13_lv fanout-of-four delay in this kit is about 64 ps. It now has a 0.7 mA tail and one output inverter, with crossed pair inputs for polarity, and a 75 fF cap_cmim across the upper divider resistor so that edges reach the pair's gates at nearly full swing. Its PMOS mirror was doubled to 16 um because the 8 um diode dropped 0.75 V at VDD = 1.14 V and left the pair in triode at the slow corner. Delay is now 69 to 88 ps at typ and at most 118 ps at slow.
-
-## Swing of the divider and demux latches over corners (open)
-
-Each block mirrors its tail current from an rppd into a diode-connected NMOS on VDD, so a latch swing moves by -20 % to +18 % across the corners. The window between the CML class's 250 mV floor and the 0.3 V base-collector limit is only about ±9 % wide. At the fast corner the demux2 latches reach 0.40 V of base-collector forward bias (about 0.32 V from the static swing and 40 to 70 mV of undershoot after each toggle) and div2 about 0.35 V. At slow and slow_cold the swing falls to 225 and 210 mV. The mux switches share one tail, the div2 reset devices are split in two to keep Vce under 1.6 V, and a shorter tail device cut the undershoot from 53 to 36 mV, but the spread needs a swing-regulated bias (a replica load that sets I·R), which is not built yet.
-
-## Lane operating point that does not converge
-
-With every block on transistors, the lane's operating point failed in gmin stepping, source stepping and ngspice's transient fallback, also with node sets on the edge flags' clear inverters and looser tolerances. Eight samplers and eight sticky flags fed from a balanced idle input leave many balanced latches, and the self-heating nodes of the HBTs reported NaN during the iterations. The lane now powers up from zero with `uic`. VCC and VDD ramp up in 200 ps, every bench source sits on the supply node that it follows, so it ramps with it, and rst_n is released at 0.6 ns, well inside the 1 ns of idle.
-
-## Breakpoints of the bench phases
+### Breakpoints of the bench phases
 
 Eight trapezoidal phases put sixteen breakpoints in every UI, and ngspice cut its time step at each one. The first 400 ps of the lane took 1,102 time points with trapezoidal phases and 414 with sine phases of the same frequency, amplitude and timing, so the bench phases are sines. With the KLU solver the trapezoidal version also stopped with "Timestep too small" at the first edge of phase 5, while the sine version runs under KLU, which is 1.4 times faster than the default solver on this lane.
 
-## Every edge flag sets when flag_clr falls at the slow corner (open)
+### Node names that differ only in case
 
-In the lane at the slow corner (ss, wcs, VCC 2.375 V, VDD 1.14 V, 100 °C), all eight flags read cleared while flag_clr is high and all eight read set within 0.5 ns after it falls, before the weak preamble could have set more than two or three of them. The lane then has no edge centre to pick a phase from and stops. The simultaneous set points at the sticky stage's release from clear rather than at the data, which matches the clear-release hazards met at typ (the floating switch node and the kicked threshold reference). The flag has not been simulated on its own at this corner yet.
+The sampler bank's internal clock net `ck0p` was the same net as its port `CK0P`, because ngspice node names are not case-sensitive. Internal nets are named `clk0p` and so on.
+
+### Conditional device lost in the sign-off netlist
+
+The first limiting-amplifier stage chose between an rsil top resistor and a wire with `.if (rtop > 0)`. The sign-off command copies a cell's elements out of such a block, so both were placed, and the zero-length rsil stopped the run. Every stage now has its rsil top resistor, the third one 2 ohm.
+
+### Singular-matrix warnings inside a gmin stepping that completes
+
+The blocks bench's steps deck printed "Warning: singular matrix" between the start and the completion of dynamic gmin stepping under KLU, and the run was then sound, but the warning failed it. A hand operating point of the same deck printed no warning, so the warning follows the path of the search. `snorx.corner.trouble` now drops singular-matrix lines that lie inside a gmin or source stepping that completes. Any other trouble line, and a singular matrix outside such a stepping or in one that fails, still fails the run.
+
+### Every DC analysis solves its operating point from scratch
+
+The offset bench first swept the input once per code, 64 DC analyses of 301 points. ngspice starts each DC analysis from its junction initialisation whatever the last solution was, and at slow with mismatch that start needs about 1,000 Newton iterations of dynamic gmin stepping, so the run took over a minute at typ and far longer at slow. Node sets, `noopiter`, `itl1` and code bits stepped from B-sources inside one nested sweep did not help. The bench now nests the sweeps with the input inside and bit 0 outside, so each analysis covers two codes, over a 4 mV window that follows the null from pair to pair. A mismatch sample costs about 35 CPU s at slow.
+
+### Singular-matrix warnings at the start of each operating point
+
+The second 20-sample offset run at slow failed in 17 of 20 samples on singular-matrix warnings, 2 to 52 a sample, each from the first Newton attempt of a DC analysis before gmin stepping took over. `.option itl2=200` cleared one sample and `noopiter` halved the count. The offset decks now set `.option rshunt=1e10`, which removed all 52 warnings of the worst sample and moved the 64 input-referred offsets of another sample by at most 0.05 uV.
+
+## Channel
+
+### Lane run dominated by the channel ladder
+
+The first channel ladder modelled 80 mm of trace in 352 sections with five skin and five dielectric branches each, about 8,000 lines a side. The behavioural lane then took 240 s of CPU for its first 4.5 ns, against 30 s with a lumped stand-in for the channel. The channel is now 25 mm of package and board trace with a larger skin coefficient, still 3 dB down at 5.16 GHz, in 83 sections with four branches of each kind (1,600 lines a side). Its pulse stays within 5 % of the peak of the FFT of S21 and its AC response within 0.5 dB to 10 GHz, as the channel tests require.
+
+### Channel model that was not causal
+
+With R = Rdc + Rs·sqrt(f) and G = ω·C·tanδ taken as real, and L and C constant, the line is not causal, and the FFT pulse grew a precursor of about 100 ps that no ladder can follow (10 % of peak apart). The skin term now carries an equal internal reactance, Rs·sqrt(f)·(1 + j), and C falls slowly with frequency, C·(f/5 GHz)^-ν with ν = (2/π)·atan(tanδ), so that G(f) keeps its form. The pulse error then fell to under 3 %.
+
+## Front end
+
+### Follower-fed limiting stages over the Vce limit
+
+A differential pair fed from emitter followers, with its collector load at VCC, sees a Vce of about 2·Vbe + 0.1 V, 1.75 to 1.9 V, against the npn13G2 limit of 1.6 V. The three stages are therefore coupled collector to base, and an rsil top resistor sets each stage's high level so that the next pair's base-collector forward bias stays at 0.29 V or less at 600 mVppd.
+
+### Limiting stage gain and DAC range
+
+At Nx = 2 a stage gave 4.6 dB, because the kit's emitter resistance (28.5/Nx ohm) and its high-injection knee (2.25 mA per Nx) took most of the gain. Nx of 8 to 10 at lower current density with higher loads gives 10 to 11 dB a stage. The same higher transconductance cut the first DAC's range to ±31 mV, so its unit current was raised from 0.25 to 0.3 of a tail unit.
+
+### NMOS tails under high emitter nodes
+
+The LA's emitter nodes reach 1.7 V at the fast corner with overdrive. An rppd of 93 to 140 ohm sits between each pair and its NMOS tail, and with each stage's own mirror no drain exceeded 0.88 V. The tails now hang on the shared NBIAS at 2 um by 0.5 um per 100 uA and keep the same resistors. The drain voltage has not been measured again on the shared bias.
+
+### Self-heating lowers the LA's low-frequency gain
+
+The blocks bench's `.noise` run, 0.96 mV off balance at the pads, read a gain from the pads to the LA output of 31.8 at 1 MHz, 39.4 at 100 MHz, 40.1 at 316 MHz and 37.6 at 3.16 GHz, while the DC sweep's slope at the null is 52.8 (typ). The VBIC self-heating network follows below some tens of MHz, so the DC transfer is not the one that data sees, and referring the output noise through the 1 MHz gain would overstate the input noise by a quarter. The output noise is referred through the run's largest (mid-band) gain, which gives 131 uV rms at the LA input at typ. The offset and the LSB still come from the DC sweeps.
+
+### LA stages that fit as one real pole
+
+The three stages' step responses at typ (4, 40 and 600 mVppd at the pads, loaded as in the lane) fit the model's second-order stage best with the damping at its upper bound, that is as one real pole of 26.0, 28.4 and 27.2 GHz with no delay. The gains are 3.49, 3.29 and 3.81, v_sat 283, 261 and 312 mV, with 1.4 to 1.9 % rms of the swing left. The fitted input offsets (-1.8, -4.3 and -6.9 mV) come from the thermal state that the held input leaves at t = 0, so they are printed beside each stage and not passed to the model.
+
+### Sampler bank with no DC operating point
+
+The first return-loss deck loaded the LA with the sampler bank and its clock buffers, with the bench phases held at one instant. Its operating point failed after 80 s of gmin and source stepping, with NaN in the VBIC self-heating, because eight latches in hold with balanced data and 16 more CML latches give Newton no single solution. The return-loss and offset decks load the LA with nothing beyond its own third stage. The samplers' base current (a few uA on 38 ohm) moves the input-referred offset by microvolts and the pad impedance not at all. The la_eye bench, a transient from zero, carries the bank and its clock buffers.
+
+### Null window lost at the end codes
+
+The first 20-sample offset run at slow failed in 16 of 20 samples because the output kept one sign across the search window. Each pair's window was centred on the previous pair's null with a 16 mV margin, but the input-referred step grows toward the end codes (about 5 mV a code near 0 and 63 against 3.7 mV near 32), so code 63 fell more than 16 mV away. The margin is now 32 mV.
+
+### DAC step larger than designed at slow (open)
+
+The offset DAC was designed for an LSB of about 1.3 mV and at least ±40 mV of range. At slow its step is 2.76 to 3.14 mV and its range about ±65 mV, and the steps grow toward the end codes, so the DAC or the first stage's gain is not linear over the range. The trimmed offset still meets offset_trimmed, because the search lands within one step. The cause lies in the offset DAC and its unit current from NBIAS and is not fixed. Offset bench, 20 fixed-seed mismatch samples, schematic:
+
+| corner | trimmed (mV) | raw (mV) | raw sigma, signed (mV) | codes | DAC range (±mV) | LSB (mV) |
+|---|---|---|---|---|---|---|
+| slow | 0.18 to 2.26 | 0.009 to 15.01 | 7.32 | 23 to 38 | 64.7 to 68.8 | 2.76 to 3.14 |
+| slow_cold | 0.036 to 1.60 | 0.24 to 10.86 | 5.52 | 24 to 38 | 47.5 to 51.0 | 1.99 to 2.28 |
+
+### Trimmed offset bounded by one LSB (open)
+
+In sample 18 at slow the raw offset at code 32 is +0.009 mV, the first trial reads high and clears bit 5, so the search can reach at most code 31, whose residual is -2.26 mV (one step of 2.27 mV). The successive approximation truncates, so the trimmed offset is bounded by one LSB and not by half of one. With the largest step at slow, 3.14 mV, this still meets the 5 mV limit. A final comparison between the last code and the one above it would halve the bound, and is not built.
+
+## Bias
+
+### Bandgap that sat at a low-current point
+
+The first cml_bias was a fractional (Banba) bandgap with an error amplifier on its two branch nodes. Its DC operating point settled with both diodes nearly off (branch node 0.52 V at typ), where both branches are plain resistors and the amplifier sees no error. An amplifier tail from two branch currents plus a 100 uA rppd floor and a start-up device that pulls the core's PMOS gate down moved it to the intended point at typ, slow, slow_cold and fast (hand DC runs). The amplifier's loads sat near 0.55 V against branch drains at 0.7 to 0.8 V, which left 1 to 5 mV between the branch nodes, 2 to 10 % of the 54 mV ΔVbe. Longer devices made the core's gate node 7 pF and too slow for power-up. The bandgap was later replaced by the loop-free reference below.
+
+### NBIAS must settle within a nanosecond of power-up
+
+Every tail in the lane hangs on NBIAS, about 2,000 unit devices or some 20 pF of gate, and the lane's strong packet arrives 1 ns after the supplies start. A 100 uA diode cannot charge that node in time, and a slow loop driving a large PMOS gate took 10 ns and rang (hand transient, 2,000 unit loads). Sixty unit diodes fed from a 2 mA PMOS diode, with a 30 mA boost until a sense device tripped near 0.5 V, reached 73 to 110 uA a unit by 1 ns but still carried the bandgap's ring.
+
+### Bias ring replaced by a loop-free reference
+
+The bandgap loop overshot at power-up and rang with a period of about 3 ns. With 2,000 unit loads at 0.8 V drain the unit current read 73 uA at 1 ns and 148 uA at 2 ns and settled at 107.5 uA only after 5 to 7 ns (hand transient, typ). The start-up device pulled the core's gate to 0.26 V, which drove the core to about four times its current, and the amplifier then slewed the gate back at well under 100 uA. Eight start-up and compensation changes either started late, kept an overshoot near 40 %, fell into a limit cycle or settled only after 7 ns, and none settled within 3 ns. The bias now has no loop. An npn13G2 follower puts VCC/3 across a 500 ohm emitter rppd (a 1.5 Vbe multiplier in the divider cancels its Vbe), its collector current is mirrored from VCC through a PMOS cascode into a replica of forty unit diodes under an NMOS follower, and an NMOS source follower copies the replica's gate onto NBIAS. Unit current in uA from a hand transient with 2,000 unit loads, supplies ramped from zero in 200 ps, uic:
+
+| corner | 0.5 ns | 1 ns | 2 ns | 5 ns | peak | final | last outside ±5 % |
+|---|---|---|---|---|---|---|---|
+| typ | 57.2 | 104.5 | 100.4 | 101.0 | 106.3 | 101.0 | 0.89 ns |
+| slow | 20.2 | 89.1 | 87.3 | 88.1 | 89.7 | 88.3 | 0.85 ns |
+| slow_cold | 28.1 | 88.0 | 84.7 | 85.4 | 88.2 | 85.5 | 0.73 ns |
+| fast | 99.5 | 118.8 | 115.5 | 115.9 | 126.1 | 115.9 | 0.89 ns |
+
+With 1,000 and 2,500 unit loads the current is within 5 % by 0.94 ns at every corner. Twelve other loop-free variants were tried. They failed on a slow-slewing PMOS gate, a mirror or cascode in triode, a comparator boost that tripped too early or too late, a replica gate over 1.32 V at slow_cold, an overshoot of 30 % or more, or settling after 1.4 ns at slow.
+
+### Unit current times rppd over corners
+
+With the bandgap, the unit current times a 2 um by 1.44 um rppd moved -7.5 % to +6.8 % over the corners (hand DC runs). With the loop-free reference it first moved -11.6 % to +11.1 %, because the reference follows VCC (±5 %) and the mirror chain's drain voltages add as much again. The cascode gate was moved from VDD to 0.8 VDD, and the divider top, the multiplier's lower arm and the emitter resistor are built from short contact-heavy rppd units whose corner spread differs from that of the long ones. Against a latch load (2 um by 0.97 um) the product now moves -6.0 % at slow, -8.6 % at slow_cold and +6.1 % at fast. The slow_cold figure is outside ±7 % and is not fixed. Note that the compensation relies on the kit's corner model of the rppd contact resistance.
+
+### Operating limits of the bias block
+
+Settled, at every corner, the largest sg13_lv terminal pair is 1.263 V (slow_cold), every npn13G2 Vce lies between 0.70 and 1.22 V and the largest base-collector forward bias is 0.087 V (hand transients to 6 ns). During the supply ramp the PMOS cascode sees up to 1.53 V from drain to source for 80 to 100 ps at every corner, before the replica gate has risen. This is over the 1.32 V limit and is not fixed. The block draws about 23 mW at typ against about 10 mW for the bandgap.
+
+## Clocks and latches
+
+### Clock buffer tail
+
+The clock buffer's emitter node sits at 1.13 to 1.68 V over the corners and the clock's peaks, too high for an NMOS drain, and input followers would push Vce over 1.6 V. The first buffer therefore had an rppd tail under its pair, so its current and the clock swing followed the bench phases' common mode and VCC. The buffer now has an npn13G2 cascode (Nx = 3) over a 7.4 mA NBIAS tail, with its base at 0.58 VCC from an rppd divider held by a 150 fF cap_cmim. The swing bench (`python3 -m snorx.swing`, loop-free bias) reads a clock swing at sampler 0's clock pins of 500 mVppd at typ, 345 at slow, 371 at slow_cold and 583 at fast.
+
+### Sampler faster than its clock-to-Q window
+
+With a 3.5 mA slave the sampler's clock-to-Q was 8 ps, under the 15 ps floor. The slave was cut to 0.7 mA and the master to 1.5 mA, which gives 21.6 to 23.4 ps and saves power.
+
+### Latch swing and forward bias over corners (open)
+
+With each block mirroring its tails from its own rppd on VDD, latch swings moved -20 % to +18 % over the corners, while the window between the CML class's 250 mV floor and the 0.3 V base-collector limit is only about ±9 % wide. demux2 reached 0.40 V of forward bias at fast and div2 0.35 V, and the swing fell to 225 mV at slow and 210 mV at slow_cold. Every CML tail now hangs on NBIAS from spice/cml_bias.sp at 2 um by 0.5 um per 100 uA. Three attempts are recorded and none meets both limits. With the shared bandgap bias the settled forward bias (window 8 to 10.5 ns) was 0.355 V at typ and 0.395 V at fast, and the cells differed by up to 18 % at one corner because each had its own load. With the loads re-sized for about 278 mV at typ the swings lay within 2 % of each other at a corner and moved -11 % to +9 % over the corners, with 0.362 V at typ, 0.409 V at fast and 244.9 mV at slow_cold (edge flag excluded). With the loop-free bias the swing bench (window 3 to 5.5 ns) reads:
+
+| corner | smallest swing (mV) | smallest without the edge flag (mV) | largest swing (mV) | largest forward bias (V) |
+|---|---|---|---|---|
+| typ | 181.8 (edge flag FP) | 256.3 (sampler 0 slave) | 266.1 (divider 3 master) | 0.338 (sampler 0 master data pair) |
+| slow | 152.5 (edge flag FP) | 210.3 (phase mux) | 244.2 (divider 3 master) | 0.286 |
+| slow_cold | 163.1 (edge flag FP) | 226.2 (divider 1 slave) | 240.2 (divider 3 master) | 0.293 |
+| fast | 198.0 (edge flag FP) | 277.6 (sampler 0 slave) | 285.4 (phase mux) | 0.382 (sampler 0 master data pair) |
+
+The sampler master's data pair takes the data line's high level on its base while its collector sits at the master's low level, so its forward bias is the master's common drop plus its swing less 15 mV. Moving common drop between master and slave gains about 10 mV at most, and the master hold pair stays above 0.3 V. While the excess of forward bias over the swing is 50 to 80 mV, a 250 mV floor at every corner and 0.3 V at typ cannot both be met. The edge flag's loads are sized for 200 mV to hold its own forward bias, so its output is under the floor at every corner. Unmet: the forward bias is 0.338 V at typ and 0.382 V at fast, and the smallest swing is under 250 mV at slow and slow_cold. The rows latch_swing_min, latch_swing_max and latch_vbc_max stand in signoff/pending with these figures.
+
+### Forward bias in excess of the swing at a clock toggle
+
+At a clock crossing both outputs of a demux2 latch dip together by 70 to 90 mV and then overshoot VCC by up to 30 mV (swing bench deck, typ, demux stage 1 early master). The clock pair's collectors swing 220 mV and their common emitter dips with the crossing, so each toggle draws charge from the loads and returns it. The settled excess of forward bias over the swing is about 60 mV at typ and 70 mV at fast, and a 1 ps maximum step gives the same peaks as 2 ps (0.384 against 0.386 V). A 50 uA bleed on both collector nodes of every demux2 clock pair raised the swing from 264 to 284 mV and the forward bias from 0.386 to 0.408 V, so the excess stayed at about 0.12 V and the bleed was not kept. Not fixed.
+
+### Level shifter too slow
+
+The first level shifter had a 120 uA tail and two inverters and took 172 to 221 ps at typ, because an sg13_lv fanout-of-four delay in this kit is about 64 ps. It now has a 0.7 mA tail and one output inverter, with crossed pair inputs for polarity, and a 75 fF cap_cmim across the upper divider resistor so that edges reach the pair's gates at nearly full swing. Its PMOS mirror was doubled to 16 um because the 8 um diode dropped 0.75 V at VDD = 1.14 V and left the pair in triode at the slow corner. Delay is now 69 to 88 ps at typ and at most 118 ps at slow.
+
+### Long flag wires
+
+With the samplers in natural order along the data line, the wires from sampler 0 to flag 7 and from buffer 7 to flag 0 were about 300 um, and sampler 0's clock-to-Q grew to 27 to 34 ps. The bank places the samplers in the order 0 7 1 6 2 5 3 4 from the left end, so every sampler is within 80 um of both ring neighbours.
+
+## Edge flag
+
+### Every edge flag sets when flag_clr falls at the slow corner
+
+In the lane at slow (ss, wcs, VCC 2.375 V, VDD 1.14 V, 100 °C), all eight flags read cleared while flag_clr was high and all eight read set within 0.5 ns after it fell, so the lane had no edge centre and stopped. The sticky stage steered its tail with a three-input emitter-coupled OR of the master output mp, the flag output FP and a reference from a VCC divider. At slow the cleared FP spanned 2.151 to 2.231 V and mp's no-edge level reached 2.286 V against a reference of 2.211 to 2.226 V, so one flag with equal inputs set 0.25 ns after flag_clr fell. The flag now decides differentially throughout. The held master output passes to an edge pulse only while the flag's clock is high, and the pulse drives an edge pair that steers the sticky stage's tail through a cascode into FN on an edge and into the cross-coupled hold pair otherwise. The one-flag bench (`python3 -m snorx.flag`) gives no false set, missed set, lost hold or failed clear at typ, slow, slow_cold and fast, and the smallest distance of a decision node from its threshold is 88.8, 61.7, 71.6 and 109.9 mV. A lane run at slow with this flag is not recorded here.
+
+### Edge flag that lost or gained its state
+
+In the first flag, when CLR fell, the clear switch's NMOS drain floated up to 1.68 V and the held state collapsed, which a 150 uA rppd bleed and a clear switch driven one inverter later held. A cleared flag then drifted toward set, because the sticky stage's threshold reference was kicked by about 70 mV each clock, which a 216 fF cap_cmim and Nx = 2 devices stopped. Both fixes went with the single-ended stage. In the differential flag the clear switch's drain floated again and is held by a trickle from NBIAS (see the bleed entry below), and the switch drives are NANDs that overlap at both ends of the clear pulse.
+
+### Flags blind for the whole of flag_clr
+
+The clear steered the flag's tail to a clear branch for as long as CLR was high, so every edge sampled during the 776 ps of flag_clr was lost, 8 of every 128 UI. The flag is now set-dominant. Only the rising edge of CLR makes a clear pulse (three inverters and a NAND), and the clear branch is a second edge pair whose edge side still sets the flag, so an edge sampled after the pulse survives the rest of flag_clr. The one-flag bench measures the blind window, from the rise of flag_clr to the sample time after which every edge leaves the flag set, as 212 ps at typ, 309 ps at slow, 333 ps at slow_cold and 139 ps at fast. Near the end of the pulse the outcome is not monotonic, because the edge pulse ends while both switches share the tail, so the window runs to the last lost edge. The blocks bench measures the window at its corner and passes it to the model as t_blind.
+
+### Clear pulse too weak to clear
+
+In the first pulse generator the pulse inverter drove the switch NAND, the NOR and a delay inverter together, and the pulse reached only 0.68 V for about 100 ps at typ. The flag stayed set through every flag_clr (one failed clear and 36 false sets in the first typ run). The NAND and the inverters were resized so that the pulse reaches the rail.
+
+### Tail left open at the end of the clear pulse
+
+The flag and clear switches were first driven by skewed inverters meant to overlap. The switches' sources sit near 0.4 V, so a switch conducts only above about 0.85 V of gate, and at the end of the pulse both were off for about 30 ps. The tail's drain fell to 0.1 V, and when the flag switch closed the surge brought the held clear state to 39 mV from its threshold (typ). The two drives are now NANDs that each wait for the other switch to be on before turning their own off, and the held state then stays 164 mV or more from the threshold through the same clear.
+
+### Clear switch only half on at slow
+
+At slow the three-stage pulse ends before the clear drive has fully risen, so the clear gate peaks at 0.86 V, the run gate falls only to 0.64 V and the tail's drain drops to 75 mV while both switches share the current. The flag is still cleared at every corner, and the held state stays 61.7 mV or more from its threshold at slow. Five delay stages kept the run switch off for 260 ps at slow, but the blind window grew past 470 ps and a delay-stage output reached 1.355 V at fast, so three stages were kept.
+
+### Bleed on the clear pair acted as a standing clear
+
+A 120 uA bleed on the clear pair's emitters flowed through the pair into FP whenever the flag was not being cleared. It enlarged the cleared swing, and the hold pair and the clear cascode reached 0.35 V of forward bias at typ and 0.395 V at fast. Without it the clear switch's drain floated up to 1.5 to 1.8 V, 1.79 V from its gate at fast. A 50 uA trickle from NBIAS now holds that node near 1.0 V at a cost of about 12 mV on FP.
+
+### Flag latch swings over the forward-bias limit
+
+On the shared bias the flag's master swung 316 mV at typ and 352 mV at fast, and its data pair reached 0.38 V of forward bias at fast. The XOR, master and edge-pulse loads were cut to about 240 mV of swing and the flag's loads to 200 mV, and the largest forward bias in the flag is now 0.291 V at fast.
+
+### CMOS nodes kicked beyond the supplies
+
+The switch drives kicked each other through their gate capacitance, and the stack node of the run NAND, whose inputs both rest low, drifted to -0.2 V. At fast (VDD 1.26 V) a terminal pair reached 1.45 V against the 1.32 V limit, and each fix moved the worst pair to the next node. Slower pull-ups in the two drives, a weak keeper on the stack node, cap_cmim of 20 fF on the run gate and 10 fF on the clear gate, and resized delay stages bring the worst pair to 1.319 V at fast (one-flag deck by hand with the sign-off models).
+
+### Edge sampled at the end of the clear pulse set weakly
+
+The one-flag bench first sampled its edge inside flag_clr 3.5 UI after the rise, which at slow is the end of the clear pulse itself. The flag set, but one UI later it stood only 53 mV from its threshold. The case now samples 5.5 UI after the rise, and the blind-window sweep covers the end of the pulse.
+
+### Blind-window sweep that read uncleared trials as surviving edges
+
+With the switch-gate capacitors added, the clear drive rose more slowly, and flag_clr stayed low only about 100 ps between sweep trials. At slow_cold the delay chain had not re-armed the pulse NAND by the next rise, so no clear pulse was made after the first trial and every later edge read as surviving (a false window of 6 ps at slow_cold and 30 ps at typ). The sweep now leaves flag_clr low about 390 ps between trials, and it fails unless the flag reads cleared at some time inside every trial's pulse.
+
+### One-flag operating point under KLU
+
+With `.option klu` the one-flag deck's operating point stopped in a singular matrix at the level shifter and recovered only through gmin stepping, which the bench treats as a failure. The deck uses the default solver.
+
+## Lane
+
+### Lane operating point that does not converge
+
+With every block on transistors, the lane's operating point failed in gmin stepping, source stepping and ngspice's transient fallback, also with node sets on the edge flags' clear inverters and looser tolerances. Eight samplers and eight sticky flags fed from a balanced idle input leave many balanced latches, and the self-heating nodes of the HBTs reported NaN during the iterations. The lane now powers up from zero with `uic`. VCC and VDD ramp up in 200 ps, every bench source sits on the supply node that it follows, so it ramps with it, and rst_n is released at 0.6 ns, well inside the 1 ns of idle.
+
+### Block runs that started on a ringing bias
+
+The blocks bench's first transient deck powered up from zero like the lane. With the bandgap bias NBIAS rang for about 7 ns (0.27 V at 0.2 ns, 0.80 V at 2.3 ns, 0.65 V at 4.1 ns), the LA outputs' common mode moved by up to 160 mV with it, and no stage fit came under 2.5 % rms (hand deck, 16 ns at 1 ps maximum step, typ). The steps deck now starts from its operating point with DC supplies, so the bias has settled at t = 0 (NBIAS 0.6912 to 0.6923 V to 4 ns).
+
+### No operating point with the LA balanced and the bank attached
+
+With the LA's input at zero the sampler bank's holding latches sit balanced, and the operating point failed in every stepping method and then hung in ngspice's transient fallback, with KLU and with the default solver. The same deck without the bank converged at once. The steps deck holds its input at -40 mVppd (open circuit) until the first step, with node sets on every Q and on the LA output, and converges in dynamic gmin stepping under KLU. The `.noise` run is taken 2 mV off balance (open circuit) with the phases held low so that every master tracks.
+
+### Lane transient aborted while the bias was still rising (open)
+
+The first lane run at typ on the logic's codes stopped at 2.558 ns with "Timestep too small" at the first LA stage's input pair, after singular-matrix warnings at the uic start. VCC current rose from 66 mA at 0.1 ns to 279 mA at 2.5 ns, and the LA output swing grew from 285 to 415 mV during the strong packet, so the CML tails were still rising when the packets arrived. Starting the lane from an operating point instead failed in gmin and source stepping with singular matrices in the edge flags. The lane needs a bias that settles within its 1 ns of idle, which the loop-free reference now gives. A lane run on that reference is not recorded here.
+
+## Model
+
+### OpenBLAS threads spin after scipy's expm
+
+`scipy.signal.cont2discrete` calls `scipy.linalg.expm`, which wakes OpenBLAS worker threads that then spin. A 14 ms call cost 0.34 s of process CPU time, and a 400-word run read 12 us of CPU a bit against 5 us of wall time (nominal parameters). The stage discretisation takes its matrix exponential from a small scaling-and-squaring Taylor series in `snorx.model.expm`, within 4e-15 of `cont2discrete(method="foh")`. A bench that times the model should still export OPENBLAS_NUM_THREADS=1.
+
+### Cost of a bit set by libm tanh and numba's division check
+
+With `math.tanh` in the stage recursion the LA alone cost 75 ns a point, 3.6 us a bit at 16 points a UI and three stages, and loops holding a division did not vectorise because numba checks every division for zero by default. tanh now comes from the ninth Lambert convergent with the double-angle rule folded into one quotient (4e-15 from libm), the kernels use `error_model="numpy"`, and the limiter runs in its own loop over a slice. The link costs about 1.6 us a bit in a burst and 0.6 us in idle, and the 10,000-burst run with the logic reference about 2 us a bit (nominal parameters, shared 8-core machine).
+
+### Burst added to the link mid-block was missed
+
+The link fills its LA input 16 words ahead, so a burst scheduled after the block was filled entered only at the next refill, and acquisition read 135 ns mean instead of 87 ns. `WordLink.add` now adds the new burst's pulses into the filled block from the LA's progress on, and the NumPy reference test schedules a burst that starts inside a filled block.
+
+## Logic
+
+### Idle noise read as a burst
+
+With the residual offset at 2.5 to 3 sigma of the 0.5 mV input noise the samplers flip a few times a word, and each flip sets two adjacent flags, which the detector took as a cluster. Idle words at 3 sigma were declared a burst in 9,908 of 10,000 words, and since fewer than a quarter of the words were flag-free the quiet words that end a burst never came, so dac_code stayed frozen. A calibration from a raw offset 10 LSB above zero never reached ready (model with the logic reference, nominal parameters, seed 31). A word whose 128 data bits hold 16 or fewer ones, or 16 or fewer zeros, now counts as quiet, starts no burst and counts toward a burst's end. The same sweep then declares no burst word at any residual from 0 to 5 sigma, and every calibration completes.
+
+### Pick ties on an edge tail
+
+Counting a burst as acquired only when its data phase lies within one step (12.12 ps) of the eye centre, the 10,000-burst run read acquired_pct 99.82 against 99.9, with 18 bursts 1.007 to 1.05 steps off and acquire_p999_ns at 400 (nominal parameters, seed 1). The eye-centre truth agrees with the zero crossings of the link's own LA output within 0.24 ps from 40 to 600 mVppd. For a strong burst the outer flag's rate per word rises from 0.1 to 1 while the edge centre moves only 0.1 step, so a 4-word count reads such a tail as a full flag, the counts of three adjacent flags tie, ties-up picks the phase 0.9 step away, and the frequency offset carries it past one step by 400 ns. The fix is a second look. The 4-word window's counts seed a tally that adds each following word's flags up to 16 words, and once the walk is locked the tally's pick, taken once with the same exact arithmetic, re-targets the walk when it lies one step from the target. Replays of the seed-1 flags through the logic reference:
+
+| rule | acquired_pct | mean error (steps) | worst error (steps) | acquire_p999_ns |
+|---|---|---|---|---|
+| 4-word window only | 99.82 | +0.255 | 1.051 | 400 |
+| second look, 8 words | 99.90 | +0.238 | 1.051 | 400 |
+| second look, 12 words | 99.95 | +0.231 | 1.051 | 259 |
+| second look, 16 words | 99.96 | +0.225 | 1.027 | 268 |
+
+A look repeated every 16 words while locked read 99.98 % but moved phase_sel 108 times against 33 on a 40 ps dual-Dirac payload, so it was not kept. The misses left are ties that stay full over 16 words and no-guard bursts within one step of a locked burst, for which no search starts.
+
+### Second pick that did not synthesise
+
+The second look's 16-word tally first fed a five-bit phase_pick. Its exact squared sign tests (2a² against b², operands of 7 and 8 bits) kept Yosys's ABC busy for over seven CPU minutes in the whole design, against 18 s without it, and narrowing the squares did not help. The tally is now cut to three bits (tally >> 2) into the same pick as the first look, in the RTL and the Python reference alike. Synthesis takes 47 CPU s with no latch, the cocotb bench passes its 39 cases and the ties-down fault still fails 21 of them. The model's 10,000-burst run on nominal parameters reads 99.93 %, against 99.96 % with the five-bit tally.
+
+### Phase flicker on a wide-edged payload
+
+The first restart rule compared the 4-word window's rounded pick with the held phase. A payload with 40 ps dual-Dirac jitter puts the edge centre on a rounding boundary (centre 3.0, pick 7 or 0), so the search restarted 4 times and walked twice between phases 7 and 0 in 56 words. A restart now needs the window's centroid to imply a phase one step or more from the held one, by an exact sign test against the directions of positions phase - 5 and phase - 3, in two words running. The same payload then stayed locked on phase 7 for all 60 words after the walk (logic reference on the model, nominal parameters, 3 ps RJ, seed 31).
+
+### Wide-edged payload beyond 44 ps
+
+With 50 ps of dual-Dirac payload jitter the two edge groups lie close to half a UI apart, the centroid loses its direction and the search can pick the opposite phase. The frozen-DAC case (weak_payload_frozen_dac) therefore uses 44 ps, where the eye is still open.
+
+### Time-out case that could not time out
+
+The directed case switched from one flag to two opposite flags (1 and 5), which have no centroid, so no search restarted and no time-out followed. The case now moves the centre for two words first, which restarts the search, and then sends the opposite flags until the 16-word time-out.
+
+### Plain testbench left every register unknown
+
+rst_n was declared with an initial value of 0, so no negedge reached the asynchronous resets and every register stayed x in Icarus. rst_n now starts unknown and is driven low at time 0.
+
+### Simulator workarounds in the logic bench
+
+Icarus 13 rejects output arguments of a function, so centre_away.sv computes its two sides with functions that return one value each. `cocotb_tools.runner` sets the simulator's PYTHONPATH to the caller's sys.path and ignores a PYTHONPATH in extra_env, so logic_bench.py puts the project and tests/logic on sys.path before it calls the runner.
