@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane plots test pytest signoff pending clean
+.PHONY: all setup build lane plots test pytest signoff pending clean bench-times crossed
 
 all: build
 
@@ -36,5 +36,25 @@ test: pytest signoff pending
 clean:
 	rm -rf build spec
 
+# drawn from the typ runs of the lane and blocks benches; no simulation is run here
+LANE_RUN ?= build/signoff/snorx.sim.lane/spec/lane/typ
+BLOCKS_RUN ?= build/signoff/snorx.sim.blocks/spec/blocks/typ
+
 plots: setup
 	$(PYTHON) -m snorx.channel build/channel.sp --plot docs/img/channel_loss.png
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.plots --lane $(LANE_RUN) --blocks $(BLOCKS_RUN) --out docs/img
+
+# each bench of the sign-off configuration once at typ, with its CPU time; failures are recorded too
+bench-times: build
+	@mkdir -p build/bench-times
+	@: > build/bench-times/typ.txt
+	@for bench in $$(awk '/^\[/ {inbench = ($$0 == "[[bench]]")} inbench && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); print}' signoff/snorx.toml); do \
+		OPENBLAS_NUM_THREADS=1 /usr/bin/time -a -o build/bench-times/typ.txt -f "$$bench typ %U s user %S s system %e s wall exit %x" \
+			signoff sim signoff/snorx.toml $$bench --corner typ > build/bench-times/$$bench.typ.log 2>&1 || true; \
+	done
+	@cat build/bench-times/typ.txt
+
+# each block's shortest bench at the corners that cross the locked ones; run outside CI
+CROSSED := slow_cold,fast_hot_low,slow_dev_fast_pass,fast_dev_slow_pass
+crossed: build
+	@for bench in rl flag swing offset; do signoff sim -j 2 benches/crossed.toml $$bench --corner $(CROSSED) || exit 1; done

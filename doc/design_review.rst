@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The plan's run times left out the lane's repeated block runs, the faults and the drawn bank's checks.
      - medium
      - Lean block measurements, bursts that stop at 400 ns, and second-order stage recursions in the model.
-     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us, and the bench-times make target times each bench. The lane and blocks benches still exceed their run-time budgets, and their times are not yet recorded.
+     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us, and the bench-times make target times each bench. The benches still exceed their budgets: the lane about 26 CPU minutes a corner against 6, the blocks bench about 5 against 3, offset about 10 for 20 samples against 4, and the one-flag bench about 2.5 (``signoff/pending``, bench_budgets).
    * - S1
      - A clean burst with little jitter puts every edge between the same two samples, so exactly one flag is set and a rule that needs two or more flags calls it idle.
      - high
@@ -116,7 +116,7 @@ The first transistor lane was reviewed as built. The reviewers read every netlis
      - The sticky stage of the edge flag compares single-ended nodes with a VCC divider. At slow the cleared FP lies between 2.151 and 2.231 V and the no-edge level of mp reaches 2.286 V, while the divider gives 2.211 to 2.226 V. With equal inputs the flag sets 0.25 ns after flag_clr falls, so every flag of the slow lane reads set and the lane gives no figure.
      - high
      - Set and hold are decided differentially, or against a replica of the same load and tail, with at least 50 mV between every decision node and its threshold at every corner.
-     - Partly. ``spice/edge_flag.sp`` decides differentially throughout. The edge pulse is gated by the flag's clock into an edge pair under the sticky stage, and a cross-coupled pair holds the state. The one-flag bench ``flag`` (``python3 -m snorx.flag``) runs at every corner under the rows flag_false_sets, flag_missed_sets, flag_hold_lost and flag_clear_failed (at most 0) and flag_margin (at least 50 mV). Missing: a lane run at slow, whose row stays in ``signoff/pending`` until the sampler bank is drawn.
+     - ``spice/edge_flag.sp`` decides differentially throughout. The edge pulse is gated by the flag's clock into an edge pair under the sticky stage, and a cross-coupled pair holds the state. The one-flag bench ``flag`` (``python3 -m snorx.flag``) runs at every corner under the rows flag_false_sets, flag_missed_sets, flag_hold_lost and flag_clear_failed (at most 0) and flag_margin (at least 50 mV). The lane on the logic's codes carries the weak packet with no error in 96 bits at slow, as at the other corners (bench ``lane``), and its transistor flags after the weak preamble are printed beside the model's.
    * - L2
      - Each block mirrors its tails from its own rppd on VDD. Latch swings move by -20 % to +18 % over the corners, demux2 reaches 0.40 V of base-collector forward bias at fast against 0.3 V, and div2 and demux2 swing only 210 to 225 mV at slow and slow_cold against 250 mV.
      - high

@@ -3,6 +3,7 @@ module burst_detect (
   input  logic            rst_n,
   input  logic [7:0]      flags,
   input  logic [7:0]      ones,
+  input  logic [2:0]      data_phase,
   input  logic [2:0]      hold_words,
   input  logic [3:0]      quiet_words,
   output logic            in_burst,
@@ -21,6 +22,7 @@ module burst_detect (
 
   // this word's cluster and centre
   logic            cluster;
+  logic            word_valid;
   logic [2:0]      word_phase;
   logic [7:0][2:0] word_counts;
 
@@ -38,7 +40,7 @@ module burst_detect (
 
   phase_pick u_word_pick (
     .counts (word_counts),
-    .valid  (),
+    .valid  (word_valid),
     .phase  (word_phase)
   );
 
@@ -54,6 +56,26 @@ module burst_detect (
   logic one_sided;
 
   assign one_sided = ones <= ONE_SIDED || ones >= 8'd128 - ONE_SIDED;
+
+  // A data sampler that sits on the edges of a weak burst reads the offset, so its word looks idle.
+  // A wide cluster opposite the data phase that holds for seven words starts the burst all the same.
+  logic [3:0] flag_total;
+  logic [3:0] rises;
+  logic [2:0] opposite;
+  logic       on_edge;
+
+  always_comb begin
+    flag_total = '0;
+    rises      = '0;
+    for (int k = 0; k < 8; k++) begin
+      flag_total += 4'(flags[k]);
+      rises      += 4'(flags[k] && !flags[(k + 7) % 8]);
+    end
+  end
+
+  assign opposite = word_phase - data_phase;
+  assign on_edge  = cluster && word_valid && flag_total >= 4'd3 && rises == 4'd1
+                 && (opposite == 3'd3 || opposite == 3'd4 || opposite == 3'd5);
 
   // centre held within one step of the run's first word
   logic [2:0] distance;
@@ -75,7 +97,7 @@ module burst_detect (
     if (flags == 8'h00 || flags == 8'hff || one_sided) quiet_d = (quiet_q == 4'd15) ? quiet_q : quiet_q + 4'd1;
 
     if (in_burst_q) in_burst_d = quiet_d < quiet_words;
-    else            in_burst_d = cluster && run_d >= hold_words && !one_sided;
+    else            in_burst_d = cluster && run_d >= hold_words && (!one_sided || (run_d == 3'd7 && on_edge));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

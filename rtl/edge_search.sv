@@ -11,6 +11,7 @@ module edge_search (
   input  logic            force_phase_en,
   input  logic [2:0]      force_phase,
   output logic [7:0]      phase_sel,
+  output logic [2:0]      data_phase,
   output logic [2:0]      target,
   output logic            locked,
   output logic            search_timeout
@@ -199,6 +200,7 @@ module edge_search (
   end
 
   assign phase_sel      = phase_sel_q;
+  assign data_phase     = position_q[3:1];
   assign target         = target_q;
   assign locked         = state_q == LOCKED;
   assign search_timeout = timeout_q;

@@ -26,6 +26,7 @@ module snorx_logic (
   logic        window_valid;
   logic [2:0]  window_phase;
   logic [2:0]  target;
+  logic [2:0]  data_phase;
   logic [5:0]  good_code;
   logic [7:0]  word_errors;
   logic [15:0] error_count;
@@ -69,6 +70,7 @@ module snorx_logic (
     .rst_n         (rst_sync_n),
     .flags         (flags),
     .ones          (ones),
+    .data_phase    (data_phase),
     .hold_words    (hold_words),
     .quiet_words   (quiet_words),
     .in_burst      (in_burst),
@@ -92,6 +94,7 @@ module snorx_logic (
     .force_phase_en (force_phase_en),
     .force_phase    (force_phase),
     .phase_sel      (phase_sel),
+    .data_phase     (data_phase),
     .target         (target),
     .locked         (locked),
     .search_timeout (search_timeout)

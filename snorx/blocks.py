@@ -13,7 +13,7 @@ ROOT = corner.ROOT
 
 # step and sweep stimulus at the pads, no channel
 START_VPPD = 0.04
-T_SETTLE = 0.2e-9
+T_SETTLE = 2e-9
 STEP_VPPD = (0.004, 0.04, 0.6)
 STEP_HOLD = 0.25e-9
 STEP_EDGE = 15e-12
@@ -241,8 +241,8 @@ def steps_deck(header, netlist, ports, vdd, max_step):
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "la.sp"}"',
         "",
-        "vcc vcc 0 {vcc}",
-        "vdd vdd 0 {vdd}",
+        f"vcc vcc 0 pwl(0 0 {corner.SUPPLY_RAMP * 1e12:g}p {{vcc}})",
+        f"vdd vdd 0 pwl(0 0 {corner.SUPPLY_RAMP * 1e12:g}p {{vdd}})",
         *bias,
         "",
         "* tia model, no channel",
@@ -256,15 +256,13 @@ def steps_deck(header, netlist, ports, vdd, max_step):
         "* receiver front",
         *front_lines(ports, nets, codes),
         "",
-        # the run starts from its operating point, so the bias has settled before the first step; the input
-        # is held low and the latches and the LA output are given node sets, to make that point converge
-        *[f".nodeset v(q{k}p)={{vcc}} v(q{k}n)={{vcc-0.3}}" for k in range(8)],
-        ".nodeset v(dlp)={vcc-0.3} v(dln)={vcc-0.05}",
+        # the run powers up from zero like the lane, because the operating point of the bank's balanced
+        # latches fails at the slow and fast corners; the bias settles within 1 ns, before the first step
         ".option noinit klu",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"tran 5p {(t_sweep[1] + 0.2e-9) * 1e12:.1f}p 0 {max_step * 1e12:g}p",
+        f"tran 5p {(t_sweep[1] + 0.2e-9) * 1e12:.1f}p 0 {max_step * 1e12:g}p uic",
         "write steps.raw " + " ".join(saved),
         ".endc",
         ".end",

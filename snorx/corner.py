@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+# OpenBLAS worker threads spin between calls and are charged to the bench, so it runs on one
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import numpy as np
 
 from snorx import channel, measure, prbs, raw
@@ -215,7 +218,9 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
     saved = " ".join(f"v({name})" for name in SIGNALS) + " v(xlane.dlp) v(xlane.dln)"
     lines += [
         "",
-        ".option noinit klu",
+        # gear integration, because trapezoidal steps drove a level shifter's self-heating node to NaN at the
+        # slow corner ("Timestep too small" at 2.56 ns)
+        ".option noinit klu method=gear",
         ".control",
         "set num_threads=1",
         "set filetype=binary",

@@ -129,6 +129,22 @@ CLUSTER = [is_cluster(flags) for flags in range(1 << PHASES)]
 WORD_PICK = [pick_phase_code(flag_counts(flags)) if flags else None for flags in range(1 << PHASES)]
 
 
+def on_edge(flags, phase):
+    """True when three to five adjacent flags with no gap lie opposite `phase`, within one step.
+
+    A sampler on the edges of a weak burst reads the offset rather than the data, so its word sits
+    at one level although the line is busy.
+    """
+    return EDGE_WIDE[flags] and WORD_PICK[flags] is not None and (WORD_PICK[flags] - phase) % PHASES in (3, 4, 5)
+
+
+def rises(flags):
+    return sum(1 for k in range(PHASES) if (flags >> k) & 1 and not (flags >> (k - 1) % PHASES) & 1)
+
+
+EDGE_WIDE = [CLUSTER[flags] and flags.bit_count() >= 3 and rises(flags) == 1 for flags in range(1 << PHASES)]
+
+
 def near(a, b):
     return (a - b) % PHASES in (0, 1, PHASES - 1)
 
@@ -290,7 +306,9 @@ class Logic:
         if self.in_burst:
             in_burst = quiet < self.quiet_words
         else:
-            in_burst = valid and run >= self.hold_words and not one_sided
+            # a full run keeps idle noise near the data sampler from starting a burst
+            on_data = run == 7 and on_edge(s, self.position >> 1)
+            in_burst = valid and run >= self.hold_words and (not one_sided or on_data)
         burst_start = in_burst and not self.in_burst
         window = (s,) + self.window
         window_pick = pick_window(window)

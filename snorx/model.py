@@ -351,27 +351,40 @@ def statistical_eye(h, main, v_noise_rms, phase_step, t_rj_rms=0.0, t_dj_pp=0.0,
     """
     h = np.asarray(h, dtype=float)
     n_phases = h.shape[0]
-    h_main = h[:, main]
-    h_isi = np.delete(h, main, axis=1)
-    v_max = np.abs(h_main).max() + np.abs(h_isi).sum(axis=1).max() + 10 * v_noise_rms + 1e-12
+    v_max = 2 * np.abs(h).sum(axis=1).max() + 10 * v_noise_rms + 1e-12
     v = np.linspace(-v_max, v_max, bins)
     dv = v[1] - v[0]
 
-    # conditional cdf of a one at each phase
-    cdf_one = np.empty((n_phases, bins))
-    for i in range(n_phases):
-        pdf = isi_pdf(h_isi[i], v)
-        if v_noise_rms > 0:
-            kernel_v = np.arange(-int(8 * v_noise_rms / dv) - 1, int(8 * v_noise_rms / dv) + 2) * dv
-            kernel = np.exp(-0.5 * (kernel_v / v_noise_rms) ** 2)
-            pdf = np.convolve(pdf, kernel / kernel.sum(), mode="same")
-        cdf_isi = np.cumsum(pdf)
-        cdf_one[i] = np.interp(v - h_main[i], v, cdf_isi, left=0.0, right=1.0)
+    # a phase jittered past either end of the grid samples the neighbouring bit, whose main cursor is one
+    # column over, so the conditional cdf of a one is kept for the main cursor and its two neighbours
+    h_padded = np.pad(h, ((0, 0), (1, 1)))
+    cdf_one = {}
+    for wrap in (-1, 0, 1):
+        column = main + 1 + wrap
+        h_main = h_padded[:, column]
+        h_isi = np.delete(h_padded, column, axis=1)
+        cdf_one[wrap] = np.empty((n_phases, bins))
+        for i in range(n_phases):
+            pdf = isi_pdf(h_isi[i], v)
+            if v_noise_rms > 0:
+                kernel_v = np.arange(-int(8 * v_noise_rms / dv) - 1, int(8 * v_noise_rms / dv) + 2) * dv
+                kernel = np.exp(-0.5 * (kernel_v / v_noise_rms) ** 2)
+                pdf = np.convolve(pdf, kernel / kernel.sum(), mode="same")
+            cdf_isi = np.cumsum(pdf)
+            cdf_one[wrap][i] = np.interp(v - h_main[i], v, cdf_isi, left=0.0, right=1.0)
 
     # jitter moves the sampling phase
     offset, weights = jitter_weights(phase_step, t_rj_rms, t_dj_pp, n_phases)
     shifts = np.round(offset / phase_step).astype(int)
-    mixed = sum(w * np.roll(cdf_one, -s, axis=0) for w, s in zip(weights, shifts) if w > 0)
+    mixed = np.zeros((n_phases, bins))
+    for w, s in zip(weights, shifts):
+        if w <= 0:
+            continue
+        moved = np.arange(n_phases) + s
+        wraps, rows = np.floor_divide(moved, n_phases), moved % n_phases
+        for wrap in (-1, 0, 1):
+            chosen = wraps == wrap
+            mixed[chosen] += w * cdf_one[wrap][rows[chosen]]
 
     error_rate = np.array([np.interp(0.0, v, row) for row in mixed])
     inner = np.array([np.interp(ber, row, v) if row[0] < ber < row[-1] else 0.0 for row in mixed])
@@ -494,8 +507,9 @@ def add_bits(v_in, k_base, dt, bit_time, bit_level, table, t_table):
         x = (bit_time[n] + t_table) / dt - k_base
         i_first = int(math.ceil(x))
         row = int(round((i_first - x) * n_rows))
+        # a bit just after a grid point rounds to the next row, which is row 0 one point earlier
         if row == n_rows:
-            i_first += 1
+            i_first -= 1
             row = 0
         level = bit_level[n]
         j_first = max(0, -i_first)

@@ -99,6 +99,25 @@ def test_burst_locks_and_walks_through_overlapping_pairs():
     assert steps == [0x01, 0x81, 0xc0, 0x40]
 
 
+def run_one_sided(flags, words=14):
+    reference = Logic()
+    return [reference.step(flags, 0) for _ in range(words)]
+
+
+def test_weak_burst_on_the_data_sampler_starts_after_a_full_run():
+    # edges around sampler 0, the data phase after reset, so its data reads the offset only
+    outs = run_one_sided(0b11000011)
+    first = next(index for index, out in enumerate(outs) if out.in_burst)
+    assert first == 2 + 6
+    assert outs[-1].phase_sel == 1 << 4
+
+
+def test_one_sided_data_away_from_the_edges_stays_idle():
+    assert not any(out.in_burst for out in run_one_sided(0b00111100))
+    assert not any(out.in_burst for out in run_one_sided(0b11000010))
+    assert not any(out.in_burst for out in run_one_sided(0b00000011))
+
+
 def tail_then_settled(tail_words=6, words=40):
     return [0b00111000] * tail_words + [0b00011000] * (words - tail_words)
 
@@ -178,4 +197,12 @@ def test_rtl_matches_the_reference_on_random_words(tmp_path):
 def test_rtl_matches_the_reference_through_the_second_look(tmp_path):
     rng = random.Random(11)
     words = [(flags, rng.getrandbits(128)) for flags in tail_then_settled() + [0] * 12 + [0b00111000] * 40]
+    assert rtl.mismatches(words, tmp_path) == []
+
+
+def test_rtl_matches_the_reference_on_a_weak_burst_at_the_data_sampler(tmp_path):
+    rng = random.Random(13)
+    flags = [0] * 4 + [0b11000011] * 14 + [0b00000011] * 8 + [0b11000010] * 10 + [0b10000011] * 12
+    words = [(flag, 0 if index % 3 else (1 << 128) - 1) for index, flag in enumerate(flags)]
+    words += [(0b00011000, rng.getrandbits(128)) for _ in range(12)]
     assert rtl.mismatches(words, tmp_path) == []

@@ -124,6 +124,16 @@ def test_dual_dirac_jitter_narrows_the_eye_by_its_peak_to_peak():
     assert eye["eye_width"] == pytest.approx(20 * step)
 
 
+def test_jitter_past_the_grid_edge_samples_the_neighbouring_bit():
+    n_phases = 32
+    step = UI / n_phases
+    h = flat_cursors(n_phases, 10e-3)
+    eye = model.statistical_eye(h, 0, 0.5e-3, step, t_rj_rms=0.0, t_dj_pp=8 * step)
+    assert eye["ber"][0] == pytest.approx(0.25, abs=0.01)
+    assert eye["ber"][n_phases - 1] == pytest.approx(0.25, abs=0.01)
+    assert eye["ber"][n_phases // 2] < 1e-12
+
+
 def test_random_jitter_narrows_the_eye_by_about_fourteen_sigma():
     n_phases = 128
     step = UI / n_phases
@@ -157,6 +167,18 @@ def test_word_link_rejects_a_dac_code_out_of_range():
         link.word(1, 64)
 
 
+def test_a_bit_just_after_a_grid_point_lands_on_it():
+    dt = UI / model.POINTS_PER_UI
+    table, t_table = model.polyphase_table(NOMINAL, dt)
+    placed = []
+    for x in (100.0, 100.0 + 1e-6, 100.0 - 1e-6):
+        v = np.zeros(table.shape[1] + 200)
+        model.add_bits(v, 0, dt, np.array([x * dt - t_table]), np.ones(1), table, t_table)
+        placed.append(v)
+    assert np.abs(placed[1] - placed[0]).max() < 1e-3 * np.abs(placed[0]).max()
+    assert np.abs(placed[2] - placed[0]).max() < 1e-3 * np.abs(placed[0]).max()
+
+
 def reference_decisions(params, bursts, jitter, noise, offset, words):
     """The same link written plainly: pulses added bit by bit, lfilter and np.tanh, np.interp sampling."""
     dt = UI / model.POINTS_PER_UI
@@ -170,7 +192,7 @@ def reference_decisions(params, bursts, jitter, noise, offset, words):
             first = math.ceil(x)
             row = round((first - x) * rows)
             if row == rows:
-                first, row = first + 1, 0
+                first, row = first - 1, 0
             v[first:first + taps] += level * table[row][:n_points - first]
     v = v + offset
     for stage in params.la_stages:

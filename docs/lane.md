@@ -42,7 +42,7 @@ The model's acquisition run (`snorx.model.acquisition`) and payload run take the
 
 The lane bench measures the blocks as above, without the swing run and the 10,000 bursts. The logic reference (`snorx.logic.Logic`) then runs on the model's word stream (`snorx.model.WordLink`) from reset, with the measured nominal offset and a live DAC code. It calibrates on idle words, and then the lane's packet sequence arrives at the lane's phase to the bench clocks, except that the weak packet has a 4,800-bit preamble. Its payload is the lane's 96 PRBS7 bits and 24 more. The codes are those standing as the weak payload begins, and phase_sel must then select one phase. The RTL (`snorx.rtl.run`, Icarus) runs on the same words from reset, and the bench fails if it differs from the reference on any output of any word.
 
-The whole transistor lane then runs once with that phase and DAC code. Its own stimulus keeps the 16-bit preamble. The flags are read from the level shifters once the weak preamble has passed, and the model's flags for the same stimulus are printed beside them. They come from the model's sampler-input waveform sampled at the measured instants, between the fall of flag_clr and the time the flags are read, less the level shifters' delay.
+The whole transistor lane then runs once with that phase and DAC code. Its own stimulus keeps the 16-bit preamble. The flags are read from the level shifters once the weak preamble has passed, and the model's flags for the same stimulus are printed beside them. They come from the model's sampler-input waveform sampled at the measured instants, between the rise of flag_clr and the time the flags are read, less the level shifters' delay.
 
 ### Stimulus
 
@@ -55,11 +55,11 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 | weak packet phase | its bit boundaries lie 0.37 UI after those of the strong packet |
 | bench phases | eight 10.3125 GHz sines 45 degrees apart, common mode VCC - 0.3 V, 0.2 V amplitude a side open circuit, through 50 ohm a side |
 | rst_n | low until 0.6 ns, then a 50 ps edge to VDD through 100 ohm |
-| flag_clr | high until two UI after the weak packet reaches the LA, then low |
+| flag_clr | low from power-up, then one 776 ps pulse (one 1.289 GHz cycle) that rises two UI after the weak packet reaches the LA; the flags clear on its rising edge |
 | codes | phase_sel and dac_code from the logic on the model |
 | loads | each level-shifter output drives an sg13_lv inverter (1 um and 2 um) on a separate supply |
 
-The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 1 ps.
+The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 1 ps and integrates with gear, because trapezoidal steps stopped the slow corner's run on a self-heating node (see the design notes).
 
 ### Figures
 

@@ -60,6 +60,10 @@ At Nx = 2 a stage gave 4.6 dB, because the kit's emitter resistance (28.5/Nx ohm
 
 The LA's emitter nodes reach 1.7 V at the fast corner with overdrive. An rppd of 93 to 140 ohm sits between each pair and its NMOS tail, and with each stage's own mirror no drain exceeded 0.88 V. The tails now hang on the shared NBIAS at 2 um by 0.5 um per 100 uA and keep the same resistors. The drain voltage has not been measured again on the shared bias.
 
+### LA gain under the plan at slow (open)
+
+On the loop-free bias the LA's mid-band gain, as the blocks bench's `.noise` run refers it, is 36.2 at typ, 31.6 at slow_cold and 60.4 at fast, but 16.4 (24.3 dB) at slow, against the plan's 30 dB (blocks bench at all four corners). The stage fits give 2.58, 2.40 and 2.77 a stage at slow. The unit current is 88 uA at slow against 101 uA at typ, and at 100 °C the pairs' transconductance falls further. The eye width at the LA output still meets its row at slow (0.896 UI, la_eye bench), because 40 mVppd reaches the samplers limited, but the gain margin for the offset and noise budget is thinner than planned.
+
 ### Self-heating lowers the LA's low-frequency gain
 
 The blocks bench's `.noise` run, 0.96 mV off balance at the pads, read a gain from the pads to the LA output of 31.8 at 1 MHz, 39.4 at 100 MHz, 40.1 at 316 MHz and 37.6 at 3.16 GHz, while the DC sweep's slope at the null is 52.8 (typ). The VBIC self-heating network follows below some tens of MHz, so the DC transfer is not the one that data sees, and referring the output noise through the 1 MHz gain would overstate the input noise by a quarter. The output noise is referred through the run's largest (mid-band) gain, which gives 131 uV rms at the LA input at typ. The offset and the LSB still come from the DC sweeps.
@@ -205,6 +209,23 @@ With the switch-gate capacitors added, the clear drive rose more slowly, and fla
 
 With `.option klu` the one-flag deck's operating point stopped in a singular matrix at the level shifter and recovered only through gmin stepping, which the bench treats as a failure. The deck uses the default solver.
 
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at corners that cross the locked ones (`make crossed`, configuration `benches/crossed.toml`, schematic): slow_cold, fast devices and passives hot at low supplies (ff, bcs, 100 °C, VCC 2.375 V, VDD 1.14 V), slow transistors with fast passives (ss, hbt wcs, res and cap bcs, 27 °C, nominal supplies) and the reverse (ff, hbt bcs, res and cap wcs).
+
+| bench | slow_cold | fast, hot, low supply | slow transistors, fast passives | fast transistors, slow passives |
+|---|---|---|---|---|
+| rl, smallest return loss (dB) | 12.00 | 13.74 | 13.30 | 12.10 |
+| flag, false, missed, lost and failed checks | 0 | 0 | 0 | 0 |
+| flag, smallest margin (mV) | 71.6 | 97.8 | 99.4 | 107.9 |
+| flag, blind window (ps) | 333 | 164 | 321 | 127 |
+| offset, nominal devices, trimmed (mV) and code | 0.11, 32 | 0.12, 32 | 0.12, 32 | 0.09, 32 |
+| offset, DAC range (mV) and largest step (mV) | ±49.1, 2.01 | ±69.8, 3.23 | ±56.3, 2.30 | ±56.0, 2.56 |
+| swing, smallest and largest latch swing (mV) | 163, 240 | 161, 247 | 161, 241 | 200, 292 |
+| swing, largest base-collector forward bias (V) | 0.293 | 0.315 | 0.294 | 0.382 |
+
+The return loss, the edge flag and the calibration work at every crossing. The latch window fails there as it fails at the locked corners (see "Latch swing and forward bias over corners"): the edge flag's output stays under 250 mV everywhere, and the forward bias passes 0.3 V with fast transistors, most with slow passives (0.382 V), where the latch swings are also the largest (292 mV). The cause of that larger swing was not traced. No block failed in a way that the locked corners do not already show, so no crossed corner is kept as a row; the latch rows stay open in `signoff/pending`.
+
 ## Lane
 
 ### Lane operating point that does not converge
@@ -213,15 +234,23 @@ With every block on transistors, the lane's operating point failed in gmin stepp
 
 ### Block runs that started on a ringing bias
 
-The blocks bench's first transient deck powered up from zero like the lane. With the bandgap bias NBIAS rang for about 7 ns (0.27 V at 0.2 ns, 0.80 V at 2.3 ns, 0.65 V at 4.1 ns), the LA outputs' common mode moved by up to 160 mV with it, and no stage fit came under 2.5 % rms (hand deck, 16 ns at 1 ps maximum step, typ). The steps deck now starts from its operating point with DC supplies, so the bias has settled at t = 0 (NBIAS 0.6912 to 0.6923 V to 4 ns).
+The blocks bench's first transient deck powered up from zero like the lane. With the bandgap bias NBIAS rang for about 7 ns (0.27 V at 0.2 ns, 0.80 V at 2.3 ns, 0.65 V at 4.1 ns), the LA outputs' common mode moved by up to 160 mV with it, and no stage fit came under 2.5 % rms (hand deck, 16 ns at 1 ps maximum step, typ). The steps deck was then started from its operating point with DC supplies. That point failed at the slow and fast corners (singular matrices in the bank's holding latches before and during gmin stepping, and at fast every stepping method failed; blocks bench, `signoff sim signoff/snorx.toml blocks`). With the loop-free bias settling within 1 ns the steps deck powers up from zero with `uic` like the lane and holds its input until its first step at 2 ns, and the blocks bench then runs at typ, slow and fast.
 
 ### No operating point with the LA balanced and the bank attached
 
 With the LA's input at zero the sampler bank's holding latches sit balanced, and the operating point failed in every stepping method and then hung in ngspice's transient fallback, with KLU and with the default solver. The same deck without the bank converged at once. The steps deck holds its input at -40 mVppd (open circuit) until the first step, with node sets on every Q and on the LA output, and converges in dynamic gmin stepping under KLU. The `.noise` run is taken 2 mV off balance (open circuit) with the phases held low so that every master tracks.
 
-### Lane transient aborted while the bias was still rising (open)
+### Lane transient aborted while the bias was still rising
 
-The first lane run at typ on the logic's codes stopped at 2.558 ns with "Timestep too small" at the first LA stage's input pair, after singular-matrix warnings at the uic start. VCC current rose from 66 mA at 0.1 ns to 279 mA at 2.5 ns, and the LA output swing grew from 285 to 415 mV during the strong packet, so the CML tails were still rising when the packets arrived. Starting the lane from an operating point instead failed in gmin and source stepping with singular matrices in the edge flags. The lane needs a bias that settles within its 1 ns of idle, which the loop-free reference now gives. A lane run on that reference is not recorded here.
+The first lane run at typ on the logic's codes stopped at 2.558 ns with "Timestep too small" at the first LA stage's input pair, after singular-matrix warnings at the uic start. VCC current rose from 66 mA at 0.1 ns to 279 mA at 2.5 ns, and the LA output swing grew from 285 to 415 mV during the strong packet, so the CML tails were still rising when the packets arrived. Starting the lane from an operating point instead failed in gmin and source stepping with singular matrices in the edge flags. The loop-free bias settles within the lane's 1 ns of idle, and the typ and fast lanes on it ran through.
+
+### Lane at two maximum steps
+
+The lane on the logic's codes was run at typ with a 1 ps and a 2 ps maximum step (trapezoidal integration, the bias of the first lane on the logic's codes). The 152 decoded bits were identical, and the eye at the sampler input agreed within 0.04 ps in width and 0.09 % in height, inside the 1 ps and 2 % allowed. The 2 ps run cost more CPU, about 1,667 s against about 1,400 s for the transient, because it needed more iterations a time point, so the lane keeps 1 ps. The whole bench costs about 26 CPU minutes a corner against the 6 planned.
+
+### Level shifter's self-heating node driven to NaN at slow
+
+On the loop-free bias the lane at slow stopped at 2.558 ns and at slow_cold at 7.02 ns with "Timestep too small" at the input follower of flag 7's level shifter, after ngspice reported that the temperature limiting function received NaN (`signoff sim signoff/snorx.toml lane --corner slow,slow_cold`, trapezoidal integration, KLU). Nothing in the saved waveforms moved at that time. The same deck cut to 3.2 ns ran through with the default solver (257 CPU s) and with KLU and gear integration (191 CPU s), and failed again with KLU, trapezoidal integration and reltol 2e-3 (hand runs of the slow run's deck). The lane now integrates with gear.
 
 ## Model
 
@@ -236,6 +265,14 @@ With `math.tanh` in the stage recursion the LA alone cost 75 ns a point, 3.6 us 
 ### Burst added to the link mid-block was missed
 
 The link fills its LA input 16 words ahead, so a burst scheduled after the block was filled entered only at the next refill, and acquisition read 135 ns mean instead of 87 ns. `WordLink.add` now adds the new burst's pulses into the filled block from the LA's progress on, and the NumPy reference test schedules a burst that starts inside a filled block.
+
+### Bathtub that dipped at the crossings
+
+The statistical eye moved the sampling phase for jitter by rolling the phase grid, so a phase jittered past the end of the UI read the same bit's main cursor again instead of the neighbouring bit's. At the crossings the ±9 ps dual-Dirac samples should read the neighbouring bit half the time, an error rate near 0.25, but the bathtub showed about 2e-7 there (typ parameters of the blocks bench, 40 mVppd). The conditional distributions are now kept for the main cursor and its two neighbours, and a phase that wraps takes the neighbour's column. The bathtub reaches 0.25 at both crossings, and the eye width at 1e-12 (0.547 UI on nominal parameters) is unchanged, because the open region lies about 0.2 UI from the edge. A test holds a single-cursor pulse with ±4 steps of dual-Dirac jitter to 0.25 at both ends of the grid.
+
+### Pulse placed one step late on a grid point
+
+In the link's bit adder a bit lying within 1/256 of a grid point after it rounded its table row up to 128, and the kernel then moved the first tap one point later instead of one earlier, so that bit's pulse landed two points (12.12 ps) late. At a small frequency offset whole stretches of a burst shifted, about 1,300 bits at 0.18 ppm, and one burst of the 10,000 ended 1.9 steps off. The first tap now moves one point earlier. The test's plain NumPy reference carried the same line and was mended with it, and a new test places a bit exactly on a grid point and 1e-6 of a point either side.
 
 ## Logic
 
@@ -255,6 +292,14 @@ Counting a burst as acquired only when its data phase lies within one step (12.1
 | second look, 16 words | 99.96 | +0.225 | 1.027 | 268 |
 
 A look repeated every 16 words while locked read 99.98 % but moved phase_sel 108 times against 33 on a 40 ps dual-Dirac payload, so it was not kept. The misses left are ties that stay full over 16 words and no-guard bursts within one step of a locked burst, for which no search starts.
+
+### Weak burst on the data sampler read as idle
+
+On the parameters the blocks bench measured at typ and slow_cold the 10,000-burst run missed bursts by almost four steps (worst 3.98 and 4.00 steps, 99.33 and 99.50 % acquired), and no-guard bursts at slow_cold read 87.5 %. A 41 mVppd burst whose edges arrive on the held data sampler is split by the 5 mV offset into rising and falling edges about 21 ps apart, wider than the 18 ps dual-Dirac spread, and the corners' measured input noise (133 and 130 uV rms) cannot break that up. The data sampler then reads the offset's sign through every bit, the word counts as quiet under the idle rule above, and no burst is declared while a four-flag cluster stands in every word. A one-sided word now still starts a burst when its flags form a cluster of three to five adjacent flags with no gap, the cluster's pick lies within one step of the phase opposite the data phase, and the cluster has held for seven words. Looser forms of the rule let noise start false bursts at 3 sigma of residual offset (198, 14 and 1 idle words), so they were not kept. With the rule the worst error falls to 1.13 steps at typ and 1.11 at slow_cold and every no-guard shift is acquired.
+
+### Acquisition short of the row on the measured parameters (open)
+
+After the fixes above the model's 10,000-burst run reads 99.42 % at typ and 99.54 % at slow_cold on the measured parameters (99.93 % on nominal ones), against 99.9 %. Every remaining miss lies 1.00 to 1.13 steps from the eye centre, nearly all one phase above it with a positive frequency offset. In each, three adjacent flags are set in every word for the whole burst, so the 4-word pick and the 16-word second look both see exact ties and round up, about one step from the centre, and the 5 ppm drift carries the pick past 12.12 ps by 400 ns. The sticky flags saturate, so counting more words adds no information. Three recorded attempts (the second look, its three-bit form, the one-sided-burst rule) leave the row unmet.
 
 ### Second pick that did not synthesise
 
