@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -347,11 +346,9 @@ def functional(folder, header, netlist, vdd):
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m snorx.flag").parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run the bench through signoff", file=sys.stderr)
+        folder, header, netlist, vdd, vcc = corner.environment()
+    except corner.LaneError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         failures, margin = functional(folder, header, netlist, vdd)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -142,11 +141,9 @@ def run(folder, header, netlist, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run the bench through signoff", file=sys.stderr)
+        folder, header, netlist, vdd, _ = corner.environment()
+    except corner.LaneError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         run(folder, header, netlist, vdd)

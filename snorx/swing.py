@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -313,11 +312,9 @@ def measure(folder, header, netlist, vdd, vcc):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run the bench through signoff", file=sys.stderr)
+        folder, header, netlist, vdd, vcc = corner.environment()
+    except corner.LaneError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         result = measure(folder, header, netlist, vdd, vcc)
