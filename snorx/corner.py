@@ -164,7 +164,7 @@ def tia_source(points):
     ]
 
 
-def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_step=1e-12):
+def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_step=1e-12, method="trap"):
     times = timeline()
     starts, levels = tia_levels()
     points = pwl_points(starts, levels, TIA_EDGE_2080 / 0.6)
@@ -218,9 +218,7 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
     saved = " ".join(f"v({name})" for name in SIGNALS) + " v(xlane.dlp) v(xlane.dln)"
     lines += [
         "",
-        # gear integration, because trapezoidal steps drove a level shifter's self-heating node to NaN at the
-        # slow corner ("Timestep too small" at 2.56 ns)
-        ".option noinit klu method=gear",
+        f".option noinit klu method={method}",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -342,8 +340,20 @@ def lane(folder, header, netlist, vdd, vcc, max_step=MAX_STEP):
     print(f"dac_code = {dac_code}")
 
     # whole transistor lane on those codes
-    vectors = simulate(folder, "lane", deck(header, netlist, ladder, phase, dac_code, times["t_stop"], "lane.raw",
-                                            max_step))
+    # trapezoidal steps can drive an HBT's self-heating node to NaN at the slow corners, and gear steps
+    # crawl at fast, so a run that stops on its time step is run once more with gear
+    gear_rerun = 0
+    try:
+        vectors = simulate(folder, "lane", deck(header, netlist, ladder, phase, dac_code, times["t_stop"],
+                                                "lane.raw", max_step))
+    except LaneError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"note: {error}; the lane runs again with gear integration", file=sys.stderr)
+        gear_rerun = 1
+        vectors = simulate(folder, "lane_gear", deck(header, netlist, ladder, phase, dac_code, times["t_stop"],
+                                                     "lane_gear.raw", max_step, method="gear"))
+    print(f"gear_rerun = {gear_rerun}")
     t = vectors["time"]
     flags = read_flags(vectors, times["t_flags"], level)
     lanes = [vectors[f"v(d{k})"] for k in range(8)]
