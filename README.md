@@ -15,13 +15,25 @@ One bias block (`cml_bias`) feeds every CML tail. The SystemVerilog logic in `rt
 
 ## Results
 
-Every figure comes from the run named beside it. "Schematic" means the transistor netlists in `spice/` with estimated wire loads, and "model" means `snorx/model.py` with the block parameters that the blocks bench measured at that corner. No block is drawn yet, so no figure is extracted. The runs named here were made once before the last CI run, and the CI run (`make test`, which runs `signoff run` on every configuration) repeats each of them.
+Every figure comes from the run named beside it. "Schematic" means the transistor netlists in `spice/` with estimated wire loads, and "model" means `snorx/model.py` with the block parameters that the blocks bench measured at that corner. No block is drawn yet, so no figure is extracted. The `signoff sim` runs named in the tables below were made on the final netlists before the last `make test` run on a clean clone, which ran every bench again through `signoff run` and gave the same figures for every bench.
 
 ### Lane on transistors
 
 The lane uses the phase and offset codes that the logic (the RTL on Icarus, checked word for word against the Python reference) found on the model at the same corner.
 
-LANE_TABLE
+| figure | typ | slow | slow_cold | fast | limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors in the 40 mVppd packet after the 600 mVppd packet | 0 of 96 | 0 of 96 | 0 of 96 | 0 of 96 | 0 of at least 96 |
+| power from pad to demux output (W) | 0.615 | 0.478 | 0.481 | 0.759 | at most 1.3 at typ |
+| phase and DAC code from the logic on the model | 0, 32 | 0, 32 | 0, 32 | 0, 32 |  |
+| edge flags after the weak preamble, transistors | {3, 4} | {3, 4, 5} | {3, 4, 5} | {3, 4} |  |
+| the same, model | {3, 4} | {3, 4} | {3, 4} | {2, 3, 4} |  |
+| eye at the sampler input, transistors (UI, mV) | 0.935, 541 | 0.932, 326 | 0.933, 486 | 0.936, 628 |  |
+| the same, model | 0.940, 541 | 0.938, 351 | 0.939, 481 | 0.941, 627 |  |
+| model against transistors, width and height (%) | 0.56, 0.05 | 0.69, 7.70 | 0.61, 1.12 | 0.47, 0.22 | at most 20 |
+| run again with gear integration | no | yes | yes | no |  |
+
+All figures in this table are schematic, from the lane bench in the last `make test` run on a clean clone (`signoff run signoff/snorx.toml`, bench lane). At slow and slow_cold the trapezoidal run stopped on a collapsed time step in a self-heating node (at 2.56 and 7.02 ns), and the bench ran the lane again with gear integration, as `docs/lane.md` describes.
 
 Ninety-six bits with no error show that the lane carries data. They prove no low error rate, and ngspice's devices make no noise in a transient run. The sampler bank is not drawn, so the lane row, which asks for the extracted bank, stays open. The lane bench is described in `docs/lane.md`.
 
