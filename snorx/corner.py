@@ -340,20 +340,12 @@ def lane(folder, header, netlist, vdd, vcc, max_step=MAX_STEP):
     print(f"dac_code = {dac_code}")
 
     # whole transistor lane on those codes
-    # trapezoidal steps can drive an HBT's self-heating node to NaN at the slow corners, and gear steps
-    # crawl at fast, so a run that stops on its time step is run once more with gear
-    gear_rerun = 0
-    try:
-        vectors = simulate(folder, "lane", deck(header, netlist, ladder, phase, dac_code, times["t_stop"],
-                                                "lane.raw", max_step))
-    except LaneError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"note: {error}; the lane runs again with gear integration", file=sys.stderr)
-        gear_rerun = 1
-        vectors = simulate(folder, "lane_gear", deck(header, netlist, ladder, phase, dac_code, times["t_stop"],
-                                                     "lane_gear.raw", max_step, method="gear"))
-    print(f"gear_rerun = {gear_rerun}")
+    # trapezoidal steps drive an HBT's self-heating node to NaN at the ss corners, and gear steps crawl at
+    # ff, so the integration method follows the corner's MOS and HBT process
+    method = "gear" if os.environ.get("SIGNOFF_PROCESS") == "ss" else "trap"
+    print(f"gear_integration = {int(method == 'gear')}")
+    vectors = simulate(folder, "lane", deck(header, netlist, ladder, phase, dac_code, times["t_stop"], "lane.raw",
+                                            max_step, method))
     t = vectors["time"]
     flags = read_flags(vectors, times["t_flags"], level)
     lanes = [vectors[f"v(d{k})"] for k in range(8)]

@@ -31,9 +31,9 @@ The lane uses the phase and offset codes that the logic (the RTL on Icarus, chec
 | eye at the sampler input, transistors (UI, mV) | 0.935, 541 | 0.932, 326 | 0.933, 486 | 0.936, 628 |  |
 | the same, model | 0.940, 541 | 0.938, 351 | 0.939, 481 | 0.941, 627 |  |
 | model against transistors, width and height (%) | 0.56, 0.05 | 0.69, 7.70 | 0.61, 1.12 | 0.47, 0.22 | at most 20 |
-| run again with gear integration | no | yes | yes | no |  |
+| integration | trapezoidal | gear | gear | trapezoidal |  |
 
-All figures in this table are schematic, from the lane bench in the last `make test` run on a clean clone (`signoff run signoff/snorx.toml`, bench lane). At slow and slow_cold the trapezoidal run stopped on a collapsed time step in a self-heating node (at 2.56 and 7.02 ns), and the bench ran the lane again with gear integration, as `docs/lane.md` describes.
+All figures in this table are schematic, from the lane bench in the last `make test` run on a clean clone (`signoff run signoff/snorx.toml`, bench lane). In that run the lane at slow and slow_cold first ran with trapezoidal steps, which stopped on a collapsed time step in a self-heating node (at 2.56 and 7.02 ns), and then with gear integration, which gave the figures above. Because sign-off voids a run whose output carries an ngspice error, that run ended SIGNOFF FAIL on the lane rows at those two corners. The lane bench now integrates with gear at the ss corners and with trapezoidal steps elsewhere from the start (`docs/lane.md`), which is the same deck at each corner as the run that gave the figures.
 
 Ninety-six bits with no error show that the lane carries data. They prove no low error rate, and ngspice's devices make no noise in a transient run. The sampler bank is not drawn, so the lane row, which asks for the extracted bank, stays open. The lane bench is described in `docs/lane.md`.
 

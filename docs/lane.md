@@ -59,7 +59,7 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 | codes | phase_sel and dac_code from the logic on the model |
 | loads | each level-shifter output drives an sg13_lv inverter (1 um and 2 um) on a separate supply |
 
-The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 1 ps. It integrates with trapezoidal steps, and a run that stops with "Timestep too small" runs once more with gear, because trapezoidal steps drive a self-heating node to NaN at the slow corners and gear steps are far slower at fast (see the design notes). The bench prints `gear_rerun` as 1 when the second run was needed.
+The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 1 ps. It integrates with gear at the ss corners (slow and slow_cold) and with trapezoidal steps elsewhere, because trapezoidal steps drive a self-heating node to NaN at the ss corners and gear steps are far slower at fast (see the design notes). The bench prints `gear_integration` as 1 where gear was used.
 
 ### Figures
 

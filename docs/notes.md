@@ -250,7 +250,7 @@ The lane on the logic's codes was run at typ with a 1 ps and a 2 ps maximum step
 
 ### Level shifter's self-heating node driven to NaN at slow
 
-On the loop-free bias the lane at slow stopped at 2.558 ns and at slow_cold at 7.02 ns with "Timestep too small" at the input follower of flag 7's level shifter, after ngspice reported that the temperature limiting function received NaN (`signoff sim signoff/snorx.toml lane --corner slow,slow_cold`, trapezoidal integration, KLU). Nothing in the saved waveforms moved at that time. The same deck cut to 3.2 ns ran through with the default solver (257 CPU s) and with KLU and gear integration (191 CPU s), and failed again with KLU, trapezoidal integration and reltol 2e-3 (hand runs of the slow run's deck). With gear the whole lane then carried the weak packet with no error at slow and slow_cold, but at fast it had not finished after 43 CPU minutes, where the trapezoidal run takes about 22 (`signoff sim signoff/snorx.toml lane`). The lane therefore integrates with trapezoidal steps, and a run that stops on its time step is run once more with gear; the bench prints gear_rerun as 1 when that happened.
+On the loop-free bias the lane at slow stopped at 2.558 ns and at slow_cold at 7.02 ns with "Timestep too small" at the input follower of flag 7's level shifter, after ngspice reported that the temperature limiting function received NaN (`signoff sim signoff/snorx.toml lane --corner slow,slow_cold`, trapezoidal integration, KLU). Nothing in the saved waveforms moved at that time. The same deck cut to 3.2 ns ran through with the default solver (257 CPU s) and with KLU and gear integration (191 CPU s), and failed again with KLU, trapezoidal integration and reltol 2e-3 (hand runs of the slow run's deck). With gear the whole lane then carried the weak packet with no error at slow and slow_cold, but at fast it had not finished after 43 CPU minutes, where the trapezoidal run takes about 22 (`signoff sim signoff/snorx.toml lane`). A rerun with gear after a failed trapezoidal run gave the weak packet with no error at slow and slow_cold in a clean-clone `make test` run, but sign-off voided those runs, because the bench's output carried the first run's ngspice error. The lane now chooses its integration from the corner's process: gear at the ss corners, trapezoidal elsewhere.
 
 ## Model
 
