@@ -135,3 +135,15 @@ def test_singular_matrix_inside_a_completed_stepping_is_no_trouble():
     assert len(corner.trouble(failed)) == 1
     later = settled + "Warning: singular matrix:  check node x.s\n"
     assert len(corner.trouble(later)) == 1
+
+
+def test_deck_integrates_as_told_and_clears_the_flags_with_one_pulse():
+    assert ".option noinit klu method=trap" in corner.deck("h", "n", "l", 0, 32, 5e-9, "x.raw")
+    text = corner.deck("h", "n", "l", 0, 32, 5e-9, "x.raw", method="gear")
+    assert ".option noinit klu method=gear" in text
+    clear = next(line for line in text.split("\n") if line.startswith("vclr"))
+    points = clear[clear.index("pwl(") + 4:clear.rindex(")")].split()
+    times = [float(value.rstrip("p")) * 1e-12 for value in points[0::2]]
+    levels = points[1::2]
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert times[3] - times[1] == pytest.approx(8 * corner.UI, abs=1e-15)
