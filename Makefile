@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane plots test pytest signoff pending clean bench-times crossed
+.PHONY: all setup build lane plots test pytest signoff pending clean bench-times crossed layout-plot
 
 all: build
 
@@ -14,10 +14,18 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build: setup build/channel.sp
+GDS := build/gds/sampler.gds build/gds/sampler_bank.gds
+
+build: setup build/channel.sp $(GDS)
 
 build/channel.sp: snorx/channel.py
 	$(PYTHON) -m snorx.channel $@
+
+$(GDS) &: layout/sampler_bank.py
+	$(PYTHON) layout/sampler_bank.py build/gds
+
+layout-plot: $(GDS)
+	$(PYTHON) layout/sampler_bank.py build/gds --plot docs/img/sampler_bank_layout.png
 
 lane: build
 	signoff sim signoff/snorx.toml lane --corner typ
@@ -40,7 +48,7 @@ clean:
 LANE_RUN ?= build/signoff/snorx.sim.lane/spec/lane/typ
 BLOCKS_RUN ?= build/signoff/snorx.sim.blocks/spec/blocks/typ
 
-plots: setup
+plots: setup layout-plot
 	$(PYTHON) -m snorx.channel build/channel.sp --plot docs/img/channel_loss.png
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.plots --lane $(LANE_RUN) --blocks $(BLOCKS_RUN) --out docs/img
 

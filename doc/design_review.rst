@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The rows on the extracted sampler bank have no source of an extracted netlist in a configuration of kind models, so they would run on the schematic.
      - high
      - The phase_step and lane benches build and extract the drawn bank in the same run and fail when it is missing.
-     - Not built. The rows stay in ``signoff/pending`` until the bank is drawn.
+     - Covered. ``make`` builds the bank's GDS before the sign-off run, and the receiver's configuration gives the bank its layout with capacitance extraction, so every bench that holds the bank simulates the extracted netlist. The lane, blocks and phase_step benches run with ``--drawn`` and fail when the netlist holds the schematic bank (pytest cases in ``tests/test_phase_step.py`` and ``tests/test_corner.py``), and a missing GDS fails the sign-off run's extraction.
 
 Review of the first lane
 ------------------------

@@ -389,12 +389,25 @@ def environment():
     return folder, header, netlist, vdd, vcc
 
 
+def drawn_bank(netlist):
+    """Refuses a netlist whose sampler bank is still the schematic, when the configuration draws it."""
+    from snorx import phase_step
+
+    try:
+        schematic = phase_step.schematic_bank(netlist)
+    except phase_step.PhaseError as error:
+        raise LaneError(str(error)) from None
+    if schematic:
+        raise LaneError("the configuration gives the sampler bank a layout, but the netlist holds the schematic bank")
+
+
 def main(argv=None):
     from snorx import blocks, flag, model, rtl, swing
 
     parser = argparse.ArgumentParser(prog="python3 -m snorx.corner")
     parser.add_argument("bench", choices=["blocks", "lane"])
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient maximum step in seconds")
+    parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     args = parser.parse_args(argv)
     try:
         folder, header, netlist, vdd, vcc = environment()
@@ -402,6 +415,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     try:
+        if args.drawn:
+            drawn_bank(netlist)
         if args.bench == "blocks":
             blocks.bench(folder, header, netlist, vdd, vcc, os.environ.get("SIGNOFF_CORNER", "corner"), args.max_step)
         else:

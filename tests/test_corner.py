@@ -147,3 +147,13 @@ def test_deck_integrates_as_told_and_clears_the_flags_with_one_pulse():
     levels = points[1::2]
     assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
     assert times[3] - times[1] == pytest.approx(8 * corner.UI, abs=1e-15)
+
+
+def test_lane_refuses_the_schematic_bank_when_drawn(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text((corner.ROOT / "spice" / "sampler_bank.sp").read_text())
+    with pytest.raises(corner.LaneError, match="schematic bank"):
+        corner.drawn_bank(schematic)
+    corner.drawn_bank(corner.ROOT / "tests" / "cases" / "phase_step_flat_bank.spice")
+    with pytest.raises(corner.LaneError, match="no sampler_bank"):
+        corner.drawn_bank(corner.ROOT / "spice" / "sampler.sp")

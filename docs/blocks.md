@@ -51,4 +51,29 @@ The dividers divide 10.3125 GHz by two three times, to 5.156, 2.578 and 1.289 GH
 
 ## Wire loads
 
-Until a block is drawn, its wires are the kit's cparasitic and Rparasitic, at 0.2 fF and 0.1 ohm per um of an estimated length. The sign-off command does not take the Rparasitic subcircuit inside a listed cell, so wire resistance is written as the element that Rparasitic holds (`r={ohms*res_rpara} tc1=3.53m`), which simulates the same at every corner. The sampler bank is about 320 um long, and its data line is fed at the middle.
+Until a block is drawn, its wires are the kit's cparasitic and Rparasitic, at 0.2 fF and 0.1 ohm per um of an estimated length. The sign-off command does not take the Rparasitic subcircuit inside a listed cell, so wire resistance is written as the element that Rparasitic holds (`r={ohms*res_rpara} tc1=3.53m`), which simulates the same at every corner.
+
+## Drawn sampler bank
+
+The sampler bank is the one drawn block. `layout/sampler_bank.py` draws it with KLayout's Python module from the kit's nmos and rppd PCells and its fixed npn13G2 cell, and `make` writes `build/gds/sampler.gds` and `build/gds/sampler_bank.gds` (never committed). Its schematic holds the eight samplers with no wire loads, and every bench that holds the bank simulates the netlist that the sign-off run extracts from the GDS, with capacitance only.
+
+| item | as drawn |
+|---|---|
+| size | 275 um by 70.1 um, eight 34 um sampler slots and a 3 um feed gap |
+| order from the left end | samplers 0 7 1 6 2 5 3 4, so that each sampler is within two slots of both ring neighbours |
+| data line | DP and DN side by side on Metal3 along the row, fed at the middle through the gap from Metal4 pins on the top edge (68.2 and 69.8 fF extracted) |
+| clocks | CKkP and CKkN on Metal4 pins on the bottom edge under sampler k, each running straight up to its follower's base; all sixteen wires have one shape (1.46 to 1.48 fF extracted) |
+| outputs | QkP and QkN on Metal4 pins on the top edge |
+| rails | VCC and VSS on Metal5, 29.5 um wide each, for 26 mA at an assumed 1 mA/um; NBIAS and VDD on Metal3 through the row |
+| extracted wiring | 1,254 fF in the bank, 157 fF in one sampler |
+
+The two wires of one clock pair are 8.5 um apart, so they do not run side by side. VDD is a port of the bank with no device on it, kept so that the bank's ports stay those of the other CML blocks.
+
+
+## Phase-step benches
+
+Two benches find each sampler's sampling instant on the extracted bank from the data edge at which its decision changes. The `bank` bench of the bank's own configuration drives the bank with eight ideal 10.3125 GHz sine phases 45 degrees apart, 500 mVppd through 50 ohm a side. The `phase_step` bench of the receiver's configuration drives it through the eight clock buffers from the bench phases, with each buffer output loaded by 100 um of wire and the inputs of an edge flag and the phase mux. In both, the data line comes from 40 ohm a side (the last LA stage's load) with 30 ps edges, and each Q output carries 100 um of wire and the inputs of two edge flags and the phase mux (19 fF a side).
+
+One transient answers for all eight samplers. Sampler k's probe is a rising data pulse half a UI wide in a slot of its own, and its decision is its Q read 0.75 UI after its clock's rising crossing at the bank's pins in the aimed cycle. The slots are 2 UI and one step apart, so every probe sees the same data before it. The first run places three probes over ±12 ps of the expected instant, and each later run bisects every sampler's bracket until all are 0.2 ps wide (seven runs at every corner so far). The instant is the middle of the bracket, so each instant is known to ±0.1 ps and each step to ±0.2 ps.
+
+The steps are taken in ring order, each from sampler k's instant to sampler k+1's modulo one clock period, so the step from sampler 7 to sampler 0 crosses the period. The benches print `step_min_ps`, `step_max_ps`, `step_error_ps` (the largest distance of a step from 12.12 ps) and the eight instants. A bench fails when a run fails, a clock edge does not follow the one before by one UI within 0.5 ps, a Q reads under 1 mV, a sampler never decides by 50 mV each way, the decisions change more than once across the probes, no bracket is found within 40 ps, or the search needs more than 12 runs. With `--drawn`, which the configurations pass, the benches (and the lane and blocks benches) also fail when the netlist holds the schematic bank.

@@ -226,6 +226,42 @@ Each block's shortest bench was run once outside CI at corners that cross the lo
 
 The return loss, the edge flag and the calibration work at every crossing. The latch window fails there as it fails at the locked corners (see "Latch swing and forward bias over corners"): the edge flag's output stays under 250 mV everywhere, and the forward bias passes 0.3 V with fast transistors, most with slow passives (0.382 V), where the latch swings are also the largest (292 mV). The cause of that larger swing was not traced. No block failed in a way that the locked corners do not already show, so no crossed corner is kept as a row; the latch rows stay open in `signoff/pending`.
 
+## Sampler bank layout
+
+The bank is drawn by `layout/sampler_bank.py` from the kit's PCells and its fixed npn13G2 cell. Each entry below is a DRC or LVS failure of the first drawings, found by the sign-off run's checks on the built GDS.
+
+### Substrate implant gap between HBT cells
+
+The npn13G2 cells of `sg13g2_pr.gds` placed at a 7.0 um pitch leave 0.30 um between their pSD rings, under the 0.31 um of rule pSD.b. The pSD is drawn across the gap between neighbouring transistors of a row.
+
+### Via pads under the minimum metal area
+
+A one-via pad of 0.3 by 0.3 um inside a via stack has 0.09 um2 of Metal2 or Metal3, under the 0.144 um2 of rules M2.d and M3.d. Inner pads are grown upright to 0.16 um2.
+
+### Wide Metal5 rails
+
+Metal5 wider than 30 um must be slotted (Slt.c.M5). The VCC and VSS rails are 29.5 um wide, which carries the bank's 26 mA at the 1 mA/um that the script assumes for every metal. That density is the script's assumption and has not been checked against the kit's process specification.
+
+### Substrate tie without its implant at the ends of the bank
+
+A substrate tie whose Activ ran to the sampler's edge had no pSD around it at the two ends of the bank (pSD.c1). The Activ stops 0.15 um inside each cell edge, which leaves 0.3 um between abutted samplers, above the 0.21 um of Act.b.
+
+### Tail NMOS fingers that could not take a via
+
+The nmos PCell draws each finger's gate as its own poly stripe, and its 0.16 um source and drain stripes are too narrow for Via1. The gates are joined by a poly bar contacted beside the device, and the stripes are joined on Metal1. The extracted tail is six 5 um devices in parallel, which LVS merges into the schematic's 30 um.
+
+### Fixed HBT cell with an uncontacted substrate ring
+
+In the fixed npn13G2 cell the emitter is on Metal2, the collector and base on Metal1, and the substrate ring carries no contacts, so the transistor's fourth terminal floated in LVS. A contacted ptap strip under each VSS bar ties the substrate, and LVS then finds every transistor's substrate on VSS.
+
+### Search that stopped on a half-regenerated sample
+
+The phase-step bench's first search failed at slow_cold when a probe edge fell inside sampler 6's metastable window: Q had regenerated to 42 mV at the read time, under the 50 mV that a decision required. The sign of a partly regenerated Q still tells which side the edge fell on, so the search now takes the sign of any Q above 1 mV, and asks instead that every sampler give a decision of at least 50 mV each way somewhere in its search, which a dead or stuck sampler can't.
+
+### Clock buffers that start late at slow
+
+At slow the clock at the bank's pins was 13 mVppd until 1.5 ns after power-up, 140 mVppd at 2.5 ns and 237 mVppd at 3 ns, and its crossing still moved by 0.6 ps between 2.3 and 5 ns. The likely cause is the clock buffer's cascode base, about 13 kohm of divider against 150 fF, a time constant near 2 ns; it was not probed directly. The phase-step bench therefore waits 3 ns before its first probe and refuses any clock edge that does not follow the one before by one UI within 0.5 ps. In the lane, the 96 bits that the lane row judges begin 4.1 ns after power-up, after the clocks have settled. In the product the clock path runs continuously, so the late start matters only at power-up.
+
 ## Lane
 
 ### Lane operating point that does not converge
