@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - No row judges the transistor edge flags, the phase walk or the unselected mux inputs, so a miswired flag or mux input passes every row.
      - medium
      - A transistor bench compares all eight flags with the samples across a clear and walks phase_sel through all eight phases and the wrap.
-     - Partly. The one-flag bench judges a single transistor flag, and the lane prints its transistor flags beside the model's. Missing: the bench that compares all eight flags with the samples across a clear and walks phase_sel through all eight phases and the wrap.
+     - Covered. The walk bench places the lane's own wiring of flags, mux and dividers on the extracted bank at typ, slow and fast, compares all eight flags with the samples before each of nine clears (72 comparisons), walks phase_sel 0 to 7 and back to 0 by overlapping pairs, and counts mux bit errors, mux data and clock phases more than half a step off, and runt or lost divider clock edges (rows walk_flag_mismatches, walk_mux_errors, walk_mux_phase_faults and walk_clock_faults, with minimum counts). A flag input taken from the wrong sampler and two swapped mux inputs were each caught when planted by hand in copies at typ on an earlier stimulus; they are not sign-off faults.
    * - S6
      - The rows on the extracted sampler bank have no source of an extracted netlist in a configuration of kind models, so they would run on the schematic.
      - high

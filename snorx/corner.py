@@ -164,6 +164,19 @@ def tia_source(points):
     ]
 
 
+def receiver(outputs):
+    """The lane subcircuit on the bench's nets, each CMOS output loaded by a shift-and-load input."""
+    ports = ["padp", "padn"] + [f"ph{k}{side}" for k in range(8) for side in "pn"] + ["rstn"]
+    ports += [f"c{bit}" for bit in range(6)] + [f"s{k}" for k in range(8)] + ["clr"] + outputs + ["vcc", "vdd", "0"]
+    lines = ["", "* receiver", "xlane " + " ".join(ports) + " lane", "", "* shift-and-load inputs"]
+    for name in outputs:
+        lines += [
+            f"xln{name} out{name} {name} 0 0 sg13_lv_nmos w=1u l=0.13u",
+            f"xlp{name} out{name} {name} vload vload sg13_lv_pmos w=2u l=0.13u",
+        ]
+    return lines
+
+
 def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_step=1e-12, method="trap"):
     times = timeline()
     starts, levels = tia_levels()
@@ -206,14 +219,7 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
     for k in range(8):
         lines.append(f"vs{k} s{k} {'vdd' if k == phase_sel else '0'} 0")
 
-    ports = ["padp", "padn"] + [f"ph{k}{side}" for k in range(8) for side in "pn"] + ["rstn"]
-    ports += [f"c{bit}" for bit in range(6)] + [f"s{k}" for k in range(8)] + ["clr"] + SIGNALS + ["vcc", "vdd", "0"]
-    lines += ["", "* receiver", "xlane " + " ".join(ports) + " lane", "", "* shift-and-load inputs"]
-    for name in SIGNALS:
-        lines += [
-            f"xln{name} out{name} {name} 0 0 sg13_lv_nmos w=1u l=0.13u",
-            f"xlp{name} out{name} {name} vload vload sg13_lv_pmos w=2u l=0.13u",
-        ]
+    lines += receiver(SIGNALS)
 
     saved = " ".join(f"v({name})" for name in SIGNALS) + " v(xlane.dlp) v(xlane.dln)"
     lines += [

@@ -417,11 +417,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     try:
-        if args.drawn and schematic_bank(netlist):
-            if os.environ.get("SNORX_SCHEMATIC_BANK") != "1":
-                raise PhaseError("the configuration gives the sampler bank a layout, but the netlist holds the "
-                                 "schematic bank (sampler instances); set SNORX_SCHEMATIC_BANK=1 for a schematic run")
-            print("note: schematic sampler bank, SNORX_SCHEMATIC_BANK=1", file=sys.stderr)
+        if args.drawn:
+            corner.drawn_bank(netlist)
         bench = Bench(args.bench, folder, header, netlist, args.max_step)
         instants = bench.instants()
         figures = step_figures(instants, UI, STEP)

@@ -77,3 +77,25 @@ D0 to D7 are sampled at the falling edges of CKO and concatenated in time order,
 | `power_w` | mean power drawn from VCC and VDD over the payload |
 
 The script exits non-zero when ngspice reports an error, a raw file is short, garbled or missing, a fit or search fails, the logic does not calibrate, the RTL differs from the reference, or the best alignment has more than a quarter of the bits wrong.
+
+## Flag and phase-walk bench
+
+The walk bench (`python3 -m snorx.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic` and integration method are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
+
+The walk has nine segments of 1.376 ns from 3.0 ns, with phases 0, 1, ..., 7, 0. Each segment opens with one word (8 UI) in which the previous and the new phase are both selected, and then holds the new phase alone for 0.6 ns. At the start of each segment the bits move one step (12.1 ps) later, so the data edges fall between samplers j+4 and j+5 while phase j is selected. flag_clr gives one 8 UI pulse 0.1 ns into every segment. The first segment waits until 3.0 ns because the bank's clocks grow slowly after power-up (design notes, "Clock buffers that start late").
+
+Each sampler's decision is the sign of QkP - QkN 0.6 UI after each rising edge of its own clock at the bank's pins. Flag k must be set when samples k and k+1 of one UI (sample 7 with sample 0 of the next UI) differ with sample k taken between 0.4 ns after flag_clr rises and 0.25 ns before the read. It must be clear when they differ nowhere from 0.1 ns before the rise to the read, and it is not judged otherwise. The flags are read at F0 to F7 against VDD/2, 50 ps before each segment ends.
+
+DOP - DON is read at every crossing of the first divider's output, from 0.1 ns after the overlap to the end of the segment, and compared with the bit on the pads one latency earlier. The latency is found once for the walk, as the middle of the widest run of delays (quarter steps up to 4 UI) with the fewest errors. In the same windows, the circular mean phase of the DOP - DON crossings and of the rising COP - CON crossings is taken from bench phase j. A wrong data or clock input moves it by whole steps, and a phase more than half a step from the first segment's is a fault. This is the check that catches two neighbouring mux inputs swapped, which give no bit error at the eye centre. From the first segment to one UI before the end, every pulse of COP - CON and of the three divider outputs must last 40 to 150 % of its nominal half-period and reach 100 mV, and each half-period of a divider output must hold exactly one rising crossing of its input.
+
+| figure | meaning |
+|---|---|
+| `flag_mismatches`, `flag_checks` | flags that disagree with the samples, and flags judged (at most 72) |
+| `mux_errors`, `mux_bits` | mux bits that differ from the sent bits, and bits compared |
+| `mux_phase_faults`, `mux_phase_checks` | mux data and clock phases off the first segment's, and phases compared (18) |
+| `mux_latency_ps` | the latency found |
+| `clock_faults`, `clock_pulses`, `clock_toggles` | faulty pulses and divider half-periods, pulses checked, half-periods checked |
+| `gear_integration` | 1 where gear integration was used |
+
+The script exits non-zero when ngspice reports an error, the run ends early, a vector is missing or holds NaN, a segment holds no capture or no mux edge, or a flag pair has no sample between a clear and its read. Two miswirings were planted by hand in copies at typ while the bench was brought up, on an earlier form of its stimulus (0.7 ns segments of settled phase, data seed 0x70): flag 3 taking its B input from sampler 5 gave two flag mismatches, and mux data inputs 1 and 2 swapped gave two phase faults and no bit error. They were not repeated on the final stimulus and are not sign-off faults, because each would rerun a 7 to 10 CPU-minute bench at three corners.
+
