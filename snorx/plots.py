@@ -162,7 +162,7 @@ def lane_eye(lane_folder, path):
     if missing:
         raise PlotError(f"{raw_path} holds no {missing[0]}")
     v = vectors["v(xlane.dlp)"] - vectors["v(xlane.dln)"]
-    title = f"Sampler input eye at the payload, {run_name(lane_folder)}, schematic"
+    title = f"Sampler input eye at the payload, {run_name(lane_folder)}, transistors, bank extracted"
     return plot_eye(vectors["time"], v, corner.timeline()["t_power"], title, path)
 
 
@@ -304,7 +304,7 @@ def main(argv=None):
             raise PlotError(f"{args.lane / 'command.log'} holds no dac_code")
         source = run_name(args.blocks)
 
-        lane_eye(args.lane, args.out / "sampler_eye_schematic.png")
+        lane_eye(args.lane, args.out / "sampler_eye_lane.png")
         v_os = params.v_os + params.dac_lsb * (dac_code - model.DAC_ZERO_CODE)
         model_eye(params, v_os, source, args.out / "sampler_eye_model.png")
         training(params, source, args.out / "training_trace.png")

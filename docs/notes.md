@@ -282,7 +282,7 @@ The first lane run at typ on the logic's codes stopped at 2.558 ns with "Timeste
 
 ### Lane at two maximum steps
 
-The lane on the logic's codes was run at typ with a 1 ps and a 2 ps maximum step (trapezoidal integration, the bias of the first lane on the logic's codes). The 152 decoded bits were identical, and the eye at the sampler input agreed within 0.04 ps in width and 0.09 % in height, inside the 1 ps and 2 % allowed. The 2 ps run cost more CPU, about 1,667 s against about 1,400 s for the transient, because it needed more iterations a time point, so the lane keeps 1 ps. The whole bench costs about 26 CPU minutes a corner against the 6 planned.
+The lane on the logic's codes was run at typ with a 1 ps and a 2 ps maximum step (trapezoidal integration, the bias of the first lane on the logic's codes). The 152 decoded bits were identical, and the eye at the sampler input agreed within 0.04 ps in width and 0.09 % in height, inside the 1 ps and 2 % allowed. The 2 ps run cost more CPU, about 1,667 s against about 1,400 s for the transient, because it needed more iterations a time point, so the lane keeps 1 ps. The whole bench cost about 26 CPU minutes a corner against the 6 planned. With the drawn bank extracted in place of the schematic bank and its 0.2 to 0.5 ohm wire resistances, the lane at typ cost 723 CPU s; whether the removed femtosecond time constants of those wires caused the saving was not checked.
 
 ### Level shifter's self-heating node driven to NaN at slow
 
