@@ -164,11 +164,21 @@ def tia_source(points):
     ]
 
 
+def controls(dac_code):
+    """rst_n released after the supplies settle, and the DAC code, as the 1.2 V logic drives them."""
+    lines = [
+        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 {(RESET_RELEASE + CONTROL_EDGE) * 1e12:g}p {{vdd}})",
+        "rrst rsts rstn 100",
+    ]
+    return lines + [f"vc{bit} c{bit} {'vdd' if (dac_code >> bit) & 1 else '0'} 0" for bit in range(6)]
+
+
 def receiver(outputs):
     """The lane subcircuit on the bench's nets, each CMOS output loaded by a shift-and-load input."""
     ports = ["padp", "padn"] + [f"ph{k}{side}" for k in range(8) for side in "pn"] + ["rstn"]
     ports += [f"c{bit}" for bit in range(6)] + [f"s{k}" for k in range(8)] + ["clr"] + outputs + ["vcc", "vdd", "0"]
-    lines = ["", "* receiver", "xlane " + " ".join(ports) + " lane", "", "* shift-and-load inputs"]
+    lines = ["", "* receiver", "xlane " + " ".join(ports) + " lane", "", "* shift-and-load inputs",
+             f"vload vload 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})"]
     for name in outputs:
         lines += [
             f"xln{name} out{name} {name} 0 0 sg13_lv_nmos w=1u l=0.13u",
@@ -190,7 +200,6 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
         *(f'.include "{ROOT / "spice" / name}.sp"' for name in ("la", "demux8", "lane")),
         "",
         *supplies(),
-        f"vload vload 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})",
         "",
         "* tia model and channel",
         *tia_source(points),
@@ -207,15 +216,12 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
     lines += [
         "",
         "* controls from 1.2 v logic",
-        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 {(RESET_RELEASE + CONTROL_EDGE) * 1e12:g}p {{vdd}})",
-        "rrst rsts rstn 100",
+        *controls(dac_code),
         # the flags clear on the rising edge of flag_clr, one 1.289 GHz cycle long
         f"vclr clrs 0 pwl(0 0 {clear_off * 1e12:.3f}p 0 {(clear_off + CONTROL_EDGE) * 1e12:.3f}p {{vdd}} "
         f"{(clear_off + FLAG_CLR_WIDTH) * 1e12:.3f}p {{vdd}} {(clear_off + FLAG_CLR_WIDTH + CONTROL_EDGE) * 1e12:.3f}p 0)",
         "rclr clrs clr 100",
     ]
-    for bit in range(6):
-        lines.append(f"vc{bit} c{bit} {'vdd' if (dac_code >> bit) & 1 else '0'} 0")
     for k in range(8):
         lines.append(f"vs{k} s{k} {'vdd' if k == phase_sel else '0'} 0")
 

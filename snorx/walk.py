@@ -2,16 +2,15 @@ import argparse
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 # OpenBLAS worker threads spin between calls and are charged to the bench, so it runs on one
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
-from snorx import corner, measure, prbs, raw
+from snorx import corner, measure, model, prbs, raw
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = corner.ROOT
 UI = corner.UI
 STEP = corner.STEP
 
@@ -20,7 +19,6 @@ DATA_VPPD = 0.2
 DATA_EDGE_2080 = 35e-12
 DATA_START = 0.3e-9
 DATA_SEED = 0x63
-DAC_ZERO_CODE = 32
 
 # the first bit boundary on the pads; it reaches the data line about midway between sampling instants 4 and 5
 EDGE_OFFSET = 47e-12
@@ -150,7 +148,6 @@ def deck(header, netlist, sent, method):
         *(f'.include "{ROOT / "spice" / name}.sp"' for name in ("la", "demux8", "lane")),
         "",
         *corner.supplies(),
-        f"vload vload 0 pwl(0 0 {corner.SUPPLY_RAMP * 1e12:g}p {{vdd}})",
         "",
         "* tia model, 50 ohm a side",
         *corner.tia_source(points),
@@ -161,13 +158,10 @@ def deck(header, netlist, sent, method):
         *corner.bench_phases(),
         "",
         "* controls from 1.2 v logic",
-        f"vrst rsts 0 pwl(0 0 {corner.RESET_RELEASE * 1e12:g}p 0 "
-        f"{(corner.RESET_RELEASE + corner.CONTROL_EDGE) * 1e12:g}p {{vdd}})",
-        "rrst rsts rstn 100",
+        *corner.controls(model.DAC_ZERO_CODE),
         f"vclr clrs 0 {control_pwl(clears)}",
         "rclr clrs clr 100",
     ]
-    lines += [f"vc{bit} c{bit} {'vdd' if (DAC_ZERO_CODE >> bit) & 1 else '0'} 0" for bit in range(6)]
     lines += [f"vs{k} s{k} 0 {control_pwl(spans)}" for k, spans in select_spans(sent.segments).items()]
 
     lines += corner.receiver(OUTPUTS)
