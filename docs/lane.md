@@ -97,5 +97,5 @@ DOP - DON is read at every crossing of the first divider's output, from 0.1 ns a
 | `clock_faults`, `clock_pulses`, `clock_toggles` | faulty pulses and divider half-periods, pulses checked, half-periods checked |
 | `gear_integration` | 1 where gear integration was used |
 
-The script exits non-zero when ngspice reports an error, the run ends early, a vector is missing or holds NaN, a segment holds no capture or no mux edge, or a flag pair has no sample between a clear and its read. Two miswirings were planted by hand in copies at typ while the bench was brought up, on an earlier form of its stimulus (0.7 ns segments of settled phase, data seed 0x70): flag 3 taking its B input from sampler 5 gave two flag mismatches, and mux data inputs 1 and 2 swapped gave two phase faults and no bit error. They were not repeated on the final stimulus and are not sign-off faults, because each would rerun a 7 to 10 CPU-minute bench at three corners.
+The script exits non-zero when ngspice reports an error, the run ends early, a vector is missing or holds NaN, a segment holds no capture or no mux edge, or a flag pair has no sample between a clear and its read. Two miswirings were planted by hand in copies at typ while the bench was brought up (ngspice by hand on the schematic bank with its estimated wire loads, design history), on an earlier form of its stimulus (0.7 ns segments of settled phase, data seed 0x70): flag 3 taking its B input from sampler 5 gave two flag mismatches, and mux data inputs 1 and 2 swapped gave two phase faults and no bit error. They were not repeated on the final stimulus and are not sign-off faults, because each would rerun a 7 to 10 CPU-minute bench at three corners.
 
