@@ -7,7 +7,8 @@ module flag_sync (
 
   logic [7:0] meta_q, sync_q;
 
-  // flag_clr clears the flags one 1.289 GHz cycle after the rising edge, so they are sampled here first
+  // flag_clr rises four 1.289 GHz cycles after this edge (the hold constraint counts three), so the flags
+  // are sampled here before they clear
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       meta_q <= 8'h00;
