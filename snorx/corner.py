@@ -24,7 +24,8 @@ STRONG_VPPD = 0.6
 WEAK_VPPD = 0.04
 WEAK_PHASE_UI = 0.37
 PREAMBLE_BITS = 16
-PAYLOAD_BITS = 96
+# holds a whole data128 word and the 7 bits that its PRBS7 check needs, wherever the word boundary falls
+PAYLOAD_BITS = 144
 TAIL_BITS = 24
 STRONG_SEED = 0x35
 TIA_EDGE_2080 = 35e-12
@@ -329,7 +330,7 @@ def eye_error_pct(model_value, transistor_value):
 
 
 def lane(folder, header, netlist, vdd, vcc, max_step=MAX_STEP):
-    from snorx import blocks, model
+    from snorx import blocks, model, replay
 
     ladder = folder / "channel.sp"
     channel.write_ladder(ladder)
@@ -367,6 +368,7 @@ def lane(folder, header, netlist, vdd, vcc, max_step=MAX_STEP):
     if errors > len(payload) // 4:
         raise LaneError(f"the received bits do not align with the sent PRBS7: {errors} errors at the best offset {offset}")
     (folder / "received.txt").write_text("".join(map(str, received)) + "\n")
+    replayed = replay.replay(replay.lane_streams(received), offset, len(payload), folder / "replay")
     power = measure.average_power(t, [vectors["i(vcc)"], vectors["i(vdd)"]], [vcc, vdd], *times["t_power"])
     width_ui, height, _ = measure.eye(t, vectors["v(xlane.dlp)"] - vectors["v(xlane.dln)"], UI, *times["t_power"])
 
@@ -389,6 +391,8 @@ def lane(folder, header, netlist, vdd, vcc, max_step=MAX_STEP):
     print(f"bits = {len(payload)}")
     print(f"errors = {errors}")
     print(f"power_w = {power:.5f}")
+    for name, value in replayed.figures().items():
+        print(f"{name} = {value}")
 
 
 def environment():
@@ -414,7 +418,7 @@ def drawn_bank(netlist):
 
 
 def main(argv=None):
-    from snorx import blocks, flag, model, rtl, swing
+    from snorx import blocks, flag, model, replay, rtl, swing
 
     parser = argparse.ArgumentParser(prog="python3 -m snorx.corner")
     parser.add_argument("bench", choices=["blocks", "lane"])
@@ -434,7 +438,7 @@ def main(argv=None):
         else:
             lane(folder, header, netlist, vdd, vcc, args.max_step)
     except (LaneError, blocks.BlocksError, measure.MeasureError, raw.RawError, model.ParamsError,
-            rtl.RtlError, flag.FlagError, swing.SwingError) as error:
+            rtl.RtlError, flag.FlagError, swing.SwingError, replay.ReplayError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -28,7 +28,8 @@ def test_weak_packet_is_preamble_then_prbs7():
     _, levels = corner.tia_levels()
     sent = (levels[1 + corner.STRONG_BITS:] > 0).astype(int)
     assert sent[:16].tolist() == [1, 0] * 8
-    assert sent[16:16 + 96].tolist() == payload.tolist()
+    assert len(payload) == 144
+    assert sent[16:16 + 144].tolist() == payload.tolist()
 
 
 def test_pwl_edges_are_centred_on_bit_boundaries():
@@ -40,8 +41,14 @@ def test_pwl_edges_are_centred_on_bit_boundaries():
 def test_power_window_covers_the_payload():
     times = corner.timeline()
     start, stop = times["t_power"]
-    assert stop - start == pytest.approx(96 * corner.UI)
+    assert stop - start == pytest.approx(144 * corner.UI)
     assert times["t_stop"] > stop
+    assert times["t_stop"] - times["t_payload"] == pytest.approx((144 + 24) * corner.UI)
+
+
+def test_payload_holds_a_checked_word_at_every_boundary():
+    # 128 bits, 7 of history and up to 7 more before the next cycle boundary
+    assert corner.PAYLOAD_BITS >= 128 + 7 + 7
 
 
 def test_bench_phases_step_45_degrees_later_in_order():

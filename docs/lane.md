@@ -40,7 +40,7 @@ The model's acquisition run (`snorx.model.acquisition`) and payload run take the
 
 ## Lane bench
 
-The lane bench measures the blocks as above, without the swing run and the 10,000 bursts. The logic reference (`snorx.logic.Logic`) then runs on the model's word stream (`snorx.model.WordLink`) from reset, with the measured nominal offset and a live DAC code. It calibrates on idle words, and then the lane's packet sequence arrives at the lane's phase to the bench clocks, except that the weak packet has a 4,800-bit preamble. Its payload is the lane's 96 PRBS7 bits and 24 more. The codes are those standing as the weak payload begins, and phase_sel must then select one phase. The RTL (`snorx.rtl.run`, Icarus) runs on the same words from reset, and the bench fails if it differs from the reference on any output of any word.
+The lane bench measures the blocks as above, without the swing run and the 10,000 bursts. The logic reference (`snorx.logic.Logic`) then runs on the model's word stream (`snorx.model.WordLink`) from reset, with the measured nominal offset and a live DAC code. It calibrates on idle words, and then the lane's packet sequence arrives at the lane's phase to the bench clocks, except that the weak packet has a 4,800-bit preamble. Its payload is the lane's 144 PRBS7 bits and 24 more. The codes are those standing as the weak payload begins, and phase_sel must then select one phase. The RTL (`snorx.rtl.run`, Icarus) runs on the same words from reset, and the bench fails if it differs from the reference on any output of any word.
 
 The whole transistor lane then runs once with that phase and DAC code. Its own stimulus keeps the 16-bit preamble. The flags are read from the level shifters once the weak preamble has passed, and the model's flags for the same stimulus are printed beside them. They come from the model's sampler-input waveform sampled at the measured instants, between the rise of flag_clr and the time the flags are read, less the level shifters' delay.
 
@@ -51,7 +51,7 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 | TIA model | 50 ohm a side, common mode VCC - 0.4 V, linear edges of 58.3 ps (35 ps from 20 to 80 %) |
 | amplitude | stated across the matched 100 ohm load, so the open-circuit swing is twice the figure |
 | channel | `snorx.channel` ladder on each side, 3 dB down at 5.16 GHz |
-| sequence | 1 ns idle, 16 bits of 600 mVppd PRBS7 (seed 0x35), then with no guard time 16 bits of 1010 and 96 bits of PRBS7 (x^7 + x^6 + 1 from the all-ones state) at 40 mVppd, followed by 24 more PRBS7 bits that cover the demultiplexer's latency |
+| sequence | 1 ns idle, 16 bits of 600 mVppd PRBS7 (seed 0x35), then with no guard time 16 bits of 1010 and 144 bits of PRBS7 (x^7 + x^6 + 1 from the all-ones state) at 40 mVppd, followed by 24 more PRBS7 bits that cover the demultiplexer's latency |
 | weak packet phase | its bit boundaries lie 0.37 UI after those of the strong packet |
 | bench phases | eight 10.3125 GHz sines 45 degrees apart, common mode VCC - 0.3 V, 0.2 V amplitude a side open circuit, through 50 ohm a side |
 | rst_n | low until 0.6 ns, then a 50 ps edge to VDD through 100 ohm |
@@ -63,7 +63,7 @@ The lane starts from zero volts with `uic`, because the operating point of the w
 
 ### Figures
 
-D0 to D7 are sampled at the falling edges of CKO and concatenated in time order, the 96 payload bits are aligned once with the sent PRBS7 at the offset with the fewest errors, and the errors at that offset are counted. Both eyes come from `snorx.measure.eye` over the payload.
+D0 to D7 are sampled at the falling edges of CKO and concatenated in time order, the 144 payload bits are aligned once with the sent PRBS7 at the offset with the fewest errors, and the errors at that offset are counted. Both eyes come from `snorx.measure.eye` over the payload.
 
 | figure | meaning |
 |---|---|
@@ -99,3 +99,19 @@ DOP - DON is read at every crossing of the first divider's output, from 0.1 ns a
 
 The script exits non-zero when ngspice reports an error, the run ends early, a vector is missing or holds NaN, a segment holds no capture or no mux edge, or a flag pair has no sample between a clear and its read. Two miswirings were planted by hand in copies at typ while the bench was brought up (ngspice by hand on the schematic bank with its estimated wire loads, design history), on an earlier form of its stimulus (0.7 ns segments of settled phase, data seed 0x70): flag 3 taking its B input from sampler 5 gave two flag mismatches, and mux data inputs 1 and 2 swapped gave two phase faults and no bit error. They were not repeated on the final stimulus and are not sign-off faults, because each would rerun a 7 to 10 CPU-minute bench at three corners.
 
+
+## Replay through the logic
+
+After it decodes D0 to D7, the lane bench replays the received bits through the logic's own word path. The eight streams, one bit for each fall of CKO, are formed into data64 loads and data128 words by `snorx.bit_order`, the table that the shift-and-load bench, the model and the RTL also follow. Bit n of data64 is the n-th bit received, and the second load of a word is placed above the first. The words then run through the RTL on Icarus (`snorx.rtl.run`) with the PRBS7 checker, which is the reset setting and is read back from CONTROL before the first word. The checker's errors for each word are read from bits 23:16 of the ERRORS register, which take them at the clk_word edge that loads the next word.
+
+The shift-and-load's start state decides at which of the 16 cycles of a word a boundary falls, and that state is free. The replay tries all 16 and judges every boundary that puts a whole word and the 7 bits before it inside the 144 payload bits. Wherever the payload starts, one or two boundaries qualify. Each qualifying boundary is replayed from the first decoded cycle, with one word of zero cycles placed ahead of it, so that the word before the judged one can be formed. Zeros are the reset value of the word registers and read no PRBS7 error, so every error in that word comes from the received preamble and strong packet. A zero word between two boundaries clears the checker's history.
+
+| figure | meaning |
+|---|---|
+| `replay_phases` | boundaries, of 16, that hold a judged word |
+| `replay_words` | words judged over those boundaries |
+| `replay_errors` | checker errors in the judged words |
+| `replay_locked` | 1 when at least one word is judged and no judged word reads an error |
+| `replay_errors_before` | checker errors in the word before the first judged word of each boundary, which holds the 1010 preamble and must read errors |
+
+The bench exits non-zero when Icarus is missing or writes no output, when the RTL's data128 differs from the word it was given, when the checker comes out of reset set to PRBS31, and when no boundary holds a judged word. The run folder's `replay/replay.txt` lists every replayed word with its boundary, its first bit counted from the start of the payload, and its errors. `python3 -m snorx.replay RUN --payload-bits N` repeats the replay on a finished run's `received.txt`.
