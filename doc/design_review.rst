@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Dividers two and three toggle on the edge that launches the previous stage's data, so stages two and three, and the CMOS boundary, sample within a few ps of a data change.
      - high
      - Each 1:2 stage retimes its late output, dividers two and three toggle on the falling edge, and the shift-and-load captures on the falling edge of the shifted clock.
-     - Now: the lane at typ carries the PRBS7 through the transistor tree. Later: the demux8, level-shifter and shift-and-load bench printing each stage's margin at slow_cold and fast.
+     - Partly. The lane carries 144 PRBS7 bits through the transistor tree and the level shifters with no error at typ, slow, slow_cold and fast (bench lane). The shift-and-load bench feeds eight lanes skewed over 300 ps, captures on the falling shifted clock and prints the first stage's setup and hold margin at every corner, less the flop's own setup and hold found at the corner (rows shift_load_setup and shift_load_hold, at least 25 ps; 182 ps or more in the development runs). clk_word's edge falls about 3.05 ns from the load at every corner (figure clkw_from_load_ps). Not done: a margin printed for each 1:2 stage of the CML tree; the tree's stages are judged by the lane's bits and by the walk bench's clock checks only.
    * - R2
      - The rule c + 4 over flag positions k picks half a step early, because flag k marks an edge at k + 1/2, and with 18 ps of jitter 0.4 to 3 % of bursts end more than one step off.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A flag clear that lasts a whole word every word leaves the flags cleared all the time.
      - medium
      - flag_clr is one 1.289 GHz cycle after each rising clk_word edge, made in the shift-and-load.
-     - The cocotb case flags_read_before_clear, and the lane's flag_clr pulse.
+     - The shift-and-load makes flag_clr from its counter, one CKO cycle high in each clk_word period (rows shift_load_flag_clr_width and shift_load_flag_clr_count at every corner), the cocotb case flags_read_before_clear checks the read-then-clear order, and the lane's flag_clr pulse is one 776 ps cycle.
    * - R7
      - With a separate search window and a two-word walk step, acquisition takes most of the 200 ns stretch.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The tree's natural lane order 0, 4, 2, 6, 1, 5, 3, 7 lets each bench use its own order while data128 is scrambled.
      - medium
      - demux8 rewires its outputs so that D0 to D7 are in time order, and every bench and the RTL use that order.
-     - Partly. The cocotb case prbs7_payload_through_model checks the order (swapping the two loads gives 181 errors). Missing: the replay of the lane's level-shifter streams through the shift-and-load and the RTL, which comes with the shift-and-load.
+     - Covered. ``snorx/bit_order.py`` holds the one order, data64 bit 8 s + k from stage s of lane k and the second load above the first. At every corner the lane bench replays its level-shifter streams through that order and the RTL on Icarus, over every word boundary that puts a whole data128 word in the payload, and the PRBS7 checker must read no error in those words and errors in the word before, which holds the preamble (rows lane_replay_errors, lane_replay_words and lane_replay_errors_before). ``tests/test_replay.py`` shows that two swapped lanes, the tree's natural order, swapped loads and a flipped bit all give checker errors. The shift-and-load bench decodes its 64 outputs in the same order, and the cocotb case prbs7_payload_through_model checks the RTL's order (swapping the two loads gives 181 errors).
    * - R11
      - The plan's run times left out the lane's repeated block runs, the faults and the drawn bank's checks.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - flag_clr, one cycle after clk_word rises, can clear the flags before synchroniser flops that are clocked late by the clock tree have sampled them.
      - high
      - flag_clr starts late enough after clk_word rises to clear the clock tree's insertion delay, and the flag inputs' hold is constrained at slow and fast.
-     - Not built. It comes with the shift-and-load and the flow's hold constraint on the flag inputs.
+     - Covered. The shift-and-load's flag_clr rises four CKO cycles after clk_word rises (row shift_load_flag_clr_delay, at least 3, at every corner). The logic's constraints give the flags a minimum input delay of three cycles less 0.2 ns of clk_word wire, so the hold check of the synchroniser's first stage subtracts the routed clock tree's insertion delay, and the flow bench prints that hold slack at slow and fast (figure flag_hold_slack_ns, within row flow_hold).
    * - S3
      - A weak payload with wide edges flags six or more phases, reads as idle, and offset tracking then walks with the data.
      - high

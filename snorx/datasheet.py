@@ -246,7 +246,7 @@ def generate(runs, pending_path, power=None):
     lines += ["#### Open items (signoff/pending)", "", "| item | reason |", "|---|---|"]
     lines += [f"| {key} | {reason} |" for key, reason in pending.items()] + [""]
     lines += ["Runs, earlier first; a later run's figure replaces an earlier one's:", ""]
-    lines += [f"- {label}" for label, _ in runs] + ["", END]
+    lines += [f"- {label}" for label in dict.fromkeys(label for label, _ in runs)] + ["", END]
     return "\n".join(lines)
 
 
@@ -283,7 +283,7 @@ def main(argv=None):
         if args.readme:
             values = read_values(runs)
             headline = "\n".join([BEGIN, ""] + table(CONFIGS[0], values, pending_keys(args.pending), HEADLINE)
-                                  + ["", "Runs: " + "; ".join(label for label, _ in runs) + ".", "", END])
+                                  + ["", "Runs: " + "; ".join(dict.fromkeys(label for label, _ in runs)) + ".", "", END])
             args.readme.write_text(splice(args.readme.read_text(), headline))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

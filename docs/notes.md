@@ -262,6 +262,50 @@ The phase-step bench's first search (`signoff sim signoff/snorx.toml phase_step 
 
 After the supplies ramp from zero, the clock buffers reach their swing slowly. The figures below come from development runs of the phase-step bench at slow and of the walk bench at typ and slow (`signoff sim`, schematic bank without wire loads), with the walk's own reads of the raw files. Each buffer's cascode base (vcas) charges its 150 fF cap_cmim through the 50 uA divider, about 13 kohm, and is still rising at 5 ns (1.09 V at 3 ns and 1.23 V at 5.5 ns at typ). At slow the clock at the bank's pins was 13 mVppd until 1.5 ns, 140 mVppd at 2.5 ns and 237 mVppd at 3 ns, and its crossing still moved by 0.6 ps between 2.3 and 5 ns. The clocks have 80 % of their swing at 3 ns at typ and 70 % at slow, and 90 % only at 3.5 and 4.1 ns. In the first walk run, whose checks started at 1.8 ns, flag 2 read set at slow while its samples never differed. The phase-step bench now waits 3 ns before its first probe and refuses any clock edge that does not follow the one before by one UI within 0.5 ps, and the walk bench starts its checks at 3.0 ns. The lane's flag_clr and weak preamble fall near 3 ns, so the lane reads its slow-corner flags with about 70 % of the clock swing, which may be why its transistor flags ({3, 4, 5}) differ from the model's ({3, 4}) at slow; that was not checked. The 96 bits that the lane row judges begin 4.1 ns after power-up. In the product the clock path runs continuously, so the late start matters only at power-up, and the cascode base's time constant is left as drawn (open).
 
+## Shift-and-load
+
+The figures in this section come from development runs of the shift-and-load bench (`python3 -m snorx.shift_load` on hand-made corner headers, and `signoff sim signoff/snorx.toml shift_load`).
+
+### Bench cost from source breakpoints
+
+With the inputs written as PWL voltage sources, every corner of every edge was a breakpoint, and the main transient cost 214 CPU s at typ. The same waveforms from behavioural sources with pwl() carry no breakpoints, so the time step follows the circuit, and the main run fell to about a third of that.
+
+### Clocked stacks pumped past the rails
+
+In C2MOS stages and in NAND and NOR gates with a clock input, the node inside the series stack floats, and the clock edges pumped it to 1.46 V and -0.24 V. Pass-gate latches fed by two clock phases matched within about 12 ps, and pass-gate state decodes, replaced them, which brought the largest terminal voltage to 1.29 V at typ.
+
+### Load latch that wrote the old word back
+
+A load pass gate with a weak keeper, opened by a strobe that ran past the slave's transparent half, wrote the old word back into the floating stage outputs. It was replaced by a latch whose strobe only ever passes a driven stage output.
+
+### Sampling late in the eye
+
+The clock tree from CKO to the stages takes about 280 ps against a half cycle of 388 ps, so an early lane failed hold. Five inverters (about 210 ps) in each lane's data path bring the sampling instant back to the fall of CKO.
+
+### Setup search that contradicted itself
+
+A capture inside the setup window leaves a non-regenerating latch at its switching point, and the stages after it then made either bit. The probes now judge the first flop's own output, and they sit two cycles apart so that each starts from a settled flop.
+
+### Decode too slow at ss
+
+The clock-word decode node first settled in 500 ps at slow, which gave 64 errors, and it was buffered. Later, decode pass gates cut to 0.2 um gave 31 errors and a 450 ps flag_clr at slow, and at slow_cold no whole flag_clr pulse. They are now 0.6 to 1 um and the control flops' pass gates 0.4 um.
+
+### Terminal voltage over the rule at fast
+
+The first netlist gave 1.352 V across one device's terminals at fast against the 1.32 V rule (bench shift_load, fast). A hand run of the same deck at a 5 ps maximum step gave 1.354 V, and with gear integration 1.350 V, so the excursions were the circuit's and not integration ringing. Nearly every node went 30 to 90 mV past a rail, for four reasons. A closing pass gate left its channel charge on the held node, which moved the stages' and the control flops' held nodes by 60 to 80 mV. The wide inverters of the data delay drove small ones and overshot by 50 to 70 mV. The decode nodes winx, fcd and tog were left floating or weakly held for an inverter's delay at one edge and were kicked 70 to 90 mV. The release of the 0.3 um reset devices left the control slaves 47 mV above VDD until the first clock. Each held node now carries a dummy pair gated by the opposite clock, the data delay is three inverters with gate loads, winx and fcd pass their node from one driver to the next with no gap, tog carries 10 fF, and the reset devices are 0.15 um. The bench then gave 1.311 V at fast and 1.265 V at typ, and a hand run at a 5 ps maximum step 1.314 V at fast, which leaves about 6 mV.
+
+### Fixes that were tried and dropped
+
+These were measured on one lane driven by ideal spines at fast (hand runs), except the decode capacitors, which were measured in the bench at slow. Static latches with a clocked keeper held the stored nodes within 20 to 30 mV, but the keeper's lightly loaded output overshot by 70 mV. An unclocked weak keeper (L = 0.5 um) left 49 mV. Dummies of NMOS alone drove the high-held nodes 91 mV above VDD. Slower lane clock buffers cut the kick only from 65 to 59 mV. In the data delay, long-channel inverters (L = 0.35 um) overshot by 185 mV, and inverters loaded with MIM capacitors held the overshoot to 30 mV but added 21 ps of delay at slow, which would have cost setup margin. 10 fF on winx and fcd made fcd rise about 290 ps late at slow, the flag_clr flop missed it, and the bench found no whole flag_clr pulse.
+
+### Dummies that slowed the first flop
+
+With the dummies and 0.2 um master pass gates, the first flop's required setup for rising data at slow grew from 146.8 to 169.0 ps, and the slow setup margin fell from 182.7 to 165.6 ps. The master pass gate is now 0.4 um and the delay's gate loads 2.25 um, which leaves every corner's smaller margin at or above its earlier value.
+
+### Bench cost over its minute
+
+The block grew from 993 to 1,402 transistors with the dummies, and the bench took 83, 82, 84 and 115 CPU s at typ, slow, slow_cold and fast, one run after another, against 67 to 80 s before. The same fast netlist took 80 s in another run, so the figure moves by up to 40 % on the shared machine. Building the circuit takes about 2.2 s a run, so one deck for the four runs with alter and reset would save about 7 s, and it was not done (open, with the bench budgets).
+
 ## Lane
 
 ### Lane operating point that does not converge
@@ -287,6 +331,10 @@ The lane on the logic's codes was run at typ with a 1 ps and a 2 ps maximum step
 ### Level shifter's self-heating node driven to NaN at slow
 
 On the loop-free bias the lane at slow stopped at 2.558 ns and at slow_cold at 7.02 ns with "Timestep too small" at the input follower of flag 7's level shifter, after ngspice reported that the temperature limiting function received NaN (`signoff sim signoff/snorx.toml lane --corner slow,slow_cold`, trapezoidal integration, KLU). Nothing in the saved waveforms moved at that time. The same deck cut to 3.2 ns ran through with the default solver (257 CPU s) and with KLU and gear integration (191 CPU s), and failed again with KLU, trapezoidal integration and reltol 2e-3 (hand runs of the slow run's deck). With gear the whole lane then carried the weak packet with no error at slow and slow_cold, but at fast it had not finished after 43 CPU minutes, where the trapezoidal run takes about 22 (`signoff sim signoff/snorx.toml lane`). A rerun with gear after a failed trapezoidal run gave the weak packet with no error at slow and slow_cold in a clean-clone `make test` run, but sign-off voided those runs, because the bench's output carried the first run's ngspice error. The lane now chooses its integration from the corner's process: gear at the ss corners, trapezoidal elsewhere.
+
+### Replay that found no whole word in the payload
+
+The logic's PRBS7 checker takes the history of a word's first bits from the top of the previous data128 word, so a judged word needs its own 128 bits, the 7 bits before it, up to 7 more to reach a cycle boundary inside the payload, and the whole previous word in the stimulus. The 96-bit payload held no such word at any of the 16 word boundaries, and the lane decodes only 48 bits ahead of the payload. The payload was lengthened to 144 bits of the same PRBS7, so the lane compares the specification's 96 bits and the 48 that follow them, and the replay places one word of zero cycles (the word registers' reset value, which reads no checker error) ahead of the first decoded cycle. The typ lane bench then took 997 CPU seconds against 723 before (`signoff sim signoff/snorx.toml lane --corner typ`); its simulated time grew by 29 %, and the rest of the increase was not traced on the shared machine.
 
 ## Model
 
@@ -360,3 +408,20 @@ rst_n was declared with an initial value of 0, so no negedge reached the asynchr
 ### Simulator workarounds in the logic bench
 
 Icarus 13 rejects output arguments of a function, so centre_away.sv computes its two sides with functions that return one value each. `cocotb_tools.runner` sets the simulator's PYTHONPATH to the caller's sys.path and ignores a PYTHONPATH in extra_env, so logic_bench.py puts the project and tests/logic on sys.path before it calls the runner.
+
+## Logic's flow
+
+The figures in this section come from development runs of the flow bench (`python3 -m snorx.flow` and `signoff sim signoff/snorx.toml flow`), each with two cores.
+
+### Detailed routing that took most of the flow's time
+
+With the speed synthesis script (7,247 cells), 45 % utilisation and no cell padding, the detailed router's first iteration alone took 7.5 CPU minutes, and the run was stopped. With area synthesis (6,527 cells) at 60 % utilisation the design routed clean in 16.5 CPU minutes, after 96 CPU seconds of pin access in global routing and nearly as much again in detailed routing. Most violations of the first iterations were Metal2 shorts and spacing between neighbouring cells' pin access. With two free sites beside every cell in global and detailed placement at 40 % utilisation, pin access took 13 CPU seconds and detailed routing 8 CPU minutes. At 60 % with one site of padding the first iteration was slower than without padding. The whole flow bench takes 674 CPU seconds, still above the 10 CPU minutes planned (open, with the bench budgets).
+
+### Layer adjustments that never reached the global router
+
+The flow sources its global-routing Tcl once, in the floorplan step, and keeps the layer adjustments in the database. Adjustments given to a rerun of global routing alone were ignored, and the run reproduced the earlier routes exactly. They take effect only from the floorplan on.
+
+### Reset port without an input delay
+
+check_setup reported rst_n as an input without an input delay, because the reset had only a false path. The flow bench fails on any check_setup line, so the constraints give rst_n an input delay of 0 beside its false path.
+
