@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The plan's run times left out the lane's repeated block runs, the faults and the drawn bank's checks.
      - medium
      - Lean block measurements, bursts that stop at 400 ns, and second-order stage recursions in the model.
-     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us, and the bench-times make target times each bench. The benches still exceed their budgets: the lane about 12 CPU minutes at typ against 6 with the bank extracted (26 before), the blocks bench about 3.3 against 3, offset about 10 for 20 samples against 4, and the one-flag bench about 2.5, and the whole CI took 32 to 51 minutes on 8 cores against 30 (``signoff/pending``, bench_budgets).
+     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us, and the bench-times make target times each bench. The benches still exceed their budgets: the lane about 17 CPU minutes at typ against 6 with the bank extracted and the 144-bit payload (26 with the schematic bank and 96 bits), the blocks bench about 3.3 against 3, offset about 10 for 20 samples against 4, the one-flag bench about 2.5, the shift-and-load bench 82 to 115 CPU seconds a corner against about 60, and the flow bench 674 CPU seconds against about 600. The whole CI took 32 to 51 minutes on 8 cores against 30 before the shift-and-load, the flow and the release run were added, and 67 minutes in the clean-clone run that added them, in which the release run repeats every bench beside the sign-off run (``signoff/pending``, bench_budgets).
    * - S1
      - A clean burst with little jitter puts every edge between the same two samples, so exactly one flag is set and a rule that needs two or more flags calls it idle.
      - high

@@ -35,7 +35,7 @@ ROW_SOURCES = {
     "eye_width_agreement": "model against extracted",
 }
 # where a bench with no corners stands, its figure is shown in the typ column
-NO_CORNER_NOTE = {"flow": " (worse of slow and fast)"}
+NO_CORNER_NOTE = {"flow": " (the flow's slow and fast corners)"}
 # benches that hold the sampler bank simulate its extracted netlist
 HOLDS_BANK = "sampler_bank"
 
@@ -231,7 +231,10 @@ def power_table(label, path):
              f"Extracted (the lane on transistors with the sampler bank extracted), from {label}.", "",
              "| block | from VCC (mW) | from VDD (mW) | share (%) |", "|---|---|---|---|"]
     for record in records:
-        lines.append(f"| {record['block']} | {record['vcc_mw']} | {record['vdd_mw']} | {record['share_pct']} |")
+        name = record["block"]
+        if record.get("part_of"):
+            name = f"{name} (part of {record['part_of']})"
+        lines.append(f"| {name} | {record['vcc_mw']} | {record['vdd_mw']} | {record['share_pct']} |")
     return lines
 
 

@@ -60,7 +60,7 @@ Until a block is drawn, its wires are the kit's cparasitic and Rparasitic, at 0.
 
 The sampler bank is the one drawn block. `layout/sampler_bank.py` draws it with KLayout's Python module from the kit's nmos and rppd PCells and its fixed npn13G2 cell, and `make` writes `build/gds/sampler.gds` and `build/gds/sampler_bank.gds` (never committed). Its schematic holds the eight samplers with no wire loads, and every bench that holds the bank simulates the netlist that the sign-off run extracts from the GDS, with capacitance only.
 
-The sizes and capacitances below come from the layout and its extraction in the sign-off run of `signoff/sampler_bank.toml` (checks lvs and pex, clean-clone run of the README).
+The sizes and capacitances below come from the layout and its extraction in the sign-off run of `signoff/sampler_bank.toml` (checks lvs and pex, in the clean-clone runs named in the README and the datasheet).
 
 | item | as drawn |
 |---|---|

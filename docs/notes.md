@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while bringing up the lane, with its cause, its fix and the figures that showed it. Figures come from schematic runs at typ unless a corner is named. Where an entry names no bench, its figures come from hand decks. Hand decks are block testbenches and single runs made by hand during design. They are not kept in the repository, so their figures are design history rather than results. Results are in the README, each with the run that made it.
+Each entry is a failure met while bringing up the lane, with its cause, its fix and the figures that showed it. Figures come from schematic runs at typ unless a corner is named. Where an entry names no bench, its figures come from hand decks. Hand decks are block testbenches and single runs made by hand during design. They are not kept in the repository, so their figures are design history rather than results. Results are in the datasheet and the README, each with the run that made it.
 
 ## Simulator
 
@@ -260,7 +260,7 @@ The phase-step bench's first search (`signoff sim signoff/snorx.toml phase_step 
 
 ### Clock buffers that start late
 
-After the supplies ramp from zero, the clock buffers reach their swing slowly. The figures below come from development runs of the phase-step bench at slow and of the walk bench at typ and slow (`signoff sim`, schematic bank without wire loads), with the walk's own reads of the raw files. Each buffer's cascode base (vcas) charges its 150 fF cap_cmim through the 50 uA divider, about 13 kohm, and is still rising at 5 ns (1.09 V at 3 ns and 1.23 V at 5.5 ns at typ). At slow the clock at the bank's pins was 13 mVppd until 1.5 ns, 140 mVppd at 2.5 ns and 237 mVppd at 3 ns, and its crossing still moved by 0.6 ps between 2.3 and 5 ns. The clocks have 80 % of their swing at 3 ns at typ and 70 % at slow, and 90 % only at 3.5 and 4.1 ns. In the first walk run, whose checks started at 1.8 ns, flag 2 read set at slow while its samples never differed. The phase-step bench now waits 3 ns before its first probe and refuses any clock edge that does not follow the one before by one UI within 0.5 ps, and the walk bench starts its checks at 3.0 ns. The lane's flag_clr and weak preamble fall near 3 ns, so the lane reads its slow-corner flags with about 70 % of the clock swing, which may be why its transistor flags ({3, 4, 5}) differ from the model's ({3, 4}) at slow; that was not checked. The 96 bits that the lane row judges begin 4.1 ns after power-up. In the product the clock path runs continuously, so the late start matters only at power-up, and the cascode base's time constant is left as drawn (open).
+After the supplies ramp from zero, the clock buffers reach their swing slowly. The figures below come from development runs of the phase-step bench at slow and of the walk bench at typ and slow (`signoff sim`, schematic bank without wire loads), with the walk's own reads of the raw files. Each buffer's cascode base (vcas) charges its 150 fF cap_cmim through the 50 uA divider, about 13 kohm, and is still rising at 5 ns (1.09 V at 3 ns and 1.23 V at 5.5 ns at typ). At slow the clock at the bank's pins was 13 mVppd until 1.5 ns, 140 mVppd at 2.5 ns and 237 mVppd at 3 ns, and its crossing still moved by 0.6 ps between 2.3 and 5 ns. The clocks have 80 % of their swing at 3 ns at typ and 70 % at slow, and 90 % only at 3.5 and 4.1 ns. In the first walk run, whose checks started at 1.8 ns, flag 2 read set at slow while its samples never differed. The phase-step bench now waits 3 ns before its first probe and refuses any clock edge that does not follow the one before by one UI within 0.5 ps, and the walk bench starts its checks at 3.0 ns. The lane's flag_clr and weak preamble fall near 3 ns, so the lane reads its slow-corner flags with about 70 % of the clock swing, which may be why its transistor flags ({3, 4, 5}) differ from the model's ({3, 4}) at slow; that was not checked. The 144 bits that the lane row judges begin 4.1 ns after power-up. In the product the clock path runs continuously, so the late start matters only at power-up, and the cascode base's time constant is left as drawn (open).
 
 ## Shift-and-load
 
