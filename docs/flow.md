@@ -61,7 +61,7 @@ The bench prints the worse of the two corners for each slack. The route violatio
 
 ## Results
 
-All figures come from one run of the bench, `signoff sim signoff/snorx.toml flow --corner typ -j 1 --out build/signoff/flow.typ`. The bench times its own corners, so signoff's corner typ is only a label here.
+All figures come from one run of the bench, `signoff sim signoff/snorx.toml flow --corner typ -j 1 --out build/signoff/flow.typ`, and are extracted: the routed layout timed with its OpenRCX parasitics. The clean-clone CI runs gave the same slacks and violations. The bench times its own corners, so signoff's corner typ is only a label here.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
