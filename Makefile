@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane plots test pytest signoff release signoff-and-release verdicts pending datasheet power-split clean bench-times crossed layout-plot
+.PHONY: all setup build lane plots test pytest signoff release verdicts pending datasheet power-split clean bench-times crossed layout-plot
 
 all: build
 
@@ -36,35 +36,19 @@ pytest: build
 signoff: build
 	@for config in $(SIGNED); do signoff run -j $(JOBS) $$config || exit 1; done
 
-# the release bars on every configuration; an open item fails it, so its verdict is printed and only a run
-# that could not be judged stops here
-RELEASE_RUN = name=$$(basename $$config .toml); status=0; \
-	signoff run -j $$jobs --release --out build/signoff/$$name.release $$config > build/release/$$name.log 2>&1 || status=$$?; \
-	echo $$status > build/release/$$name.status
-
-RELEASE_LOGS = for config in $(SIGNED); do \
-		name=$$(basename $$config .toml); \
-		test -s build/release/$$name.log || { echo "no release run of $$config"; exit 1; }; \
+# the release bars on every configuration, outside CI; an open item fails it, so its verdict is recorded in
+# build/release and only a run that could not be judged fails the target
+release: build
+	@mkdir -p build/release
+	@for config in $(SIGNED); do \
+		name=$$(basename $$config .toml); status=0; \
+		signoff run -j $(JOBS) --release --out build/signoff/$$name.release $$config > build/release/$$name.log 2>&1 || status=$$?; \
+		echo $$status > build/release/$$name.status; \
 		cat build/release/$$name.log; \
-		status=$$(cat build/release/$$name.status); \
 		if [ "$$status" -gt 1 ]; then echo "the release run of $$config could not be judged (exit $$status)"; exit 1; fi; \
 		tail -n 1 build/release/$$name.log | grep -q '^SIGNOFF ' || { echo "the release run of $$config printed no verdict"; exit 1; }; \
 	done
-
-release: build
-	@mkdir -p build/release
-	@jobs=$(JOBS); for config in $(SIGNED); do $(RELEASE_RUN); done
-	@$(RELEASE_LOGS)
-
-# the sign-off and release runs share the cores; the release output is printed once both are over
-signoff-and-release: build
-	@mkdir -p build/release
-	@jobs=$$(( ($(JOBS) + 1) / 2 )); \
-	( for config in $(SIGNED); do $(RELEASE_RUN); done ) & release=$$!; \
-	status=0; for config in $(SIGNED); do signoff run -j $$jobs $$config || { status=1; break; }; done; \
-	wait $$release; \
-	( $(RELEASE_LOGS) ) || status=1; \
-	exit $$status
+	@$(MAKE) --no-print-directory verdicts
 
 verdicts:
 	@echo "release verdicts:"
@@ -77,18 +61,21 @@ verdicts:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest signoff-and-release pending verdicts
+test: pytest signoff pending
 
 # the lane's power by block at typ, from the typ lane run; one more lane transient to the end of the payload
 power-split: setup
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.power_split $(LANE_RUN) --out build/power-split
 
-# figure tables of the datasheet from the last sign-off run of each configuration
+# figure tables of the datasheet from the last sign-off run of each configuration, and the release verdicts
 RUN_LABEL ?= the last sign-off run (make test)
 POWER_LABEL ?= the last make power-split
+RELEASE_LABEL ?= the last make release
+POWER_CSV := build/power-split/power_split.csv
 datasheet:
 	$(PYTHON) -m snorx.datasheet docs/datasheet.md --readme README.md \
-		--power "$(POWER_LABEL)=build/power-split/power_split.csv" \
+		$(if $(wildcard $(POWER_CSV)),--power "$(POWER_LABEL)=$(POWER_CSV)") \
+		--release "$(RELEASE_LABEL)=build/release" \
 		--values "$(RUN_LABEL)=build/signoff/snorx/spec/values.csv" \
 		--values "$(RUN_LABEL), sampler bank=build/signoff/sampler_bank/spec/values.csv"
 

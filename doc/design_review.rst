@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Findings S1 to S6 come from a second reading of the plan and the specification, in which nothing was simulated. Findings L1 to L5 come from the review of the first transistor lane in the section below. A finding whose part is not built yet keeps its rule in the part's description and stands in ``signoff/pending`` until that part and its test exist.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Findings S1 to S6 come from a second reading of the plan and the specification, in which nothing was simulated. Findings L1 to L5 come from the review of the first transistor lane, and V1 to V16 from the review of the built receiver, in the sections below. A finding whose part is not built yet keeps its rule in the part's description and stands in ``signoff/pending`` until that part and its test exist.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The rule c + 4 over flag positions k picks half a step early, because flag k marks an edge at k + 1/2, and with 18 ps of jitter 0.4 to 3 % of bursts end more than one step off.
      - high
      - The centre is the circular centroid of k + 1/2, and the pick is round(c + 4) mod 8 with ties rounding up, in the Python reference and the RTL alike.
-     - The logic's pick (``rtl/phase_pick.sv`` and ``snorx/logic.py``) uses exact integer sign tests and equals ``snorx.measure.pick_phase`` over all 255 flag patterns in ``tests/test_logic.py``. The cocotb cases, the acquisition row and the blocks bench's pick-error figures hold it in use. A second look adds a 16-word tally after the walk, cut to three bits, and moves the phase by one step when its pick disagrees.
+     - The logic's pick (``rtl/phase_pick.sv`` and ``snorx/logic.py``) uses exact integer sign tests and equals ``snorx.measure.pick_phase`` over all 255 flag patterns in ``tests/test_logic.py``. The cocotb cases, the acquisition row and the blocks bench's pick-error figures hold it in use. A late look (V1) picks again from 8-word flag counts and moves the phase by one step when its pick disagrees.
    * - R3
      - A divider reset from a word-clock register stops the clock that would release it, and a phase select of all zeros selects no clock.
      - high
      - div_rst is the bench's rst_n through the level shifter, never a logic register. phase_sel resets to phase 0 and is never zero.
-     - The cocotb case reset_with_divider_chain takes clk_word from a model of the divider chain gated by div_rst, with reset at the start and mid-run, and every word is checked for a phase_sel that is not zero.
+     - The cocotb case reset_with_divider_chain holds clk_word low while rst_n is low and gives its first rise five CKO cycles after rst_n rises, as the divider chain does, with reset at the start and in the middle of a word with clk_word high. It checks that the reset synchroniser releases the logic at the second rise with every output known. Every word of every case is checked for a phase_sel that is not zero.
    * - R4
      - Idle noise after trim sets a few random flags in most words, which the plan's first burst rule called a burst, so calibration aborts itself.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A flag clear that lasts a whole word every word leaves the flags cleared all the time.
      - medium
      - flag_clr is one 1.289 GHz cycle after each rising clk_word edge, made in the shift-and-load.
-     - The shift-and-load makes flag_clr from its counter, one CKO cycle high in each clk_word period (rows shift_load_flag_clr_width and shift_load_flag_clr_count at every corner), the cocotb case flags_read_before_clear checks the read-then-clear order, and the lane's flag_clr pulse is one 776 ps cycle.
+     - The shift-and-load makes flag_clr from its counter, one CKO cycle high in each clk_word period (rows shift_load_flag_clr_width and shift_load_flag_clr_count at every corner), the cocotb case flags_read_before_clear checks the read-then-clear order with the clear at cycle 4 (flags standing at the rise are read, flags set before the clear are lost, flags set after it are read at the next rise), and the lane's flag_clr pulse is one 776 ps cycle.
    * - R7
      - With a separate search window and a two-word walk step, acquisition takes most of the 200 ns stretch.
      - medium
@@ -136,4 +136,99 @@ The first transistor lane was reviewed as built. The reviewers read every netlis
      - Clear wins over set while flag_clr is high, for one 1.289 GHz cycle a word, so 8 of every 128 UI set no flag, and a model without that window is optimistic.
      - medium
      - A set-dominant flag, or the measured window in the model's flags and the logic's reference.
-     - The flag is set-dominant. Only the rising edge of flag_clr makes a short clear pulse, and an edge sampled after it sets the flag. The flag bench measures the blind window (row flag_blind, printed), 139 to 333 ps over the corners against the whole 776 ps before, and the blocks bench passes the window it measures to the model as t_blind.
+     - The flag is set-dominant. Only the rising edge of flag_clr makes a short clear pulse, and an edge sampled after it sets the flag. The flag bench measures the blind window (row flag_blind, printed), 139 to 333 ps over the corners against the whole 776 ps before, and the blocks bench passes the window it measures to the model as t_blind. The model's flags are blind from the read at the clk_word rise to flag_clr plus that window, because edges sampled before the clear are cleared unread (V3).
+
+Review of the built receiver
+----------------------------
+
+The receiver as built was reviewed with every block on transistors, the bank drawn and extracted and the logic through its flow. The reviewers read every netlist, bench script and the RTL, ran single blocks by hand at the kit's corners, ran the logic bench with its fault applied and linted the RTL, and varied the logic's pick rule in a copy of the reference on the model's acquisition run. A finding whose fix is not built yet is marked open and listed in ``signoff/pending`` under review_open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The phase is picked early and held. The flags saturate over the two or three phases that the jitter covers, which bounds a pick at about 0.87 step before drift, and 2 ps of drift at 5 ppm carries such picks past one step by 400 ns. Every recorded miss of the acquisition row lies 1.00 to 1.07 steps off.
+     - high
+     - A late look replaces the 16-word second look. At 8, 16 and 24 words after the search starts, the 8-word flag counts pick a + 5 + floor(S1/S0) from the cluster's first flag a, and a pick one step from the held phase walks there. Every restart from a locked phase re-arms it. It gives no pick unless exactly one phase starts a cluster that ends within five positions.
+     - The acquisition row at every corner and the blocks bench's pick-error figures (rows pick_within_0p8, pick_within_0p9, pick_within_1p0, pick_error_p999 and pick_error_worst, printed). At typ the 10,000-burst run reads 99.97 % (signoff sim of the blocks bench). ``rtl/late_pick.sv`` and ``late_pick`` in ``snorx/logic.py``, held equal word for word by ``tests/test_logic.py`` on Icarus and by every cocotb case. The cocotb cases late_look_after_tie_plus_5ppm, late_look_after_tie_minus_5ppm and restart_rearms_late_look.
+   * - V2
+     - After a time-out, a burst that agrees with the held phase is never reported locked. The time-out case ends in HOLD with target 0, and a preamble with flags 0x08 (pick 0) then leaves HOLD, locked 0 and search_timeout 1 for the rest of the burst, with no late look.
+     - medium
+     - In HOLD, two flagged words running whose window centre is not away from the held phase go to LOCKED, clear search_timeout and arm the late look.
+     - The cocotb case timed_out_search_locks_on_agreement, and test_hold_locks_after_two_agreeing_words and the RTL comparison in ``tests/test_logic.py``.
+   * - V3
+     - Edges between the flag read and flag_clr are cleared unread, but the model and the logic bench counted them. The synchroniser samples at the clk_word rise and flag_clr rises 4.04 cycles (3.1 ns, 32 UI) later, the model blinded only the 139 to 333 ps after flag_clr, the cocotb harness cleared at cycle 0, and the constraints' comment said that a late set is taken one word later.
+     - medium
+     - The model's flags are blind from the read to flag_clr plus the measured window, with the clear four CKO cycles after the read as the shift-and-load is designed. The harness clears at cycle 4. The comment in the constraints and the wording of L5 are corrected.
+     - The blocks bench prints flag_clr_delay_ui and blind_span_ps (row model_blind_span, printed, 3,315 ps at typ) and runs the acquisition rows on that span. The cocotb case flags_read_before_clear.
+   * - V4
+     - The model's front end was fixed at 50 ohm and 200 fF a side at every corner, while the rppd termination moves by about 10 % either way.
+     - medium
+     - The blocks bench runs an AC analysis of the termination with its pads and ESD, loaded by the LA, and gives the model the termination it measures at the corner, as r_term and c_pad or, where that fit misses by more than 2 %, as the measured admittance and ratio.
+     - Rows front_termination, front_pad_capacitance, front_pad_to_input and front_fit_error (printed; 49.8 ohm, 295 fF and a 4.4 % fit error at typ, so the measured table is used), and the eye agreement rows of the lane bench, which take the same measurement.
+   * - V5
+     - The latch and clock rows are tagged extracted but are measured on the schematic sampler of the swing deck.
+     - medium
+     - Put the extracted bank in the swing deck, or tag the rows schematic.
+     - Open.
+   * - V6
+     - The clock buffers are still settling when the clocks are measured and when the slow lanes judge their first bits (445 mVppd settled at slow_cold against 371 read).
+     - medium
+     - A stiff cascode base or a start-up bypass, and a check that the clock is within 5 % of settled before the first judged bit.
+     - Open.
+   * - V7
+     - The latch window is missed through the level plan: the sampler master's data pair reaches 0.382 V of forward bias at fast, and the edge flag's output swings 152.5 mV at slow because its hold pair's forward bias follows its swing.
+     - medium
+     - Set the data line's common mode against the master's low level, and couple the flag's hold pair through emitter followers.
+     - Open. Rows latch_swing_min and latch_vbc_max stay in ``signoff/pending``.
+   * - V8
+     - At DAC code 0 the steering switches of the offset DAC stand over 1.32 V.
+     - medium
+     - A standing bleed on sn balanced on sp, or a floor in the logic.
+     - Open.
+   * - V9
+     - The LA tails' NMOS drains stand over 1.32 V during power-up, until NBIAS rises.
+     - medium
+     - Hold the emitter nodes down until NBIAS is up, or cascode the tail, and state the supply order.
+     - Open. A power-up bench of the lane's supplies is not built.
+   * - V10
+     - The LA gain falls as 1/T because the bias holds I times R flat.
+     - medium
+     - A PTAT share in the LA tails, or more gain at typ.
+     - Open. The pending row la_gain names the cause.
+   * - V11
+     - The offset DAC's step cannot reach 2 mV over its range, and its monotonicity check took the absolute difference.
+     - medium
+     - A PTAT unit with about ±45 mV of range, or 7 bits, and signed steps.
+     - Open. The pending row dac_step names the cause.
+   * - V12
+     - A strong packet that ends in a long run leaves a thermal offset in the first LA stage, which narrows the eye after it.
+     - medium
+     - Lower the first stage's self-heating imbalance, a thermal term in the model, and a strong packet ending in a run in la_eye.
+     - Open.
+   * - V13
+     - The flag clear is shown only at an ideal 50 ps edge with a third of its load.
+     - low
+     - Load FCLR with eight CLR inputs and 60 fF and drive the one-flag bench with that edge.
+     - Open.
+   * - V14
+     - Three count rows cannot fail: lane.bits, shift_load.bits and blocks.bursts print constants.
+     - low
+     - Count what was decoded, captured and judged.
+     - Partly. blocks.bursts (row acquisition_bursts) counts the bursts that the run stepped to 400 ns and judged, and a burst that is not judged counts as not acquired. lane.bits and shift_load.bits are open.
+   * - V15
+     - reset_with_divider_chain had no divider model, and flags_read_before_clear compared with flags that the harness cleared itself.
+     - low
+     - Model the chain in the harness and restate what each case covers.
+     - The harness holds clk_word low in reset, gives its first rise five CKO cycles after release and clears the flags at cycle 4. Each of the two cases states what it covers in its docstring (see R3 and R6).
+   * - V16
+     - Phase-step figures sit on the search's 0.19 ps grid, so a step can read exactly 0.
+     - low
+     - Print the bracket width beside each step.
+     - Open.

@@ -34,7 +34,8 @@ set clear_delay [expr {3 / 1.2891}]              ;# 2.327 ns
 set clock_wire 0.2                               ;# clk_word's wire from the shift-and-load, which delays the sampling edge
 set flag_ports [get_ports {flag[*]}]
 set_input_delay -clock clk_word -min [expr {$clear_delay - $clock_wire}] $flag_ports
-# a data edge sets a flag at any time and the two-flop synchroniser takes a late set one word later
+# a data edge sets a flag at any time, so no setup check applies. A set that the synchroniser misses
+# at the rise is cleared unread by the next flag_clr, and the model counts that span as blind.
 set_false_path -setup -from $flag_ports
 
 # reset

@@ -24,19 +24,21 @@ module edge_search (
   localparam logic [2:0] HOLD   = 3'd4;
 
   localparam logic [5:0] DETECT_WORDS = 6'd4;
-  localparam logic [4:0] LOOK_WORDS   = 5'd16;
+  localparam logic [4:0] LATE_LAST    = 5'd24;
 
   logic [2:0] state_q, state_d;
   logic [2:0] target_q, target_d;
   logic [5:0] words_q, words_d;
   logic       timeout_q, timeout_d;
   logic       restart_q, restart_d;
+  logic       agree_q, agree_d;
   logic [3:0] position_q, position_d;
   logic [7:0] phase_sel_q, phase_sel_d;
 
-  logic [7:0][4:0] tally_q, tally_d;
-  logic [4:0]      tally_words_q, tally_words_d;
-  logic            looking_q, looking_d;
+  logic [4:0]      age_q, age_d;
+  logic [7:0][3:0] late_counts_q, late_counts_d;
+  logic            arm;
+  logic            look;
 
   logic [2:0] walk_target;
   logic       walk_done;
@@ -50,24 +52,25 @@ module edge_search (
     .away   (away)
   );
 
-  logic            second_valid;
-  logic [2:0]      second_phase;
-  logic [2:0]      second_step;
-  logic [7:0][2:0] tally_scaled;
+  logic       cluster;
 
-  // the tally is cut to the first pick's three bits, because a five-bit pick does not synthesise
-  // in reasonable time and quarter counts still break the four-word ties
-  for (genvar k = 0; k < 8; k++) begin : g_scale
-    assign tally_scaled[k] = tally_q[k][4:2];
-  end
-
-  phase_pick #(.COUNT_BITS(3)) u_second_pick (
-    .counts (tally_scaled),
-    .valid  (second_valid),
-    .phase  (second_phase)
+  flag_cluster u_cluster (
+    .flags   (flags),
+    .cluster (cluster)
   );
 
-  assign second_step = second_phase - target_q;
+  logic       late_valid;
+  logic [2:0] late_phase;
+  logic [2:0] late_step;
+
+  late_pick u_late_pick (
+    .counts (late_counts_q),
+    .valid  (late_valid),
+    .phase  (late_phase)
+  );
+
+  assign late_step = late_phase - target_q;
+  assign look      = age_q != 5'd0 && age_q[2:0] == 3'd0;
 
   assign walk_target = force_phase_en ? force_phase : target_q;
   assign walk_done   = position_q == {walk_target, 1'b0};
@@ -80,10 +83,13 @@ module edge_search (
     words_d   = words_q;
     timeout_d = timeout_q;
     restart_d = 1'b0;
+    agree_d   = 1'b0;
+    arm       = 1'b0;
     case (state_q)
       IDLE: begin
         if (burst_start) begin
           timeout_d = 1'b0;
+          arm       = 1'b1;
           if (window_valid) begin
             state_d  = WALK;
             target_d = window_phase;
@@ -113,40 +119,61 @@ module edge_search (
       default: begin
         if (!in_burst_next) begin
           state_d = IDLE;
-        end else if (window_valid && away) begin
-          // a centre that has moved must show in two words running before the search restarts
+        end else if (flags == 8'h00) begin
+          // a word with no flag is a run of identical bits and changes nothing
+          restart_d = restart_q;
+          agree_d   = agree_q;
+        end else if (!window_valid || !cluster) begin
+          // edges spread wider than a cluster, as in a payload with heavy jitter, give no centre to follow
+        end else if (away) begin
+          // a centre that has moved must show in two flagged words running before the search restarts
           if (restart_q) begin
             state_d   = SEARCH;
             words_d   = 6'd0;
             timeout_d = 1'b0;
+            arm       = 1'b1;
           end else begin
             restart_d = 1'b1;
+          end
+        end else if (state_q == HOLD) begin
+          // after a time-out, a centre that agrees with the held phase for two words locks it
+          if (agree_q) begin
+            state_d   = LOCKED;
+            timeout_d = 1'b0;
+            arm       = 1'b1;
+          end else begin
+            agree_d = 1'b1;
           end
         end
       end
     endcase
 
-    // second look over the search words and the twelve after them
-    tally_d       = tally_q;
-    tally_words_d = tally_words_q;
-    looking_d     = looking_q;
-    if (state_d == WALK && (state_q == IDLE || state_q == SEARCH)) begin
-      for (int k = 0; k < 8; k++) tally_d[k] = 5'(window_counts[k]);
-      tally_words_d = 5'(DETECT_WORDS);
-      looking_d     = 1'b1;
-    end else if (looking_q && in_burst_next) begin
-      if (tally_words_q != LOOK_WORDS) begin
-        for (int k = 0; k < 8; k++) tally_d[k] = tally_q[k] + 5'(flags[k]);
-        tally_words_d = tally_words_q + 5'd1;
-      end else if (state_q == LOCKED && state_d == LOCKED) begin
-        looking_d = 1'b0;
-        if (second_valid && (second_step == 3'd1 || second_step == 3'd7)) begin
-          state_d  = WALK;
-          target_d = second_phase;
-        end
+    // late look every eight words, three times after arming
+    age_d         = age_q;
+    late_counts_d = late_counts_q;
+    if (!in_burst_next) begin
+      age_d         = 5'd0;
+      late_counts_d = '0;
+    end else if (arm) begin
+      age_d = 5'd1;
+      for (int k = 0; k < 8; k++) late_counts_d[k] = 4'(flags[k]);
+    end else if (look) begin
+      // a pick one step from the held phase walks there
+      if (state_q == LOCKED && state_d == LOCKED && late_valid && (late_step == 3'd1 || late_step == 3'd7)) begin
+        state_d  = WALK;
+        target_d = late_phase;
       end
+      if (age_q == LATE_LAST) begin
+        age_d         = 5'd0;
+        late_counts_d = '0;
+      end else begin
+        age_d = age_q + 5'd1;
+        for (int k = 0; k < 8; k++) late_counts_d[k] = 4'(flags[k]);
+      end
+    end else if (age_q != 5'd0) begin
+      age_d = age_q + 5'd1;
+      for (int k = 0; k < 8; k++) late_counts_d[k] = late_counts_q[k] + 4'(flags[k]);
     end
-    if (state_d != WALK && state_d != LOCKED) looking_d = 1'b0;
   end
 
   // walk through overlapping pairs, {j}, {j, j+1}, {j+1, j+2} and so on to {t}
@@ -180,22 +207,22 @@ module edge_search (
       words_q       <= 6'd0;
       timeout_q     <= 1'b0;
       restart_q     <= 1'b0;
+      agree_q       <= 1'b0;
       position_q    <= 4'd0;
       phase_sel_q   <= 8'h01;
-      tally_q       <= '0;
-      tally_words_q <= 5'd0;
-      looking_q     <= 1'b0;
+      age_q         <= 5'd0;
+      late_counts_q <= '0;
     end else begin
       state_q       <= state_d;
       target_q      <= target_d;
       words_q       <= words_d;
       timeout_q     <= timeout_d;
       restart_q     <= restart_d;
+      agree_q       <= agree_d;
       position_q    <= position_d;
       phase_sel_q   <= phase_sel_d;
-      tally_q       <= tally_d;
-      tally_words_q <= tally_words_d;
-      looking_q     <= looking_d;
+      age_q         <= age_d;
+      late_counts_q <= late_counts_d;
     end
   end
 

@@ -38,6 +38,21 @@ NOISE_STOP = 100e9
 
 STAGE_NODES = (("inp", "inn"), ("xla.o1p", "xla.o1n"), ("xla.o2p", "xla.o2n"), ("dlp", "dln"))
 
+# pad-to-LA-input response, from an ac run of the small-signal deck at the noise run's operating point
+TIA_SOURCE = 50.0
+AC_START = 10e6
+AC_STOP = 40e9
+AC_PER_DECADE = 40
+AC_NODES = ("tiap", "tian", "padp", "padn", "inp", "inn")
+FRONT_DC_STOP = 100e6
+FRONT_FIT_STOP = 5.16e9
+FRONT_BAND = (50e6, 15.5e9)
+# where r_term || c_pad misses the measured response by more, the model takes the measured termination
+FRONT_FIT_LIMIT = 0.02
+
+# flag_clr rises four CKO cycles after the clk_word rise that reads the flags, as the shift-and-load is designed
+FLAG_CLR_DELAY_UI = 32
+
 WORST_TRIMMED_OFFSET = 5e-3
 BURSTS = 10000
 SEED = 1
@@ -288,8 +303,8 @@ def small_signal_deck(header, netlist, ports, vdd, vcc):
         f"vcm cm 0 {vcc - corner.TIA_CM_BELOW_VCC:g}",
         "ep tiap cm drive 0 0.5",
         "en tian cm drive 0 -0.5",
-        "rtiap tiap padp 50 noisy=0",
-        "rtian tian padn 50 noisy=0",
+        f"rtiap tiap padp {TIA_SOURCE:g} noisy=0",
+        f"rtian tian padn {TIA_SOURCE:g} noisy=0",
         "",
         "* bench phases held low, so every master tracks the data line",
     ]
@@ -317,8 +332,22 @@ def small_signal_deck(header, netlist, ports, vdd, vcc):
             control += [f"alter vin dc={NOISE_BIAS:g}",
                         f"noise v(dlp,dln) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}",
                         "setplot previous", "write noise.raw onoise_spectrum inoise_spectrum"]
+            control += ac_control()
     lines += control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ac_control():
+    """An ac run whose real and imaginary parts are copied to a real plot, the only kind that raw files are read from."""
+    names = [f"{node}_{part}" for node in AC_NODES for part in ("re", "im")]
+    lines = [f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}", "set acplot = $curplot",
+             "let frequency_re = real(frequency)"]
+    lines += [f"let {node}_{part} = {function}(v({node}))" for node in AC_NODES
+              for part, function in (("re", "real"), ("im", "imag"))]
+    lines += ["setplot new", "let frequency = {$acplot}.frequency_re"]
+    lines += [f"let {name} = {{$acplot}}.{name}" for name in names]
+    lines += ["setscale frequency", "write ac.raw frequency " + " ".join(names)]
+    return lines
 
 
 # figures from the runs
@@ -327,7 +356,10 @@ def read(folder, name):
     path = Path(folder) / name
     if not path.exists():
         raise BlocksError(f"the run wrote no {name}")
-    return raw.read_raw(path)
+    try:
+        return raw.read_raw(path)
+    except raw.RawError as error:
+        raise BlocksError(str(error)) from None
 
 
 def vector(vectors, name):
@@ -417,6 +449,61 @@ def small_signal(folder):
     }
 
 
+def front_response(vectors):
+    """Frequency, impedance at the pads per side and the LA input per volt at the pads, from the ac run."""
+    f = vector(vectors, "frequency")
+    v = {node: vector(vectors, f"v({node}_re)") + 1j * vector(vectors, f"v({node}_im)") for node in AC_NODES}
+    if len(f) < 16 or np.any(np.diff(f) <= 0) or f[0] > 1.01 * AC_START or f[-1] < 0.99 * AC_STOP:
+        raise BlocksError("the ac run does not span its frequency range")
+    v_source = v["tiap"] - v["tian"]
+    v_pad = v["padp"] - v["padn"]
+    i_pad = ((v["tiap"] - v["padp"]) - (v["tian"] - v["padn"])) / (2 * TIA_SOURCE)
+    if not (np.all(np.abs(v_source) > 0) and np.all(np.abs(i_pad) > 0) and np.all(np.abs(v_pad) > 0)):
+        raise BlocksError("the ac run drives no voltage or current into the pads")
+    return f, v_pad / i_pad / 2, (v["inp"] - v["inn"]) / v_pad
+
+
+def fit_front(f, z_side, ratio, r_source=TIA_SOURCE):
+    """r_term || c_pad per side and the pad-to-input factor of the model's front end, and the largest relative
+    error of its LA input against the measured one over FRONT_BAND, both driven from r_source a side.
+
+    r_term is the inverse of the admittance's real part below FRONT_DC_STOP, and c_pad its imaginary part
+    over omega, fitted by least squares up to FRONT_FIT_STOP.
+    """
+    f, z_side, ratio = np.asarray(f, dtype=float), np.asarray(z_side, dtype=complex), np.asarray(ratio, dtype=complex)
+    low, fit = f <= FRONT_DC_STOP, f <= FRONT_FIT_STOP
+    if low.sum() < 2 or fit.sum() < 8 or f[0] > FRONT_BAND[0] or f[-1] < FRONT_BAND[1]:
+        raise BlocksError("the ac run has too few points below the fit's limits or does not span the band")
+    y = 1 / z_side
+    r_term = 1 / float(np.mean(y.real[low]))
+    omega = 2 * np.pi * f[fit]
+    c_pad = float(np.sum(omega * y.imag[fit]) / np.sum(omega ** 2))
+    pad_to_input = float(np.mean(ratio.real[low]))
+    if not 10 < r_term < 500 or not 0 <= c_pad < 5e-12 or not 0.5 < pad_to_input < 1.05:
+        raise BlocksError(f"the ac run gives {r_term:.4g} ohm, {c_pad * 1e15:.4g} fF and a pad-to-input factor of "
+                          f"{pad_to_input:.4g}, which no termination holds")
+
+    z_fit = r_term / (1 + 2j * np.pi * f * r_term * c_pad)
+    h_fit = z_fit / (r_source + z_fit) * pad_to_input
+    h_in = z_side / (r_source + z_side) * ratio
+    mismatch = h_fit / h_in - 1
+    inside = (f > FRONT_BAND[0]) & (f < FRONT_BAND[1])
+    edges = [np.interp(np.log(edge), np.log(f), mismatch.real) + 1j * np.interp(np.log(edge), np.log(f), mismatch.imag)
+             for edge in FRONT_BAND]
+    error = float(np.max(np.abs(np.append(mismatch[inside], edges))))
+    return r_term, c_pad, pad_to_input, error
+
+
+def front_termination(folder):
+    """The fitted termination, its error, and the measured table that the model takes where the fit misses."""
+    f, z_side, ratio = front_response(read(folder, "ac.raw"))
+    r_term, c_pad, pad_to_input, error = fit_front(f, z_side, ratio)
+    table = {}
+    if error > FRONT_FIT_LIMIT:
+        table = {"front_f": tuple(f), "front_y": tuple(1 / z_side), "front_ratio": tuple(ratio)}
+    return {"r_term": r_term, "c_pad": c_pad, "pad_to_input": pad_to_input, "front_error": error, "table": table}
+
+
 # whole measurement
 
 def run_steps(folder, header, netlist, ports, vdd, max_step):
@@ -426,7 +513,7 @@ def run_steps(folder, header, netlist, ports, vdd, max_step):
 
 def run_small_signal(folder, header, netlist, ports, vdd, vcc):
     corner.simulate(folder, "small", small_signal_deck(header, netlist, ports, vdd, vcc), read=False)
-    return small_signal(folder)
+    return {**small_signal(folder), **front_termination(folder)}
 
 
 def run_flag(folder, header, netlist, vdd, vcc):
@@ -462,14 +549,19 @@ def measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step=corn
         v_noise_rms=front["v_noise_rms"],
         v_os=front["v_os"],
         dac_lsb=front["dac_lsb"],
+        r_term=front["r_term"],
+        c_pad=front["c_pad"],
+        pad_to_input=front["pad_to_input"],
+        **front["table"],
         t_blind=t_blind,
+        t_flag_clr=FLAG_CLR_DELAY_UI * UI,
     )
     figures = {}
     for k, (_, rms, offset) in enumerate(fits, start=1):
         figures[f"stage{k}_fit_rms_pct"] = rms * 100
         figures[f"stage{k}_offset_mv"] = offset * 1e3
     figures.update(dc_gain=front["dc_gain"], noise_gain=front["noise_gain"],
-                   noise_out_rms_mv=front["v_noise_out_rms"] * 1e3)
+                   noise_out_rms_mv=front["v_noise_out_rms"] * 1e3, front_error_pct=front["front_error"] * 100)
     return params, figures, swing_figures
 
 
@@ -478,6 +570,12 @@ def print_params(params, figures, swing_figures):
         if isinstance(value, (int, float)):
             print(f"{name} = {value:.4g}")
     print(f"blind_ps = {params.t_blind * 1e12:.2f}")
+    print(f"flag_clr_delay_ui = {params.t_flag_clr / UI:.0f}")
+    print(f"blind_span_ps = {(params.t_flag_clr + params.t_blind) * 1e12:.2f}")
+    print(f"front_r_term_ohm = {params.r_term:.3f}")
+    print(f"front_c_pad_ff = {params.c_pad * 1e15:.2f}")
+    print(f"front_pad_to_input = {params.pad_to_input:.4f}")
+    print(f"front_measured_table = {int(bool(params.front_f))}")
     print(f"half_lsb_mv = {params.dac_lsb / 2 * 1e3:.4f}")
     print(f"worst_trimmed_offset_mv = {WORST_TRIMMED_OFFSET * 1e3:g}")
     for k, stage in enumerate(params.la_stages, start=1):
@@ -502,6 +600,7 @@ def bench(folder, header, netlist, vdd, vcc, corner_name, max_step=corner.MAX_ST
     from snorx.logic import Logic
     params, figures, swing_figures = measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step)
     print_params(params, figures, swing_figures)
+    print(f"front_fit_error_pct = {figures['front_error_pct']:.3f}")
     sys.stdout.flush()
 
     # the acquisition runs hold the specification's bound on the trimmed offset

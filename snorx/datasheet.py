@@ -1,9 +1,11 @@
 """Figure tables of docs/datasheet.md from the sign-off runs' spec/values.csv.
 
-    python3 -m snorx.datasheet --values "RUN=build/signoff/snorx/spec/values.csv" ... [--power "RUN=CSV"] docs/datasheet.md
+    python3 -m snorx.datasheet --values "RUN=build/signoff/snorx/spec/values.csv" ... [--power "RUN=CSV"]
+        [--release "RUN=build/release"] docs/datasheet.md
 
 Each --values names a run and its table; a later run replaces an earlier one's figure of the same row and
 corner. The tables go between the datasheet's 'figures' markers, the rest of the file is left as written.
+Without --power the datasheet's power table is kept as it stands, with the run it already names.
 """
 import argparse
 import csv
@@ -238,14 +240,46 @@ def power_table(label, path):
     return lines
 
 
-def generate(runs, pending_path, power=None):
+POWER_HEADING = "#### Power by block at typ"
+
+
+def kept_power_table(text):
+    """The power table of an earlier datasheet, as it stands; empty when it has none."""
+    if POWER_HEADING not in text:
+        return []
+    section = text.split(POWER_HEADING, 1)[1].split("\n#### ", 1)[0].strip("\n")
+    return [POWER_HEADING, ""] + section.split("\n")
+
+
+def release_table(label, folder):
+    """The last line of each configuration's release log, which must be a verdict."""
+    lines = ["#### Release verdicts", "",
+             f"`signoff run --release` on each configuration ({label}). Any open item fails the release bars.", "",
+             "| configuration | verdict |", "|---|---|"]
+    for config in CONFIGS:
+        name = Path(config).stem
+        log = Path(folder) / f"{name}.log"
+        if not log.exists():
+            raise DatasheetError(f"no release log {log} for run {label}")
+        last = (log.read_text().strip().splitlines() or [""])[-1].strip()
+        if not last.startswith("SIGNOFF "):
+            raise DatasheetError(f"{log} ends in {last!r}, not a verdict")
+        lines.append(f"| {name} | {last} |")
+    return lines
+
+
+def generate(runs, pending_path, power=None, release=None, kept_power=()):
     values = read_values(runs)
     pending = pending_keys(pending_path)
     lines = [BEGIN, ""]
     for config in CONFIGS:
         lines += table(config, values, pending) + [""]
+    if release:
+        lines += release_table(*release) + [""]
     if power:
         lines += power_table(*power) + [""]
+    elif kept_power:
+        lines += list(kept_power) + [""]
     lines += ["#### Open items (signoff/pending)", "", "| item | reason |", "|---|---|"]
     lines += [f"| {key} | {reason} |" for key, reason in pending.items()] + [""]
     lines += ["Runs, earlier first; a later run's figure replaces an earlier one's:", ""]
@@ -267,22 +301,23 @@ def main(argv=None):
     parser.add_argument("--values", action="append", required=True, metavar="RUN=CSV")
     parser.add_argument("--pending", default=ROOT / "signoff" / "pending", type=Path)
     parser.add_argument("--power", metavar="RUN=CSV", help="power_split.csv of make power-split")
+    parser.add_argument("--release", metavar="RUN=FOLDER", help="build/release of make release")
     parser.add_argument("--readme", type=Path, help="also write the headline rows into this README")
     args = parser.parse_args(argv)
-    runs = []
-    for item in args.values:
+
+    def labelled(option, item, kind):
         label, separator, path = item.partition("=")
         if not separator or not label or not path:
-            parser.error(f"--values {item!r} is not RUN=CSV")
-        runs.append((label, path))
-    power = None
-    if args.power:
-        label, separator, path = args.power.partition("=")
-        if not separator or not label or not path:
-            parser.error(f"--power {args.power!r} is not RUN=CSV")
-        power = (label, path)
+            parser.error(f"{option} {item!r} is not RUN={kind}")
+        return label, path
+
+    runs = [labelled("--values", item, "CSV") for item in args.values]
+    power = labelled("--power", args.power, "CSV") if args.power else None
+    release = labelled("--release", args.release, "FOLDER") if args.release else None
     try:
-        args.datasheet.write_text(splice(args.datasheet.read_text(), generate(runs, args.pending, power)))
+        text = args.datasheet.read_text()
+        tables = generate(runs, args.pending, power, release, kept_power_table(text))
+        args.datasheet.write_text(splice(text, tables))
         if args.readme:
             values = read_values(runs)
             headline = "\n".join([BEGIN, ""] + table(CONFIGS[0], values, pending_keys(args.pending), HEADLINE)

@@ -19,7 +19,10 @@ QUIET_WORDS = 8
 TIMEOUT_WORDS = 16
 
 DETECT_WORDS = 4
-LOOK_WORDS = 16
+COUNT_MAX = 16
+LATE_WORDS = 8
+LATE_LOOKS = 3
+LATE_SPAN = 5
 ONE_SIDED = 16
 CLUSTER_SPAN = 5
 CAL_SETTLE = 2
@@ -61,8 +64,8 @@ def pick_phase_code(counts):
 
 @lru_cache(maxsize=4096)
 def _pick(counts):
-    if len(counts) != PHASES or any(not 0 <= n <= LOOK_WORDS for n in counts):
-        raise ValueError(f"flag counts {counts} are not eight counts of 0 to {LOOK_WORDS}")
+    if len(counts) != PHASES or any(not 0 <= n <= COUNT_MAX for n in counts):
+        raise ValueError(f"flag counts {counts} are not eight counts of 0 to {COUNT_MAX}")
     sides = [edge_side(counts, axis) for axis in range(PHASES)]
     for m in range(PHASES):
         if sides[m - 1] and not sides[m]:
@@ -123,6 +126,27 @@ def _away(counts, phase):
 @lru_cache(maxsize=1 << 16)
 def window_away(words, phase):
     return centre_away(flag_counts(*words), phase)
+
+
+def late_pick(counts):
+    """a + 5 + floor(S1/S0) from the cluster's first flag a, S0 and S1 summed over the five positions from a.
+
+    The centroid is a + 1/2 + S1/S0, so this is round(c + 4) with ties up, the rounding of the first pick.
+    a is a set count whose two predecessors are clear; None unless exactly one phase qualifies and the
+    cluster ends within the five positions, because a wider spread of edges has no centre to follow.
+    """
+    if len(counts) != PHASES or any(not 0 <= n <= LATE_WORDS for n in counts):
+        raise ValueError(f"flag counts {counts} are not eight counts of 0 to {LATE_WORDS}")
+    starts = [a for a in range(PHASES) if counts[a] and not counts[a - 1] and not counts[a - 2]]
+    if len(starts) != 1:
+        return None
+    a = starts[0]
+    if counts[(a + LATE_SPAN) % PHASES]:
+        return None
+    s0 = sum(counts[(a + j) % PHASES] for j in range(LATE_SPAN))
+    s1 = sum(j * counts[(a + j) % PHASES] for j in range(LATE_SPAN))
+    quotient = sum(1 for k in range(1, LATE_SPAN) if s1 >= k * s0)
+    return (a + 5 + quotient) % PHASES
 
 
 CLUSTER = [is_cluster(flags) for flags in range(1 << PHASES)]
@@ -223,10 +247,12 @@ class Logic:
         self.words = 0
         self.timeout = False
         self.restart = False
+        self.agree = False
         self.position = 0
-        self.tally = (0,) * PHASES
-        self.tally_words = 0
-        self.looking = False
+
+        # late look
+        self.age = 0
+        self.late_counts = (0,) * PHASES
 
         # offset calibration
         self.active = False
@@ -313,12 +339,13 @@ class Logic:
         window = (s,) + self.window
         window_pick = pick_window(window)
 
-        # edge search
-        state, target, words, timeout, restart = self.state, self.target, self.words, self.timeout, False
+        # edge search; a word with no flag is a run of identical bits and changes nothing
+        state, target, words, timeout = self.state, self.target, self.words, self.timeout
+        restart, agree, arm = False, False, False
         walk_target = self.force_phase if self.force_phase_enable else self.target
         if self.state == IDLE:
             if burst_start:
-                timeout = False
+                timeout, arm = False, True
                 if window_pick is not None:
                     state, target = WALK, window_pick
                 else:
@@ -335,32 +362,47 @@ class Logic:
         elif self.state == WALK:
             if self.position == 2 * walk_target:
                 state = LOCKED if in_burst else IDLE
-        else:
-            if not in_burst:
-                state = IDLE
-            elif window_pick is not None and window_away(window, self.target):
-                if self.restart:
-                    state, words, timeout = SEARCH, 0, False
-                else:
-                    restart = True
+        elif not in_burst:
+            state = IDLE
+        elif s == 0:
+            restart, agree = self.restart, self.agree
+        elif window_pick is None or not valid:
+            # edges spread wider than a cluster, as in a payload with heavy jitter, give no centre to follow
+            pass
+        elif window_away(window, self.target):
+            # a centre that has moved must show in two flagged words running before the search restarts
+            if self.restart:
+                state, words, timeout, arm = SEARCH, 0, False, True
+            else:
+                restart = True
+        elif self.state == HOLD:
+            # after a time-out, a centre that agrees with the held phase for two words locks it
+            if self.agree:
+                state, timeout, arm = LOCKED, False, True
+            else:
+                agree = True
 
-        # second look over the search words and the twelve after them
-        tally, tally_words, looking = self.tally, self.tally_words, self.looking
-        if state == WALK and self.state in (IDLE, SEARCH):
-            tally, tally_words, looking = flag_counts(*window), len(window), True
-        elif self.looking and in_burst:
-            if self.tally_words < LOOK_WORDS:
-                tally = tuple(n + ((s >> k) & 1) for k, n in enumerate(self.tally))
-                tally_words = self.tally_words + 1
-            elif self.state == LOCKED and state == LOCKED:
-                # a flag on the tail of the edge spread is set in nearly every word, so four words can
-                # read it as a full flag and tie; sixteen words move the phase by one step if they differ
-                looking = False
-                second = pick_phase_code(tuple(n >> 2 for n in self.tally))
-                if second is not None and (second - self.target) % PHASES in (1, PHASES - 1):
-                    state, target = WALK, second
-        if state not in (WALK, LOCKED):
-            looking = False
+        # late look: every LATE_WORDS words up to LATE_LOOKS times, the flag counts of the last LATE_WORDS
+        # words pick again, and a pick one step from the held phase walks there
+        bits = tuple((s >> k) & 1 for k in range(PHASES))
+        age, late_counts = self.age, self.late_counts
+        if not in_burst:
+            age, late_counts = 0, (0,) * PHASES
+        elif arm:
+            age, late_counts = 1, bits
+        elif self.age == 0:
+            pass
+        elif self.age % LATE_WORDS == 0:
+            late = late_pick(self.late_counts)
+            if (self.state == LOCKED and state == LOCKED and late is not None
+                    and (late - self.target) % PHASES in (1, PHASES - 1)):
+                state, target = WALK, late
+            if self.age == LATE_WORDS * LATE_LOOKS:
+                age, late_counts = 0, (0,) * PHASES
+            else:
+                age, late_counts = self.age + 1, bits
+        else:
+            age, late_counts = self.age + 1, tuple(n + b for n, b in zip(self.late_counts, bits))
 
         position = walk(self.position, walk_target)
 
@@ -437,9 +479,10 @@ class Logic:
             self.data_q = data & WORD_MASK
         self.run, self.anchor, self.quiet, self.in_burst = run, anchor, quiet, in_burst
         self.window = window[:3]
-        self.state, self.target, self.words, self.timeout, self.restart = state, target, words, timeout, restart
+        self.state, self.target, self.words, self.timeout = state, target, words, timeout
+        self.restart, self.agree = restart, agree
         self.position = position
-        self.tally, self.tally_words, self.looking = tally, tally_words, looking
+        self.age, self.late_counts = age, late_counts
         self.active, self.count, self.bit, self.trial, self.good = active, count, bit, trial, good
         self.decision, self.up, self.ready, self.cal_fail, self.dac = decision, up, ready, cal_fail, dac
         self.word_errors, self.error_count, self.history = word_errors, error_count, history

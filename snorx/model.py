@@ -44,11 +44,18 @@ class CornerParams:
     corner: str
     la_stages: tuple
 
-    # front end, per side of the differential pair
+    # front end, per side of the differential pair; pad_to_input is the LA input per volt at the pads
     r_source: float = 50.0
     r_term: float = 50.0
     c_pad: float = 200e-15
+    pad_to_input: float = 1.0
     t_edge_2080: float = 35e-12
+
+    # measured termination, in place of r_term, c_pad and pad_to_input when given: admittance at the pads
+    # per side and LA input per volt at the pads, at the frequencies front_f
+    front_f: tuple = ()
+    front_y: tuple = ()
+    front_ratio: tuple = ()
 
     # measured LA-input pulse for 1 V across the matched load, sampled every front_pulse_dt from the first edge
     front_pulse: tuple = ()
@@ -62,7 +69,8 @@ class CornerParams:
     v_os: float = 5e-3
     dac_lsb: float = 1.3e-3
 
-    # flags set nothing for t_blind, starting t_flag_clr after each rising clk_word edge
+    # flags are read as each word starts at the samplers, and flag_clr rises t_flag_clr later; an edge
+    # sampled from the read until t_blind after flag_clr rises is cleared unread
     t_blind: float = 0.0
     t_flag_clr: float = 0.0
 
@@ -73,6 +81,9 @@ class CornerParams:
         object.__setattr__(self, "la_stages", tuple(self.la_stages))
         object.__setattr__(self, "t_sample", tuple(float(t) for t in self.t_sample))
         object.__setattr__(self, "front_pulse", tuple(float(v) for v in self.front_pulse))
+        object.__setattr__(self, "front_f", tuple(float(f) for f in self.front_f))
+        object.__setattr__(self, "front_y", tuple(complex(y) for y in self.front_y))
+        object.__setattr__(self, "front_ratio", tuple(complex(r) for r in self.front_ratio))
         check(self)
 
     @classmethod
@@ -85,6 +96,9 @@ class CornerParams:
             corner=corner,
             la_stages=(butterworth,) * 3,
             t_sample=tuple((t_first + k * STEP) % UI for k in range(PHASES)),
+            # the designed clear, four CKO cycles after the read, and a typical blind window after it
+            t_flag_clr=32 * UI,
+            t_blind=200e-12,
         )
 
     def replace(self, **changes):
@@ -108,7 +122,7 @@ def check(params):
         problems.append(f"{len(params.t_sample)} sampling instants given, {PHASES} expected")
     elif not all(0 <= t < UI for t in params.t_sample):
         problems.append("sampling instants must lie within one UI, 0 <= t < UI")
-    positive = ("r_source", "r_term", "t_edge_2080", "dac_lsb")
+    positive = ("r_source", "r_term", "pad_to_input", "t_edge_2080", "dac_lsb")
     not_negative = ("c_pad", "v_noise_rms", "t_blind", "t_flag_clr", "t_rj_rms", "t_dj_pp")
     for name in positive:
         value = getattr(params, name)
@@ -120,10 +134,18 @@ def check(params):
             problems.append(f"{name} = {value} must not be negative")
     if not math.isfinite(params.v_os):
         problems.append("v_os is not finite")
-    if params.t_blind >= WORD_BITS * UI:
-        problems.append("the flag blind window covers the whole word")
+    if params.t_flag_clr + params.t_blind >= WORD_BITS * UI:
+        problems.append("the flags are blind for the whole word")
     if bool(params.front_pulse) != (params.front_pulse_dt > 0):
         problems.append("a measured front-end pulse needs both its samples and its time step")
+    if params.front_f or params.front_y or params.front_ratio:
+        f, y, ratio = (np.asarray(values) for values in (params.front_f, params.front_y, params.front_ratio))
+        if not len(f) == len(y) == len(ratio) >= 2:
+            problems.append("a measured termination needs two or more frequencies, each with its admittance and ratio")
+        elif not (np.all(np.isfinite(f)) and np.all(np.isfinite(y)) and np.all(np.isfinite(ratio))):
+            problems.append("the measured termination holds a value that is not finite")
+        elif f[0] <= 0 or np.any(np.diff(f) <= 0) or np.any(y.real <= 0):
+            problems.append("a measured termination needs rising frequencies above zero and a conductance above zero")
     if problems:
         raise ParamsError("; ".join(problems))
 
@@ -136,12 +158,37 @@ def symbol(t, ui, t_edge_2080):
     return np.clip(t / t_ramp + 0.5, 0, 1) - np.clip((t - ui) / t_ramp + 0.5, 0, 1)
 
 
+def termination(params, f):
+    """Admittance at the pads per side and LA input per volt at the pads, from r_term || c_pad or the measured table.
+
+    The table is read linearly in frequency, which is exact for a capacitance. Below its first point the
+    susceptance falls linearly to zero, and above its last the conductance and the ratio are held and
+    the susceptance grows as a capacitance's.
+    """
+    f = np.asarray(f, dtype=float)
+    if not params.front_f:
+        y = 1 / params.r_term + 2j * np.pi * f * params.c_pad
+        return y, np.full(f.shape, params.pad_to_input, dtype=complex)
+    f_table = np.asarray(params.front_f)
+    y_table = np.asarray(params.front_y)
+    ratio_table = np.asarray(params.front_ratio)
+    f_from_zero = np.append(0.0, f_table)
+    susceptance = np.where(f > f_table[-1], y_table[-1].imag * f / f_table[-1],
+                           np.interp(f, f_from_zero, np.append(0.0, y_table.imag)))
+    y = np.interp(f, f_table, y_table.real) + 1j * susceptance
+    ratio = (np.interp(f, f_table, ratio_table.real)
+             + 1j * np.interp(f, f_from_zero, np.append(0.0, ratio_table.imag)))
+    return y, ratio
+
+
 def front_end_gain(params, f, line=channel.DEFAULT):
-    """Termination voltage per volt of TIA open-circuit voltage: source, line (ABCD), pad and termination."""
+    """LA input per volt of TIA open-circuit voltage: source, line (ABCD), pad and termination, pad to input."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
+    y_load, ratio = termination(params, f)
+    z_load = 1 / y_load
     h = np.empty(f.shape, dtype=complex)
     dc = f == 0
-    h[dc] = params.r_term / (params.r_source + line.r_dc * line.length + params.r_term)
+    h[dc] = z_load[dc] / (params.r_source + line.r_dc * line.length + z_load[dc]) * ratio[dc]
 
     z, y = channel.impedance(line, f[~dc])
     z_c = np.sqrt(z / y)
@@ -149,8 +196,8 @@ def front_end_gain(params, f, line=channel.DEFAULT):
     a = d = np.cosh(gamma_l)
     b = z_c * np.sinh(gamma_l)
     c = np.sinh(gamma_l) / z_c
-    z_load = params.r_term / (1 + 2j * np.pi * f[~dc] * params.r_term * params.c_pad)
-    h[~dc] = z_load / (a * z_load + b + params.r_source * (c * z_load + d))
+    z_load = z_load[~dc]
+    h[~dc] = z_load / (a * z_load + b + params.r_source * (c * z_load + d)) * ratio[~dc]
     return h
 
 
@@ -423,7 +470,7 @@ def bathtub(eye):
 
 @dataclass(frozen=True)
 class Burst:
-    """A 1010 preamble, starting with a one, then a PRBS payload, all at vppd across the matched load.
+    """A 1010 preamble, starting with a one, then a PRBS payload (or a run of ones or zeros), all at vppd across the matched load.
 
     t_start is the first preamble edge at the TIA; a burst cut short sends only bits_sent bits.
     Jitter left as None is the corner's.
@@ -455,8 +502,11 @@ class Burst:
 
     def bits(self):
         preamble = (1 - np.arange(self.preamble_bits) % 2).astype(np.uint8)
-        order = {"prbs7": 7, "prbs31": 31}[self.payload]
-        payload = prbs.prbs(order, self.payload_bits, self.seed) if self.payload_bits else np.zeros(0, np.uint8)
+        if self.payload in ("ones", "zeros"):
+            payload = np.full(self.payload_bits, int(self.payload == "ones"), dtype=np.uint8)
+        else:
+            order = {"prbs7": 7, "prbs31": 31}[self.payload]
+            payload = prbs.prbs(order, self.payload_bits, self.seed) if self.payload_bits else np.zeros(0, np.uint8)
         return np.concatenate([preamble, payload])[:self.count]
 
     def symbols(self):
@@ -794,10 +844,10 @@ class WordLink:
 
 
 def blind_window(params, t_phase):
-    """blind[m, k]: flag k set in UI m falls where flag_clr holds the flags clear."""
+    """blind[m, k]: flag k set in UI m, after the word's read, is lost to the clear that follows the read."""
     later = np.append(t_phase[1:], t_phase[0])
     t_set = np.arange(WORD_BITS)[:, None] * UI + later[None, :]
-    return (t_set >= params.t_flag_clr) & (t_set < params.t_flag_clr + params.t_blind)
+    return (t_set >= 0) & (t_set < params.t_flag_clr + params.t_blind)
 
 
 # closed loop with the logic
@@ -806,6 +856,7 @@ ACQUIRE_WINDOW = 400e-9
 WORD_TIME = WORD_BITS * UI
 VPPD_RANGE = (40e-3, 600e-3)
 PPM_LIMIT = 5.0
+PICK_BOUNDS = (0.8, 0.9, 1.0)
 CALIBRATION_WORDS = 400
 QUIET_WAIT_WORDS = 64
 
@@ -862,10 +913,13 @@ def pick_error(t_phase, phase_sel, centre):
 
 
 def run_burst(loop, burst, timing, t_window=ACQUIRE_WINDOW):
-    """Words up to t_window after the preamble's start; the pick error there and the time it was reached.
+    """Words up to t_window after the preamble's start; the pick error there, the time it was reached,
+    and whether the burst was judged.
 
     Every word is judged against the eye centre at t_window, which the frequency offset moves by
-    2 ps at most. A burst that ends outside one step counts as reached at t_window.
+    2 ps at most. A burst that ends outside one step counts as reached at t_window. A burst is judged
+    only when words were stepped up to its judging time and gave a finite error, and one that is not
+    judged is not acquired.
     """
     t_eval = burst.t_start + t_window
     history = [(loop.link.t_word, loop.out.phase_sel)]
@@ -877,12 +931,15 @@ def run_burst(loop, burst, timing, t_window=ACQUIRE_WINDOW):
     t_phase = loop.link.t_phase.tolist()
     verdicts = {phase_sel: pick_error(t_phase, phase_sel, centre) for phase_sel in {p for _, p in history}}
     error, within = verdicts[history[-1][1]]
+    judged = len(history) > 1 and loop.link.t_word <= t_eval and math.isfinite(error)
+    if not judged:
+        return math.nan, False, t_window, False
     t_reached = t_window
     for t_end, phase_sel in reversed(history):
         if not verdicts[phase_sel][1]:
             break
         t_reached = max(0.0, t_end - burst.t_start)
-    return error, within, (t_reached if within else t_window)
+    return error, within, (t_reached if within else t_window), True
 
 
 def wait_idle(loop, extra_words):
@@ -919,10 +976,14 @@ def calibrated_loop(params, logic_factory, seed, dac_live=False):
 
 
 def main_run(params, logic_factory, seed, bursts, timing):
-    """Bursts of random phase, amplitude and frequency offset, from idle or straight after the last one."""
+    """Bursts of random phase, amplitude and frequency offset, from idle or straight after the last one.
+
+    Errors and times are those of the judged bursts; acquired holds one entry for every burst run.
+    """
     rng = np.random.default_rng(seed)
     loop, _ = calibrated_loop(params, logic_factory, seed + 1)
     errors, acquired, times = [], [], []
+    judged = 0
     previous = None
     for _ in range(bursts):
         if previous is not None and rng.random() < 0.5:
@@ -932,12 +993,14 @@ def main_run(params, logic_factory, seed, bursts, timing):
             t_start = next_start(loop, rng)
         burst = random_burst(rng, t_start)
         loop.link.add(burst)
-        error, within, t_reached = run_burst(loop, burst, timing)
-        errors.append(error)
+        error, within, t_reached, burst_judged = run_burst(loop, burst, timing)
         acquired.append(within)
-        times.append(t_reached)
+        if burst_judged:
+            judged += 1
+            errors.append(error)
+            times.append(t_reached)
         previous = burst
-    return np.array(errors), np.array(acquired), np.array(times), loop.link.word_index
+    return np.array(errors), np.array(acquired), np.array(times), judged, loop.link.word_index
 
 
 def phase_sweep(params, logic_factory, seed, timing, phases=32, per_phase=4):
@@ -979,6 +1042,18 @@ def guard_sweep(params, logic_factory, seed, timing, per_shift=8, strong_bits=20
     return min(shares), loop.link.word_index
 
 
+def pick_spread(errors, bounds=PICK_BOUNDS):
+    """Shares of bursts within each bound of the eye centre (steps), the 99.9th percentile of the distance and the worst."""
+    distance = np.abs(np.asarray(errors, dtype=float))
+    names = [f"pick_within_{bound:.1f}_pct".replace(".", "p") for bound in bounds]
+    names += ["pick_error_p999_steps", "pick_error_worst_steps"]
+    if len(distance) == 0:
+        return dict.fromkeys(names, math.nan)
+    values = [100.0 * float(np.mean(distance <= bound)) for bound in bounds]
+    values += [float(np.quantile(distance, 0.999, method="higher")), float(distance.max())]
+    return dict(zip(names, values))
+
+
 def idle_sweep(params, logic_factory, seed, words=10000, sigmas=(0, 1, 2, 3, 4, 5)):
     """Idle words declared a burst with the residual offset held at 0 to 5 sigma of the noise, after a live calibration.
 
@@ -999,21 +1074,21 @@ def idle_sweep(params, logic_factory, seed, words=10000, sigmas=(0, 1, 2, 3, 4, 
 
 
 def acquisition(params, logic_factory, seed, bursts=10000, phases=32, per_phase=4, per_shift=8, idle_words=10000):
-    """The model's acquisition figures, every one a number, from the worst trimmed offset params.v_os."""
+    """The model's acquisition figures from the worst trimmed offset params.v_os; NaN where no burst was judged."""
     timing = Timing(params)
-    errors, acquired, times, words = main_run(params, logic_factory, seed, bursts, timing)
+    errors, acquired, times, judged, words = main_run(params, logic_factory, seed, bursts, timing)
     s1, words_s1 = phase_sweep(params, logic_factory, seed + 10, timing, phases, per_phase)
     s4, words_s4 = guard_sweep(params, logic_factory, seed + 20, timing, per_shift)
     idle = idle_sweep(params, logic_factory, seed + 30, idle_words)
 
     result = {
         "acquired_pct": 100.0 * acquired.mean(),
-        "bursts": float(len(acquired)),
-        "acquire_p999_ns": float(np.quantile(times, 0.999, method="higher")) * 1e9,
-        "acquire_mean_ns": float(np.mean(times)) * 1e9,
-        "pick_error_mean_steps": float(errors.mean()),
-        "pick_error_worst_steps": float(np.abs(errors).max()),
-        "pick_error_over_one_step_pct": 100.0 * float(np.mean(np.abs(errors) > 1.0)),
+        "bursts": float(judged),
+        "acquire_p999_ns": float(np.quantile(times, 0.999, method="higher")) * 1e9 if judged else math.nan,
+        "acquire_mean_ns": float(np.mean(times)) * 1e9 if judged else math.nan,
+        "pick_error_mean_steps": float(errors.mean()) if judged else math.nan,
+        **pick_spread(errors),
+        "pick_error_over_one_step_pct": 100.0 * float(np.mean(np.abs(errors) > 1.0)) if judged else math.nan,
         "phase_sweep_min_pct": 100.0 * s1,
         "no_guard_min_pct": 100.0 * s4,
         "idle_burst_words": float(max(declared for declared, _, _ in idle.values())),

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from snorx import blocks
+from snorx import blocks, model
 
 UI = blocks.UI
 STEP = UI / 8
@@ -172,3 +172,79 @@ def test_null_input_and_gain_of_a_linear_sweep():
     vectors["v(dlp)"] = np.full_like(v_in, 0.1)
     with pytest.raises(blocks.BlocksError):
         blocks.null_input(vectors)
+
+
+def front_vectors(r_term, c_pad, pad_to_input, f=None, source=50.0, input_pole=math.inf):
+    """The ac run's vectors for an R || C termination a side behind a 50 ohm-a-side source of 1 V differential."""
+    f = np.geomspace(blocks.AC_START, blocks.AC_STOP, 134) if f is None else f
+    z = r_term / (1 + 2j * np.pi * f * r_term * c_pad)
+    pad = 0.5 * z / (source + z)
+    phasors = {"tiap": np.full(len(f), 0.5 + 0j), "tian": np.full(len(f), -0.5 + 0j), "padp": pad, "padn": -pad,
+               "inp": pad * pad_to_input / (1 + 1j * f / input_pole)}
+    phasors["inn"] = -phasors["inp"]
+    vectors = {"frequency": f}
+    for node, value in phasors.items():
+        vectors[f"v({node}_re)"], vectors[f"v({node}_im)"] = value.real.copy(), value.imag.copy()
+    return vectors
+
+
+def test_front_fit_recovers_a_known_termination():
+    r_term, c_pad, pad_to_input, error = blocks.fit_front(*blocks.front_response(front_vectors(46.0, 230e-15, 0.96)))
+    assert r_term == pytest.approx(46.0, rel=1e-6)
+    assert c_pad == pytest.approx(230e-15, rel=1e-6)
+    assert pad_to_input == pytest.approx(0.96, rel=1e-6)
+    assert error < 1e-9
+
+
+def test_front_fit_error_reads_a_second_pole_over_the_band():
+    # a pole at 31 GHz between pad and input, which the fit misses by |1 + 0.5j - 1| = 0.5 at 15.5 GHz
+    vectors = front_vectors(50.0, 200e-15, 1.0, input_pole=31e9)
+    assert blocks.fit_front(*blocks.front_response(vectors))[3] == pytest.approx(0.5, abs=0.005)
+
+
+def test_front_termination_fails_on_a_missing_or_garbled_ac_result(tmp_path):
+    with pytest.raises(blocks.BlocksError, match="ac.raw"):
+        blocks.front_termination(tmp_path)
+    (tmp_path / "ac.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(blocks.BlocksError):
+        blocks.front_termination(tmp_path)
+
+    vectors = front_vectors(50.0, 200e-15, 1.0)
+    del vectors["v(inn_im)"]
+    with pytest.raises(blocks.BlocksError, match="inn_im"):
+        blocks.front_response(vectors)
+    short = front_vectors(50.0, 200e-15, 1.0, f=np.geomspace(blocks.AC_START, 5e9, 100))
+    with pytest.raises(blocks.BlocksError):
+        blocks.front_response(short)
+
+    # the pad current taken the wrong way round reads a negative termination
+    vectors = front_vectors(50.0, 200e-15, 1.0)
+    vectors["v(tiap_re)"], vectors["v(tian_re)"] = -vectors["v(tiap_re)"], -vectors["v(tian_re)"]
+    with pytest.raises(blocks.BlocksError, match="no termination"):
+        blocks.fit_front(*blocks.front_response(vectors))
+
+
+def test_the_model_takes_the_measured_termination_where_one_pole_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "read", lambda folder, name: front_vectors(50.0, 200e-15, 0.96, input_pole=2e12))
+    front = blocks.front_termination(tmp_path)
+    assert front["front_error"] < blocks.FRONT_FIT_LIMIT and front["table"] == {}
+
+    # a pole at 100 GHz between pad and input misses by 15.5 % at 15.5 GHz
+    vectors = front_vectors(50.0, 200e-15, 0.96, input_pole=100e9)
+    monkeypatch.setattr(blocks, "read", lambda folder, name: vectors)
+    front = blocks.front_termination(tmp_path)
+    assert front["front_error"] == pytest.approx(0.155, abs=0.002)
+    params = model.CornerParams.nominal().replace(**front["table"])
+    f = np.array([0.0, 1e9, 7.7e9, 15.5e9])
+    y, ratio = model.termination(params, f)
+    assert y == pytest.approx(1 / 50.0 + 2j * np.pi * f * 200e-15, rel=1e-9)
+    assert ratio == pytest.approx(0.96 / (1 + 1j * f / 100e9), rel=2e-4)
+
+
+def test_small_signal_deck_writes_the_ac_run_as_a_real_plot():
+    control = blocks.ac_control()
+    assert control[0] == "ac dec 40 1e+07 4e+10"
+    assert "setplot new" in control and control[-2] == "setscale frequency"
+    written = control[-1].split()
+    assert written[:3] == ["write", "ac.raw", "frequency"]
+    assert sorted(written[3:]) == sorted(f"{node}_{part}" for node in blocks.AC_NODES for part in ("re", "im"))

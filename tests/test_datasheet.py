@@ -86,3 +86,23 @@ def test_headline_keeps_its_order_and_names_real_rows():
     assert lines[2].startswith("| power ") and lines[3].startswith("| lane ") and len(lines) == 4
     with pytest.raises(datasheet.DatasheetError):
         datasheet.table("signoff/snorx.toml", values, {}, ["power", "no_such_row"])
+
+
+def test_release_table_reads_each_verdict(tmp_path):
+    (tmp_path / "snorx.log").write_text("checks\nSIGNOFF FAIL\n")
+    (tmp_path / "sampler_bank.log").write_text("checks\nSIGNOFF PASS\n")
+    lines = datasheet.release_table("run R", tmp_path)
+    assert "| snorx | SIGNOFF FAIL |" in lines and "| sampler_bank | SIGNOFF PASS |" in lines
+    assert any("run R" in line for line in lines)
+    (tmp_path / "snorx.log").write_text("Traceback\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.release_table("run R", tmp_path)
+    (tmp_path / "snorx.log").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.release_table("run R", tmp_path)
+
+
+def test_power_table_kept_without_a_new_split():
+    text = "#### Configuration a\n\n| x |\n\n#### Power by block at typ\n\nfrom run P.\n\n| bias | 1 |\n\n#### Open items\n"
+    assert datasheet.kept_power_table(text) == ["#### Power by block at typ", "", "from run P.", "", "| bias | 1 |"]
+    assert datasheet.kept_power_table("#### Configuration a\n") == []

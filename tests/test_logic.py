@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from snorx import logic, measure, prbs, rtl
-from snorx.logic import LOOK_WORDS, Logic, flag_counts, pick_phase_code, successive_approximation
+from snorx.logic import (COUNT_MAX, LATE_LOOKS, LATE_WORDS, REG_CODES, Logic, flag_counts, late_pick, pick_phase_code,
+                         successive_approximation)
 
 
 def counts_of(*phases, words=4):
@@ -49,7 +50,7 @@ def test_pick_agrees_with_the_floating_rule():
 def test_weighted_pick_agrees_with_the_centroid():
     rng = random.Random(5)
     for _ in range(3000):
-        counts = tuple(rng.randint(0, rng.choice([4, LOOK_WORDS])) for _ in range(8))
+        counts = tuple(rng.randint(0, rng.choice([4, COUNT_MAX])) for _ in range(8))
         vector = sum(n * np.exp(2j * np.pi * (k + 0.5) / 8) for k, n in enumerate(counts))
         if abs(vector) < 1e-9:
             assert pick_phase_code(counts) is None
@@ -62,7 +63,7 @@ def test_garbled_counts_fail():
     with pytest.raises(ValueError):
         pick_phase_code((1, 0, 0))
     with pytest.raises(ValueError):
-        pick_phase_code((LOOK_WORDS + 1, 0, 0, 0, 0, 0, 0, 0))
+        pick_phase_code((COUNT_MAX + 1, 0, 0, 0, 0, 0, 0, 0))
     with pytest.raises(ValueError):
         pick_phase_code((-1, 0, 0, 0, 0, 0, 0, 0))
 
@@ -118,23 +119,211 @@ def test_one_sided_data_away_from_the_edges_stays_idle():
     assert not any(out.in_burst for out in run_one_sided(0b00000011))
 
 
-def tail_then_settled(tail_words=6, words=40):
-    return [0b00111000] * tail_words + [0b00011000] * (words - tail_words)
+TIE = 0b00111000
+SETTLED = 0b00011000
+HIGH_TIE = 0b11100000
+HIGH_SETTLED = 0b01100000
+WIDE = 0b00110011
 
 
-def test_second_look_moves_a_tie_one_step_toward_the_longer_count():
-    outs = run_flags(tail_then_settled())
-    first_lock = next(index for index, out in enumerate(outs) if out.locked)
-    assert outs[first_lock].phase_sel == 1 << 1
+def run_words(words):
+    reference = Logic()
+    outs, states = [], []
+    for flags in words:
+        outs.append(reference.step(flags, 64))
+        states.append((reference.state, reference.age, reference.late_counts))
+    return outs, states
+
+
+def first_locked(outs, start=0):
+    return next(index for index in range(start, len(outs)) if outs[index].locked)
+
+
+def test_late_pick_on_known_counts():
+    assert late_pick((0, 0, 0, 8, 8, 7, 0, 0)) == 0
+    assert late_pick((0, 0, 0, 8, 8, 0, 0, 0)) == 0
+    assert late_pick((0, 0, 0, 0, 0, 8, 8, 6)) == 2
+    assert late_pick((0, 0, 0, 2, 8, 8, 8, 1)) == 1
+
+
+def test_late_pick_tie_rounds_up():
+    assert late_pick((0, 0, 0, 8, 8, 8, 0, 0)) == 1
+    for phase in range(8):
+        assert late_pick(counts_of(phase, words=LATE_WORDS)) == (phase + 5) % 8
+
+
+def test_late_pick_wraps_across_phase_7_and_0():
+    assert late_pick(counts_of(7, 0, words=LATE_WORDS)) == 4
+    assert late_pick(counts_of(6, 7, 0, words=3)) == 4
+    assert late_pick((8, 0, 0, 0, 0, 0, 8, 8)) == 4
+    assert late_pick((8, 8, 0, 0, 0, 0, 0, 2)) == 5
+
+
+def test_late_pick_agrees_with_the_first_pick_on_even_clusters():
+    for start in range(8):
+        for width in range(1, 6):
+            for words in (1, LATE_WORDS):
+                counts = counts_of(*range(start, start + width), words=words)
+                assert late_pick(counts) == pick_phase_code(counts), counts
+
+
+def test_late_pick_needs_exactly_one_start():
+    assert late_pick((0,) * 8) is None
+    assert late_pick(counts_of(1, 5, words=3)) is None
+    assert late_pick(counts_of(0, 1, 4, 5)) is None
+    assert late_pick((1,) * 8) is None
+    assert late_pick(counts_of(0, 1, 2, 4, 5, 6)) is None
+
+
+def test_late_pick_needs_the_cluster_within_five_positions():
+    assert late_pick((8, 8, 4, 0, 8, 0, 0, 0)) == 6
+    assert late_pick((8, 8, 4, 0, 8, 8, 0, 0)) is None
+    assert late_pick((0, 0, 1, 8, 8, 8, 8, 1)) is None
+
+
+def test_garbled_late_counts_fail():
+    with pytest.raises(ValueError):
+        late_pick((1, 0, 0))
+    with pytest.raises(ValueError):
+        late_pick((LATE_WORDS + 1, 0, 0, 0, 0, 0, 0, 0))
+    with pytest.raises(ValueError):
+        late_pick((-1, 0, 0, 0, 0, 0, 0, 0))
+
+
+def tie_then_drift():
+    return [0] * 4 + [TIE] * 8 + [TIE, SETTLED, TIE, TIE] * 6
+
+
+def tie_that_lasts():
+    return [0] * 4 + [TIE] * 40
+
+
+def third_look_then_tie():
+    return [0] * 4 + [TIE] * 21 + [TIE, SETTLED, TIE, TIE] * 3 + [TIE] * 24
+
+
+def two_steps_away():
+    # a single word two steps away between flagless words sets restart but never fires it
+    return [0] * 4 + [SETTLED] * 11 + [0] * 4 + [HIGH_SETTLED] + [0] * 3 + [SETTLED] * 12
+
+
+def restart_then_drift():
+    return [0] * 4 + [1 << 3] * 32 + [HIGH_TIE] * 10 + [HIGH_TIE, HIGH_SETTLED, HIGH_TIE, HIGH_TIE] * 8
+
+
+def hold_then_agree():
+    return [0] * 8 + [1 << 3] * 12 + [1 << 6] * 3 + [0b00100010] * 30 + [1 << 3] * 6 + [0] * 3 + [1 << 3] * 8
+
+
+def hold_then_tie():
+    return hold_then_agree() + [TIE] * 24
+
+
+def flagless_gaps():
+    return [0] * 4 + [SETTLED] * 8 + ([SETTLED] + [0] * 7) * 6
+
+
+def locked_past_the_late_look():
+    return [0] * 4 + [SETTLED] * 30 + [0] * 3
+
+
+def moved_across_flagless():
+    return locked_past_the_late_look() + [HIGH_SETTLED] + [0] * 3 + [HIGH_SETTLED] + [0] * 3
+
+
+def moved_apart():
+    return locked_past_the_late_look() + [HIGH_SETTLED] + [0] * 3 + [SETTLED] + [0] * 3 + [HIGH_SETTLED] + [0] * 3
+
+
+def moved_through_wide_words():
+    return locked_past_the_late_look() + [HIGH_SETTLED] + [WIDE] + [HIGH_SETTLED] + [WIDE] * 3
+
+
+def test_late_look_moves_a_tie_one_step():
+    outs, states = run_words(tie_then_drift())
+    lock = first_locked(outs)
+    assert outs[lock].phase_sel == 1 << 1
+    look = next(index for index, (_, age, _) in enumerate(states) if age == LATE_WORDS + 1)
+    assert states[look - 1][2] == (0, 0, 0, 8, 8, 7, 0, 0)
+    assert not outs[look].locked
     assert outs[-1].phase_sel == 1 << 0 and outs[-1].locked
     changes = [index for index in range(1, len(outs)) if outs[index].phase_sel != outs[index - 1].phase_sel]
-    assert changes[-1] < 2 + 4 + 16 + 4
+    assert changes[-1] <= look + 2
 
 
-def test_second_look_keeps_a_tie_that_lasts():
-    outs = run_flags([0b00111000] * 40)
-    assert all(out.phase_sel == 1 << 1 for out in outs[12:])
-    assert outs[-1].locked
+def test_late_look_keeps_a_tie_that_lasts():
+    outs, states = run_words(tie_that_lasts())
+    lock = first_locked(outs)
+    assert all(out.phase_sel == 1 << 1 and out.locked for out in outs[lock:])
+    assert {age for _, age, _ in states} == set(range(LATE_WORDS * LATE_LOOKS + 1)) and states[-1][1] == 0
+
+
+def test_third_late_look_is_the_last():
+    outs, states = run_words(third_look_then_tie())
+    look = next(index for index, (_, age, _) in enumerate(states) if index and states[index - 1][1] == LATE_WORDS * LATE_LOOKS)
+    assert outs[look - 1].phase_sel == 1 << 1 and not outs[look].locked
+    assert all(age == 0 for _, age, _ in states[look:])
+    assert all(out.phase_sel == 1 << 0 and out.locked for out in outs[look + 3:])
+
+
+def test_late_look_does_not_move_two_steps():
+    outs, states = run_words(two_steps_away())
+    look = next(index for index, (_, age, _) in enumerate(states) if age == 2 * LATE_WORDS + 1)
+    assert late_pick(states[look - 1][2]) == 2
+    lock = first_locked(outs)
+    assert all(out.phase_sel == 1 << 0 and out.locked for out in outs[lock:])
+
+
+def test_restart_arms_the_late_look_again():
+    words = restart_then_drift()
+    outs, states = run_words(words)
+    restart = next(index for index in range(1, len(outs)) if outs[index - 1].locked and not outs[index].locked)
+    assert states[restart - 1][1] == 0
+    assert states[restart][1] == 1 and states[restart][2] == flag_counts(HIGH_TIE)
+    relock = first_locked(outs, restart)
+    assert outs[relock].phase_sel == 1 << 3
+    assert outs[-1].phase_sel == 1 << 2 and outs[-1].locked
+
+
+def test_hold_locks_after_two_agreeing_words():
+    words = hold_then_agree()
+    outs, states = run_words(words)
+    first = words.index(1 << 3, 20)
+    assert outs[first + 1].search_timeout and not outs[first + 1].locked
+    assert not outs[first + 2].locked
+    assert outs[first + 3].locked and not outs[first + 3].search_timeout
+    assert states[first + 3][1] == 1
+    assert all(out.locked and out.phase_sel == 1 << 0 for out in outs[first + 3:])
+
+
+def test_hold_to_locked_arms_the_late_look():
+    outs, _ = run_words(hold_then_tie())
+    lock = first_locked(outs, len(hold_then_agree()) - 10)
+    assert outs[lock].phase_sel == 1 << 0
+    assert outs[-1].phase_sel == 1 << 1 and outs[-1].locked
+
+
+def test_flagless_words_change_nothing():
+    outs, _ = run_words(flagless_gaps())
+    lock = first_locked(outs)
+    held = {(out.phase_sel, out.locked, out.dac_code, out.in_burst) for out in outs[lock:]}
+    assert held == {(outs[lock].phase_sel, True, outs[lock].dac_code, True)}
+
+
+def test_only_flagged_words_count_toward_a_restart():
+    base = len(locked_past_the_late_look())
+    outs, states = run_words(moved_across_flagless())
+    assert states[base][1] == 0
+    assert not outs[-1].locked
+    outs, _ = run_words(moved_apart())
+    assert all(out.locked and out.phase_sel == 1 << 0 for out in outs[base:])
+
+
+def test_wide_words_count_toward_no_restart():
+    outs, _ = run_words(moved_through_wide_words())
+    assert all(out.locked and out.phase_sel == 1 << 0 for out in outs[len(locked_past_the_late_look()):])
+    outs, _ = run_words(locked_past_the_late_look() + [HIGH_SETTLED] * 4)
+    assert not outs[-1].locked
 
 
 def offset_sign(v_os_mv, lsb_mv=1.3):
@@ -194,9 +383,12 @@ def test_rtl_matches_the_reference_on_random_words(tmp_path):
     assert rtl.mismatches(words, tmp_path) == []
 
 
-def test_rtl_matches_the_reference_through_the_second_look(tmp_path):
+@pytest.mark.parametrize("sequence", [tie_then_drift, tie_that_lasts, third_look_then_tie, two_steps_away,
+                                      restart_then_drift, hold_then_agree, hold_then_tie, flagless_gaps,
+                                      moved_across_flagless, moved_apart, moved_through_wide_words])
+def test_rtl_matches_the_reference_through_the_late_look(sequence, tmp_path):
     rng = random.Random(11)
-    words = [(flags, rng.getrandbits(128)) for flags in tail_then_settled() + [0] * 12 + [0b00111000] * 40]
+    words = [(flags, rng.getrandbits(128), None, REG_CODES) for flags in sequence()]
     assert rtl.mismatches(words, tmp_path) == []
 
 

@@ -29,6 +29,8 @@ def test_nominal_params_hold_eight_instants_one_step_apart():
     {"dac_lsb": 0.0},
     {"v_noise_rms": float("nan")},
     {"front_pulse": (0.0, 0.5, 0.1)},
+    {"pad_to_input": 0.0},
+    {"t_flag_clr": 100 * UI, "t_blind": 30 * UI},
 ])
 def test_garbled_params_fail(changes):
     with pytest.raises(model.ParamsError):
@@ -56,6 +58,35 @@ def test_pad_pole_behind_a_matched_lossless_line():
     f_pole = 1 / (2 * math.pi * 25 * 1e-12)
     h = model.front_end_gain(params, [f_pole / 10, f_pole, 3 * f_pole], lossless)
     assert np.abs(h) == pytest.approx(0.5 / np.abs(1 + 1j * np.array([0.1, 1, 3])), rel=1e-6)
+
+
+def test_front_end_reads_the_pad_to_input_factor():
+    f = [0.0, 1e9, 10e9]
+    scaled = model.front_end_gain(NOMINAL.replace(pad_to_input=0.96), f)
+    assert scaled == pytest.approx(0.96 * model.front_end_gain(NOMINAL, f), rel=1e-12)
+
+
+def test_a_measured_termination_takes_the_place_of_the_fitted_one():
+    # a table of 46 ohm || 230 fF and a pad-to-input factor of 0.9 to 20 GHz; between its points, below them
+    # and above them it reads as the circuit itself
+    f_table = np.geomspace(10e6, 20e9, 133)
+    table = dict(front_f=tuple(f_table), front_y=tuple(1 / 46 + 2j * np.pi * f_table * 230e-15),
+                 front_ratio=(0.9,) * len(f_table))
+    f = np.array([0.0, 1e6, 3.3e9, 12.5e9, 40e9])
+    measured = model.front_end_gain(NOMINAL.replace(**table), f)
+    fitted = model.front_end_gain(NOMINAL.replace(r_term=46.0, c_pad=230e-15, pad_to_input=0.9), f)
+    assert measured == pytest.approx(fitted, rel=1e-9)
+    assert abs(measured[0] - model.front_end_gain(NOMINAL, [0.0])[0] * 0.9) > 0.005
+
+
+@pytest.mark.parametrize("table", [
+    {"front_f": (1e9, 2e9), "front_y": (0.02, 0.02)},
+    {"front_f": (2e9, 1e9), "front_y": (0.02, 0.02), "front_ratio": (1.0, 1.0)},
+    {"front_f": (1e9, 2e9), "front_y": (-0.02, 0.02), "front_ratio": (1.0, 1.0)},
+])
+def test_garbled_measured_termination_fails(table):
+    with pytest.raises(model.ParamsError):
+        NOMINAL.replace(**table)
 
 
 def test_pulse_carries_one_volt_for_one_ui():
@@ -205,6 +236,19 @@ def reference_decisions(params, bursts, jitter, noise, offset, words):
     return (np.interp(t_sample, t_grid, v) + noise.reshape(-1, 8) > 0).astype(np.uint8)
 
 
+def test_flags_are_blind_from_the_read_to_the_window_after_flag_clr():
+    # 32 UI to flag_clr and 200 ps after it end 34.06 UI after the read; the later samples of flags 0 to 6
+    # fall 0.59 to 1.34 UI into each UI (one step apart), and flag 7's, sampler 0, 0.46 UI
+    assert NOMINAL.t_flag_clr == pytest.approx(32 * UI) and NOMINAL.t_blind == pytest.approx(200e-12)
+    blind = model.blind_window(NOMINAL, model.sampling_phases(NOMINAL))
+    assert blind.sum(axis=0).tolist() == [34, 34, 34, 34, 33, 33, 33, 34]
+    assert all(np.array_equal(column, np.arange(model.WORD_BITS) < column.sum()) for column in blind.T)
+
+    early = model.blind_window(NOMINAL.replace(t_flag_clr=10 * UI, t_blind=0.7 * UI), model.sampling_phases(NOMINAL))
+    assert early.sum(axis=0).tolist() == [11, 10, 10, 10, 10, 10, 10, 11]
+    assert not model.blind_window(NOMINAL.replace(t_flag_clr=0.0, t_blind=0.0), model.sampling_phases(NOMINAL)).any()
+
+
 def test_numba_link_matches_a_plain_numpy_link_bit_for_bit():
     params = NOMINAL.replace(t_blind=8 * UI, t_flag_clr=20 * UI)
     bursts = [model.burst_at(1, 0.37, 40e-3, payload_bits=300, payload="prbs7", ppm=4.0, bits_sent=700),
@@ -338,8 +382,48 @@ def test_logic_locks_within_one_step_on_quiet_bursts_at_every_arrival_step():
         t_word = loop.link.t_word + model.WORD_TIME
         burst = model.Burst(t_start=t_word + (17 + (step + 0.3) / 8) * UI, vppd=60e-3, bits_sent=model.cut_bits())
         loop.link.add(burst)
-        error, within, t_reached = model.run_burst(loop, burst, timing)
-        assert within and abs(error) <= 1.0 and t_reached < 400e-9
+        error, within, t_reached, judged = model.run_burst(loop, burst, timing)
+        assert judged and within and abs(error) <= 1.0 and t_reached < 400e-9
+
+
+def test_a_burst_whose_judging_time_has_passed_is_not_judged():
+    timing = model.Timing(NOMINAL)
+    loop, _ = model.calibrated_loop(NOMINAL, logic.Logic, 5)
+    stale = model.Burst(t_start=loop.link.t_word - model.ACQUIRE_WINDOW - model.WORD_TIME, vppd=0.1,
+                        bits_sent=model.cut_bits())
+    loop.link.add(stale)
+    error, within, _, judged = model.run_burst(loop, stale, timing)
+    assert not judged and not within and math.isnan(error)
+
+
+def test_bursts_counts_only_the_judged_ones(monkeypatch):
+    run_burst = model.run_burst
+    calls = []
+
+    def every_other(loop, burst, timing, t_window=model.ACQUIRE_WINDOW):
+        calls.append(run_burst(loop, burst, timing, t_window))
+        return calls[-1] if len(calls) % 2 else (math.nan, False, t_window, False)
+
+    monkeypatch.setattr(model, "run_burst", every_other)
+    errors, acquired, times, judged, _ = model.main_run(NOMINAL, logic.Logic, 11, 6, model.Timing(NOMINAL))
+    assert len(calls) == 6 and judged == 3
+    assert len(errors) == len(times) == 3 and len(acquired) == 6
+    assert acquired.sum() == sum(within for _, within, _, _ in calls[::2])
+
+    calls.clear()
+    result = model.acquisition(NOMINAL, logic.Logic, 11, bursts=6, phases=1, per_phase=1, per_shift=1, idle_words=10)
+    assert result["bursts"] == 3
+    assert result["acquired_pct"] == pytest.approx(100 * sum(within for _, within, _, _ in calls[:6:2]) / 6)
+
+
+def test_pick_spread_of_a_known_error_list():
+    errors = np.array([0.5] * 700 + [-0.5] * 700 + [-0.85] * 400 + [0.95] * 170 + [-1.0] * 10 + [1.05] * 16
+                      + [-1.5] * 3 + [2.5])
+    spread = model.pick_spread(np.random.default_rng(3).permutation(errors))
+    assert spread == {"pick_within_0p8_pct": pytest.approx(70.0), "pick_within_0p9_pct": pytest.approx(90.0),
+                      "pick_within_1p0_pct": pytest.approx(99.0), "pick_error_p999_steps": pytest.approx(1.5),
+                      "pick_error_worst_steps": pytest.approx(2.5)}
+    assert all(math.isnan(value) for value in model.pick_spread([]).values())
 
 
 def test_acquisition_returns_numbers_for_a_short_run():
@@ -348,6 +432,7 @@ def test_acquisition_returns_numbers_for_a_short_run():
     assert all(isinstance(value, float) and not math.isnan(value) for value in result.values())
     assert result["bursts"] == 20
     assert result["acquired_pct"] == 100.0
+    assert result["pick_within_1p0_pct"] == 100.0
 
 
 def test_payload_at_5_ppm_is_received_without_error():

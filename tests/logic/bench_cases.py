@@ -1,3 +1,4 @@
+import dataclasses
 import random
 
 import cocotb
@@ -7,7 +8,7 @@ from harness import (ACQUISITION_WORDS, CYCLE_PS, Harness, arrival, edge_positio
                      report, step_distance)
 from snorx import model, prbs
 from snorx.logic import (CAL_GUARD, CAL_SETTLE, DAC_ZERO, REG_CONTROL, REG_ERRORS, REG_OVERRIDE, REG_STATUS,
-                         REG_THRESHOLDS, WORD_BITS)
+                         REG_THRESHOLDS, WORD_BITS, flag_counts, nonnegative)
 
 PARAMS = model.CornerParams.nominal()
 TRIAL_WORDS = CAL_SETTLE + CAL_GUARD + 1
@@ -38,8 +39,11 @@ def lock_word(harness, first, target, last=None):
 
 
 def check_acquisition(harness, params, burst, first_word):
-    """Phase within one step of the eye centre from some word on, and still there 32 words after the preamble start."""
-    ideal = (edge_position(params, burst) + 4) % 8
+    """Phase within one step of the eye centre from some word on, and still there 32 words after the preamble start.
+
+    The eye centre is taken where the burst's frequency offset has moved it after the 32 words.
+    """
+    ideal = (edge_position(params, burst, first_word + ACQUISITION_WORDS) + 4) % 8
 
     def good(out):
         phase = one_hot_phase(out["phase_sel"])
@@ -57,6 +61,46 @@ def check_acquisition(harness, params, burst, first_word):
     out = harness.history[last]
     assert good(out), f"phase_sel {out['phase_sel']:#04x} is not within one step of {ideal:.2f} after 32 words"
     return index - first_word + 1
+
+
+def target(out):
+    """The edge search's target, read back in REG_CODES."""
+    return (out["reg_rdata"] >> 16) & 7
+
+
+def lock_moves(harness, first, last):
+    """Every way a lock ended in the burst: a one-step walk straight from it, or a restarted search."""
+    moves = []
+    for index in range(max(first, 1), last):
+        before, after = harness.history[index - 1], harness.history[index]
+        if not before["locked"] or after["locked"] or not after["in_burst"]:
+            continue
+        if target(after) == target(before):
+            moves.append(("restart", index))
+        elif step_distance(target(after), target(before)) == 1:
+            moves.append(("late", index, target(before), target(after)))
+        else:
+            moves.append(("jump", index, target(before), target(after)))
+    return moves
+
+
+def tie_flag(counts):
+    """Flag k when the edge centroid lies exactly on its centre k + 1/2, where round(c + 4) ties; else None."""
+    for k in range(8):
+        n = lambda j: counts[(k + j) % 8]
+        along = (n(0) - n(4), n(1) + n(7) - n(3) - n(5))
+        if n(2) == n(6) and n(1) + n(3) == n(5) + n(7) and nonnegative(*along) and along != (0, 0):
+            return k
+    return None
+
+
+def first_pick(harness, first_word):
+    """The word that declares the burst and the flag counts of the window its pick was made from."""
+    start = next((index for index in range(first_word, len(harness.history)) if harness.history[index]["in_burst"]),
+                 None)
+    assert start is not None, f"no burst declared from word {first_word} on"
+    counts = flag_counts(*(harness.history[index]["flags"] for index in range(start - 5, start - 1)))
+    return start, counts
 
 
 async def calibrated(dut, bursts, seed, v_os=None):
@@ -91,6 +135,52 @@ async def jitter_burst_18ps(dut):
     await harness.link_words(link, BURST_WORD - harness.word_index + 40)
     check_acquisition(harness, PARAMS, burst, BURST_WORD)
     finish(harness)
+
+
+async def late_look_after_tie(dut, ppm, phase, seed, moves_down):
+    burst = arrival(PARAMS, BURST_WORD, phase, WEAK_VPPD, preamble_bits=4800, ppm=ppm)
+    harness, link = await calibrated(dut, [burst], seed=seed)
+    await harness.link_words(link, BURST_WORD - harness.word_index + 40)
+
+    start, counts = first_pick(harness, BURST_WORD)
+    tie = tie_flag(counts)
+    assert tie is not None, f"the first pick's flag counts {counts} are no tie"
+    assert target(harness.history[start]) == (tie + 5) % 8, f"the tie on flag {tie} is not rounded up"
+
+    check_acquisition(harness, PARAMS, burst, BURST_WORD)
+    last = BURST_WORD + ACQUISITION_WORDS - 1
+    centre = (edge_position(PARAMS, burst, last + 1) + 4) % 8
+    phase = one_hot_phase(harness.history[last]["phase_sel"])
+    assert step_distance(phase, centre) <= 0.5, f"phase {phase} is not the nearest to the eye centre {centre:.2f}"
+    moves = lock_moves(harness, start, last + 1)
+    if moves_down:
+        assert moves and all(move[0] == "late" for move in moves), f"the lock ended by {moves}"
+        assert phase == (tie + 4) % 8, f"the late look left phase {phase}, not the tie's lower phase {(tie + 4) % 8}"
+    else:
+        assert not moves, f"the lock ended by {moves}"
+        assert phase == (tie + 5) % 8, f"the late look left phase {phase}, not the tie's upper phase {(tie + 5) % 8}"
+    finish(harness)
+
+
+@cocotb.test()
+async def late_look_after_tie_plus_5ppm(dut):
+    """The first pick of a weak burst at +5 ppm ties on flag 3 and is rounded up to phase 0.
+
+    The first late look reads the edges' lower tail in the burst's first eight words and walks to phase
+    7, the phase nearest the eye centre at 32 words, after the offset has moved the centre down by 0.16 step.
+    """
+    await late_look_after_tie(dut, 5.0, 2.6, 2, True)
+
+
+@cocotb.test()
+async def late_look_after_tie_minus_5ppm(dut):
+    """The first pick of a weak burst at -5 ppm ties on flag 3 and is rounded up to phase 0.
+
+    The offset moves the centre up by 0.16 step to 7.56, so phase 0 stays the nearest, and the three late
+    looks hold it. At this arrival phase the tie and the held phase 0 came out the same for seeds 1 to 8
+    of the Python reference on the model.
+    """
+    await late_look_after_tie(dut, -5.0, 2.9, 11, False)
 
 
 async def no_guard_shift(dut, steps):
@@ -130,6 +220,39 @@ async def weak_payload_frozen_dac(dut):
     assert len(codes) == 1, f"dac_code moved during the burst: {sorted(codes)}"
     wide = sum(1 for out in in_burst if bin(out["flags"]).count("1") >= 6)
     assert wide >= 3, f"only {wide} words of the payload flag six phases or more"
+    finish(harness)
+
+
+@cocotb.test()
+async def identical_bit_runs_hold_lock(dut):
+    """Runs of ones and zeros of one, two and three words in a locked payload, with PRBS7 between them.
+
+    Each run starts 16 UI into a word at the samplers, where its edges fall in the flags' blind span,
+    so a run of n words leaves n words without a flag. Those words change nothing: phase_sel, locked and dac_code
+    hold from the word before the first run to four words after the last, and the burst stays declared.
+    """
+    gap = model.Burst(t_start=0.0, vppd=WEAK_VPPD, preamble_bits=0, payload_bits=512, payload="prbs7")
+    preamble = arrival(PARAMS, BURST_WORD, 4.5, WEAK_VPPD, preamble_bits=4800)
+    t_run = preamble.t_end + gap.payload_bits * model.UI + model.latency(PARAMS, WEAK_VPPD)
+    offset = round(16 - t_run / model.UI) % WORD_BITS
+    preamble = dataclasses.replace(preamble, preamble_bits=preamble.preamble_bits + offset)
+    parts = [preamble, gap]
+    for payload, bits in (("ones", 128), ("zeros", 128), ("ones", 256), ("zeros", 256), ("ones", 384),
+                          ("zeros", 384)):
+        parts += [model.Burst(t_start=0.0, vppd=WEAK_VPPD, preamble_bits=0, payload_bits=bits, payload=payload), gap]
+    bursts = model.sequence(*parts)
+    first = int(bursts[2].t_start / (WORD_BITS * model.UI))
+    last = int(bursts[-2].t_end / (WORD_BITS * model.UI))
+
+    harness, link = await calibrated(dut, bursts, seed=141)
+    await harness.link_words(link, last + 8 - harness.word_index)
+    check_acquisition(harness, PARAMS, preamble, BURST_WORD)
+    span = harness.history[first - 1:last + 5]
+    held = {(out["phase_sel"], out["locked"], out["dac_code"]) for out in span}
+    assert len(held) == 1 and span[0]["locked"], f"phase_sel, locked and dac_code through the runs: {sorted(held)}"
+    assert all(out["in_burst"] for out in span), "the burst ended in a run"
+    quiet = sum(1 for out in span if out["flags"] == 0)
+    assert quiet >= 12, f"only {quiet} words of the runs are without a flag"
     finish(harness)
 
 
@@ -221,10 +344,8 @@ for _step, _name in enumerate(("up", "down")):
 
 # edge search
 
-@cocotb.test()
-async def search_times_out(dut):
-    harness = await start(dut)
-    rng = random.Random(61)
+async def time_out_search(harness, rng):
+    """A burst locked on phase 0, whose centre moves and then shows no centre until the search times out."""
     for _ in range(8):
         await harness.word(0, 0)
     for _ in range(12):
@@ -232,8 +353,9 @@ async def search_times_out(dut):
     out = harness.history[-1]
     assert out["in_burst"] and out["locked"] and one_hot_phase(out["phase_sel"]) == 0
 
-    # the centre moves for two words, which restarts the search, then the edges have no centre
-    for _ in range(2):
+    # the centre moves for three words, whose last two windows lie away, which restarts the search; then
+    # the edges have no centre
+    for _ in range(3):
         await harness.word(1 << 6, rng.getrandbits(WORD_BITS))
     for _ in range(30):
         await harness.word(0b00100010, rng.getrandbits(WORD_BITS))
@@ -241,9 +363,65 @@ async def search_times_out(dut):
     assert out["in_burst"] and out["search_timeout"] and not out["locked"], \
         f"in_burst {out['in_burst']}, search_timeout {out['search_timeout']}, locked {out['locked']}"
     assert one_hot_phase(out["phase_sel"]) == 0, "the phase moved without a clear centre"
+
+
+@cocotb.test()
+async def search_times_out(dut):
+    harness = await start(dut)
+    await time_out_search(harness, random.Random(61))
     for _ in range(12):
         await harness.word(0, 0)
     assert not harness.history[-1]["in_burst"]
+    finish(harness)
+
+
+@cocotb.test()
+async def timed_out_search_locks_on_agreement(dut):
+    """After the time-out, a preamble whose edges centre on 3.5 (flags 0x08, pick phase 0) agrees with the
+    held phase, so the third word after it locks phase 0 and clears search_timeout for the rest of the burst."""
+    harness = await start(dut)
+    rng = random.Random(61)
+    await time_out_search(harness, rng)
+    first = harness.word_index
+    for _ in range(40):
+        await harness.word(1 << 3, rng.getrandbits(WORD_BITS))
+    held = harness.history[first + 2]
+    assert held["search_timeout"] and not held["locked"], "the search left HOLD before two words agreed"
+    for index in range(first + 3, first + 40):
+        out = harness.history[index]
+        assert out["in_burst"] and out["locked"] and not out["search_timeout"], \
+            f"word {index}: locked {out['locked']}, search_timeout {out['search_timeout']}"
+        assert out["phase_sel"] == 1, f"word {index}: phase_sel {out['phase_sel']:#04x}"
+    for _ in range(12):
+        await harness.word(0, 0)
+    assert not harness.history[-1]["in_burst"]
+    finish(harness)
+
+
+@cocotb.test()
+async def restart_rearms_late_look(dut):
+    """A locked weak burst whose edges move three steps later with no gap between the two preambles.
+
+    Before the move, a late look walks the first pick by one step. The moved centre restarts the search,
+    which picks again, and a late look armed by the restart walks the new pick by one step.
+    """
+    first = arrival(PARAMS, BURST_WORD, 2.6, WEAK_VPPD, preamble_bits=3200)
+    second = model.Burst(t_start=first.t_end + 3 * model.STEP, vppd=WEAK_VPPD, preamble_bits=4800)
+    harness, link = await calibrated(dut, [first, second], seed=9)
+    move_word = int(second.t_start / (WORD_BITS * model.UI))
+    await harness.link_words(link, move_word - harness.word_index + 40)
+
+    start, _ = first_pick(harness, BURST_WORD)
+    burst = harness.history[start:]
+    assert all(out["in_burst"] for out in burst), "the burst was not held across the move"
+    moves = lock_moves(harness, start, len(harness.history))
+    kinds = [move[0] for move in moves]
+    assert "restart" in kinds and moves[kinds.index("restart")][1] >= move_word, f"no restart after the move: {moves}"
+    restart = kinds.index("restart")
+    assert "late" in kinds[:restart], f"no late look walked before the restart: {moves}"
+    assert "late" in kinds[restart + 1:], f"no late look walked after the restart: {moves}"
+    assert "jump" not in kinds, f"a lock ended by a jump: {moves}"
+    check_acquisition(harness, PARAMS, second, move_word)
     finish(harness)
 
 
@@ -352,9 +530,14 @@ async def registers_and_overrides(dut):
 
 @cocotb.test()
 async def reset_with_divider_chain(dut):
+    """rst_n holds the divider chain, so clk_word stays low while it is low and first rises five 1.289 GHz
+    cycles after it rises; the reset synchroniser releases the logic at the second rise, with every output
+    known. Then a weak burst is acquired, rst_n falls in the middle of a word with clk_word high, and the
+    logic comes out of the second reset as from the first and acquires the burst's remaining words."""
     harness = Harness(dut)
     await harness.hold_reset(cycles=8)
-    await harness.release_reset()
+    released = await harness.release_reset()
+    assert released == [0, 1], f"rst_sync_n after the first two rises: {released}"
     link = model.WordLink(PARAMS, [arrival(PARAMS, 30, 6, WEAK_VPPD, preamble_bits=4800)], seed=91)
     await harness.link_words(link, 40)
     assert harness.history[-1]["in_burst"]
@@ -363,7 +546,8 @@ async def reset_with_divider_chain(dut):
     await Timer(4 * CYCLE_PS, unit="ps")
     await harness.hold_reset(cycles=8)
     assert read(dut.in_burst) == 0
-    await harness.release_reset()
+    released = await harness.release_reset()
+    assert released == [0, 1], f"rst_sync_n after the first two rises: {released}"
     out = await harness.word(0, 0)
     assert out["phase_sel"] == 1 and not out["ready"] and not out["in_burst"]
     await harness.link_words(link, 40)
@@ -372,14 +556,18 @@ async def reset_with_divider_chain(dut):
 
 @cocotb.test()
 async def flags_read_before_clear(dut):
+    """Flags standing at a clk_word rise are read there, and they stand until flag_clr at cycle 4. Flags
+    set between the rise and the clear are cleared unread, so the reference is given only what the RTL
+    can read. Flags set after the clear, at cycle 5 or cycle 15, are read at the next rise."""
     harness = await start(dut)
     rng = random.Random(101)
-    pattern = [0x01, 0x00, 0x80, 0x18, 0x00, 0xff, 0x24, 0x00]
-    for index, flags in enumerate(pattern):
-        # flags that arrive late in the word are still taken at its rising edge
-        await harness.word(flags, rng.getrandbits(WORD_BITS), flag_cycle=15 if index % 2 else 2)
+    words = [(0x01, 0x00), (0x00, 0x80), (0x80, 0x18), (0x18, 0x00), (0x00, 0xff), (0xff, 0x24), (0x24, 0x81),
+             (0x00, 0x42)]
+    for index, (flags, early) in enumerate(words):
+        await harness.word(flags, rng.getrandbits(WORD_BITS), flag_cycle=15 if index % 2 else 5,
+                           early_flags=early, early_cycle=1 + index % 3)
         sampled = read(dut.u_flag_sync.meta_q)
-        assert sampled == flags, f"word {index}: flags {flags:#04x} sampled as {sampled}"
+        assert sampled == flags, f"word {index}: flags {flags:#04x} read as {sampled}"
     finish(harness)
 
 

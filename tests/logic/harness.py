@@ -4,16 +4,18 @@ import os
 from cocotb.triggers import Timer
 
 from snorx import model
-from snorx.logic import Logic, REG_CODES
+from snorx.logic import Logic, REG_CODES, WORD_BITS
 
-# one 1.289 GHz cycle of the divider chain, 16 to a word; flag_clr starts at the sampling point
+# 1.289 GHz cycles of the divider chain, 16 to a word, counted from the rising clk_word edge
 CYCLE_PS = 776
-FLAG_CLR_CYCLE = 0
-FLAG_SET_CYCLE = 2
+REGISTER_CYCLE = 2
+FLAG_CLR_CYCLE = 4
+FLAG_SET_CYCLE = 5
 FIRST_LOAD_CYCLE = 4
 FALL_CYCLE = 8
 SECOND_LOAD_CYCLE = 12
 WORD_CYCLES = 16
+FIRST_RISE_CYCLES = 5
 SAMPLE_PS = 100
 
 OUTPUTS = ("phase_sel", "dac_code", "ready", "cal_fail", "search_timeout", "in_burst", "locked",
@@ -43,10 +45,16 @@ def report(name, value):
             stream.write(json.dumps({name: value}) + "\n")
 
 
-def edge_position(params, burst):
-    """Edge centre of a burst at the samplers, in steps from sampler 0 (flag k marks k to k + 1)."""
+def edge_position(params, burst, word=None):
+    """Edge centre of a burst at the samplers, in steps from sampler 0 (flag k marks k to k + 1).
+
+    Taken at the burst's start, or at the start of `word` once the frequency offset has moved it.
+    """
     t_0 = model.sampling_phases(params)[0]
     t_edge = burst.t_start + model.latency(params, burst.vppd)
+    if word is not None:
+        bits = max(0.0, (word * WORD_BITS * model.UI - burst.t_start) / burst.ui)
+        t_edge += bits * (burst.ui - model.UI)
     return ((t_edge - t_0) % model.UI) / model.STEP
 
 
@@ -103,22 +111,43 @@ class Harness:
         self.check(read(dut.phase_sel) == 1 and read(dut.dac_code) == 32, "reset codes are not phase 0, code 32")
 
     async def release_reset(self):
-        """The divider chain restarts, and the logic leaves reset two clk_word edges later."""
-        self.dut.rst_n.value = 1
-        for _ in range(2):
-            await self.drive(0, 0, None, 0)
+        """The divider chain restarts with rst_n, and the logic leaves reset at the second clk_word rise.
+
+        clk_word first rises FIRST_RISE_CYCLES after rst_n, then runs whole words with flag_clr in each.
+        Returns rst_sync_n as read just after each of the two rises.
+        """
+        dut = self.dut
+        dut.rst_n.value = 1
+        await Timer(FIRST_RISE_CYCLES * CYCLE_PS, unit="ps")
+        dut.clk_word.value = 1
+        await Timer(SAMPLE_PS, unit="ps")
+        released = [read(dut.rst_sync_n)]
+        await self.drive(0, 0, None, 0)
+        released.append(read(dut.rst_sync_n))
         unknown = self.count_unknown()
         report("reset_unknowns", unknown)
         self.check(unknown == 0, f"{unknown} output bits unknown after reset")
         self.reference = Logic()
+        return released
 
     async def reset(self):
         await self.hold_reset()
         await self.release_reset()
 
-    async def drive(self, flags, data, write, address, flag_cycle=FLAG_SET_CYCLE):
-        """One word of the divider chain: flag_clr, the word's flags, two loads, clk_word between them."""
+    async def drive(self, flags, data, write, address, flag_cycle=FLAG_SET_CYCLE, early_flags=0, early_cycle=1):
+        """One word of the divider chain from SAMPLE_PS after a clk_word rise to SAMPLE_PS after the next.
+
+        The flags standing at the last rise stay until flag_clr at FLAG_CLR_CYCLE, early_flags set before
+        it are cleared unread, and `flags` set at flag_cycle are read at this word's rise.
+        """
+        if not FLAG_CLR_CYCLE < flag_cycle < WORD_CYCLES:
+            raise ValueError(f"flags set at cycle {flag_cycle} are not between the clear and the next rise")
+        if not 0 < early_cycle < FLAG_CLR_CYCLE:
+            raise ValueError(f"early flags set at cycle {early_cycle} are not between the rise and the clear")
         dut = self.dut
+
+        def set_early_flags():
+            dut.flag.value = (read(dut.flag) or 0) | early_flags
 
         def clear_flags():
             dut.flag.value = 0
@@ -143,22 +172,26 @@ class Harness:
         def rise():
             dut.clk_word.value = 1
 
-        events = sorted([(FLAG_CLR_CYCLE, 0, clear_flags), (flag_cycle, 1, set_flags),
-                         (FLAG_SET_CYCLE, 2, set_register), (FIRST_LOAD_CYCLE, 3, first_load),
-                         (FALL_CYCLE, 4, fall), (SECOND_LOAD_CYCLE, 5, second_load),
-                         (WORD_CYCLES, 6, rise)], key=lambda event: event[:2])
-        # the word starts at the last sample point, SAMPLE_PS after the previous rising edge
+        events = [(FLAG_CLR_CYCLE, 1, clear_flags), (flag_cycle, 2, set_flags), (REGISTER_CYCLE, 3, set_register),
+                  (FIRST_LOAD_CYCLE, 4, first_load), (FALL_CYCLE, 5, fall), (SECOND_LOAD_CYCLE, 6, second_load),
+                  (WORD_CYCLES, 7, rise)]
+        if early_flags:
+            events.append((early_cycle, 0, set_early_flags))
         now = SAMPLE_PS
-        for cycle, _, action in events:
+        for cycle, _, action in sorted(events, key=lambda event: event[:2]):
             if cycle * CYCLE_PS > now:
                 await Timer(cycle * CYCLE_PS - now, unit="ps")
                 now = cycle * CYCLE_PS
             action()
         await Timer(SAMPLE_PS, unit="ps")
 
-    async def word(self, flags, data, write=None, address=REG_CODES, flag_cycle=FLAG_SET_CYCLE):
-        """One clk_word cycle, the RTL's outputs checked against the reference just after its rising edge."""
-        await self.drive(flags, data, write, address, flag_cycle)
+    async def word(self, flags, data, write=None, address=REG_CODES, flag_cycle=FLAG_SET_CYCLE, early_flags=0,
+                   early_cycle=1):
+        """One clk_word cycle, the RTL's outputs checked against the reference just after its rising edge.
+
+        The reference is given `flags` alone, because early_flags are cleared before the RTL can read them.
+        """
+        await self.drive(flags, data, write, address, flag_cycle, early_flags, early_cycle)
         return self.compare(flags, data, write, address)
 
     def compare(self, flags, data, write, address):

@@ -9,7 +9,7 @@ The measurements run two ngspice processes at a time. Every deck holds the bias 
 | run | deck | what it gives |
 |---|---|---|
 | steps | transient at the lane's maximum step, started from its operating point | each LA stage's fit and the eight sampling instants |
-| small | DC sweeps at codes 24, 32 and 40 and a `.noise` run at code 32, default solver | nominal offset, DAC LSB, DC gain and input-referred noise |
+| small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
 | flag | `snorx.flag.blind_window` | the flags' blind window after flag_clr rises |
 | swing | `snorx.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
 
@@ -19,6 +19,8 @@ Each LA stage is fitted to the model's stage, a gain, a second-order low pass (n
 
 The sampling instants are found from the samplers' decisions during the sweep. Each decision is read from Q 0.6 UI after the rising edge of the sampler's clock at the bank's clock pins. For each sampler, the offsets from its clock edges at which the sign of the data line at the bank's input predicts its decisions form one interval, searched within half a UI of the edges and about one sweep step (2.5 ps) wide. The samplers share nearly one aperture offset, so the offset that explains the most decisions of all eight together is found to a fraction of the step, and each sampler's instant is that offset from its own clock edges, held within its own interval. Instants are given modulo one UI in the lane's time frame, in which bench phase k rises at 20 ps + k x 12.12 ps. The bench fails when a sampler leaves more than two decisions unexplained, when its interval is not one interval bounded on both sides, when the shared offset spreads over more than two sweep steps, or when a vector is missing.
 
+The termination is measured at the noise run's operating point by an AC run from 10 MHz to 40 GHz. The differential voltage and current at the pads give the admittance per side of the termination with its pads, ESD and wire, loaded by the LA's first stage, and the LA input per volt at the pads. The model's front end takes these figures at the corner. A termination of r_term in parallel with c_pad and a pad-to-input factor is fitted first (r_term from the conductance below 100 MHz, c_pad from the susceptance up to 5.16 GHz). Where that fit misses the measured LA input by more than 2 % anywhere from 50 MHz to 15.5 GHz, the model takes the measured admittance and ratio as a table instead, because the pad capacitance and the LA's input capacitance sit on either side of the 2 ohm wire and one pole a side cannot hold both. The bench fails when the AC result is missing, does not span its range or gives no termination.
+
 The offset is the LA input at which the DC sweep at code 32 nulls the output, with its sign reversed. The DAC LSB is the move of that null from code 24 to code 40 divided by 16, and a higher code must move the output up. The `.noise` run is taken with 1 mV across the pads and every bench phase held low, so that every master tracks, for the same reason as the steps run, and its output noise from 1 MHz to 100 GHz is referred to the LA input through the run's mid-band gain. Self-heating lowers the gain below some tens of MHz, where little of the noise lies, so the DC slope is not used there.
 
 ## Blocks bench
@@ -27,11 +29,13 @@ The model's acquisition run (`snorx.model.acquisition`) and payload run take the
 
 | figure | meaning |
 |---|---|
-| `acquired_pct`, `bursts`, `acquire_p999_ns` | share of bursts within one step of the eye centre by 400 ns, bursts run, time by which 99.9 % have their phase (model) |
+| `acquired_pct`, `bursts`, `acquire_p999_ns` | share of bursts within one step of the eye centre by 400 ns, bursts simulated to 400 ns and judged, time by which 99.9 % have their phase (model) |
+| `pick_within_0p8_pct`, `pick_within_0p9_pct`, `pick_within_1p0_pct`, `pick_error_p999_steps`, `pick_error_worst_steps` | shares of the judged bursts within 0.8, 0.9 and 1.0 step of the eye centre at 400 ns, and the 99.9th percentile and the largest of that distance (model) |
 | `payload_errors` | errors in a 20,000-bit payload at 5 ppm (model) |
 | other figures of `snorx.model.acquisition` | arrival-phase and no-guard sweeps, idle bursts declared, calibration, pick error, bits simulated (model) |
 | `latch_swing_min_mv`, `latch_swing_max_mv`, `vbc_max_v`, `clock_swing_mv` | from `snorx.swing.measure` |
-| `blind_ps` | flag blind window |
+| `blind_ps`, `flag_clr_delay_ui`, `blind_span_ps` | flag blind window after flag_clr rises, the designed delay from the read to flag_clr (four CKO cycles, 32 UI), and the span from the read to the end of the window in which the model's flags set nothing |
+| `front_r_term_ohm`, `front_c_pad_ff`, `front_pad_to_input`, `front_fit_error_pct`, `front_measured_table` | fitted termination per side, pad-to-input factor, the fit's largest error against the measured LA input, and 1 when the model takes the measured table |
 | `half_lsb_mv`, `worst_trimmed_offset_mv` | half the measured DAC LSB, and the trimmed offset that the model holds |
 | `stageN_gain`, `stageN_fn_ghz`, `stageN_zeta`, `stageN_delay_ps`, `stageN_vsat_mv`, `stageN_offset_mv`, `stageN_fit_rms_pct` | LA stage fits |
 | `t0_ps` to `t7_ps` | sampling instants |

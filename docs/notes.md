@@ -173,6 +173,10 @@ In the first flag, when CLR fell, the clear switch's NMOS drain floated up to 1.
 
 The clear steered the flag's tail to a clear branch for as long as CLR was high, so every edge sampled during the 776 ps of flag_clr was lost, 8 of every 128 UI. The flag is now set-dominant. Only the rising edge of CLR makes a clear pulse (three inverters and a NAND), and the clear branch is a second edge pair whose edge side still sets the flag, so an edge sampled after the pulse survives the rest of flag_clr. The one-flag bench measures the blind window, from the rise of flag_clr to the sample time after which every edge leaves the flag set, as 212 ps at typ, 309 ps at slow, 333 ps at slow_cold and 139 ps at fast. Near the end of the pulse the outcome is not monotonic, because the edge pulse ends while both switches share the tail, so the window runs to the last lost edge. The blocks bench measures the window at its corner and passes it to the model as t_blind.
 
+### Edges between the read and the clear counted by the model
+
+The flags are read by the synchroniser at the clk_word rise, and flag_clr rises four CKO cycles (3.10 ns, 32 UI) later, so an edge sampled in between sets a flag that the clear removes before the next read. The model blinded only the measured window after flag_clr, because the delay t_flag_clr was never set, and the cocotb harness cleared the flags at cycle 0, so both counted about a quarter of every word that the circuit loses. The model's flags now set nothing from the read to flag_clr plus the measured window, with the delay taken as the shift-and-load is designed (its own bench measures 4.04 to 4.05 cycles at every corner), which gives a blind span of 3,315 ps at typ (signoff sim of the blocks bench at typ). The harness clears at cycle 4 and sets a word's flags after the clear, and `CornerParams.nominal()` carries the same span with a 200 ps window.
+
 ### Clear pulse too weak to clear
 
 In the first pulse generator the pulse inverter drove the switch NAND, the NOR and a delay inverter together, and the pulse reached only 0.68 V for about 100 ps at typ. The flag stayed set through every flag_clr (one failed clear and 36 false sets in the first typ run). The NAND and the inverters were resized so that the pulse reaches the rail.
@@ -358,6 +362,10 @@ The statistical eye moved the sampling phase for jitter by rolling the phase gri
 
 In the link's bit adder a bit lying within 1/256 of a grid point after it rounded its table row up to 128, and the kernel then moved the first tap one point later instead of one earlier, so that bit's pulse landed two points (12.12 ps) late. At a small frequency offset whole stretches of a burst shifted, about 1,300 bits at 0.18 ppm, and one burst of the 10,000 ended 1.9 steps off. The first tap now moves one point earlier. The test's plain NumPy reference carried the same line and was mended with it, and a new test places a bit exactly on a grid point and 1e-6 of a point either side.
 
+### Front end fixed at 50 ohm and 200 fF
+
+`CornerParams` kept a 50 ohm termination and 200 fF a side at every corner, while the rppd termination moves by about 10 % either way with the sheet resistance. The blocks bench now runs an AC analysis of the termination with its pads and ESD, loaded by the LA, at the noise run's operating point. At typ it measures 49.8 ohm and 295 fF a side, and a pad-to-input factor of 0.960 (the 48 ohm rppd against the 2 ohm wire). The capacitance sits partly at the pad (about 210 fF) and partly at the LA input behind the wire (about 85 fF), so one pole a side misses the measured LA input by 4.4 % at 15.9 GHz, and the model takes the measured admittance and ratio as a table where the fit misses by more than 2 %. On the typ parameters the model's lane eye at zero offset moves from 538.5 mV and 0.931 UI with the fixed front end to 528.5 mV and 0.928 UI with the measured one (model only, no lane run).
+
 ## Logic
 
 ### Idle noise read as a burst
@@ -381,13 +389,21 @@ A look repeated every 16 words while locked read 99.98 % but moved phase_sel 108
 
 On the parameters the blocks bench measured at typ and slow_cold the 10,000-burst run missed bursts by almost four steps (worst 3.98 and 4.00 steps, 99.33 and 99.50 % acquired), and no-guard bursts at slow_cold read 87.5 %. A 41 mVppd burst whose edges arrive on the held data sampler is split by the 5 mV offset into rising and falling edges about 21 ps apart, wider than the 18 ps dual-Dirac spread, and the corners' measured input noise (133 and 130 uV rms) cannot break that up. The data sampler then reads the offset's sign through every bit, the word counts as quiet under the idle rule above, and no burst is declared while a four-flag cluster stands in every word. A one-sided word now still starts a burst when its flags form a cluster of three to five adjacent flags with no gap, the cluster's pick lies within one step of the phase opposite the data phase, and the cluster has held for seven words. Looser forms of the rule let noise start false bursts at 3 sigma of residual offset (198, 14 and 1 idle words), so they were not kept. With the rule the worst error falls to 1.13 steps at typ and 1.11 at slow_cold and every no-guard shift is acquired.
 
-### Acquisition short of the row on the measured parameters (open)
+### Acquisition short of the row on the measured parameters
 
-After the fixes above the model's 10,000-burst run reads 99.42 % at typ and 99.54 % at slow_cold on the measured parameters (99.93 % on nominal ones), against 99.9 %. Every remaining miss lies 1.00 to 1.13 steps from the eye centre, nearly all one phase above it with a positive frequency offset. In each, three adjacent flags are set in every word for the whole burst, so the 4-word pick and the 16-word second look both see exact ties and round up, about one step from the centre, and the 5 ppm drift carries the pick past 12.12 ps by 400 ns. The sticky flags saturate, so counting more words adds no information. Three recorded attempts (the second look, its three-bit form, the one-sided-burst rule) leave the row unmet.
+After the fixes above the model's 10,000-burst run reads 99.42 % at typ and 99.54 % at slow_cold on the measured parameters (99.93 % on nominal ones), against 99.9 %. Every remaining miss lies 1.00 to 1.13 steps from the eye centre, nearly all one phase above it with a positive frequency offset. In each, three adjacent flags are set in every word for the whole burst, so the 4-word pick and the 16-word second look both see exact ties and round up, about one step from the centre, and the 5 ppm drift carries the pick past 12.12 ps by 400 ns. The sticky flags saturate, so counting more words adds no information. Three recorded attempts (the second look, its three-bit form, the one-sided-burst rule) left the row unmet. The conclusion that the flags carry no more information was wrong, as the next entry shows.
+
+### Early pick carried past one step by the drift
+
+The misses of 1.00 to 1.07 steps on the bank-extracted parameters (99.80, 99.66, 99.73 and 99.86 % at typ, slow, slow_cold and fast in the clean-clone run on ee93fe8) came from picks made early and then held. Over a few words the flags saturate on the two or three phases that the jitter covers, which bounds any pick at about 0.87 step from the centre, and the 5 ppm offset adds up to 2 ps (0.165 step) by 400 ns. Over eight words the outer flags of such a cluster are set in fewer words than the inner ones, so an 8-word count still places the centre. The 16-word second look is replaced by a late look. At 8, 16 and 24 words after the search starts, the flag counts of the last eight words give a pick a + 5 + floor(S1/S0) from the cluster's first flag a, with S0 and S1 the sum of the counts and of j times the counts over the five positions from a, and a pick one step from the held phase walks there. A locked phase that restarts the search re-arms it. The RTL needs a 5-bit age counter, eight 4-bit counters, two small adders and four compares, and synthesis of the whole logic takes 11 CPU s (5,951 cells, against 6,298 cells and 34.5 s with the second look). On the blocks bench at typ (signoff sim, bank on its schematic) the 10,000-burst run reads 99.97 % with the worst pick 1.013 steps off and the 99.9th percentile at 0.974, against 99.80 % before; 95.03, 98.81 and 99.97 % of the bursts lie within 0.8, 0.9 and 1.0 step.
+
+### Restart on a payload with no centre
+
+With the blind span above, the cocotb case weak_payload_frozen_dac (44 ps dual-Dirac jitter on the payload) lost its lock at word 28 of the burst and locked again only at word 33. Its flags read 0b0011x011, two groups of edges about half a UI apart whose circular centroid is nearly zero, so small differences between the groups moved the centre by a step and restarted the search. The late look had a similar hazard: a cluster wider than five positions lost its last count, and the centroid of the rest walked a correct phase one step away. A word whose flags do not form a cluster (at most five adjacent phases with at most one gap, the burst detector's rule) now counts toward no restart and clears a pending one, and the late look gives no pick when a count stands past the five positions from a. The case then holds its lock through the payload. The directed time-out sequence of the logic bench moves its centre for three words instead of two, because its restart had come from the third word, whose flags were opposite and formed no cluster.
 
 ### Second pick that did not synthesise
 
-The second look's 16-word tally first fed a five-bit phase_pick. Its exact squared sign tests (2a² against b², operands of 7 and 8 bits) kept Yosys's ABC busy for over seven CPU minutes in the whole design, against 18 s without it, and narrowing the squares did not help. The tally is now cut to three bits (tally >> 2) into the same pick as the first look, in the RTL and the Python reference alike. Synthesis takes 47 CPU s with no latch, the cocotb bench passes its 39 cases and the ties-down fault still fails 21 of them. The model's 10,000-burst run on nominal parameters reads 99.93 %, against 99.96 % with the five-bit tally.
+This entry concerns the second look, which the late look has since replaced. The second look's 16-word tally first fed a five-bit phase_pick. Its exact squared sign tests (2a² against b², operands of 7 and 8 bits) kept Yosys's ABC busy for over seven CPU minutes in the whole design, against 18 s without it, and narrowing the squares did not help. The tally is now cut to three bits (tally >> 2) into the same pick as the first look, in the RTL and the Python reference alike. Synthesis takes 47 CPU s with no latch, the cocotb bench passes its 39 cases and the ties-down fault still fails 21 of them. The model's 10,000-burst run on nominal parameters reads 99.93 %, against 99.96 % with the five-bit tally.
 
 ### Phase flicker on a wide-edged payload
 
@@ -399,7 +415,7 @@ With 50 ps of dual-Dirac payload jitter the two edge groups lie close to half a 
 
 ### Time-out case that could not time out
 
-The directed case switched from one flag to two opposite flags (1 and 5), which have no centroid, so no search restarted and no time-out followed. The case now moves the centre for two words first, which restarts the search, and then sends the opposite flags until the 16-word time-out.
+The directed case switched from one flag to two opposite flags (1 and 5), which have no centroid, so no search restarted and no time-out followed. The case now moves the centre for three words first, whose last two windows restart the search, and then sends the opposite flags until the 16-word time-out. After the time-out it can go on with a preamble that agrees with the held phase, which two flagged words running now lock (timed_out_search_locks_on_agreement); before, the search stayed in HOLD with search_timeout set for the rest of the burst.
 
 ### Plain testbench left every register unknown
 
