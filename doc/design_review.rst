@@ -155,7 +155,7 @@ The receiver as built was reviewed with every block on transistors, the bank dra
    * - V1
      - The phase is picked early and held. The flags saturate over the two or three phases that the jitter covers, which bounds a pick at about 0.87 step before drift, and 2 ps of drift at 5 ppm carries such picks past one step by 400 ns. Every recorded miss of the acquisition row lies 1.00 to 1.07 steps off.
      - high
-     - A late look replaces the 16-word second look. At 8, 16 and 24 words after the search starts, the 8-word flag counts pick a + 5 + floor(S1/S0) from the cluster's first flag a, and a pick one step from the held phase walks there. Every restart from a locked phase re-arms it. It gives no pick unless exactly one phase starts a cluster that ends within five positions.
+     - A late look replaces the 16-word second look. At 8, 16 and 24 words after the search starts, the 8-word flag counts pick a + 5 + floor(S1/S0) from the cluster's first flag a, and a pick one step from the held phase walks there. Every restart from a locked phase re-arms it. It gives no pick unless exactly one phase starts a cluster that ends within five positions. A restart counts only flagged words whose flags lie within five adjacent phases.
      - The acquisition row at every corner and the blocks bench's pick-error figures (rows pick_within_0p8, pick_within_0p9, pick_within_1p0, pick_error_p999 and pick_error_worst, printed). At typ the 10,000-burst run reads 99.97 % (signoff sim of the blocks bench). ``rtl/late_pick.sv`` and ``late_pick`` in ``snorx/logic.py``, held equal word for word by ``tests/test_logic.py`` on Icarus and by every cocotb case. The cocotb cases late_look_after_tie_plus_5ppm, late_look_after_tie_minus_5ppm and restart_rearms_late_look.
    * - V2
      - After a time-out, a burst that agrees with the held phase is never reported locked. The time-out case ends in HOLD with target 0, and a preamble with flags 0x08 (pick 0) then leaves HOLD, locked 0 and search_timeout 1 for the rest of the burst, with no late look.

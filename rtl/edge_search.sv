@@ -52,11 +52,12 @@ module edge_search (
     .away   (away)
   );
 
-  logic       cluster;
+  // every flag within five adjacent phases, holes allowed
+  logic       narrow;
 
-  flag_cluster u_cluster (
+  flag_cluster #(.HOLES(5)) u_narrow (
     .flags   (flags),
-    .cluster (cluster)
+    .cluster (narrow)
   );
 
   logic       late_valid;
@@ -123,8 +124,8 @@ module edge_search (
           // a word with no flag is a run of identical bits and changes nothing
           restart_d = restart_q;
           agree_d   = agree_q;
-        end else if (!window_valid || !cluster) begin
-          // edges spread wider than a cluster, as in a payload with heavy jitter, give no centre to follow
+        end else if (!window_valid || !narrow) begin
+          // edges spread over more than five phases, as in a payload with heavy jitter, give no centre to follow
         end else if (away) begin
           // a centre that has moved must show in two flagged words running before the search restarts
           if (restart_q) begin

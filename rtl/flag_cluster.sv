@@ -1,11 +1,11 @@
-module flag_cluster (
+module flag_cluster #(parameter int HOLES = 1) (
   input  logic [7:0] flags,
   output logic       cluster
 );
 
   localparam int SPAN = 5;
 
-  // flags starting at phase start, all within SPAN phases, with at most one unflagged phase inside
+  // flags starting at phase start, all within SPAN phases, with at most HOLES unflagged phases inside
   function automatic logic cluster_from(input logic [7:0] flags_in, input int start);
     logic [7:0] rotated;
     int last, count;
@@ -18,7 +18,7 @@ module flag_cluster (
         count++;
       end
     end
-    return (rotated & 8'd1) != 8'd0 && last < SPAN && last + 1 - count <= 1;
+    return (rotated & 8'd1) != 8'd0 && last < SPAN && last + 1 - count <= HOLES;
   endfunction
 
   always_comb begin

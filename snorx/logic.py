@@ -82,8 +82,8 @@ def pick_window(words):
     return pick_phase_code(flag_counts(*words))
 
 
-def is_cluster(flags):
-    """One to five adjacent flagged phases, circularly, with at most one unflagged phase inside."""
+def is_cluster(flags, holes=1):
+    """One to five adjacent flagged phases, circularly, with at most `holes` unflagged phases inside."""
     for start in range(PHASES):
         if not (flags >> start) & 1:
             continue
@@ -94,7 +94,7 @@ def is_cluster(flags):
         if outside & ALL_FLAGS:
             continue
         span = window.bit_length()
-        if span - bin(window).count("1") <= 1:
+        if span - bin(window).count("1") <= holes:
             return True
     return False
 
@@ -131,7 +131,8 @@ def window_away(words, phase):
 def late_pick(counts):
     """a + 5 + floor(S1/S0) from the cluster's first flag a, S0 and S1 summed over the five positions from a.
 
-    The centroid is a + 1/2 + S1/S0, so this is round(c + 4) with ties up, the rounding of the first pick.
+    The linear centroid is a + 1/2 + S1/S0, so this is round(c + 4) with ties up as in the first pick; it
+    equals the first pick's circular centroid for clusters up to three wide and lies within one step of it.
     a is a set count whose two predecessors are clear; None unless exactly one phase qualifies and the
     cluster ends within the five positions, because a wider spread of edges has no centre to follow.
     """
@@ -150,6 +151,8 @@ def late_pick(counts):
 
 
 CLUSTER = [is_cluster(flags) for flags in range(1 << PHASES)]
+# every flag within five adjacent phases; dual-Dirac jitter can leave two holes in such a span
+NARROW = [is_cluster(flags, CLUSTER_SPAN) for flags in range(1 << PHASES)]
 WORD_PICK = [pick_phase_code(flag_counts(flags)) if flags else None for flags in range(1 << PHASES)]
 
 
@@ -366,8 +369,8 @@ class Logic:
             state = IDLE
         elif s == 0:
             restart, agree = self.restart, self.agree
-        elif window_pick is None or not valid:
-            # edges spread wider than a cluster, as in a payload with heavy jitter, give no centre to follow
+        elif window_pick is None or not NARROW[s]:
+            # edges spread over more than five phases, as in a payload with heavy jitter, give no centre to follow
             pass
         elif window_away(window, self.target):
             # a centre that has moved must show in two flagged words running before the search restarts

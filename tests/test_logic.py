@@ -124,6 +124,7 @@ SETTLED = 0b00011000
 HIGH_TIE = 0b11100000
 HIGH_SETTLED = 0b01100000
 WIDE = 0b00110011
+GAPPY = 0b10101000
 
 
 def run_words(words):
@@ -239,6 +240,10 @@ def moved_through_wide_words():
     return locked_past_the_late_look() + [HIGH_SETTLED] + [WIDE] + [HIGH_SETTLED] + [WIDE] * 3
 
 
+def moved_through_gappy_words():
+    return locked_past_the_late_look() + [GAPPY] * 6
+
+
 def test_late_look_moves_a_tie_one_step():
     outs, states = run_words(tie_then_drift())
     lock = first_locked(outs)
@@ -326,6 +331,12 @@ def test_wide_words_count_toward_no_restart():
     assert not outs[-1].locked
 
 
+def test_gappy_words_within_five_phases_restart():
+    # dual-Dirac jitter can leave two holes in the flags of one burst, and such a word still has a centre
+    outs, _ = run_words(moved_through_gappy_words())
+    assert not outs[-1].locked or outs[-1].phase_sel != 1 << 0
+
+
 def offset_sign(v_os_mv, lsb_mv=1.3):
     trials = []
 
@@ -385,7 +396,8 @@ def test_rtl_matches_the_reference_on_random_words(tmp_path):
 
 @pytest.mark.parametrize("sequence", [tie_then_drift, tie_that_lasts, third_look_then_tie, two_steps_away,
                                       restart_then_drift, hold_then_agree, hold_then_tie, flagless_gaps,
-                                      moved_across_flagless, moved_apart, moved_through_wide_words])
+                                      moved_across_flagless, moved_apart, moved_through_wide_words,
+                                      moved_through_gappy_words])
 def test_rtl_matches_the_reference_through_the_late_look(sequence, tmp_path):
     rng = random.Random(11)
     words = [(flags, rng.getrandbits(128), None, REG_CODES) for flags in sequence()]

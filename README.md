@@ -47,7 +47,7 @@ Runs: clean-clone CI run on ee93fe8 (make test, 4,029 s wall).
 
 <!-- figures: end -->
 
-The transistor lane compares 144 PRBS7 bits at each corner: the specification's 96 and the 48 that follow them, which the replay through the logic needs for one whole data128 word. No error in that many bits shows that the lane carries data. It proves no low error rate, and ngspice's devices make no noise in a transient run. The acquisition and payload figures are model estimates over 10,000 bursts and 20,000 bits with 1 ps rms random and 18 ps peak-to-peak jitter. The benches are described in `docs/lane.md`, `docs/blocks.md` and `docs/flow.md`.
+The transistor lane compares 144 PRBS7 bits at each corner: the specification's 96 and the 48 that follow them, which the replay through the logic needs for one whole data128 word. No error in that many bits shows that the lane carries data. It proves no low error rate, and ngspice's devices make no noise in a transient run. The acquisition and payload figures are model estimates over 10,000 bursts and 20,000 bits with 1 ps rms random and 18 ps peak-to-peak jitter. The benches are described in `docs/lane.md`, `docs/blocks.md` and `docs/flow.md`, and the logic in `docs/logic.md`.
 
 ### Crossed corners
 
@@ -92,5 +92,5 @@ Two commands do all set-up on a fresh machine of this kind (they install the pin
 | `benches/` | the return-loss deck and the crossed-corner configuration |
 | `signoff/` | the configurations of the receiver and of the drawn bank, the locked limits and the pending list |
 | `tests/` | pytest for the measurement code, the channel, the model and the logic reference; the cocotb bench in `tests/logic/`; the planted faults in `tests/faults/` |
-| `docs/` | the datasheet, block interfaces, the lane bench, the logic's flow, the port from the published design, design notes, plots |
+| `docs/` | the datasheet, block interfaces, the lane bench, the logic and its flow, the port from the published design, design notes, plots |
 | `doc/` | the design review |

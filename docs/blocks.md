@@ -136,7 +136,7 @@ RSTN low holds each control flop's slave node high, so the counter rests in stat
 | 10 | flag_clr falls |
 | 13 | clk_word falls, and the logic takes that load as the lower half of its first word |
 | 17 | the next load closes |
-| 21 | clk_word rises, and the logic's first data128 holds the first 128 bits after reset |
+| 21 | clk_word rises, and the logic's reset synchroniser releases it; the first data128 that the logic takes, at the next rise (edge 37), holds bits 128 to 255 after reset |
 
 ### Shift-and-load bench
 

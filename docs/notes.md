@@ -395,11 +395,17 @@ After the fixes above the model's 10,000-burst run reads 99.42 % at typ and 99.5
 
 ### Early pick carried past one step by the drift
 
-The misses of 1.00 to 1.07 steps on the bank-extracted parameters (99.80, 99.66, 99.73 and 99.86 % at typ, slow, slow_cold and fast in the clean-clone run on ee93fe8) came from picks made early and then held. Over a few words the flags saturate on the two or three phases that the jitter covers, which bounds any pick at about 0.87 step from the centre, and the 5 ppm offset adds up to 2 ps (0.165 step) by 400 ns. Over eight words the outer flags of such a cluster are set in fewer words than the inner ones, so an 8-word count still places the centre. The 16-word second look is replaced by a late look. At 8, 16 and 24 words after the search starts, the flag counts of the last eight words give a pick a + 5 + floor(S1/S0) from the cluster's first flag a, with S0 and S1 the sum of the counts and of j times the counts over the five positions from a, and a pick one step from the held phase walks there. A locked phase that restarts the search re-arms it. The RTL needs a 5-bit age counter, eight 4-bit counters, two small adders and four compares, and synthesis of the whole logic takes 11 CPU s (5,951 cells, against 6,298 cells and 34.5 s with the second look). On the blocks bench at typ (signoff sim, bank on its schematic) the 10,000-burst run reads 99.97 % with the worst pick 1.013 steps off and the 99.9th percentile at 0.974, against 99.80 % before; 95.03, 98.81 and 99.97 % of the bursts lie within 0.8, 0.9 and 1.0 step.
+The misses of 1.00 to 1.07 steps on the bank-extracted parameters (99.80, 99.66, 99.73 and 99.86 % at typ, slow, slow_cold and fast in the clean-clone run on ee93fe8) came from picks made early and then held. Over a few words the flags saturate on the two or three phases that the jitter covers, which bounds any pick at about 0.87 step from the centre, and the 5 ppm offset adds up to 2 ps (0.165 step) by 400 ns. Over eight words the outer flags of such a cluster are set in fewer words than the inner ones, so an 8-word count still places the centre. The 16-word second look is replaced by a late look. At 8, 16 and 24 words after the search starts, the flag counts of the last eight words give a pick a + 5 + floor(S1/S0) from the cluster's first flag a, with S0 and S1 the sum of the counts and of j times the counts over the five positions from a, and a pick one step from the held phase walks there. A locked phase that restarts the search re-arms it. The RTL needs a 5-bit age counter, eight 4-bit counters, two small adders and four compares, and a generic Yosys synthesis of the whole logic (read_slang, synth, check) gives 6,031 cells with no latch, against 6,298 cells with the second look, and runs in about a third of the time. On the blocks bench at typ (signoff sim, bank on its schematic) the 10,000-burst run reads 99.97 % with the worst pick 1.013 steps off and the 99.9th percentile at 0.974, against 99.80 % before; 95.03, 98.81 and 99.97 % of the bursts lie within 0.8, 0.9 and 1.0 step.
 
 ### Restart on a payload with no centre
 
-With the blind span above, the cocotb case weak_payload_frozen_dac (44 ps dual-Dirac jitter on the payload) lost its lock at word 28 of the burst and locked again only at word 33. Its flags read 0b0011x011, two groups of edges about half a UI apart whose circular centroid is nearly zero, so small differences between the groups moved the centre by a step and restarted the search. The late look had a similar hazard: a cluster wider than five positions lost its last count, and the centroid of the rest walked a correct phase one step away. A word whose flags do not form a cluster (at most five adjacent phases with at most one gap, the burst detector's rule) now counts toward no restart and clears a pending one, and the late look gives no pick when a count stands past the five positions from a. The case then holds its lock through the payload. The directed time-out sequence of the logic bench moves its centre for three words instead of two, because its restart had come from the third word, whose flags were opposite and formed no cluster.
+With the blind span above, the cocotb case weak_payload_frozen_dac (44 ps dual-Dirac jitter on the payload) lost its lock at word 28 of the burst and locked again only at word 33. Its flags read 0b0011x011, two groups of edges about half a UI apart whose circular centroid is nearly zero, so small differences between the groups moved the centre by a step and restarted the search. The late look had a similar hazard: a cluster wider than five positions lost its last count, and the centroid of the rest walked a correct phase one step away. A word whose flags do not form a cluster (at most five adjacent phases with at most one gap, the burst detector's rule) was first made to count toward no restart and to clear a pending one, and the late look gives no pick when a count stands past the five positions from a. The case then held its lock through the payload. The directed time-out sequence of the logic bench moves its centre for three words instead of two, because its restart had come from the third word, whose flags were opposite and formed no cluster.
+
+The cluster rule proved too strict for restarts. In the 10,000-burst run on the parameters of the clean-clone run's fast corner (replayed from its raw files through the blocks bench's own fits, outside sign-off), a weak burst that followed a locked one with no guard time flagged phases 1, 5 and 7 in nearly every word. Dual-Dirac jitter of 18 ps with 1 ps of random jitter puts each edge group at two narrow positions 1.5 steps apart, which can straddle a phase and leave two holes. The words were no cluster, no restart came, and the burst ended 1.51 steps off. A restart now needs flags within five adjacent phases with any holes, which still rejects the payload above (flags over six or seven phases). The replay at fast then reads 99.98 % against 99.97 %, and the cocotb bench passes its 44 cases.
+
+### Weak burst whose flags never form a cluster (observed)
+
+The same replays show one burst at slow (2.43 steps) and one at fast (2.63 steps) that is never declared. Each is a weak burst from idle at about 40 mVppd with the 5 mV trimmed offset, whose flags read 0, 2, 4 or 2, 4, 6 in most words for the reason above. The detector's cluster rule allows one hole, so no run of four cluster words forms and the previous phase is held. Each is one of 10,000 bursts and the acquisition row is met at every corner with them. Allowing two holes in the detector would also let more idle noise start a run, and it was not tried here.
 
 ### Second pick that did not synthesise
 
