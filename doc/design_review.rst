@@ -156,7 +156,7 @@ The receiver as built was reviewed with every block on transistors, the bank dra
      - The phase is picked early and held. The flags saturate over the two or three phases that the jitter covers, which bounds a pick at about 0.87 step before drift, and 2 ps of drift at 5 ppm carries such picks past one step by 400 ns. Every recorded miss of the acquisition row lies 1.00 to 1.07 steps off.
      - high
      - A late look replaces the 16-word second look. At 8, 16 and 24 words after the search starts, the 8-word flag counts pick a + 5 + floor(S1/S0) from the cluster's first flag a, and a pick one step from the held phase walks there. Every restart from a locked phase re-arms it. It gives no pick unless exactly one phase starts a cluster that ends within five positions. A restart counts only flagged words whose flags lie within five adjacent phases.
-     - The acquisition row at every corner and the blocks bench's pick-error figures (rows pick_within_0p8, pick_within_0p9, pick_within_1p0, pick_error_p999 and pick_error_worst, printed). At typ the 10,000-burst run reads 99.97 % (signoff sim of the blocks bench). ``rtl/late_pick.sv`` and ``late_pick`` in ``snorx/logic.py``, held equal word for word by ``tests/test_logic.py`` on Icarus and by every cocotb case. The cocotb cases late_look_after_tie_plus_5ppm, late_look_after_tie_minus_5ppm and restart_rearms_late_look.
+     - The acquisition row at every corner and the blocks bench's pick-error figures (rows pick_within_0p8, pick_within_0p9, pick_within_1p0, pick_error_p999 and pick_error_worst, printed). The 10,000-burst run reads 99.97, 99.96, 99.95 and 99.98 % at typ, slow, slow_cold and fast, with the 99.9th percentile of the pick error at 0.955 to 0.988 steps (model on the parameters measured with the bank extracted, clean-clone CI run on d02420b). ``rtl/late_pick.sv`` and ``late_pick`` in ``snorx/logic.py``, held equal word for word by ``tests/test_logic.py`` on Icarus and by every cocotb case. The cocotb cases late_look_after_tie_plus_5ppm, late_look_after_tie_minus_5ppm and restart_rearms_late_look.
    * - V2
      - After a time-out, a burst that agrees with the held phase is never reported locked. The time-out case ends in HOLD with target 0, and a preamble with flags 0x08 (pick 0) then leaves HOLD, locked 0 and search_timeout 1 for the rest of the burst, with no late look.
      - medium
@@ -166,12 +166,12 @@ The receiver as built was reviewed with every block on transistors, the bank dra
      - Edges between the flag read and flag_clr are cleared unread, but the model and the logic bench counted them. The synchroniser samples at the clk_word rise and flag_clr rises 4.04 cycles (3.1 ns, 32 UI) later, the model blinded only the 139 to 333 ps after flag_clr, the cocotb harness cleared at cycle 0, and the constraints' comment said that a late set is taken one word later.
      - medium
      - The model's flags are blind from the read to flag_clr plus the measured window, with the clear four CKO cycles after the read as the shift-and-load is designed. The harness clears at cycle 4. The comment in the constraints and the wording of L5 are corrected.
-     - The blocks bench prints flag_clr_delay_ui and blind_span_ps (row model_blind_span, printed, 3,315 ps at typ) and runs the acquisition rows on that span. The cocotb case flags_read_before_clear.
+     - The blocks bench prints flag_clr_delay_ui and blind_span_ps (row model_blind_span, printed, 3,242 to 3,436 ps over the corners in the clean-clone CI run on d02420b) and runs the acquisition rows on that span. The cocotb case flags_read_before_clear.
    * - V4
      - The model's front end was fixed at 50 ohm and 200 fF a side at every corner, while the rppd termination moves by about 10 % either way.
      - medium
      - The blocks bench runs an AC analysis of the termination with its pads and ESD, loaded by the LA, and gives the model the termination it measures at the corner, as r_term and c_pad or, where that fit misses by more than 2 %, as the measured admittance and ratio.
-     - Rows front_termination, front_pad_capacitance, front_pad_to_input and front_fit_error (printed; 49.8 ohm, 295 fF and a 4.4 % fit error at typ, so the measured table is used), and the eye agreement rows of the lane bench, which take the same measurement.
+     - Rows front_termination, front_pad_capacitance, front_pad_to_input and front_fit_error (printed; 45.9 to 54.0 ohm, 279 to 314 fF and fit errors of 4.0 to 5.0 % over the corners, so the measured table is used), and the eye agreement rows of the lane bench, which take the same measurement: eye height within 1.52, 4.92, 2.08 and 0.90 % at typ, slow, slow_cold and fast (8.16 % at slow before), all in the clean-clone CI run on d02420b.
    * - V5
      - The latch and clock rows are tagged extracted but are measured on the schematic sampler of the swing deck.
      - medium

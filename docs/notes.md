@@ -175,7 +175,7 @@ The clear steered the flag's tail to a clear branch for as long as CLR was high,
 
 ### Edges between the read and the clear counted by the model
 
-The flags are read by the synchroniser at the clk_word rise, and flag_clr rises four CKO cycles (3.10 ns, 32 UI) later, so an edge sampled in between sets a flag that the clear removes before the next read. The model blinded only the measured window after flag_clr, because the delay t_flag_clr was never set, and the cocotb harness cleared the flags at cycle 0, so both counted about a quarter of every word that the circuit loses. The model's flags now set nothing from the read to flag_clr plus the measured window, with the delay taken as the shift-and-load is designed (its own bench measures 4.04 to 4.05 cycles at every corner), which gives a blind span of 3,315 ps at typ (signoff sim of the blocks bench at typ). The harness clears at cycle 4 and sets a word's flags after the clear, and `CornerParams.nominal()` carries the same span with a 200 ps window.
+The flags are read by the synchroniser at the clk_word rise, and flag_clr rises four CKO cycles (3.10 ns, 32 UI) later, so an edge sampled in between sets a flag that the clear removes before the next read. The model blinded only the measured window after flag_clr, because the delay t_flag_clr was never set, and the cocotb harness cleared the flags at cycle 0, so both counted about a quarter of every word that the circuit loses. The model's flags now set nothing from the read to flag_clr plus the measured window, with the delay taken as the shift-and-load is designed (its own bench measures 4.04 to 4.05 cycles at every corner), which gives a blind span of 3,242 to 3,436 ps over the corners (clean-clone CI run on d02420b). The harness clears at cycle 4 and sets a word's flags after the clear, and `CornerParams.nominal()` carries the same span with a 200 ps window.
 
 ### Clear pulse too weak to clear
 
@@ -364,7 +364,7 @@ In the link's bit adder a bit lying within 1/256 of a grid point after it rounde
 
 ### Front end fixed at 50 ohm and 200 fF
 
-`CornerParams` kept a 50 ohm termination and 200 fF a side at every corner, while the rppd termination moves by about 10 % either way with the sheet resistance. The blocks bench now runs an AC analysis of the termination with its pads and ESD, loaded by the LA, at the noise run's operating point. At typ it measures 49.8 ohm and 295 fF a side, and a pad-to-input factor of 0.960 (the 48 ohm rppd against the 2 ohm wire). The capacitance sits partly at the pad (about 210 fF) and partly at the LA input behind the wire (about 85 fF), so one pole a side misses the measured LA input by 4.4 % at 15.9 GHz, and the model takes the measured admittance and ratio as a table where the fit misses by more than 2 %. On the typ parameters the model's lane eye at zero offset moves from 538.5 mV and 0.931 UI with the fixed front end to 528.5 mV and 0.928 UI with the measured one (model only, no lane run).
+`CornerParams` kept a 50 ohm termination and 200 fF a side at every corner, while the rppd termination moves by about 10 % either way with the sheet resistance. The blocks bench now runs an AC analysis of the termination with its pads and ESD, loaded by the LA, at the noise run's operating point. At typ it measures 49.8 ohm and 295 fF a side, and a pad-to-input factor of 0.960 (the 48 ohm rppd against the 2 ohm wire). The capacitance sits partly at the pad (about 210 fF) and partly at the LA input behind the wire (about 85 fF), so one pole a side misses the measured LA input by 4.4 % at 15.9 GHz, and the model takes the measured admittance and ratio as a table where the fit misses by more than 2 %. On the typ parameters the model's lane eye at zero offset moves from 538.5 mV and 0.931 UI with the fixed front end to 528.5 mV and 0.928 UI with the measured one (model only, no lane run). Over the corners of the clean-clone CI run on d02420b the termination reads 45.9 to 54.0 ohm and 279 to 314 fF a side, and the model's eye height agrees with the extracted lane's within 1.52, 4.92, 2.08 and 0.90 % at typ, slow, slow_cold and fast, against 0.33, 8.16, 0.93 and 0.18 % on the fixed front end (run on ee93fe8). The slow corner moved most, as the review expected. The others moved away from agreement by about 1 %, and the cause of the 4.9 % left at slow was not looked into.
 
 ## Logic
 
@@ -395,7 +395,7 @@ After the fixes above the model's 10,000-burst run reads 99.42 % at typ and 99.5
 
 ### Early pick carried past one step by the drift
 
-The misses of 1.00 to 1.07 steps on the bank-extracted parameters (99.80, 99.66, 99.73 and 99.86 % at typ, slow, slow_cold and fast in the clean-clone run on ee93fe8) came from picks made early and then held. Over a few words the flags saturate on the two or three phases that the jitter covers, which bounds any pick at about 0.87 step from the centre, and the 5 ppm offset adds up to 2 ps (0.165 step) by 400 ns. Over eight words the outer flags of such a cluster are set in fewer words than the inner ones, so an 8-word count still places the centre. The 16-word second look is replaced by a late look. At 8, 16 and 24 words after the search starts, the flag counts of the last eight words give a pick a + 5 + floor(S1/S0) from the cluster's first flag a, with S0 and S1 the sum of the counts and of j times the counts over the five positions from a, and a pick one step from the held phase walks there. A locked phase that restarts the search re-arms it. The RTL needs a 5-bit age counter, eight 4-bit counters, two small adders and four compares, and a generic Yosys synthesis of the whole logic (read_slang, synth, check) gives 6,031 cells with no latch, against 6,298 cells with the second look, and runs in about a third of the time. On the blocks bench at typ (signoff sim, bank on its schematic) the 10,000-burst run reads 99.97 % with the worst pick 1.013 steps off and the 99.9th percentile at 0.974, against 99.80 % before; 95.03, 98.81 and 99.97 % of the bursts lie within 0.8, 0.9 and 1.0 step.
+The misses of 1.00 to 1.07 steps on the bank-extracted parameters (99.80, 99.66, 99.73 and 99.86 % at typ, slow, slow_cold and fast in the clean-clone run on ee93fe8) came from picks made early and then held. Over a few words the flags saturate on the two or three phases that the jitter covers, which bounds any pick at about 0.87 step from the centre, and the 5 ppm offset adds up to 2 ps (0.165 step) by 400 ns. Over eight words the outer flags of such a cluster are set in fewer words than the inner ones, so an 8-word count still places the centre. The 16-word second look is replaced by a late look. At 8, 16 and 24 words after the search starts, the flag counts of the last eight words give a pick a + 5 + floor(S1/S0) from the cluster's first flag a, with S0 and S1 the sum of the counts and of j times the counts over the five positions from a, and a pick one step from the held phase walks there. A locked phase that restarts the search re-arms it. The RTL needs a 5-bit age counter, eight 4-bit counters, two small adders and four compares, and a generic Yosys synthesis of the whole logic (read_slang, synth, check) gives 6,031 cells with no latch, against 6,298 cells with the second look, and runs in about a third of the time. In the clean-clone CI run on d02420b the 10,000-burst run reads 99.97, 99.96, 99.95 and 99.98 % at typ, slow, slow_cold and fast (model on the parameters measured with the bank extracted), against 99.80, 99.66, 99.73 and 99.86 % before. The 99.9th percentile of the pick error is 0.974, 0.979, 0.988 and 0.955 steps, and 94.2 to 96.4 % of the bursts lie within 0.8 step and 98.5 to 99.4 % within 0.9 step. The worst picks are 1.013 and 1.019 steps at typ and slow_cold, and 2.43 and 2.63 steps at slow and fast, where one weak burst each is never declared (see the entry on clusters below).
 
 ### Restart on a payload with no centre
 
