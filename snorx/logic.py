@@ -19,7 +19,8 @@ QUIET_WORDS = 8
 TIMEOUT_WORDS = 16
 
 DETECT_WORDS = 4
-COUNT_MAX = 16
+# the window's counts, in phase_pick's three bits
+COUNT_MAX = 7
 LATE_WORDS = 8
 LATE_LOOKS = 3
 LATE_SPAN = 5

@@ -59,13 +59,14 @@ def test_weighted_pick_agrees_with_the_centroid():
         assert pick_phase_code(counts) == int(np.floor(centre + 4.5 + 1e-9)) % 8, counts
 
 
-def test_garbled_counts_fail():
+@pytest.mark.parametrize("pick, most", [(pick_phase_code, COUNT_MAX), (late_pick, LATE_WORDS)])
+def test_garbled_counts_fail(pick, most):
     with pytest.raises(ValueError):
-        pick_phase_code((1, 0, 0))
+        pick((1, 0, 0))
     with pytest.raises(ValueError):
-        pick_phase_code((COUNT_MAX + 1, 0, 0, 0, 0, 0, 0, 0))
+        pick((most + 1, 0, 0, 0, 0, 0, 0, 0))
     with pytest.raises(ValueError):
-        pick_phase_code((-1, 0, 0, 0, 0, 0, 0, 0))
+        pick((-1, 0, 0, 0, 0, 0, 0, 0))
 
 
 def test_centre_one_step_away_restarts_only_beyond_one_step():
@@ -163,9 +164,11 @@ def test_late_pick_wraps_across_phase_7_and_0():
 def test_late_pick_agrees_with_the_first_pick_on_even_clusters():
     for start in range(8):
         for width in range(1, 6):
+            # an even cluster picks the same at any count, and the first pick takes one word's
+            first = pick_phase_code(counts_of(*range(start, start + width), words=1))
             for words in (1, LATE_WORDS):
                 counts = counts_of(*range(start, start + width), words=words)
-                assert late_pick(counts) == pick_phase_code(counts), counts
+                assert late_pick(counts) == first, counts
 
 
 def test_late_pick_needs_exactly_one_start():
@@ -180,15 +183,6 @@ def test_late_pick_needs_the_cluster_within_five_positions():
     assert late_pick((8, 8, 4, 0, 8, 0, 0, 0)) == 6
     assert late_pick((8, 8, 4, 0, 8, 8, 0, 0)) is None
     assert late_pick((0, 0, 1, 8, 8, 8, 8, 1)) is None
-
-
-def test_garbled_late_counts_fail():
-    with pytest.raises(ValueError):
-        late_pick((1, 0, 0))
-    with pytest.raises(ValueError):
-        late_pick((LATE_WORDS + 1, 0, 0, 0, 0, 0, 0, 0))
-    with pytest.raises(ValueError):
-        late_pick((-1, 0, 0, 0, 0, 0, 0, 0))
 
 
 def tie_then_drift():

@@ -365,14 +365,19 @@ async def time_out_search(harness, rng):
     assert one_hot_phase(out["phase_sel"]) == 0, "the phase moved without a clear centre"
 
 
-@cocotb.test()
-async def search_times_out(dut):
-    harness = await start(dut)
-    await time_out_search(harness, random.Random(61))
+async def end_burst(harness):
+    """Quiet words end the burst, and the run is checked against the reference."""
     for _ in range(12):
         await harness.word(0, 0)
     assert not harness.history[-1]["in_burst"]
     finish(harness)
+
+
+@cocotb.test()
+async def search_times_out(dut):
+    harness = await start(dut)
+    await time_out_search(harness, random.Random(61))
+    await end_burst(harness)
 
 
 @cocotb.test()
@@ -392,10 +397,7 @@ async def timed_out_search_locks_on_agreement(dut):
         assert out["in_burst"] and out["locked"] and not out["search_timeout"], \
             f"word {index}: locked {out['locked']}, search_timeout {out['search_timeout']}"
         assert out["phase_sel"] == 1, f"word {index}: phase_sel {out['phase_sel']:#04x}"
-    for _ in range(12):
-        await harness.word(0, 0)
-    assert not harness.history[-1]["in_burst"]
-    finish(harness)
+    await end_burst(harness)
 
 
 @cocotb.test()

@@ -401,11 +401,11 @@ The misses of 1.00 to 1.07 steps on the bank-extracted parameters (99.80, 99.66,
 
 With the blind span above, the cocotb case weak_payload_frozen_dac (44 ps dual-Dirac jitter on the payload) lost its lock at word 28 of the burst and locked again only at word 33. Its flags read 0b0011x011, two groups of edges about half a UI apart whose circular centroid is nearly zero, so small differences between the groups moved the centre by a step and restarted the search. The late look had a similar hazard: a cluster wider than five positions lost its last count, and the centroid of the rest walked a correct phase one step away. A word whose flags do not form a cluster (at most five adjacent phases with at most one gap, the burst detector's rule) was first made to count toward no restart and to clear a pending one, and the late look gives no pick when a count stands past the five positions from a. The case then held its lock through the payload. The directed time-out sequence of the logic bench moves its centre for three words instead of two, because its restart had come from the third word, whose flags were opposite and formed no cluster.
 
-The cluster rule proved too strict for restarts. In the 10,000-burst run on the parameters of the clean-clone run's fast corner (replayed from its raw files through the blocks bench's own fits, outside sign-off), a weak burst that followed a locked one with no guard time flagged phases 1, 5 and 7 in nearly every word. Dual-Dirac jitter of 18 ps with 1 ps of random jitter puts each edge group at two narrow positions 1.5 steps apart, which can straddle a phase and leave two holes. The words were no cluster, no restart came, and the burst ended 1.51 steps off. A restart now needs flags within five adjacent phases with any holes, which still rejects the payload above (flags over six or seven phases). The replay at fast then reads 99.98 % against 99.97 %, and the cocotb bench passes its 44 cases.
+The cluster rule proved too strict for restarts. In the model's 10,000-burst run on the parameters of the fast corner of the clean-clone CI run on b408f0a (replayed from that run's raw files through the blocks bench's own fits, outside sign-off), a weak burst that followed a locked one with no guard time flagged phases 1, 5 and 7 in nearly every word. Dual-Dirac jitter of 18 ps with 1 ps of random jitter puts each edge group at two narrow positions 1.5 steps apart, which can straddle a phase and leave two holes. The words were no cluster, no restart came, and the burst ended 1.51 steps off. A restart now needs flags within five adjacent phases with any holes, which still rejects the payload above (flags over six or seven phases). The replay at fast then reads 99.98 % against 99.97 %, and the cocotb bench passes its 44 cases.
 
 ### Weak burst whose flags never form a cluster (observed)
 
-The same replays show one burst at slow (2.43 steps) and one at fast (2.63 steps) that is never declared. Each is a weak burst from idle at about 40 mVppd with the 5 mV trimmed offset, whose flags read 0, 2, 4 or 2, 4, 6 in most words for the reason above. The detector's cluster rule allows one hole, so no run of four cluster words forms and the previous phase is held. Each is one of 10,000 bursts and the acquisition row is met at every corner with them. Allowing two holes in the detector would also let more idle noise start a run, and it was not tried here.
+The same model replays at slow and fast, and the blocks bench in the clean-clone CI run on d02420b, show one burst at slow (2.43 steps) and one at fast (2.63 steps) that is never declared. Each is a weak burst from idle at about 40 mVppd with the 5 mV trimmed offset, whose flags read 0, 2, 4 or 2, 4, 6 in most words for the reason above. The detector's cluster rule allows one hole, so no run of four cluster words forms and the previous phase is held. Each is one of 10,000 bursts and the acquisition row is met at every corner with them. Allowing two holes in the detector would also let more idle noise start a run, and it was not tried here.
 
 ### Second pick that did not synthesise
 
