@@ -90,15 +90,21 @@ plots: setup layout-plot
 	$(PYTHON) -m snorx.channel build/channel.sp --plot docs/img/channel_loss.png
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.plots --lane $(LANE_RUN) --blocks $(BLOCKS_RUN) --out docs/img
 
-# each bench of the sign-off configuration once at typ, with its CPU time; failures are recorded too
+# each bench of the sign-off configuration once at each of BENCH_CORNERS, one run at a time, with its CPU and
+# wall time and those of every ngspice run inside it (cpu_times.tsv); failures are recorded too
+BENCH_CORNERS ?= typ slow
+BENCH_OUT ?= build/bench-times
+BENCHES = $(shell awk '/^\[/ {inbench = ($$0 == "[[bench]]")} inbench && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); print}' signoff/snorx.toml)
 bench-times: build
-	@mkdir -p build/bench-times
-	@: > build/bench-times/typ.txt
-	@for bench in $$(awk '/^\[/ {inbench = ($$0 == "[[bench]]")} inbench && /^name *=/ {gsub(/[" ]/, ""); sub(/^name=/, ""); print}' signoff/snorx.toml); do \
-		OPENBLAS_NUM_THREADS=1 /usr/bin/time -a -o build/bench-times/typ.txt -f "$$bench typ %U s user %S s system %e s wall exit %x" \
-			signoff sim signoff/snorx.toml $$bench --corner typ > build/bench-times/$$bench.typ.log 2>&1 || true; \
+	@mkdir -p $(BENCH_OUT)
+	@for corner in $(BENCH_CORNERS); do \
+		: > $(BENCH_OUT)/$$corner.txt; \
+		for bench in $(BENCHES); do \
+			OPENBLAS_NUM_THREADS=1 /usr/bin/time -a -o $(BENCH_OUT)/$$corner.txt -f "$$bench $$corner %U s user %S s system %e s wall exit %x" \
+				signoff sim -j 1 signoff/snorx.toml $$bench --corner $$corner --out $(BENCH_OUT)/$$bench.$$corner > $(BENCH_OUT)/$$bench.$$corner.log 2>&1 || true; \
+		done; \
 	done
-	@cat build/bench-times/typ.txt
+	@$(PYTHON) -m snorx.bench_times $(BENCH_OUT) $(BENCH_CORNERS)
 
 # each block's shortest bench at the corners that cross the locked ones; run outside CI
 CROSSED := slow_cold,fast_hot_low,slow_dev_fast_pass,fast_dev_slow_pass

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 # OpenBLAS worker threads spin between calls and are charged to the bench, so it runs on one
@@ -245,15 +246,30 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
     return "\n".join(lines) + "\n"
 
 
+def record_cpu(folder, name, cpu_s, wall_s):
+    """Appends one ngspice run's CPU and wall time to the bench's cpu_times.tsv, for make bench-times."""
+    bench_dir = Path(os.environ.get("SIGNOFF_DIR", folder))
+    with open(bench_dir / "cpu_times.tsv", "a") as table:
+        where = os.path.relpath(Path(folder) / name, bench_dir)
+        table.write(f"{where}\t{cpu_s:.2f}\t{wall_s:.2f}\n")
+
+
 def simulate(folder, name, text, read=True):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = folder / f"{name}.out"
+    started = time.monotonic()
+    with open(output, "w") as stdout:
+        process = subprocess.Popen(["ngspice", "-b", "-o", log.name, f"{name}.sp"], cwd=folder,
+                                   stdout=stdout, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time, also when two runs go side by side
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    record_cpu(folder, name, usage.ru_utime + usage.ru_stime, time.monotonic() - started)
     report = log.read_text(errors="replace") if log.exists() else ""
-    found = trouble(report + done.stdout)
-    if done.returncode != 0 or found:
-        raise LaneError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(found[:3]) or 'see ' + str(log)}")
+    found = trouble(report + output.read_text(errors="replace"))
+    if process.returncode != 0 or found:
+        raise LaneError(f"ngspice run {name} failed (exit {process.returncode}): {'; '.join(found[:3]) or 'see ' + str(log)}")
     return raw.read_raw(folder / f"{name}.raw") if read else None
 
 
