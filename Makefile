@@ -18,8 +18,8 @@ GDS := build/gds/sampler.gds build/gds/sampler_bank.gds
 
 build: setup build/channel.sp $(GDS)
 
-build/channel.sp: snorx/channel.py
-	$(PYTHON) -m snorx.channel $@
+build/channel.sp: snorx/model/channel.py
+	$(PYTHON) -m snorx.model.channel $@
 
 $(GDS) &: layout/sampler_bank.py
 	$(PYTHON) layout/sampler_bank.py build/gds
@@ -65,7 +65,7 @@ test: pytest signoff pending
 
 # the lane's power by block at typ, from the typ lane run; one more lane transient to the end of the payload
 power-split: setup
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.power_split $(LANE_RUN) --out build/power-split
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.docgen.power_split $(LANE_RUN) --out build/power-split
 
 # figure tables of the datasheet from the last sign-off run of each configuration, and the release verdicts
 RUN_LABEL ?= the last sign-off run (make test)
@@ -73,7 +73,7 @@ POWER_LABEL ?= the last make power-split
 RELEASE_LABEL ?= the last make release
 POWER_CSV := build/power-split/power_split.csv
 datasheet:
-	$(PYTHON) -m snorx.datasheet docs/datasheet.md --readme README.md \
+	$(PYTHON) -m snorx.docgen.datasheet docs/datasheet.md --readme README.md \
 		$(if $(wildcard $(POWER_CSV)),--power "$(POWER_LABEL)=$(POWER_CSV)") \
 		--release "$(RELEASE_LABEL)=build/release" \
 		--values "$(RUN_LABEL)=build/signoff/snorx/spec/values.csv" \
@@ -87,8 +87,8 @@ LANE_RUN ?= build/signoff/snorx.sim.lane/spec/lane/typ
 BLOCKS_RUN ?= build/signoff/snorx.sim.blocks/spec/blocks/typ
 
 plots: setup layout-plot
-	$(PYTHON) -m snorx.channel build/channel.sp --plot docs/img/channel_loss.png
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.plots --lane $(LANE_RUN) --blocks $(BLOCKS_RUN) --out docs/img
+	$(PYTHON) -m snorx.model.channel build/channel.sp --plot docs/img/channel_loss.png
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m snorx.docgen.plots --lane $(LANE_RUN) --blocks $(BLOCKS_RUN) --out docs/img
 
 # each bench of the sign-off configuration once at each of BENCH_CORNERS, one run at a time, with its CPU and
 # wall time and those of every ngspice run inside it (cpu_times.tsv); failures are recorded too
@@ -104,7 +104,7 @@ bench-times: build
 				signoff sim -j 1 signoff/snorx.toml $$bench --corner $$corner --out $(BENCH_OUT)/$$bench.$$corner > $(BENCH_OUT)/$$bench.$$corner.log 2>&1 || true; \
 		done; \
 	done
-	@$(PYTHON) -m snorx.bench_times $(BENCH_OUT) $(BENCH_CORNERS)
+	@$(PYTHON) -m snorx.docgen.bench_times $(BENCH_OUT) $(BENCH_CORNERS)
 
 # each block's shortest bench at the corners that cross the locked ones; run outside CI
 CROSSED := slow_cold,fast_hot_low,slow_dev_fast_pass,fast_dev_slow_pass

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The rule c + 4 over flag positions k picks half a step early, because flag k marks an edge at k + 1/2, and with 18 ps of jitter 0.4 to 3 % of bursts end more than one step off.
      - high
      - The centre is the circular centroid of k + 1/2, and the pick is round(c + 4) mod 8 with ties rounding up, in the Python reference and the RTL alike.
-     - The logic's pick (``rtl/phase_pick.sv`` and ``snorx/logic.py``) uses exact integer sign tests and equals ``snorx.measure.pick_phase`` over all 255 flag patterns in ``tests/test_logic.py``. The cocotb cases, the acquisition row and the blocks bench's pick-error figures hold it in use. A late look (V1) picks again from 8-word flag counts and moves the phase by one step when its pick disagrees.
+     - The logic's pick (``rtl/phase_pick.sv`` and ``snorx/model/logic.py``) uses exact integer sign tests and equals ``snorx.measure.pick_phase`` over all 255 flag patterns in ``tests/model/test_logic.py``. The cocotb cases, the acquisition row and the blocks bench's pick-error figures hold it in use. A late look (V1) picks again from 8-word flag counts and moves the phase by one step when its pick disagrees.
    * - R3
      - A divider reset from a word-clock register stops the clock that would release it, and a phase select of all zeros selects no clock.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The tree's natural lane order 0, 4, 2, 6, 1, 5, 3, 7 lets each bench use its own order while data128 is scrambled.
      - medium
      - demux8 rewires its outputs so that D0 to D7 are in time order, and every bench and the RTL use that order.
-     - Covered. ``snorx/bit_order.py`` holds the one order, data64 bit 8 s + k from stage s of lane k and the second load above the first. At every corner the lane bench replays its level-shifter streams through that order and the RTL on Icarus, over every word boundary that puts a whole data128 word in the payload, and the PRBS7 checker must read no error in those words and errors in the word before, which holds the preamble (rows lane_replay_errors, lane_replay_words and lane_replay_errors_before). ``tests/test_replay.py`` shows that two swapped lanes, the tree's natural order, swapped loads and a flipped bit all give checker errors. The shift-and-load bench decodes its 64 outputs in the same order, and the cocotb case prbs7_payload_through_model checks the RTL's order (swapping the two loads gives 181 errors).
+     - Covered. ``snorx/measure/bit_order.py`` holds the one order, data64 bit 8 s + k from stage s of lane k and the second load above the first. At every corner the lane bench replays its level-shifter streams through that order and the RTL on Icarus, over every word boundary that puts a whole data128 word in the payload, and the PRBS7 checker must read no error in those words and errors in the word before, which holds the preamble (rows lane_replay_errors, lane_replay_words and lane_replay_errors_before). ``tests/benches/test_replay.py`` shows that two swapped lanes, the tree's natural order, swapped loads and a flipped bit all give checker errors. The shift-and-load bench decodes its 64 outputs in the same order, and the cocotb case prbs7_payload_through_model checks the RTL's order (swapping the two loads gives 181 errors).
    * - R11
      - The plan's run times left out the lane's repeated block runs, the faults and the drawn bank's checks.
      - medium
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The rows on the extracted sampler bank have no source of an extracted netlist in a configuration of kind models, so they would run on the schematic.
      - high
      - The phase_step and lane benches build and extract the drawn bank in the same run and fail when it is missing.
-     - Covered. ``make`` builds the bank's GDS before the sign-off run, and the receiver's configuration gives the bank its layout with capacitance extraction, so every bench that holds the bank simulates the extracted netlist. The lane, blocks and phase_step benches run with ``--drawn`` and fail when the netlist holds the schematic bank (pytest cases in ``tests/test_phase_step.py`` and ``tests/test_corner.py``), and a missing GDS fails the sign-off run's extraction.
+     - Covered. ``make`` builds the bank's GDS before the sign-off run, and the receiver's configuration gives the bank its layout with capacitance extraction, so every bench that holds the bank simulates the extracted netlist. The lane, blocks and phase_step benches run with ``--drawn`` and fail when the netlist holds the schematic bank (pytest cases in ``tests/benches/test_phase_step.py`` and ``tests/benches/test_lane.py``), and a missing GDS fails the sign-off run's extraction.
 
 Review of the first lane
 ------------------------
@@ -116,7 +116,7 @@ The first transistor lane was reviewed as built. The reviewers read every netlis
      - The sticky stage of the edge flag compares single-ended nodes with a VCC divider. At slow the cleared FP lies between 2.151 and 2.231 V and the no-edge level of mp reaches 2.286 V, while the divider gives 2.211 to 2.226 V. With equal inputs the flag sets 0.25 ns after flag_clr falls, so every flag of the slow lane reads set and the lane gives no figure.
      - high
      - Set and hold are decided differentially, or against a replica of the same load and tail, with at least 50 mV between every decision node and its threshold at every corner.
-     - ``spice/edge_flag.sp`` decides differentially throughout. The edge pulse is gated by the flag's clock into an edge pair under the sticky stage, and a cross-coupled pair holds the state. The one-flag bench ``flag`` (``python3 -m snorx.flag``) runs at every corner under the rows flag_false_sets, flag_missed_sets, flag_hold_lost and flag_clear_failed (at most 0) and flag_margin (at least 50 mV). The lane on the logic's codes carries the weak packet with no error in 96 bits at slow, as at the other corners (bench ``lane``), and its transistor flags after the weak preamble are printed beside the model's.
+     - ``spice/edge_flag.sp`` decides differentially throughout. The edge pulse is gated by the flag's clock into an edge pair under the sticky stage, and a cross-coupled pair holds the state. The one-flag bench ``flag`` (``python3 -m snorx.benches.flag``) runs at every corner under the rows flag_false_sets, flag_missed_sets, flag_hold_lost and flag_clear_failed (at most 0) and flag_margin (at least 50 mV). The lane on the logic's codes carries the weak packet with no error in 96 bits at slow, as at the other corners (bench ``lane``), and its transistor flags after the weak preamble are printed beside the model's.
    * - L2
      - Each block mirrors its tails from its own rppd on VDD. Latch swings move by -20 % to +18 % over the corners, demux2 reaches 0.40 V of base-collector forward bias at fast against 0.3 V, and div2 and demux2 swing only 210 to 225 mV at slow and slow_cold against 250 mV.
      - high
@@ -156,12 +156,12 @@ The receiver as built was reviewed with every block on transistors, the bank dra
      - The phase is picked early and held. The flags saturate over the two or three phases that the jitter covers, which bounds a pick at about 0.87 step before drift, and 2 ps of drift at 5 ppm carries such picks past one step by 400 ns. Every recorded miss of the acquisition row lies 1.00 to 1.07 steps off.
      - high
      - A late look replaces the 16-word second look. At 8, 16 and 24 words after the search starts, the 8-word flag counts pick a + 5 + floor(S1/S0) from the cluster's first flag a, and a pick one step from the held phase walks there. Every restart from a locked phase re-arms it. It gives no pick unless exactly one phase starts a cluster that ends within five positions. A restart counts only flagged words whose flags lie within five adjacent phases.
-     - The acquisition row at every corner and the blocks bench's pick-error figures (rows pick_within_0p8, pick_within_0p9, pick_within_1p0, pick_error_p999 and pick_error_worst, printed). The 10,000-burst run reads 99.97, 99.96, 99.95 and 99.98 % at typ, slow, slow_cold and fast, with the 99.9th percentile of the pick error at 0.955 to 0.988 steps (model on the parameters measured with the bank extracted, clean-clone CI run on d02420b). ``rtl/late_pick.sv`` and ``late_pick`` in ``snorx/logic.py``, held equal word for word by ``tests/test_logic.py`` on Icarus and by every cocotb case. The cocotb cases late_look_after_tie_plus_5ppm, late_look_after_tie_minus_5ppm and restart_rearms_late_look.
+     - The acquisition row at every corner and the blocks bench's pick-error figures (rows pick_within_0p8, pick_within_0p9, pick_within_1p0, pick_error_p999 and pick_error_worst, printed). The 10,000-burst run reads 99.97, 99.96, 99.95 and 99.98 % at typ, slow, slow_cold and fast, with the 99.9th percentile of the pick error at 0.955 to 0.988 steps (model on the parameters measured with the bank extracted, clean-clone CI run on d02420b). ``rtl/late_pick.sv`` and ``late_pick`` in ``snorx/model/logic.py``, held equal word for word by ``tests/model/test_logic.py`` on Icarus and by every cocotb case. The cocotb cases late_look_after_tie_plus_5ppm, late_look_after_tie_minus_5ppm and restart_rearms_late_look.
    * - V2
      - After a time-out, a burst that agrees with the held phase is never reported locked. The time-out case ends in HOLD with target 0, and a preamble with flags 0x08 (pick 0) then leaves HOLD, locked 0 and search_timeout 1 for the rest of the burst, with no late look.
      - medium
      - In HOLD, two flagged words running whose window centre is not away from the held phase go to LOCKED, clear search_timeout and arm the late look.
-     - The cocotb case timed_out_search_locks_on_agreement, and test_hold_locks_after_two_agreeing_words and the RTL comparison in ``tests/test_logic.py``.
+     - The cocotb case timed_out_search_locks_on_agreement, and test_hold_locks_after_two_agreeing_words and the RTL comparison in ``tests/model/test_logic.py``.
    * - V3
      - Edges between the flag read and flag_clr are cleared unread, but the model and the logic bench counted them. The synchroniser samples at the clk_word rise and flag_clr rises 4.04 cycles (3.1 ns, 32 UI) later, the model blinded only the 139 to 333 ps after flag_clr, the cocotb harness cleared at cycle 0, and the constraints' comment said that a late set is taken one word later.
      - medium

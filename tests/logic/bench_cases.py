@@ -6,9 +6,10 @@ from cocotb.triggers import Timer
 
 from harness import (ACQUISITION_WORDS, CYCLE_PS, Harness, arrival, edge_position, one_hot_phase, read,
                      report, step_distance)
-from snorx import model, prbs
-from snorx.logic import (CAL_GUARD, CAL_SETTLE, DAC_ZERO, REG_CONTROL, REG_ERRORS, REG_OVERRIDE, REG_STATUS,
-                         REG_THRESHOLDS, WORD_BITS, flag_counts, nonnegative)
+from snorx import model
+from snorx.measure import prbs
+from snorx.model.logic import (CAL_GUARD, CAL_SETTLE, DAC_ZERO, REG_CONTROL, REG_ERRORS, REG_OVERRIDE, REG_STATUS,
+                               REG_THRESHOLDS, WORD_BITS, flag_counts, nonnegative)
 
 PARAMS = model.CornerParams.nominal()
 TRIAL_WORDS = CAL_SETTLE + CAL_GUARD + 1

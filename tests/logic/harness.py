@@ -4,7 +4,7 @@ import os
 from cocotb.triggers import Timer
 
 from snorx import model
-from snorx.logic import Logic, REG_CODES, WORD_BITS
+from snorx.model.logic import Logic, REG_CODES, WORD_BITS
 
 # 1.289 GHz cycles of the divider chain, 16 to a word, counted from the rising clk_word edge
 CYCLE_PS = 776

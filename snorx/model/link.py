@@ -1,0 +1,398 @@
+import dataclasses
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from numba import njit
+
+from snorx.measure import prbs
+from snorx.model.front import PULSE_SPAN_UI, polyphase_table
+from snorx.model.params import DAC_CODES, DAC_ZERO_CODE, PHASES, UI, WORD_BITS, check
+from snorx.model.stages import la_delay, sampling_phases, small_signal_gain, stage_coefficients
+
+# simulation grid
+POINTS_PER_UI = 16
+
+
+# bursts
+
+@dataclass(frozen=True)
+class Burst:
+    """A 1010 preamble, starting with a one, then a PRBS payload (or a run of ones or zeros), all at vppd across the matched load.
+
+    t_start is the first preamble edge at the TIA; a burst cut short sends only bits_sent bits.
+    Jitter left as None is the corner's.
+    """
+
+    t_start: float
+    vppd: float
+    preamble_bits: int = 4800
+    payload_bits: int = 0
+    payload: str = "prbs31"
+    ppm: float = 0.0
+    bits_sent: int | None = None
+    t_rj_rms: float | None = None
+    t_dj_pp: float | None = None
+    seed: int | None = None
+
+    @property
+    def ui(self):
+        return UI / (1 + self.ppm * 1e-6)
+
+    @property
+    def count(self):
+        total = self.preamble_bits + self.payload_bits
+        return total if self.bits_sent is None else min(total, self.bits_sent)
+
+    @property
+    def t_end(self):
+        return self.t_start + self.count * self.ui
+
+    def bits(self):
+        preamble = (1 - np.arange(self.preamble_bits) % 2).astype(np.uint8)
+        if self.payload in ("ones", "zeros"):
+            payload = np.full(self.payload_bits, int(self.payload == "ones"), dtype=np.uint8)
+        else:
+            order = {"prbs7": 7, "prbs31": 31}[self.payload]
+            payload = prbs.prbs(order, self.payload_bits, self.seed) if self.payload_bits else np.zeros(0, np.uint8)
+        return np.concatenate([preamble, payload])[:self.count]
+
+    def symbols(self):
+        bits = self.bits()
+        return self.t_start + np.arange(len(bits)) * self.ui, self.vppd / 2 * (2.0 * bits - 1.0)
+
+
+def burst_at(word, phase_ui, vppd, **options):
+    """A burst whose first edge falls phase_ui into the given word."""
+    return Burst(t_start=(word * WORD_BITS + phase_ui) * UI, vppd=vppd, **options)
+
+
+def sequence(*parts):
+    """Bursts one after another: a number is an idle gap in words, and a Burst starts its own t_start
+    after the end of what came before (0 for no guard time)."""
+    t, bursts = 0.0, []
+    for part in parts:
+        if isinstance(part, Burst):
+            burst = dataclasses.replace(part, t_start=t + part.t_start)
+            bursts.append(burst)
+            t = burst.t_end
+        else:
+            t += part * WORD_BITS * UI
+    return bursts
+
+
+def data_phase(phase_sel):
+    """The sampler that feeds the data: the one selected, or the earlier of two adjacent ones during a walk."""
+    phase = DATA_PHASE.get(phase_sel)
+    if phase is None:
+        raise ValueError(f"phase_sel {phase_sel:#x} is neither one phase nor two adjacent ones")
+    return phase
+
+
+DATA_PHASE = {1 << k: k for k in range(PHASES)}
+DATA_PHASE.update({1 << k | 1 << (k + 1) % PHASES: k for k in range(PHASES)})
+
+
+# burst simulation kernels
+
+@njit(cache=True, fastmath=True, error_model="numpy")
+def add_bits(v_in, k_base, dt, bit_time, bit_level, table, t_table):
+    """Add each bit's pulse to the grid from the row of the polyphase table nearest its phase."""
+    n_points = v_in.shape[0]
+    n_rows = table.shape[0]
+    n_taps = table.shape[1]
+    for n in range(bit_time.shape[0]):
+        x = (bit_time[n] + t_table) / dt - k_base
+        i_first = int(math.ceil(x))
+        row = int(round((i_first - x) * n_rows))
+        # a bit just after a grid point rounds to the next row, which is row 0 one point earlier
+        if row == n_rows:
+            i_first -= 1
+            row = 0
+        level = bit_level[n]
+        j_first = max(0, -i_first)
+        j_stop = min(n_taps, n_points - i_first)
+        if j_stop <= j_first:
+            continue
+        # slices rather than offset indices, so the loop vectorises
+        pulse = table[row, j_first:j_stop]
+        out = v_in[i_first + j_first:i_first + j_stop]
+        for j in range(j_stop - j_first):
+            out[j] += level * pulse[j]
+
+
+@njit(cache=True, fastmath=True, error_model="numpy", inline="always")
+def tanh(u):
+    """tanh to 1e-14 with one division, where libm's costs three times as much.
+
+    y = v p(v^2) / q(v^2) is the ninth convergent of Lambert's continued fraction at v = u/4, and the
+    double-angle rule tanh 2v = 2 tanh v / (1 + tanh^2 v), taken twice, is folded into one quotient.
+    """
+    u = min(max(u, -20.0), 20.0)
+    v = 0.25 * u
+    t = v * v
+    p = 34459425.0 + t * (43243200.0 + t * (5270265.0 + t * (132660.0 + t * 685.0)))
+    q = 34459425.0 + t * (54729675.0 + t * (18918900.0 + t * (1001385.0 + t * (12015.0 + t * 19.0))))
+    n = v * p
+    c = q * q + n * n
+    d = 2.0 * n * q
+    return 2.0 * d * c / (c * c + d * d)
+
+
+@njit(cache=True, fastmath=True, error_model="numpy")
+def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state):
+    """Each stage over the whole span: y = b0 x + z1 with z1 and z2 carried, then v_sat * tanh(y / v_sat).
+
+    Stage by stage, and the limiter in its own loop over a slice, so that it vectorises and stays
+    off the recursion's critical path.
+    """
+    x_in = v_in[i_first:i_stop]
+    x = v_out[i_first:i_stop]
+    for i in range(x.shape[0]):
+        x[i] = x_in[i] + v_offset
+    for s in range(b.shape[0]):
+        b0 = b[s, 0]
+        c1 = b[s, 1] - a[s, 1] * b0
+        c2 = b[s, 2] - a[s, 2] * b0
+        a1, a2 = a[s, 1], a[s, 2]
+        z1, z2 = state[s, 0], state[s, 1]
+        for i in range(x.shape[0]):
+            y = b0 * x[i] + z1
+            z1, z2 = c1 * x[i] - a1 * z1 + z2, c2 * x[i] - a2 * z1
+            x[i] = y
+        state[s, 0], state[s, 1] = z1, z2
+        limit(x, v_sat[s])
+
+
+@njit(cache=True, fastmath=True, error_model="numpy")
+def limit(x, v_sat):
+    scale = 1.0 / v_sat
+    for i in range(x.shape[0]):
+        x[i] = v_sat * tanh(x[i] * scale)
+
+
+@njit(cache=True)
+def uniform(state):
+    """splitmix64, one generator a link so runs repeat whatever else draws numbers."""
+    state[0] += np.uint64(0x9E3779B97F4A7C15)
+    z = state[0]
+    z = (z ^ (z >> np.uint64(30))) * np.uint64(0xBF58476D1CE4E5B9)
+    z = (z ^ (z >> np.uint64(27))) * np.uint64(0x94D049BB133111EB)
+    z = z ^ (z >> np.uint64(31))
+    return float(z >> np.uint64(11)) * 2.0 ** -53
+
+
+@njit(cache=True)
+def normal(state):
+    """Marsaglia's polar method."""
+    while True:
+        u = 2.0 * uniform(state) - 1.0
+        v = 2.0 * uniform(state) - 1.0
+        s = u * u + v * v
+        if 0.0 < s < 1.0:
+            return u * math.sqrt(-2.0 * math.log(s) / s)
+
+
+@njit(cache=True, error_model="numpy")
+def decide_word(v_out, k_base, dt, t_first, ui, t_phase, t_rj_rms, t_dj_pp, t_jitter_limit, v_noise_rms, blind,
+                phase, last_sample, random_state, jitter, noise, decisions):
+    """Sampler decisions, sticky flags outside the blind window, and the data of one word.
+
+    Jitter is drawn once a UI and shared by the eight samplers, as from one clock source. Noise is
+    drawn only for a sample within 8 sigma of the threshold, because beyond that a flip has odds
+    under 1e-15. Flag 7 pairs the last sample of a UI with the first of the next, so the last UI's
+    flag 7 is settled in the next word and counted there.
+    """
+    n_ui = decisions.shape[0]
+    n_phases = decisions.shape[1]
+    reach = 8.0 * v_noise_rms
+    for m in range(n_ui):
+        j = t_rj_rms * normal(random_state) + (0.5 * t_dj_pp if uniform(random_state) < 0.5 else -0.5 * t_dj_pp)
+        jitter[m] = min(max(j, -t_jitter_limit), t_jitter_limit)
+        for k in range(n_phases):
+            x = (t_first + m * ui + t_phase[k] + jitter[m]) / dt - k_base
+            i = int(math.floor(x))
+            v = v_out[i] + (x - i) * (v_out[i + 1] - v_out[i])
+            n = v_noise_rms * normal(random_state) if abs(v) < reach else 0.0
+            noise[m, k] = n
+            decisions[m, k] = 1 if v + n > 0 else 0
+
+    flags = 0
+    previous = last_sample
+    low = np.uint64(0)
+    high = np.uint64(0)
+    for m in range(n_ui):
+        if previous != decisions[m, 0] and not blind[m, n_phases - 1]:
+            flags |= 1 << (n_phases - 1)
+        for k in range(n_phases - 1):
+            if decisions[m, k] != decisions[m, k + 1] and not blind[m, k]:
+                flags |= 1 << k
+        previous = decisions[m, n_phases - 1]
+        if decisions[m, phase]:
+            if m < 64:
+                low |= np.uint64(1) << np.uint64(m)
+            else:
+                high |= np.uint64(1) << np.uint64(m - 64)
+    return flags, low, high, previous
+
+
+# word-rate link
+
+class WordLink:
+    """The lane from TIA to flags and data, stepped one word (128 UI) at a time.
+
+    The offset at the LA input is v_os + dac_lsb * (dac_code - 32); with dac_live False the code is
+    ignored and v_os stays, as for a trimmed offset that the loop cannot see.
+    """
+
+    BLOCK_WORDS = 16
+    HISTORY_UI = 8
+    JITTER_LIMIT_UI = 2.0
+
+    def __init__(self, params, bursts=(), seed=0, v_os=None, dac_live=True):
+        check(params)
+        self.params = params
+        self.v_os = params.v_os if v_os is None else v_os
+        self.dac_live = dac_live
+        self.random_state = np.array([seed], dtype=np.uint64)
+        self.dt = UI / POINTS_PER_UI
+
+        self.table, self.t_table = polyphase_table(params, self.dt)
+        coefficients = [stage_coefficients(stage, self.dt) for stage in params.la_stages]
+        self.b = np.array([b for b, _ in coefficients])
+        self.a = np.array([a for _, a in coefficients])
+        self.v_sat = np.array([stage.v_sat for stage in params.la_stages])
+        self.state = np.zeros((len(params.la_stages), 2))
+        self.t_la = la_delay(params)
+        self.v_noise_out = params.v_noise_rms * small_signal_gain(params)
+        self.t_phase = sampling_phases(params)
+        self.t_reach = (WORD_BITS + 1) * UI + float(self.t_phase.max()) + self.JITTER_LIMIT_UI * UI - self.t_la
+        self.blind = blind_window(params, self.t_phase)
+
+        self.word_index = 0
+        self.last_sample = 0
+        self.last_offset = math.nan
+        self.quiet_words = 0
+        self.k_base = 0
+        self.k_done = 0
+        self.k_signal_end = 0
+        self.v_in = np.zeros(0)
+        self.v_out = np.zeros(0)
+        self.decisions = np.zeros((WORD_BITS, PHASES), dtype=np.uint8)
+        self.jitter = np.zeros(WORD_BITS)
+        self.noise = np.zeros((WORD_BITS, PHASES))
+
+        self.bursts = []
+        self.symbol_cache = {}
+        self.first_live = 0
+        for burst in bursts:
+            self.add(burst)
+
+    def add(self, burst):
+        """Schedule a burst; one that reaches the block already filled is added to it from the LA's progress on."""
+        if self.bursts and burst.t_start < self.bursts[-1].t_start:
+            raise ValueError("bursts must be added in order of start time")
+        self.bursts.append(burst)
+        k_end = self.k_base + len(self.v_in)
+        if burst.t_start + self.t_table < k_end * self.dt:
+            t_bits, v_bits = self.symbol_cache.setdefault(len(self.bursts) - 1, burst.symbols())
+            keep = t_bits + self.t_table < k_end * self.dt
+            add_bits(self.v_in[self.k_done - self.k_base:], self.k_done, self.dt, t_bits[keep], v_bits[keep],
+                     self.table, self.t_table)
+            self.k_signal_end = self.signal_end()
+
+    def signal_end(self):
+        """Grid index just past the last nonzero LA input of the block."""
+        nonzero = np.flatnonzero(self.v_in)
+        return self.k_base + (int(nonzero[-1]) + 1 if len(nonzero) else 0)
+
+    @property
+    def t_word(self):
+        """Start of the next word, as a time at the samplers."""
+        return self.word_index * WORD_BITS * UI
+
+    def active_burst(self, t):
+        for burst in reversed(self.bursts[self.first_live:]):
+            if burst.t_start <= t:
+                return burst if t < burst.t_end + PULSE_SPAN_UI * UI else None
+        return None
+
+    def symbols_between(self, t_low, t_high):
+        while (self.first_live < len(self.bursts)
+               and self.bursts[self.first_live].t_end + PULSE_SPAN_UI * UI < t_low - UI):
+            self.symbol_cache.pop(self.first_live, None)
+            self.first_live += 1
+        times, levels = [], []
+        for index in range(self.first_live, len(self.bursts)):
+            burst = self.bursts[index]
+            if burst.t_start > t_high:
+                break
+            if index not in self.symbol_cache:
+                self.symbol_cache[index] = burst.symbols()
+            t_bits, v_bits = self.symbol_cache[index]
+            keep = slice(np.searchsorted(t_bits, t_low - (PULSE_SPAN_UI + 4) * UI), np.searchsorted(t_bits, t_high))
+            times.append(t_bits[keep])
+            levels.append(v_bits[keep])
+        if not times:
+            return np.zeros(0), np.zeros(0)
+        return np.concatenate(times), np.concatenate(levels)
+
+    def refill(self, k_need):
+        """Start a new block at the LA's progress, keeping a little history for the samplers."""
+        history = self.HISTORY_UI * POINTS_PER_UI
+        k_base = max(0, self.k_done - history)
+        length = max(self.BLOCK_WORDS * WORD_BITS * POINTS_PER_UI, k_need - k_base) + history
+        v_out = np.zeros(length)
+        kept = self.k_done - k_base
+        if kept:
+            v_out[:kept] = self.v_out[k_base - self.k_base:self.k_done - self.k_base]
+        v_in = np.zeros(length)
+        t_low, t_high = k_base * self.dt, (k_base + length) * self.dt
+        bit_time, bit_level = self.symbols_between(t_low - self.t_table, t_high - self.t_table)
+        add_bits(v_in, k_base, self.dt, bit_time, bit_level, self.table, self.t_table)
+        self.k_base, self.v_in, self.v_out = k_base, v_in, v_out
+        self.k_signal_end = self.signal_end()
+
+    def word(self, phase_sel, dac_code):
+        """Advance one word; returns the flags and the 128 data bits of the selected phase."""
+        if not 0 <= dac_code < DAC_CODES:
+            raise ValueError(f"dac_code {dac_code} lies outside 0..{DAC_CODES - 1}")
+        phase = data_phase(phase_sel)
+        params = self.params
+
+        # jitter of the burst under way
+        t_first = self.t_word
+        burst = self.active_burst(t_first)
+        rj = params.t_rj_rms if burst is None or burst.t_rj_rms is None else burst.t_rj_rms
+        dj = params.t_dj_pp if burst is None or burst.t_dj_pp is None else burst.t_dj_pp
+
+        # limiting amplifier up to the last sample of the word
+        k_need = int(math.ceil((t_first + self.t_reach) / self.dt)) + 2
+        if k_need > self.k_base + len(self.v_out):
+            self.refill(k_need)
+        offset = self.v_os + (params.dac_lsb * (dac_code - DAC_ZERO_CODE) if self.dac_live else 0.0)
+        i_first, i_stop = self.k_done - self.k_base, k_need - self.k_base
+        quiet = offset == self.last_offset and self.k_done >= self.k_signal_end
+        self.quiet_words = self.quiet_words + 1 if quiet else 0
+        self.last_offset = offset
+
+        # the LA has long settled two quiet words after the last pulse, so its output is held
+        if self.quiet_words > 2:
+            self.v_out[i_first:i_stop] = self.v_out[i_first - 1]
+        else:
+            run_la(self.v_in, self.v_out, i_first, i_stop, offset, self.b, self.a, self.v_sat, self.state)
+        self.k_done = k_need
+
+        flags, low, high, self.last_sample = decide_word(
+            self.v_out, self.k_base, self.dt, t_first - self.t_la, UI, self.t_phase, rj, dj, self.JITTER_LIMIT_UI * UI,
+            self.v_noise_out, self.blind, phase, self.last_sample, self.random_state, self.jitter, self.noise,
+            self.decisions)
+        self.word_index += 1
+        return int(flags), int(low) | int(high) << 64
+
+
+def blind_window(params, t_phase):
+    """blind[m, k]: flag k set in UI m, after the word's read, is lost to the clear that follows the read."""
+    later = np.append(t_phase[1:], t_phase[0])
+    t_set = np.arange(WORD_BITS)[:, None] * UI + later[None, :]
+    return (t_set >= 0) & (t_set < params.t_flag_clr + params.t_blind)

@@ -1,0 +1,251 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from snorx import model
+from snorx.benches import blocks
+
+UI = blocks.UI
+STEP = UI / 8
+
+
+def stepped_stage(gain, omega_n, zeta, t_delay, v_sat):
+    """Output of a stage for 10 ps input ramps of three sizes, integrated apart from the fit's own recursion."""
+    t = np.arange(0, 2.4e-9, 0.25e-12)
+    times = [0.1e-9, 0.5e-9, 0.9e-9, 1.3e-9, 1.7e-9, 2.1e-9]
+    levels = [-0.002, 0.002, -0.002, 0.03, -0.03, 0.2, -0.2]
+    corners_t = [0.0] + [time + edge for time in times for edge in (0.0, 10e-12)]
+    corners_v = [levels[0]] + [level for pair in zip(levels[:-1], levels[1:]) for level in pair]
+
+    def slope(time, state):
+        u = np.interp(time - t_delay, corners_t, corners_v)
+        return [state[1], omega_n ** 2 * (u - state[0]) - 2 * zeta * omega_n * state[1]]
+
+    # integrate between the delayed ramp corners, where the input is smooth
+    bounds = [0.0] + [corner + t_delay for corner in corners_t[1:]] + [t[-1]]
+    state, linear = [levels[0], 0.0], np.empty_like(t)
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (t >= start) & (t < stop) if stop < t[-1] else (t >= start)
+        solution = integrate.solve_ivp(slope, (start, stop), state, t_eval=t[inside], rtol=1e-10, atol=[1e-10, 1.0],
+                                       method="DOP853", dense_output=True)
+        linear[inside] = solution.y[0]
+        state = solution.sol(stop)
+    x = np.interp(t, corners_t, corners_v)
+    return t, x, v_sat * np.tanh(gain * linear / v_sat)
+
+
+@pytest.mark.parametrize("zeta", [0.55, 0.85])
+def test_fit_recovers_a_known_second_order_stage(zeta):
+    truth = dict(gain=3.2, omega_n=2 * math.pi * 18e9, zeta=zeta, t_delay=4e-12, v_sat=0.25)
+    t, x, y = stepped_stage(**truth)
+    fit, rms, offset = blocks.fit_stage(t, x, y)
+    assert rms < 0.005
+    assert abs(offset) < 20e-6
+    assert fit.gain == pytest.approx(truth["gain"], rel=0.01)
+    assert fit.omega_n == pytest.approx(truth["omega_n"], rel=0.02)
+    assert fit.zeta == pytest.approx(zeta, rel=0.02)
+    assert fit.t_delay == pytest.approx(truth["t_delay"], abs=0.4e-12)
+    assert fit.v_sat == pytest.approx(truth["v_sat"], rel=0.01)
+
+
+def test_fit_finds_an_input_offset_apart_from_the_stage():
+    truth = dict(gain=3.2, omega_n=2 * math.pi * 18e9, zeta=0.7, t_delay=4e-12, v_sat=0.25)
+    t, x, y = stepped_stage(**truth)
+    fit, rms, offset = blocks.fit_stage(t, x - 1.5e-3, y)
+    assert offset == pytest.approx(1.5e-3, abs=20e-6)
+    assert fit.gain == pytest.approx(truth["gain"], rel=0.01)
+    assert fit.omega_n == pytest.approx(truth["omega_n"], rel=0.02)
+
+
+def test_fit_rejects_a_stage_that_never_moves():
+    t = np.linspace(0, 1e-9, 1000)
+    with pytest.raises(blocks.BlocksError):
+        blocks.fit_stage(t, np.where(t > 0.5e-9, 0.01, -0.01), np.zeros_like(t))
+    with pytest.raises(blocks.BlocksError):
+        blocks.fit_stage(t[:5], t[:5], t[:5])
+
+
+def drifting_data(t, t_start, drift, bits, edge=15e-12):
+    """1010 data whose bits last one UI plus drift, with smooth edges crossing zero at each bit boundary."""
+    v = np.full_like(t, -0.3)
+    for n in range(bits):
+        boundary = t_start + n * (UI + drift)
+        sign = 1 if n % 2 == 0 else -1
+        v += sign * 0.3 * (1 + np.tanh((t - boundary) / (edge / 4)))
+    return v
+
+
+def sampler_decisions(t, data, clock, aperture, count, first):
+    strobes = clock + np.arange(first, first + count) * UI
+    return strobes, np.interp(strobes + aperture, t, data) > 0
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_sampling_instants_in_both_orders_and_across_the_wrap(order):
+    t = np.arange(0, 8e-9, 0.1e-12)
+    data = drifting_data(t, 1e-9, 2e-12, 60)
+    # instants in either order; one sits 0.8 ps before the wrap, one 0.5 ps after it
+    truth = [(3e-12 + k * STEP) % UI for k in range(8)]
+    truth[7] = UI - 0.8e-12
+    truth[0] = 0.5e-12
+    if order == "falling":
+        truth = truth[::-1]
+    aperture = 21e-12
+    for instant in truth:
+        clock = (instant - aperture) % UI
+        strobes, decisions = sampler_decisions(t, data, clock, aperture, 50, 12)
+        found = blocks.sampling_instant(t, data, strobes, decisions)
+        error = (found - instant + UI / 2) % UI - UI / 2
+        assert abs(error) < 1.1e-12
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_bank_instants_share_one_aperture_finer_than_the_sweep(order):
+    t = np.arange(0, 8e-9, 0.1e-12)
+    data = drifting_data(t, 1e-9, 2.5e-12, 50)
+    clocks = [(5e-12 + k * STEP + 0.37e-12 * k * k) % UI for k in range(8)]
+    clocks[7] = UI - 0.6e-12
+    if order == "falling":
+        clocks = clocks[::-1]
+    aperture = 17.3e-12
+    pairs = [sampler_decisions(t, data, clock, aperture, 40, 12) for clock in clocks]
+    found = blocks.bank_instants(t, data, [p[0] for p in pairs], [p[1] for p in pairs])
+    for clock, instant in zip(clocks, found):
+        error = (instant - clock - aperture + UI / 2) % UI - UI / 2
+        assert abs(error) < 0.4e-12
+
+
+def test_bank_instants_name_the_sampler_that_fails():
+    t = np.arange(0, 8e-9, 0.1e-12)
+    data = drifting_data(t, 1e-9, 2.5e-12, 50)
+    pairs = [sampler_decisions(t, data, 5e-12 + k * STEP, 17e-12, 40, 12) for k in range(8)]
+    decisions = [p[1] for p in pairs]
+    decisions[5] = np.ones_like(decisions[5])
+    with pytest.raises(blocks.BlocksError, match="sampler 5"):
+        blocks.bank_instants(t, data, [p[0] for p in pairs], decisions)
+
+
+def test_sampling_instant_reads_a_late_aperture_as_a_later_instant():
+    t = np.arange(0, 8e-9, 0.1e-12)
+    data = drifting_data(t, 1e-9, 2e-12, 60)
+    early = blocks.sampling_instant(t, data, *sampler_decisions(t, data, 30e-12, 5e-12, 50, 12))
+    late = blocks.sampling_instant(t, data, *sampler_decisions(t, data, 30e-12, 25e-12, 50, 12))
+    assert late - early == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_sampling_instant_rejects_garbled_decisions():
+    t = np.arange(0, 8e-9, 0.1e-12)
+    data = drifting_data(t, 1e-9, 2e-12, 60)
+    strobes, decisions = sampler_decisions(t, data, 30e-12, 20e-12, 50, 12)
+    garbled = np.random.default_rng(5).integers(0, 2, len(decisions)).astype(bool)
+    with pytest.raises(blocks.BlocksError):
+        blocks.sampling_instant(t, data, strobes, garbled)
+    with pytest.raises(blocks.BlocksError):
+        blocks.sampling_instant(t, data, strobes, np.ones_like(decisions))
+    with pytest.raises(blocks.BlocksError):
+        blocks.sampling_instant(t, data, strobes[:4], decisions[:4])
+
+
+def test_sampling_instant_needs_edges_across_the_instant():
+    t = np.arange(0, 8e-9, 0.1e-12)
+    still = np.full_like(t, 0.2)
+    strobes, decisions = sampler_decisions(t, still, 30e-12, 20e-12, 50, 12)
+    with pytest.raises(blocks.BlocksError):
+        blocks.sampling_instant(t, still, strobes, decisions)
+
+
+def test_missing_vectors_fail():
+    with pytest.raises(blocks.BlocksError):
+        blocks.sampling_instants({"time": np.linspace(0, 1e-8, 100)})
+    with pytest.raises(blocks.BlocksError):
+        blocks.stage_fits({"time": np.linspace(0, 1e-8, 100)})
+
+
+def test_null_input_and_gain_of_a_linear_sweep():
+    v_in = np.linspace(-0.02, 0.02, 81)
+    vectors = {"v(inp)": v_in / 2, "v(inn)": -v_in / 2,
+               "v(dlp)": np.tanh(30 * (v_in - 1.3e-3)), "v(dln)": np.zeros_like(v_in)}
+    null, gain = blocks.null_input(vectors)
+    assert null == pytest.approx(1.3e-3, abs=1e-5)
+    assert gain == pytest.approx(30, rel=0.02)
+    vectors["v(dlp)"] = np.full_like(v_in, 0.1)
+    with pytest.raises(blocks.BlocksError):
+        blocks.null_input(vectors)
+
+
+def front_vectors(r_term, c_pad, pad_to_input, f=None, source=50.0, input_pole=math.inf):
+    """The ac run's vectors for an R || C termination a side behind a 50 ohm-a-side source of 1 V differential."""
+    f = np.geomspace(blocks.AC_START, blocks.AC_STOP, 134) if f is None else f
+    z = r_term / (1 + 2j * np.pi * f * r_term * c_pad)
+    pad = 0.5 * z / (source + z)
+    phasors = {"tiap": np.full(len(f), 0.5 + 0j), "tian": np.full(len(f), -0.5 + 0j), "padp": pad, "padn": -pad,
+               "inp": pad * pad_to_input / (1 + 1j * f / input_pole)}
+    phasors["inn"] = -phasors["inp"]
+    vectors = {"frequency": f}
+    for node, value in phasors.items():
+        vectors[f"v({node}_re)"], vectors[f"v({node}_im)"] = value.real.copy(), value.imag.copy()
+    return vectors
+
+
+def test_front_fit_recovers_a_known_termination():
+    r_term, c_pad, pad_to_input, error = blocks.fit_front(*blocks.front_response(front_vectors(46.0, 230e-15, 0.96)))
+    assert r_term == pytest.approx(46.0, rel=1e-6)
+    assert c_pad == pytest.approx(230e-15, rel=1e-6)
+    assert pad_to_input == pytest.approx(0.96, rel=1e-6)
+    assert error < 1e-9
+
+
+def test_front_fit_error_reads_a_second_pole_over_the_band():
+    # a pole at 31 GHz between pad and input, which the fit misses by |1 + 0.5j - 1| = 0.5 at 15.5 GHz
+    vectors = front_vectors(50.0, 200e-15, 1.0, input_pole=31e9)
+    assert blocks.fit_front(*blocks.front_response(vectors))[3] == pytest.approx(0.5, abs=0.005)
+
+
+def test_front_termination_fails_on_a_missing_or_garbled_ac_result(tmp_path):
+    with pytest.raises(blocks.BlocksError, match="ac.raw"):
+        blocks.front_termination(tmp_path)
+    (tmp_path / "ac.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(blocks.BlocksError):
+        blocks.front_termination(tmp_path)
+
+    vectors = front_vectors(50.0, 200e-15, 1.0)
+    del vectors["v(inn_im)"]
+    with pytest.raises(blocks.BlocksError, match="inn_im"):
+        blocks.front_response(vectors)
+    short = front_vectors(50.0, 200e-15, 1.0, f=np.geomspace(blocks.AC_START, 5e9, 100))
+    with pytest.raises(blocks.BlocksError):
+        blocks.front_response(short)
+
+    # the pad current taken the wrong way round reads a negative termination
+    vectors = front_vectors(50.0, 200e-15, 1.0)
+    vectors["v(tiap_re)"], vectors["v(tian_re)"] = -vectors["v(tiap_re)"], -vectors["v(tian_re)"]
+    with pytest.raises(blocks.BlocksError, match="no termination"):
+        blocks.fit_front(*blocks.front_response(vectors))
+
+
+def test_the_model_takes_the_measured_termination_where_one_pole_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "read", lambda folder, name: front_vectors(50.0, 200e-15, 0.96, input_pole=2e12))
+    front = blocks.front_termination(tmp_path)
+    assert front["front_error"] < blocks.FRONT_FIT_LIMIT and front["table"] == {}
+
+    # a pole at 100 GHz between pad and input misses by 15.5 % at 15.5 GHz
+    vectors = front_vectors(50.0, 200e-15, 0.96, input_pole=100e9)
+    monkeypatch.setattr(blocks, "read", lambda folder, name: vectors)
+    front = blocks.front_termination(tmp_path)
+    assert front["front_error"] == pytest.approx(0.155, abs=0.002)
+    params = model.CornerParams.nominal().replace(**front["table"])
+    f = np.array([0.0, 1e9, 7.7e9, 15.5e9])
+    y, ratio = model.termination(params, f)
+    assert y == pytest.approx(1 / 50.0 + 2j * np.pi * f * 200e-15, rel=1e-9)
+    assert ratio == pytest.approx(0.96 / (1 + 1j * f / 100e9), rel=2e-4)
+
+
+def test_small_signal_deck_writes_the_ac_run_as_a_real_plot():
+    control = blocks.ac_control()
+    assert control[0] == "ac dec 40 1e+07 4e+10"
+    assert "setplot new" in control and control[-2] == "setscale frequency"
+    written = control[-1].split()
+    assert written[:3] == ["write", "ac.raw", "frequency"]
+    assert sorted(written[3:]) == sorted(f"{node}_{part}" for node in blocks.AC_NODES for part in ("re", "im"))

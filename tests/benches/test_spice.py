@@ -1,0 +1,42 @@
+import pytest
+
+from snorx.benches import spice
+
+
+@pytest.mark.parametrize("line, bad", [
+    ("OSDI(debug) n.x1.nr1: ERROR: calculated effective r3_cmc resistor length is <= 0.0", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 8.06e-11", True),
+    ("Error: incomplete or empty netlist", True),
+    ("Warning: singular matrix:  check node x.s", True),
+    ("errors = 0", False),
+    ("No. of Data Rows : 4969", False),
+])
+def test_trouble_lines(line, bad):
+    assert bool(spice.TROUBLE.findall("ok\n" + line + "\n")) == bad
+
+
+def test_instances_connect_ports_by_name(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt buf INP INN OUTP\n+ OUTN NBIAS VCC VSS w=1u\nr1 inp outp 1\n.ends buf\n")
+    ports = spice.subckt_ports(cells)
+    assert ports == {"buf": ["inp", "inn", "outp", "outn", "nbias", "vcc", "vss"]}
+    nets = {"inp": "a", "inn": "b", "outp": "c", "outn": "d", "nbias": "nb", "vcc": "vcc", "vss": "0"}
+    assert spice.instance("x1", "buf", ports, nets) == "x1 a b c d nb vcc 0 buf"
+    del nets["nbias"]
+    with pytest.raises(spice.BenchError):
+        spice.instance("x1", "buf", ports, nets)
+    with pytest.raises(spice.BenchError):
+        spice.instance("x1", "nokit_buf", ports, nets)
+
+
+def test_singular_matrix_inside_a_completed_stepping_is_no_trouble():
+    settled = ("Note: Starting dynamic gmin stepping\n"
+               "Warning: singular matrix:  check node q.xbank.xs3.xqsd2.qnpn13g2#collector\n"
+               "\nNote: Dynamic gmin stepping completed\n\nNo. of Data Rows : 6772\n")
+    assert spice.trouble(settled) == []
+    failed = ("Note: Starting dynamic gmin stepping\n"
+              "Warning: singular matrix:  check node xbank.dnr2\n"
+              "Warning: Dynamic gmin stepping failed\n")
+    assert len(spice.trouble(failed)) == 1
+    later = settled + "Warning: singular matrix:  check node x.s\n"
+    assert len(spice.trouble(later)) == 1

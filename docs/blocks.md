@@ -114,7 +114,7 @@ CKO drives a single inverter, as the lane's level-shifter load does. Two matched
 
 ### Shift registers and load
 
-A stage is a master-slave pair of pass-gate latches, each a pass gate into an inverter. The master is open while CKO is high and the slave while it is low, so every stage captures at the falling edge of CKO. Lane k's bit enters stage 7 and moves down one stage each cycle. After the eighth capture of a window, stage s holds the bit of cycle s and drives Q(8s + k) through its load latch, which is the order of `snorx/bit_order.py`. The input delay has an odd number of inverters, so the stages hold the complement of D and the load latch's output inverter restores it.
+A stage is a master-slave pair of pass-gate latches, each a pass gate into an inverter. The master is open while CKO is high and the slave while it is low, so every stage captures at the falling edge of CKO. Lane k's bit enters stage 7 and moves down one stage each cycle. After the eighth capture of a window, stage s holds the bit of cycle s and drives Q(8s + k) through its load latch, which is the order of `snorx/measure/bit_order.py`. The input delay has an odd number of inverters, so the stages hold the complement of D and the load latch's output inverter restores it.
 
 A load latch is a pass gate into the output inverter. The load strobe (ld and ldb) is high while CKO is low in counter state 0000, which is the half cycle after the eighth capture of a window, and closes at the rising CKO edge on which CLK161 rises. data64 therefore changes during the half cycle before CLK161 rises and then holds for eight cycles.
 
@@ -140,7 +140,7 @@ RSTN low holds each control flop's slave node high, so the counter rests in stat
 
 ### Shift-and-load bench
 
-The `shift_load` bench (`python3 -m snorx.shift_load`) drives the block alone as the lane would. Each input comes from a B source's PWL with 50 ps 10 to 90 % edges, through 550 ohm (the on-resistance of the level shifter's output inverter at typ) into 20 fF of wire. A B source is used because its pwl() sets no breakpoints, where the same corners on a V source cut the time step a dozen times a cycle and triple the run's cost. Lane k's bits change after each rising edge of CKO by the lane's skew, -150, 107, -64, 21, 150, -107, 64 and -21 ps for lanes 0 to 7. Each Q carries 8 fF, CLK161 and CLKW 10 fF each, and FCLR 40 fF (eight flag inputs and 300 um).
+The `shift_load` bench (`python3 -m snorx.benches.shift_load`) drives the block alone as the lane would. Each input comes from a B source's PWL with 50 ps 10 to 90 % edges, through 550 ohm (the on-resistance of the level shifter's output inverter at typ) into 20 fF of wire. A B source is used because its pwl() sets no breakpoints, where the same corners on a V source cut the time step a dozen times a cycle and triple the run's cost. Lane k's bits change after each rising edge of CKO by the lane's skew, -150, 107, -64, 21, 150, -107, 64 and -21 ps for lanes 0 to 7. Each Q carries 8 fF, CLK161 and CLKW 10 fF each, and FCLR 40 fF (eight flag inputs and 300 um).
 
 The main run releases RSTN at 0.5 ns, starts CKO with a rising edge at 0.8 ns and sends PRBS7 (x^7 + x^6 + 1 from all ones) from the first cycle, bit n on lane n mod 8 in cycle n div 8. The four loads that follow (256 bits) are read halfway between each load's closing and the next, and compared with the bits sent in the project's order. The transient has a 20 ps maximum step.
 

@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic in `rtl/` (top module `snorx_logic`) is synthesised, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform. The design configuration is `flow/config.mk` and the constraints are `flow/snorx_logic.sdc`. The flow bench (`python3 -m snorx.flow`) runs the flow to detailed route and fill cells, and then times the routed design itself at the slow corner and at the fast corner.
+The logic in `rtl/` (top module `snorx_logic`) is synthesised, placed and routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform. The design configuration is `flow/config.mk` and the constraints are `flow/snorx_logic.sdc`. The flow bench (`python3 -m snorx.benches.flow`) runs the flow to detailed route and fill cells, and then times the routed design itself at the slow corner and at the fast corner.
 
 ## Running the flow
 
@@ -10,7 +10,7 @@ The bench runs the stock flow from its run folder, which is `$SIGNOFF_DIR` under
 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder> NUM_CORES=2 route
 ```
 
-Nothing is written under `$FLOW_HOME`. Every run removes the folder's earlier results and starts from synthesis. `python3 -m snorx.flow --time-only FOLDER` times a routed design that is already in FOLDER. The route step ends with fill cells. Metal density fill, the final report and the GDS (`make finish`) are not run, and `make lvs` is not used because it fails as installed.
+Nothing is written under `$FLOW_HOME`. Every run removes the folder's earlier results and starts from synthesis. `python3 -m snorx.benches.flow --time-only FOLDER` times a routed design that is already in FOLDER. The route step ends with fill cells. Metal density fill, the final report and the GDS (`make finish`) are not run, and `make lvs` is not used because it fails as installed.
 
 | setting | value | reason |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Lane and block benches
 
-Two command benches of `snorx.corner` simulate the receiver at the run's own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with every block on transistors. The blocks bench (`python3 -m snorx.corner blocks`) measures the blocks that the model needs and runs the model's 10,000-burst acquisition on them. The lane bench (`python3 -m snorx.corner lane`) measures the same blocks, runs the logic on the model to find its codes, and then carries the lane's packet sequence from the TIA model to the level-shifter outputs in one transient at those codes. Each bench writes its decks into the run folder that `signoff` gives it and shares no result with the other.
+Two command benches, `snorx.benches.blocks` and `snorx.benches.lane`, simulate the receiver at the run's own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with every block on transistors. The blocks bench (`python3 -m snorx.benches.blocks`) measures the blocks that the model needs and runs the model's 10,000-burst acquisition on them. The lane bench (`python3 -m snorx.benches.lane`) measures the same blocks, runs the logic on the model to find its codes, and then carries the lane's packet sequence from the TIA model to the level-shifter outputs in one transient at those codes. Each bench writes its decks into the run folder that `signoff` gives it and shares no result with the other.
 
 ## Block measurements
 
@@ -10,8 +10,8 @@ The measurements run two ngspice processes at a time. Every deck holds the bias 
 |---|---|---|
 | steps | transient at the lane's maximum step, started from its operating point | each LA stage's fit and the eight sampling instants |
 | small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
-| flag | `snorx.flag.blind_window` | the flags' blind window after flag_clr rises |
-| swing | `snorx.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
+| flag | `snorx.benches.flag.blind_window` | the flags' blind window after flag_clr rises |
+| swing | `snorx.benches.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
 
 The steps run starts from its operating point instead of from zero, so that the bias has settled before the first step. Its input is held at -40 mVppd until then, because the sampler bank has no operating point that converges with the LA balanced, and the slaves and the LA output are given node sets in the state that input gives. The held input leaves the LA's devices unevenly heated at the start, so each stage's fit carries its own input offset. The TIA model (50 ohm a side, no channel, 15 ps edges) then steps between plus and minus 4, 40 and 600 mVppd, 250 ps at each level, and sends a 40 mVppd 1010 pattern whose bits last one UI plus 2.5 ps, so that its edges walk through one UI against the clocks in 46 bits.
 
@@ -33,7 +33,7 @@ The model's acquisition run (`snorx.model.acquisition`) and payload run take the
 | `pick_within_0p8_pct`, `pick_within_0p9_pct`, `pick_within_1p0_pct`, `pick_error_p999_steps`, `pick_error_worst_steps` | shares of the judged bursts within 0.8, 0.9 and 1.0 step of the eye centre at 400 ns, and the 99.9th percentile and the largest of that distance (model) |
 | `payload_errors` | errors in a 20,000-bit payload at 5 ppm (model) |
 | other figures of `snorx.model.acquisition` | arrival-phase and no-guard sweeps, idle bursts declared, calibration, pick error, bits simulated (model) |
-| `latch_swing_min_mv`, `latch_swing_max_mv`, `vbc_max_v`, `clock_swing_mv` | from `snorx.swing.measure` |
+| `latch_swing_min_mv`, `latch_swing_max_mv`, `vbc_max_v`, `clock_swing_mv` | from `snorx.benches.swing.measure` |
 | `blind_ps`, `flag_clr_delay_ui`, `blind_span_ps` | flag blind window after flag_clr rises, the designed delay from the read to flag_clr (four CKO cycles, 32 UI), and the span from the read to the end of the window in which the model's flags set nothing |
 | `front_r_term_ohm`, `front_c_pad_ff`, `front_pad_to_input`, `front_fit_error_pct`, `front_measured_table` | fitted termination per side, pad-to-input factor, the fit's largest error against the measured LA input, and 1 when the model takes the measured table |
 | `half_lsb_mv`, `worst_trimmed_offset_mv` | half the measured DAC LSB, and the trimmed offset that the model holds |
@@ -44,7 +44,7 @@ The model's acquisition run (`snorx.model.acquisition`) and payload run take the
 
 ## Lane bench
 
-The lane bench measures the blocks as above, without the swing run and the 10,000 bursts. The logic reference (`snorx.logic.Logic`) then runs on the model's word stream (`snorx.model.WordLink`) from reset, with the measured nominal offset and a live DAC code. It calibrates on idle words, and then the lane's packet sequence arrives at the lane's phase to the bench clocks, except that the weak packet has a 4,800-bit preamble. Its payload is the lane's 144 PRBS7 bits and 24 more. The codes are those standing as the weak payload begins, and phase_sel must then select one phase. The RTL (`snorx.rtl.run`, Icarus) runs on the same words from reset, and the bench fails if it differs from the reference on any output of any word.
+The lane bench measures the blocks as above, without the swing run and the 10,000 bursts. The logic reference (`snorx.model.logic.Logic`) then runs on the model's word stream (`snorx.model.WordLink`) from reset, with the measured nominal offset and a live DAC code. It calibrates on idle words, and then the lane's packet sequence arrives at the lane's phase to the bench clocks, except that the weak packet has a 4,800-bit preamble. Its payload is the lane's 144 PRBS7 bits and 24 more. The codes are those standing as the weak payload begins, and phase_sel must then select one phase. The RTL (`snorx.benches.rtl.run`, Icarus) runs on the same words from reset, and the bench fails if it differs from the reference on any output of any word.
 
 The whole transistor lane then runs once with that phase and DAC code. Its own stimulus keeps the 16-bit preamble. The flags are read from the level shifters once the weak preamble has passed, and the model's flags for the same stimulus are printed beside them. They come from the model's sampler-input waveform sampled at the measured instants, between the rise of flag_clr and the time the flags are read, less the level shifters' delay.
 
@@ -54,7 +54,7 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 |---|---|
 | TIA model | 50 ohm a side, common mode VCC - 0.4 V, linear edges of 58.3 ps (35 ps from 20 to 80 %) |
 | amplitude | stated across the matched 100 ohm load, so the open-circuit swing is twice the figure |
-| channel | `snorx.channel` ladder on each side, 3 dB down at 5.16 GHz |
+| channel | `snorx.model.channel` ladder on each side, 3 dB down at 5.16 GHz |
 | sequence | 1 ns idle, 16 bits of 600 mVppd PRBS7 (seed 0x35), then with no guard time 16 bits of 1010 and 144 bits of PRBS7 (x^7 + x^6 + 1 from the all-ones state) at 40 mVppd, followed by 24 more PRBS7 bits that cover the demultiplexer's latency |
 | weak packet phase | its bit boundaries lie 0.37 UI after those of the strong packet |
 | bench phases | eight 10.3125 GHz sines 45 degrees apart, common mode VCC - 0.3 V, 0.2 V amplitude a side open circuit, through 50 ohm a side |
@@ -84,7 +84,7 @@ The script exits non-zero when ngspice reports an error, a raw file is short, ga
 
 ## Flag and phase-walk bench
 
-The walk bench (`python3 -m snorx.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic` and integration method are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
+The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic` and integration method are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
 
 The walk has nine segments of 1.376 ns from 3.0 ns, with phases 0, 1, ..., 7, 0. Each segment opens with one word (8 UI) in which the previous and the new phase are both selected, and then holds the new phase alone for 0.6 ns. At the start of each segment the bits move one step (12.1 ps) later, so the data edges fall between samplers j+4 and j+5 while phase j is selected. flag_clr gives one 8 UI pulse 0.1 ns into every segment. The first segment waits until 3.0 ns because the bank's clocks grow slowly after power-up (design notes, "Clock buffers that start late").
 
@@ -106,7 +106,7 @@ The script exits non-zero when ngspice reports an error, the run ends early, a v
 
 ## Replay through the logic
 
-After it decodes D0 to D7, the lane bench replays the received bits through the logic's own word path. The eight streams, one bit for each fall of CKO, are formed into data64 loads and data128 words by `snorx.bit_order`, the table that the shift-and-load bench, the model and the RTL also follow. Bit n of data64 is the n-th bit received, and the second load of a word is placed above the first. The words then run through the RTL on Icarus (`snorx.rtl.run`) with the PRBS7 checker, which is the reset setting and is read back from CONTROL before the first word. The checker's errors for each word are read from bits 23:16 of the ERRORS register, which take them at the clk_word edge that loads the next word.
+After it decodes D0 to D7, the lane bench replays the received bits through the logic's own word path. The eight streams, one bit for each fall of CKO, are formed into data64 loads and data128 words by `snorx.measure.bit_order`, the table that the shift-and-load bench, the model and the RTL also follow. Bit n of data64 is the n-th bit received, and the second load of a word is placed above the first. The words then run through the RTL on Icarus (`snorx.benches.rtl.run`) with the PRBS7 checker, which is the reset setting and is read back from CONTROL before the first word. The checker's errors for each word are read from bits 23:16 of the ERRORS register, which take them at the clk_word edge that loads the next word.
 
 The shift-and-load's start state decides at which of the 16 cycles of a word a boundary falls, and that state is free. The replay tries all 16 and judges every boundary that puts a whole word and the 7 bits before it inside the 144 payload bits. Wherever the payload starts, one or two boundaries qualify. Each qualifying boundary is replayed from the first decoded cycle, with one word of zero cycles placed ahead of it, so that the word before the judged one can be formed. Zeros are the reset value of the word registers and read no PRBS7 error, so every error in that word comes from the received preamble and strong packet. A zero word between two boundaries clears the checker's history.
 
@@ -118,4 +118,4 @@ The shift-and-load's start state decides at which of the 16 cycles of a word a b
 | `replay_locked` | 1 when at least one word is judged and no judged word reads an error |
 | `replay_errors_before` | checker errors in the word before the first judged word of each boundary, which holds the 1010 preamble and must read errors |
 
-The bench exits non-zero when Icarus is missing or writes no output, when the RTL's data128 differs from the word it was given, when the checker comes out of reset set to PRBS31, and when no boundary holds a judged word. The run folder's `replay/replay.txt` lists every replayed word with its boundary, its first bit counted from the start of the payload, and its errors. `python3 -m snorx.replay RUN --payload-bits N` repeats the replay on a finished run's `received.txt`.
+The bench exits non-zero when Icarus is missing or writes no output, when the RTL's data128 differs from the word it was given, when the checker comes out of reset set to PRBS31, and when no boundary holds a judged word. The run folder's `replay/replay.txt` lists every replayed word with its boundary, its first bit counted from the start of the payload, and its errors. `python3 -m snorx.benches.replay RUN --payload-bits N` repeats the replay on a finished run's `received.txt`.

@@ -1,6 +1,6 @@
 # Receiver logic
 
-The receiver logic (top module `snorx_logic`, one module a file in `rtl/`) forms the 128-bit words and closes the receiver's phase and offset loops. It runs on clk_word at 80.57 MHz (12.412 ns), one word of 128 UI a cycle. At each rising edge it reads the eight edge flags, takes the word, decides whether a burst is on the line, walks phase_sel toward the phase four steps from the centre of the flagged edges, trims the limiting amplifier's offset through dac_code while the line is idle, and counts PRBS7 or PRBS31 errors. The registers take the rising edge, except for the first half of the word, which takes the falling edge. `snorx/logic.py` holds a bit-exact Python reference (class `Logic`), whose `step()` is one rising edge.
+The receiver logic (top module `snorx_logic`, one module a file in `rtl/`) forms the 128-bit words and closes the receiver's phase and offset loops. It runs on clk_word at 80.57 MHz (12.412 ns), one word of 128 UI a cycle. At each rising edge it reads the eight edge flags, takes the word, decides whether a burst is on the line, walks phase_sel toward the phase four steps from the centre of the flagged edges, trims the limiting amplifier's offset through dac_code while the line is idle, and counts PRBS7 or PRBS31 errors. The registers take the rising edge, except for the first half of the word, which takes the falling edge. `snorx/model/logic.py` holds a bit-exact Python reference (class `Logic`), whose `step()` is one rising edge.
 
 A step is the spacing of the eight clock phases, 45 degrees or 12.12 ps. Flag k is set by a data edge between samplers k and k + 1 and stands for position k + 1/2 on the phase circle. Phase j passes sampler j's data through the phase mux, clocked by buffer j + 4 (Block interfaces, "Blocks"). Phase arithmetic is modulo 8 throughout. In what follows, a word's flags are the synchronised flags that the logic acts on at one rising edge, and the word's ones are the number of ones in the data128 that stands before that edge.
 
@@ -146,4 +146,4 @@ A write to CONTROL that recalibrates or clears the errors must carry the wanted 
 
 The reference's `step(flags, ones, data)` is one rising edge, given the flags standing at the edge, the ones of the word taken at it and the word itself (without a word the checker holds). `write(address, value)` before a step is a write at that edge, and `read(address)` after it gives reg_rdata. The model's closed loops use the same class.
 
-`tests/test_logic.py` tests the rules of the reference (the picks, ties and wrap-around, the centre test, the late pick, the search's sequences, the calibration and the checker) and runs the RTL on Icarus word for word against it through `snorx.rtl`, comparing the outputs and reg_rdata word by word. The cocotb bench in `tests/logic/` drives `snorx_logic` at the CKO cycles of the divider chain, compares each word with the reference and closes the phase and offset loops around the model's word link. It covers calibration, bursts, time-out and agreement, the late look, the walk, the checker, the registers, reset with the divider chain and the flags' read before the clear. `python3 -m snorx.logic_bench [FOLDER]` runs it and prints the number of failing cases, the number of cases and the unknown output bits after reset, which the sign-off rows logic_bench, logic_cases and logic_reset judge. The planted fault logic_pick_ties_down, which rounds the pick's ties down, must fail logic_bench. Synthesis, place and route and timing of the logic are described in "Logic flow".
+`tests/model/test_logic.py` tests the rules of the reference (the picks, ties and wrap-around, the centre test, the late pick, the search's sequences, the calibration and the checker) and runs the RTL on Icarus word for word against it through `snorx.benches.rtl`, comparing the outputs and reg_rdata word by word. The cocotb bench in `tests/logic/` drives `snorx_logic` at the CKO cycles of the divider chain, compares each word with the reference and closes the phase and offset loops around the model's word link. It covers calibration, bursts, time-out and agreement, the late look, the walk, the checker, the registers, reset with the divider chain and the flags' read before the clear. `python3 -m snorx.benches.logic_bench [FOLDER]` runs it and prints the number of failing cases, the number of cases and the unknown output bits after reset, which the sign-off rows logic_bench, logic_cases and logic_reset judge. The planted fault logic_pick_ties_down, which rounds the pick's ties down, must fail logic_bench. Synthesis, place and route and timing of the logic are described in "Logic flow".

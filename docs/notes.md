@@ -26,7 +26,7 @@ The first limiting-amplifier stage chose between an rsil top resistor and a wire
 
 ### Singular-matrix warnings inside a gmin stepping that completes
 
-The blocks bench's steps deck printed "Warning: singular matrix" between the start and the completion of dynamic gmin stepping under KLU, and the run was then sound, but the warning failed it. A hand operating point of the same deck printed no warning, so the warning follows the path of the search. `snorx.corner.trouble` now drops singular-matrix lines that lie inside a gmin or source stepping that completes. Any other trouble line, and a singular matrix outside such a stepping or in one that fails, still fails the run.
+The blocks bench's steps deck printed "Warning: singular matrix" between the start and the completion of dynamic gmin stepping under KLU, and the run was then sound, but the warning failed it. A hand operating point of the same deck printed no warning, so the warning follows the path of the search. `snorx.benches.spice.trouble` now drops singular-matrix lines that lie inside a gmin or source stepping that completes. Any other trouble line, and a singular matrix outside such a stepping or in one that fails, still fails the run.
 
 ### Every DC analysis solves its operating point from scratch
 
@@ -128,7 +128,7 @@ Settled, at every corner, the largest sg13_lv terminal pair is 1.263 V (slow_col
 
 ### Clock buffer tail
 
-The clock buffer's emitter node sits at 1.13 to 1.68 V over the corners and the clock's peaks, too high for an NMOS drain, and input followers would push Vce over 1.6 V. The first buffer therefore had an rppd tail under its pair, so its current and the clock swing followed the bench phases' common mode and VCC. The buffer now has an npn13G2 cascode (Nx = 3) over a 7.4 mA NBIAS tail, with its base at 0.58 VCC from an rppd divider held by a 150 fF cap_cmim. The swing bench (`python3 -m snorx.swing`, loop-free bias) reads a clock swing at sampler 0's clock pins of 500 mVppd at typ, 345 at slow, 371 at slow_cold and 583 at fast.
+The clock buffer's emitter node sits at 1.13 to 1.68 V over the corners and the clock's peaks, too high for an NMOS drain, and input followers would push Vce over 1.6 V. The first buffer therefore had an rppd tail under its pair, so its current and the clock swing followed the bench phases' common mode and VCC. The buffer now has an npn13G2 cascode (Nx = 3) over a 7.4 mA NBIAS tail, with its base at 0.58 VCC from an rppd divider held by a 150 fF cap_cmim. The swing bench (`python3 -m snorx.benches.swing`, loop-free bias) reads a clock swing at sampler 0's clock pins of 500 mVppd at typ, 345 at slow, 371 at slow_cold and 583 at fast.
 
 ### Sampler faster than its clock-to-Q window
 
@@ -163,7 +163,7 @@ With the samplers in natural order along the data line, the wires from sampler 0
 
 ### Every edge flag sets when flag_clr falls at the slow corner
 
-In the lane at slow (ss, wcs, VCC 2.375 V, VDD 1.14 V, 100 °C), all eight flags read cleared while flag_clr was high and all eight read set within 0.5 ns after it fell, so the lane had no edge centre and stopped. The sticky stage steered its tail with a three-input emitter-coupled OR of the master output mp, the flag output FP and a reference from a VCC divider. At slow the cleared FP spanned 2.151 to 2.231 V and mp's no-edge level reached 2.286 V against a reference of 2.211 to 2.226 V, so one flag with equal inputs set 0.25 ns after flag_clr fell. The flag now decides differentially throughout. The held master output passes to an edge pulse only while the flag's clock is high, and the pulse drives an edge pair that steers the sticky stage's tail through a cascode into FN on an edge and into the cross-coupled hold pair otherwise. The one-flag bench (`python3 -m snorx.flag`) gives no false set, missed set, lost hold or failed clear at typ, slow, slow_cold and fast, and the smallest distance of a decision node from its threshold is 88.8, 61.7, 71.6 and 109.9 mV. A lane run at slow with this flag is not recorded here.
+In the lane at slow (ss, wcs, VCC 2.375 V, VDD 1.14 V, 100 °C), all eight flags read cleared while flag_clr was high and all eight read set within 0.5 ns after it fell, so the lane had no edge centre and stopped. The sticky stage steered its tail with a three-input emitter-coupled OR of the master output mp, the flag output FP and a reference from a VCC divider. At slow the cleared FP spanned 2.151 to 2.231 V and mp's no-edge level reached 2.286 V against a reference of 2.211 to 2.226 V, so one flag with equal inputs set 0.25 ns after flag_clr fell. The flag now decides differentially throughout. The held master output passes to an edge pulse only while the flag's clock is high, and the pulse drives an edge pair that steers the sticky stage's tail through a cascode into FN on an edge and into the cross-coupled hold pair otherwise. The one-flag bench (`python3 -m snorx.benches.flag`) gives no false set, missed set, lost hold or failed clear at typ, slow, slow_cold and fast, and the smallest distance of a decision node from its threshold is 88.8, 61.7, 71.6 and 109.9 mV. A lane run at slow with this flag is not recorded here.
 
 ### Edge flag that lost or gained its state
 
@@ -268,7 +268,7 @@ After the supplies ramp from zero, the clock buffers reach their swing slowly. T
 
 ## Shift-and-load
 
-The figures in this section come from development runs of the shift-and-load bench (`python3 -m snorx.shift_load` on hand-made corner headers, and `signoff sim signoff/snorx.toml shift_load`).
+The figures in this section come from development runs of the shift-and-load bench (`python3 -m snorx.benches.shift_load` on hand-made corner headers, and `signoff sim signoff/snorx.toml shift_load`).
 
 ### Bench cost from source breakpoints
 
@@ -433,7 +433,7 @@ Icarus 13 rejects output arguments of a function, so centre_away.sv computes its
 
 ## Logic's flow
 
-The figures in this section come from development runs of the flow bench (`python3 -m snorx.flow` and `signoff sim signoff/snorx.toml flow`), each with two cores.
+The figures in this section come from development runs of the flow bench (`python3 -m snorx.benches.flow` and `signoff sim signoff/snorx.toml flow`), each with two cores.
 
 ### Detailed routing that took most of the flow's time
 
