@@ -17,8 +17,12 @@ from snorx.model.params import UI
 
 SEED = 1
 
+# the lane transient's maximum step, held to 1, 2 and 4 ps runs at every corner; 4.5 ps and more stop at a
+# level shifter's follower with "Timestep too small"
+LANE_STEP = 3e-12
 
-def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_step=1e-12, method="trap"):
+
+def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_step=LANE_STEP, method="trap"):
     times = stimulus.timeline()
     starts, levels = stimulus.tia_levels()
     points = stimulus.pwl_points(starts, levels, stimulus.TIA_EDGE_2080 / 0.6)
@@ -33,7 +37,7 @@ def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_ste
         *spice.supplies(),
         "",
         "* tia model and channel",
-        *spice.tia_source(points),
+        *spice.tia_source(points, breakpoints=False),
         "rtiap tiap chp 50",
         "rtian tian chn 50",
         "xchp chp padp 0 channel",
@@ -147,7 +151,7 @@ def eye_error_pct(model_value, transistor_value):
     return 100 * abs(model_value - transistor_value) / abs(transistor_value)
 
 
-def lane(folder, header, netlist, vdd, vcc, max_step=spice.MAX_STEP):
+def lane(folder, header, netlist, vdd, vcc, max_step=spice.MAX_STEP, lane_step=LANE_STEP):
     ladder = folder / "channel.sp"
     channel.write_ladder(ladder)
     times = stimulus.timeline()
@@ -174,7 +178,7 @@ def lane(folder, header, netlist, vdd, vcc, max_step=spice.MAX_STEP):
     method = "gear" if os.environ.get("SIGNOFF_PROCESS") == "ss" else "trap"
     print(f"gear_integration = {int(method == 'gear')}")
     vectors = spice.simulate(folder, "lane", deck(header, netlist, ladder, phase, dac_code, times["t_stop"],
-                                                  "lane.raw", max_step, method))
+                                                  "lane.raw", lane_step, method))
     t = vectors["time"]
     flags = read_flags(vectors, times["t_flags"], level)
     lanes = [vectors[f"v(d{k})"] for k in range(8)]
@@ -214,7 +218,9 @@ def lane(folder, header, netlist, vdd, vcc, max_step=spice.MAX_STEP):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snorx.benches.lane")
-    parser.add_argument("--max-step", type=float, default=spice.MAX_STEP, help="transient maximum step in seconds")
+    parser.add_argument("--max-step", type=float, default=spice.MAX_STEP,
+                        help="maximum step of the block measurements' transients in seconds")
+    parser.add_argument("--lane-step", type=float, default=LANE_STEP, help="the lane transient's maximum step in seconds")
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     args = parser.parse_args(argv)
     try:
@@ -225,7 +231,7 @@ def main(argv=None):
     try:
         if args.drawn:
             spice.drawn_bank(netlist)
-        lane(folder, header, netlist, vdd, vcc, args.max_step)
+        lane(folder, header, netlist, vdd, vcc, args.max_step, args.lane_step)
     except (spice.BenchError, blocks.BlocksError, measure.MeasureError, raw.RawError, model.ParamsError,
             rtl.RtlError, flag.FlagError, swing.SwingError, replay.ReplayError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -96,12 +96,22 @@ def bench_phases():
     return lines
 
 
-def tia_source(points):
+def tia_source(points, breakpoints=True):
     # bench sources sit on the supply nodes, so they ramp with the supplies at power-up
     tia_cm = f"-{TIA_CM_BELOW_VCC}"
+    if breakpoints:
+        return [
+            f"vtiap tiap vcc {pwl(points, 0.5, tia_cm)}",
+            f"vtian tian vcc {pwl(points, -0.5, tia_cm)}",
+        ]
+
+    # a pwl of time in a B source sets no breakpoints, each of which would restart the step from a tenth
+    def corners(scale):
+        return ", ".join(f"{time:.6e}, {-TIA_CM_BELOW_VCC + value * scale:.6f}" for time, value in points)
+
     return [
-        f"vtiap tiap vcc {pwl(points, 0.5, tia_cm)}",
-        f"vtian tian vcc {pwl(points, -0.5, tia_cm)}",
+        f"btiap tiap vcc v = pwl(time, {corners(0.5)})",
+        f"btian tian vcc v = pwl(time, {corners(-0.5)})",
     ]
 
 

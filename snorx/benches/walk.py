@@ -47,7 +47,8 @@ RUNT_SHARE = 0.4
 LONG_SHARE = 1.5
 CLEAN_LEVEL = 0.1
 
-MAX_STEP = 1e-12
+# the lane transient's step; at typ every row of the walk holds at 1 to 4 ps
+MAX_STEP = 3e-12
 
 # name, positive and negative net, divisions by two from the bench clock
 CLOCKS = [("mux", "xlane.mcp", "xlane.mcn", 0), ("div1", "xlane.xdemux.ck1p", "xlane.xdemux.ck1n", 1),
@@ -152,7 +153,7 @@ def deck(header, netlist, sent, method):
         *spice.supplies(),
         "",
         "* tia model, 50 ohm a side",
-        *spice.tia_source(points),
+        *spice.tia_source(points, breakpoints=False),
         "rtiap tiap padp 50",
         "rtian tian padn 50",
         "",

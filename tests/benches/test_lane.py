@@ -79,3 +79,10 @@ def test_lane_refuses_the_schematic_bank_when_drawn(tmp_path):
     spice.drawn_bank(spice.ROOT / "tests" / "cases" / "phase_step_flat_bank.spice")
     with pytest.raises(spice.BenchError, match="no sampler_bank"):
         spice.drawn_bank(spice.ROOT / "spice" / "sampler.sp")
+
+
+def test_lane_transient_runs_at_its_own_step_from_a_breakpoint_free_source():
+    text = lane.deck("h", "n", "l", 0, 32, 5e-9, "x.raw")
+    assert "tran 5p 5000.0p 0 3p uic" in text
+    assert not any(line.startswith("vtia") for line in text.split("\n"))
+    assert sum(line.startswith("btia") for line in text.split("\n")) == 2

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from snorx.benches import spice
@@ -40,3 +42,15 @@ def test_singular_matrix_inside_a_completed_stepping_is_no_trouble():
     assert len(spice.trouble(failed)) == 1
     later = settled + "Warning: singular matrix:  check node x.s\n"
     assert len(spice.trouble(later)) == 1
+
+
+
+def test_breakpoint_free_tia_source_holds_the_pwl_corners():
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 0.6), (1.2e-9, 0.6), (1.25e-9, -0.04)]
+    for line, behavioural in zip(spice.tia_source(points), spice.tia_source(points, breakpoints=False)):
+        name, positive, negative = line.split()[:3]
+        assert behavioural.split()[:3] == ["b" + name[1:], positive, negative]
+        pairs = re.findall(r"([\d.]+)p \{([^}]*)\}", line)
+        corners = [float(word) for word in behavioural.split("pwl(time,")[1].rstrip(")").split(",")]
+        assert corners[0::2] == pytest.approx([float(time) * 1e-12 for time, _ in pairs], rel=1e-6)
+        assert corners[1::2] == pytest.approx([eval(level) for _, level in pairs], abs=1e-6)

@@ -63,7 +63,7 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 | codes | phase_sel and dac_code from the logic on the model |
 | loads | each level-shifter output drives an sg13_lv inverter (1 um and 2 um) on a separate supply |
 
-The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 1 ps. It integrates with gear at the ss corners (slow and slow_cold) and with trapezoidal steps elsewhere, because trapezoidal steps drive a self-heating node to NaN at the ss corners and gear steps are far slower at fast (see the design notes). The bench prints `gear_integration` as 1 where gear was used.
+The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 2 ps, and the TIA's levels come from a B source's piecewise-linear function of time, which sets no breakpoints (see the design notes, "Run time"). It integrates with gear at the ss corners (slow and slow_cold) and with trapezoidal steps elsewhere, because trapezoidal steps drive a self-heating node to NaN at the ss corners and gear steps are far slower at fast (see the design notes). The bench prints `gear_integration` as 1 where gear was used.
 
 ### Figures
 
@@ -84,7 +84,7 @@ The script exits non-zero when ngspice reports an error, a raw file is short, ga
 
 ## Flag and phase-walk bench
 
-The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic` and integration method are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
+The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic`, integration method, breakpoint-free TIA source and 2 ps maximum step are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
 
 The walk has nine segments of 1.376 ns from 3.0 ns, with phases 0, 1, ..., 7, 0. Each segment opens with one word (8 UI) in which the previous and the new phase are both selected, and then holds the new phase alone for 0.6 ns. At the start of each segment the bits move one step (12.1 ps) later, so the data edges fall between samplers j+4 and j+5 while phase j is selected. flag_clr gives one 8 UI pulse 0.1 ns into every segment. The first segment waits until 3.0 ns because the bank's clocks grow slowly after power-up (design notes, "Clock buffers that start late").
 

@@ -340,6 +340,50 @@ On the loop-free bias the lane at slow stopped at 2.558 ns and at slow_cold at 7
 
 The logic's PRBS7 checker takes the history of a word's first bits from the top of the previous data128 word, so a judged word needs its own 128 bits, the 7 bits before it, up to 7 more to reach a cycle boundary inside the payload, and the whole previous word in the stimulus. The 96-bit payload held no such word at any of the 16 word boundaries, and the lane decodes only 48 bits ahead of the payload. The payload was lengthened to 144 bits of the same PRBS7, so the lane compares the specification's 96 bits and the 48 that follow them, and the replay places one word of zero cycles (the word registers' reset value, which reads no checker error) ahead of the first decoded cycle. The typ lane bench then took 997 CPU seconds against 723 before (`signoff sim signoff/snorx.toml lane --corner typ`); its simulated time grew by 29 %, and the rest of the increase was not traced on the shared machine.
 
+## Run time
+
+The figures in this section come from hand runs of the lane decks that the clean-clone run on 6b4dcd3 wrote at each corner (the same codes and cells), with `rusage all` added, on the shared 8-core machine with six to eight runs at once, unless another run is named. A bit is one of the transient's 211 UI.
+
+### Where the lane's CPU goes
+
+At a 1 ps maximum step the lane transient at typ cost about 5 CPU s a bit, and nearly every time point sat at the maximum step. In ngspice's own account of a 6 ns cut of the typ deck at 2 ps, the lane has 14,832 circuit equations and needs 4.4 Newton iterations a time point, and 75 % of the analysis goes into loading the devices (755 npn13G2 with self-heating, 541 sg13_lv MOS and 479 rppd on the r3_cmc model), 13 % into factoring and 3 % into solving. The two 83-section channel ladders take 6 %: the same cut with a 1 mohm resistor in place of each line took 149 CPU s against 159. A rational macromodel of the channel can therefore save at most that share, and it was not built. The step and the iterations a time point set the cost.
+
+### Lane step and the two-step check
+
+| corner | integration | maximum step | TIA source | time points | iterations | CPU s | CPU s a bit | flags against 1 ps | eye width, height against 1 ps |
+|---|---|---:|---|---:|---:|---:|---:|---|---|
+| typ | trapezoidal | 2 ps | PWL | 10,883 | 50,826 | 589 | 2.8 | same | -0.04 ps, -0.07 % |
+| typ | trapezoidal | 3 ps | PWL | 7,510 | 38,759 | 460 | 2.2 | same | -0.07 ps, -0.20 % |
+| typ | trapezoidal | 4 ps | PWL | 5,912 | 32,668 | 387 | 1.8 | same | -0.11 ps, -0.41 % |
+| slow | gear | 2 ps | B source | 10,262 | 40,657 | 466 | 2.2 | same | -0.04 ps, -0.33 % |
+| slow | gear | 3 ps | B source | 6,867 | 30,189 | 336 | 1.6 | same | -0.09 ps, -0.86 % |
+| slow | gear | 4 ps | B source | 5,174 | 24,736 | 327 | 1.5 | flag 3 clear | -0.08 ps, -1.02 % |
+| slow_cold | gear | 2 ps | B source | 10,262 | 55,368 | 597 | 2.8 | flag 3 clear | -0.08 ps, -0.21 % |
+| slow_cold | gear | 3 ps | B source | 6,867 | 39,449 | 423 | 2.0 | flag 3 clear | -0.15 ps, -0.43 % |
+| slow_cold | gear | 4 ps | B source | 5,173 | 31,848 | 408 | 1.9 | flag 3 clear | -0.13 ps, -0.51 % |
+| fast | trapezoidal | 2 ps | B source | 10,276 | 57,306 | 605 | 2.9 | same | -0.04 ps, -0.02 % |
+| fast | trapezoidal | 4 ps | B source | 5,211 | 34,063 | 442 | 2.1 | same | -0.19 ps, -0.34 % |
+
+Every run decoded the 144 payload bits with no error, and every eye stays within 0.2 ps and 1.1 % of the 1 ps run's, inside the 1 ps and 2 % allowed. At slow_cold the preamble's edges fall within about a picosecond of sampling instant 4, so flag 3 set at 1 ps and read clear at every coarser step; at slow it read clear only at 4 ps. At 4.5, 5, 6 and 8 ps (typ, trapezoidal and gear) the transient stopped between 0.68 and 4.3 ns with "Timestep too small" at the input follower of flag 7's level shifter, the device of "Level shifter's self-heating node driven to NaN at slow".
+
+The raw stream of D0 to D7 moved by whole UI against the 1 ps run in most of these runs (one UI at typ at 3 and 4 ps, two to four at slow_cold), with no bit error. The divider chain leaves reset on whichever edge of the mux clock its release meets, and the release is slow beside a UI, so numerical noise picks the edge. The word boundary moves with it, and with the boundary the replayed word count and the checker's errors before the payload (2 and 70 at typ at 1 ps, 1 and 35 at 4 ps), which their rows bound only from below; the replayed words read no error in every run.
+
+Three changes were tried for a CPU second a bit, each on the typ cut at 4 ps where not stated:
+
+1. A coarser step, with the table above. The cost falls more slowly than the step, because the iterations a time point rise from 4.7 at 2 ps to 5.5 at 4 ps, and the step cannot pass 4 ps.
+2. No breakpoints in the TIA source. Each of its 200 or so transitions set two breakpoints, after each of which ngspice restarts the step from a tenth. A B source's `pwl(time, ...)` sets none, and the cut took 1,597 time points against 1,808 and 106 CPU s against 111.
+3. Solver and integration options. Gear took 114 CPU s, reltol 2e-3 113, abstol 1e-9 with vntol 1e-5 115, device bypass 119, against 106 with the B source alone. Each left about five iterations a time point.
+
+The lane and the walk now run at a 3 ps maximum step with the B source, the best cost that keeps the decoded bits, the eye and the flags of the 1 ps run at every corner but slow_cold's flag 3. The lane transient costs about 2 CPU s a bit, short of one, so bench_budgets stays open with that figure.
+
+### Walk at a coarser step
+
+The walk bench at typ (`signoff sim signoff/snorx.toml walk --corner typ`) met every row at 1, 2, 3 and 4 ps. At 3 and 4 ps it counted 466 clock pulses and 216 toggles in its window against 467 and 217 at 1 and 2 ps, and its mux latency read 81.8 ps at 2, 3 and 4 ps against 78.8 ps at 1 ps, one quarter-step of its search (3.0 ps). It cost 759, 376, 330 and 269 CPU s.
+
+### Fault on the shortest bench that catches it
+
+The planted swap of two bank clocks ran the blocks bench and its 10,000-burst model run at four corners (about 260 CPU s each, two ngspice runs at a time) to fail acquisition_every_phase. The drawn bank's own bench, which drives the extracted bank alone with ideal phases for 1.2 ns, sees the swap in its phase steps (sampler 2 samples one step after sampler 3, so their steps read about 24 and -12 ps against 12.12), so the fault now stands in the sampler bank's configuration and must fail bank_phase_step (4 ps from nominal at most).
+
 ## Model
 
 ### OpenBLAS threads spin after scipy's expm
