@@ -191,6 +191,7 @@ def deck(header, netlist, stimulus, raw_name):
         # an hbt operating point can fail under klu, so the default solver is kept
         ".option noinit",
         ".control",
+        "set num_threads=1",
         "set filetype=binary",
         f"tran 5p {stimulus.t_stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p",
         f"write {raw_name} {' '.join(SAVED)}",

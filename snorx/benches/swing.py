@@ -262,6 +262,7 @@ def deck(header, netlist, saved, raw_name):
         *(f".save {node(net)}" for net in sorted(saved)),
         ".option noinit klu",
         ".control",
+        "set num_threads=1",
         "set filetype=binary",
         # the operating point of balanced latches does not converge, so the deck starts from zero
         f"tran 5p {T_STOP * 1e12:g}p 0 {MAX_STEP * 1e12:g}p uic",

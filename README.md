@@ -63,7 +63,7 @@ Two commands do all set-up on a fresh machine of this kind (they install the pin
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the channel ladder and the bank's GDS and runs the transistor lane at the typical corner through `signoff sim` (about 17 CPU minutes) |
+| `make lane` | builds the channel ladder and the bank's GDS and runs the transistor lane at the typical corner through `signoff sim` (about 9 CPU minutes) |
 | `make test` | builds from source, runs pytest, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` runs `make test`. The sign-off run gates it: `SIGNOFF OPEN` passes while everything that failed is on the pending list. The release run (`make release`, which runs `signoff run --release` on every configuration) applies the release bars, under which any open item fails. It is run outside CI, its logs are kept in `build/release/`, and the datasheet records its verdicts with the run that made them. Other targets: `make datasheet` (the datasheet's and this README's tables from the last `make test` and `make release`), `make power-split` (the lane's power by block at typ, from the typ lane run), `make plots` (from the typ runs), `make bench-times` (each bench once at typ and at slow, one run at a time, with its CPU and wall time and those of each ngspice run inside it) and `make crossed` (the crossed corners).

@@ -382,7 +382,7 @@ The walk bench at typ (`signoff sim signoff/snorx.toml walk --corner typ`) met e
 
 ### Fault on the shortest bench that catches it
 
-The planted swap of two bank clocks ran the blocks bench and its 10,000-burst model run at four corners (about 260 CPU s each, two ngspice runs at a time) to fail acquisition_every_phase. The drawn bank's own bench, which drives the extracted bank alone with ideal phases for 1.2 ns, sees the swap in its phase steps (sampler 2 samples one step after sampler 3, so their steps read about 24 and -12 ps against 12.12), so the fault now stands in the sampler bank's configuration and must fail bank_phase_step (4 ps from nominal at most).
+The planted swap of two bank clocks ran the blocks bench and its 10,000-burst model run at four corners (about 260 CPU s each, two ngspice runs at a time) to fail acquisition_every_phase. The drawn bank's own bench, which drives the extracted bank alone with ideal phases for 1.2 ns, sees the swap in its phase steps: with the patch applied to a copy, the bank bench at typ read instants of 51.4 ps for sampler 2 and 39.2 ps for sampler 3, a largest step of 84.8 ps (modulo the UI) and a step error of 72.6 ps against the row's 4 ps (`signoff sim signoff/sampler_bank.toml bank --corner typ`). The fault now stands in the sampler bank's configuration and must fail bank_phase_step.
 
 ## Model
 
