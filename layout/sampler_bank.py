@@ -1,13 +1,21 @@
 import argparse
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 from types import SimpleNamespace
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 KLAYOUT = KIT / "libs.tech/klayout"
 sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
+
+# the kit's pycell library writes and removes fixed file names in the temporary folder, so two builds at once
+# (two layout faults) remove each other's files; each build takes a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="sampler_bank_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import klayout.lay as lay

@@ -374,7 +374,32 @@ Three changes were tried for a CPU second a bit, each on the typ cut at 4 ps whe
 2. No breakpoints in the TIA source. Each of its 200 or so transitions set two breakpoints, after each of which ngspice restarts the step from a tenth. A B source's `pwl(time, ...)` sets none, and the cut took 1,597 time points against 1,808 and 106 CPU s against 111.
 3. Solver and integration options. Gear took 114 CPU s, reltol 2e-3 113, abstol 1e-9 with vntol 1e-5 115, device bypass 119, against 106 with the B source alone. Each left about five iterations a time point.
 
-The lane and the walk now run at a 3 ps maximum step with the B source, the best cost that keeps the decoded bits, the eye and the flags of the 1 ps run at every corner but slow_cold's flag 3. The lane transient costs about 2 CPU s a bit, short of one, so bench_budgets stays open with that figure.
+The lane and the walk now run at a 3 ps maximum step with the B source, the best cost that keeps the decoded bits, the eye and the flags of the 1 ps run at every corner but slow_cold's flag 3. The lane transient costs 1.4 to 2.1 CPU s a bit (1.66 at typ and 1.41 at slow in the after run of make bench-times, 2.05 at typ beside six other runs), short of one, so bench_budgets stays open with that figure.
+
+### Two bank builds at once
+
+With both bank faults in the sampler bank's configuration, sign-off built the two patched copies' GDS at the same time, and one build stopped in the kit's pycell library with "No such file or directory: '/tmp/bondpad_code_pre.py'" (clean-clone CI run on f353872, fault bank_clocks_swapped, so the run failed). The library preprocesses each pcell module into a fixed file name in the temporary folder and removes it after loading, so two builds remove each other's files. The layout script now gives the library a temporary folder of its own for each build. Three builds started together then finished, and each gave the same bank, cell by cell and layer by layer, as a build alone.
+
+### Bench run times before and after
+
+`make bench-times` ran every bench of `signoff/snorx.toml` once at typ and once at slow, one run at a time in each of two streams side by side (typ and slow), on 77787f4 (before, the 1 ps lane and walk, with four to eight hand runs of the lane beside it for most of its time) and on 984a5bd (after, with nothing else running but pytest and one short bank run). The figures are user plus system CPU of the whole `signoff sim` with its children, and the ngspice runs come from each bench's cpu_times.tsv. The before run's lane lines come from a second run of that bench, because the first was stopped by hand. flow and logic have no corners and ran once in each stream. signoff sim exits 1 for the blocks bench because the latch rows, which are on the pending list, are missed.
+
+| bench | CPU s before, typ | after, typ | before, slow | after, slow | wall s after, typ / slow | largest ngspice runs after, typ (CPU s) |
+|---|---:|---:|---:|---:|---|---|
+| lane | 1060 | 526 | 1003 | 498 | 450 / 404 | lane 350, steps 72, flag/flag_coarse 44 |
+| blocks | 259 | 196 | 281 | 222 | 139 / 155 | steps 43, swing/swing 40, flag/flag_coarse 27 |
+| rl | 2 | 1 | 2 | 1 | 1 / 1 | none |
+| offset | 168 | 134 | 324 | 283 | 134 / 283 | offset 126 (20 runs) |
+| la_eye | 72 | 69 | 78 | 74 | 69 / 74 | la_eye 63, trial33 1, trial48 1 |
+| flag | 84 | 76 | 79 | 87 | 76 / 87 | flag 35, flag_coarse 30, flag_fine 10 |
+| phase_step | 192 | 194 | 218 | 157 | 194 / 157 | phase_step0 49, phase_step1 29, phase_step2 26 |
+| walk | 762 | 258 | 665 | 226 | 258 / 225 | walk 254 |
+| shift_load | 115 | 109 | 108 | 99 | 109 / 98 | shift_load 55, shift_load_probe2 18, shift_load_probe1 18 |
+| flow | 810 | 739 | 805 | 761 | 420 / 432 | none |
+| logic | 28 | 27 | 24 | 29 | 27 / 29 | none |
+| all | 3551 | 2328 | 3586 | 2437 | | |
+
+The lane and walk transients fell by the step (lane 956 to 350 CPU s at typ and 884 to 298 at slow, 4.5 to 1.7 and 4.2 to 1.4 CPU s a bit). Benches that did not change ran 5 to 25 % faster in the after run (blocks 259 to 196 CPU s at typ), which is the load of the before run's neighbours, so CPU time on this machine depends by that much on what runs beside it. The whole lane bench costs 8.8 CPU minutes at typ and 8.3 at slow against about 8.
 
 ### Walk at a coarser step
 
