@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The plan's run times left out the lane's repeated block runs, the faults and the drawn bank's checks.
      - medium
      - Lean block measurements, bursts that stop at 400 ns, and second-order stage recursions in the model.
-     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us, and the bench-times make target times each bench. The benches still exceed their budgets: the lane about 17 CPU minutes at typ against 6 with the bank extracted and the 144-bit payload (26 with the schematic bank and 96 bits), the blocks bench about 3.3 against 3, offset about 10 for 20 samples against 4, the one-flag bench about 2.5, the shift-and-load bench 82 to 115 CPU seconds a corner against about 60, and the flow bench 674 CPU seconds against about 600. The whole CI took 32 to 51 minutes on 8 cores against 30 before the shift-and-load, the flow and the release run were added, and 67 minutes in the clean-clone run that added them, in which the release run repeats every bench beside the sign-off run (``signoff/pending``, bench_budgets).
+     - Partly. The model's cost-per-bit test holds the cost of a bit under 2.5 us. ``make bench-times`` times every bench and each ngspice run inside it at typ and slow (design notes, "Bench run times before and after"). The lane and walk transients run at a 3 ps maximum step from a TIA source without breakpoints, so the lane bench costs 8.8 CPU minutes at typ and 8.3 at slow (17.7 and 16.7 at 1 ps) and the walk 4.3 and 3.8 (12.7 and 11.1), and the bank-clock fault runs the drawn bank alone. The clean-clone CI run on c05975d took 25 minutes on 8 cores and 9,323 CPU s, an estimated 78 minutes on 2 cores. The lane transient still costs 1.4 to 1.7 CPU s a bit against one, and the blocks, phase-step, shift-and-load, offset and flow benches stay over their budgets (``signoff/pending``, bench_budgets).
    * - S1
      - A clean burst with little jitter puts every edge between the same two samples, so exactly one flag is set and a rule that needs two or more flags calls it idle.
      - high
@@ -131,7 +131,7 @@ The first transistor lane was reviewed as built. The reviewers read every netlis
      - The lane runs two transients at a 1 ps maximum step, about 15 CPU minutes a corner (7 CPU s a bit) against a budget of 3 to 5.
      - medium
      - One transient on the logic's codes. A coarser step is kept only if the bits and the eye agree with those at 1 ps.
-     - Partly. The lane runs one transient on the logic's codes, and the bench-times make target times it. The comparison at two maximum steps is in the design notes. The lane still exceeds its run-time budget (see R11).
+     - Partly. The lane runs one transient on the logic's codes at a 3 ps maximum step, held to hand runs at 1, 2 and 4 ps at every corner: the 144 payload bits decode alike and the eye at the sampler input agrees within 0.2 ps and 1.1 %. Slow_cold's flag 3, whose preamble edges fall within about a picosecond of sampling instant 4, sets only at 1 ps (design notes, "Lane step and the two-step check"). The lane still exceeds its run-time budget (see R11).
    * - L5
      - Clear wins over set while flag_clr is high, for one 1.289 GHz cycle a word, so 8 of every 128 UI set no flag, and a model without that window is optimistic.
      - medium

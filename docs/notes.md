@@ -342,7 +342,7 @@ The logic's PRBS7 checker takes the history of a word's first bits from the top 
 
 ## Run time
 
-The figures in this section come from hand runs of the lane decks that the clean-clone run on 6b4dcd3 wrote at each corner (the same codes and cells), with `rusage all` added, on the shared 8-core machine with six to eight runs at once, unless another run is named. A bit is one of the transient's 211 UI.
+The figures in this section come from hand runs of the lane decks that the clean-clone run on 6b4dcd3 wrote at each corner (the same codes and cells, schematic blocks with the bank extracted), with `rusage all` added, on the shared 8-core machine with six to eight runs at once, unless another run is named. A bit is one of the transient's 211 UI.
 
 ### Where the lane's CPU goes
 
@@ -355,6 +355,7 @@ At a 1 ps maximum step the lane transient at typ cost about 5 CPU s a bit, and n
 | typ | trapezoidal | 2 ps | PWL | 10,883 | 50,826 | 589 | 2.8 | same | -0.04 ps, -0.07 % |
 | typ | trapezoidal | 3 ps | PWL | 7,510 | 38,759 | 460 | 2.2 | same | -0.07 ps, -0.20 % |
 | typ | trapezoidal | 4 ps | PWL | 5,912 | 32,668 | 387 | 1.8 | same | -0.11 ps, -0.41 % |
+| typ | trapezoidal | 3 ps | B source, the bench's own run | 6,893 | | 432 | 2.0 | same | -0.09 ps, -0.26 % |
 | slow | gear | 2 ps | B source | 10,262 | 40,657 | 466 | 2.2 | same | -0.04 ps, -0.33 % |
 | slow | gear | 3 ps | B source | 6,867 | 30,189 | 336 | 1.6 | same | -0.09 ps, -0.86 % |
 | slow | gear | 4 ps | B source | 5,174 | 24,736 | 327 | 1.5 | flag 3 clear | -0.08 ps, -1.02 % |
@@ -366,7 +367,7 @@ At a 1 ps maximum step the lane transient at typ cost about 5 CPU s a bit, and n
 
 Every run decoded the 144 payload bits with no error, and every eye stays within 0.2 ps and 1.1 % of the 1 ps run's, inside the 1 ps and 2 % allowed. At slow_cold the preamble's edges fall within about a picosecond of sampling instant 4, so flag 3 set at 1 ps and read clear at every coarser step; at slow it read clear only at 4 ps. At 4.5, 5, 6 and 8 ps (typ, trapezoidal and gear) the transient stopped between 0.68 and 4.3 ns with "Timestep too small" at the input follower of flag 7's level shifter, the device of "Level shifter's self-heating node driven to NaN at slow".
 
-The raw stream of D0 to D7 moved by whole UI against the 1 ps run in most of these runs (one UI at typ at 3 and 4 ps, two to four at slow_cold), with no bit error. The divider chain leaves reset on whichever edge of the mux clock its release meets, and the release is slow beside a UI, so numerical noise picks the edge. The word boundary moves with it, and with the boundary the replayed word count and the checker's errors before the payload (2 and 70 at typ at 1 ps, 1 and 35 at 4 ps), which their rows bound only from below; the replayed words read no error in every run.
+In most of these runs the raw stream of D0 to D7 moved by one to four UI against the 1 ps run, with no bit error; at 2 ps it was the same at typ and at fast. The divider chain leaves reset on whichever edge of the mux clock its release meets, and the release is slow beside a UI, so numerical noise picks the edge. The word boundary moves with it, and with the boundary the replayed word count and the checker's errors before the payload (2 and 70 at typ at 1 ps, 1 and 35 at 3 and 4 ps), which their rows bound only from below; the replayed words read no error in every run.
 
 Three changes were tried for a CPU second a bit, each on the typ cut at 4 ps where not stated:
 
@@ -400,6 +401,12 @@ With both bank faults in the sampler bank's configuration, sign-off built the tw
 | all | 3551 | 2328 | 3586 | 2437 | | |
 
 The lane and walk transients fell by the step (lane 956 to 350 CPU s at typ and 884 to 298 at slow, 4.5 to 1.7 and 4.2 to 1.4 CPU s a bit). Benches that did not change ran 5 to 25 % faster in the after run (blocks 259 to 196 CPU s at typ), which is the load of the before run's neighbours, so CPU time on this machine depends by that much on what runs beside it. The whole lane bench costs 8.8 CPU minutes at typ and 8.3 at slow against about 8.
+
+### CI on the faster benches
+
+The clean-clone CI run on c05975d (`.ci/run` with an empty HOME, 8 cores) returned 0 in 1,498 s, with 9,323 CPU s in all, so a 2-core machine would need about 78 minutes. The receiver's spec benches took 1,188 s, its two faults 34 s, and the bank's configuration with its two faults about 4.5 minutes. Sign-off queues the runs in the order of their rows, the locked rows first, so the lanes start at once and the walk last, 13 minutes into the spec run. Every bench finished within a third of its time-out (lane 823 s at the most against 60 minutes, flow 530 s against 30).
+
+Against the clean-clone run on 6b4dcd3, only lane and walk rows moved, and every other of the 311 figures was equal, as the package move and the bank fault's new bench require. Eye-height agreement went from 1.52, 4.92, 2.08 and 0.90 % to 1.26, 5.83, 1.66 and 0.77 % (typ, slow, slow_cold, fast), eye-width agreement from 1.10, 0.87, 0.93 and 1.29 % to 1.20, 0.98, 1.09 and 1.44 %, and the lane carried its 144 bits with no error at every corner. The replayed words and the checker's errors before the payload moved with the word boundary (typ 2 and 70 to 1 and 35, fast 54 to 52 and slow_cold 46 to 50 errors), and the walk's clock pulses and toggles moved by one (466 and 216 at typ, 468 and 218 at slow, against 467 and 217).
 
 ### Walk at a coarser step
 
