@@ -621,20 +621,14 @@ def main(argv=None):
     parser.add_argument("--max-step", type=float, default=spice.MAX_STEP, help="transient maximum step in seconds")
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     args = parser.parse_args(argv)
-    try:
-        folder, header, netlist, vdd, vcc = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def work(folder, header, netlist, vdd, vcc):
         if args.drawn:
             spice.drawn_bank(netlist)
         bench(folder, header, netlist, vdd, vcc, os.environ.get("SIGNOFF_CORNER", "corner"), args.max_step)
-    except (spice.BenchError, BlocksError, measure.MeasureError, raw.RawError, model.ParamsError, flag.FlagError,
-            swing.SwingError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return spice.run_bench(work, (BlocksError, measure.MeasureError, raw.RawError, model.ParamsError, flag.FlagError,
+                                  swing.SwingError))
 
 
 if __name__ == "__main__":

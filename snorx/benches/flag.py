@@ -346,22 +346,16 @@ def functional(folder, header, netlist, vdd):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m snorx.benches.flag").parse_args(argv)
-    try:
-        folder, header, netlist, vdd, vcc = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def work(folder, header, netlist, vdd, vcc):
         failures, margin = functional(folder, header, netlist, vdd)
         blind = blind_window(folder, header, netlist, vdd, vcc)
-    except (FlagError, spice.BenchError, measure.MeasureError, raw.RawError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for kind in ("false_sets", "missed_sets", "hold_lost", "clear_failed"):
-        print(f"{kind} = {failures[kind]}")
-    print(f"margin_min_mv = {margin * 1e3:.1f}")
-    print(f"blind_ps = {blind * 1e12:.1f}")
-    return 0
+        for kind in ("false_sets", "missed_sets", "hold_lost", "clear_failed"):
+            print(f"{kind} = {failures[kind]}")
+        print(f"margin_min_mv = {margin * 1e3:.1f}")
+        print(f"blind_ps = {blind * 1e12:.1f}")
+
+    return spice.run_bench(work, (FlagError, measure.MeasureError, raw.RawError))
 
 
 if __name__ == "__main__":

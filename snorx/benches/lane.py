@@ -223,20 +223,14 @@ def main(argv=None):
     parser.add_argument("--lane-step", type=float, default=LANE_STEP, help="the lane transient's maximum step in seconds")
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     args = parser.parse_args(argv)
-    try:
-        folder, header, netlist, vdd, vcc = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def work(folder, header, netlist, vdd, vcc):
         if args.drawn:
             spice.drawn_bank(netlist)
         lane(folder, header, netlist, vdd, vcc, args.max_step, args.lane_step)
-    except (spice.BenchError, blocks.BlocksError, measure.MeasureError, raw.RawError, model.ParamsError,
-            rtl.RtlError, flag.FlagError, swing.SwingError, replay.ReplayError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return spice.run_bench(work, (blocks.BlocksError, measure.MeasureError, raw.RawError, model.ParamsError,
+                                  rtl.RtlError, flag.FlagError, swing.SwingError, replay.ReplayError))
 
 
 if __name__ == "__main__":

@@ -198,17 +198,8 @@ def run(folder, header, netlist, vdd):
 
 
 def main():
-    try:
-        folder, header, netlist, vdd, _ = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
-        run(folder, header, netlist, vdd)
-    except (spice.BenchError, OffsetError, raw.RawError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return spice.run_bench(lambda folder, header, netlist, vdd, _: run(folder, header, netlist, vdd),
+                           (OffsetError, raw.RawError))
 
 
 if __name__ == "__main__":

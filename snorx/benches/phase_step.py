@@ -388,28 +388,22 @@ def main(argv=None):
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient maximum step in seconds")
     args = parser.parse_args(argv)
-    try:
-        folder, header, netlist, vdd, vcc = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def work(folder, header, netlist, vdd, vcc):
         if args.drawn:
             spice.drawn_bank(netlist)
         bench = Bench(args.bench, folder, header, netlist, args.max_step)
         instants = bench.instants()
         figures = step_figures(instants, UI, STEP)
-    except (PhaseError, spice.BenchError, raw.RawError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"step_error_ps = {figures['step_error'] * 1e12:.3f}")
-    print(f"step_min_ps = {figures['step_min'] * 1e12:.3f}")
-    print(f"step_max_ps = {figures['step_max'] * 1e12:.3f}")
-    for k, instant in enumerate(instants):
-        print(f"t{k}_ps = {instant * 1e12:.3f}")
-    print(f"decision_min_mv = {bench.margin * 1e3:.1f}")
-    print(f"runs = {bench.runs}")
-    return 0
+        print(f"step_error_ps = {figures['step_error'] * 1e12:.3f}")
+        print(f"step_min_ps = {figures['step_min'] * 1e12:.3f}")
+        print(f"step_max_ps = {figures['step_max'] * 1e12:.3f}")
+        for k, instant in enumerate(instants):
+            print(f"t{k}_ps = {instant * 1e12:.3f}")
+        print(f"decision_min_mv = {bench.margin * 1e3:.1f}")
+        print(f"runs = {bench.runs}")
+
+    return spice.run_bench(work, (PhaseError, raw.RawError))
 
 
 if __name__ == "__main__":

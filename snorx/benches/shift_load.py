@@ -618,22 +618,15 @@ FORMATS = {"errors": "{:d}", "bits": "{:d}", "flag_clr_count_errors": "{:d}", "f
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m snorx.benches.shift_load").parse_args(argv)
-    try:
-        folder, header, netlist, vdd, _ = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def work(folder, header, netlist, vdd, _):
         figures = bench(folder, header, netlist, vdd)
-    except (ShiftLoadError, spice.BenchError, measure.MeasureError, raw.RawError,
-            bit_order.BitOrderError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {FORMATS.get(name, '{:.1f}').format(value)}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
-    return 0
+        for name, value in figures.items():
+            print(f"{name} = {FORMATS.get(name, '{:.1f}').format(value)}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+
+    return spice.run_bench(work, (ShiftLoadError, measure.MeasureError, raw.RawError, bit_order.BitOrderError, OSError))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -174,6 +175,21 @@ def environment():
         raise BenchError(f"{missing} is not set; run the bench through signoff") from None
     return folder, header, netlist, vdd, vcc
 
+
+
+def run_bench(work, errors=()):
+    """Exit status of work(folder, header, netlist, vdd, vcc) under signoff: 2 outside it, 1 on a bench error."""
+    try:
+        found = environment()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    try:
+        work(*found)
+    except (BenchError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 def bank_body(netlist):
     """Lines of the sampler_bank subcircuit in a netlist, continuation lines joined."""

@@ -314,21 +314,14 @@ def measure(folder, header, netlist, vdd, vcc):
 
 
 def main():
-    try:
-        folder, header, netlist, vdd, vcc = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+    def work(folder, header, netlist, vdd, vcc):
         result = measure(folder, header, netlist, vdd, vcc)
-    except (SwingError, spice.BenchError, raw.RawError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, device in result["worst"].items():
-        print(f"{name} at {device}", file=sys.stderr)
-    for name in ("latch_swing_min_mv", "latch_swing_max_mv", "vbc_max_v", "clock_swing_mv"):
-        print(f"{name} = {result[name]:.4g}")
-    return 0
+        for name, device in result["worst"].items():
+            print(f"{name} at {device}", file=sys.stderr)
+        for name in ("latch_swing_min_mv", "latch_swing_max_mv", "vbc_max_v", "clock_swing_mv"):
+            print(f"{name} = {result[name]:.4g}")
+
+    return spice.run_bench(work, (SwingError, raw.RawError))
 
 
 if __name__ == "__main__":

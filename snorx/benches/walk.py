@@ -456,19 +456,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snorx.benches.walk")
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     args = parser.parse_args(argv)
-    try:
-        folder, header, netlist, vdd, _ = spice.environment()
-    except spice.BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def work(folder, header, netlist, vdd, _):
         if args.drawn:
             spice.drawn_bank(netlist)
         bench(folder, header, netlist, vdd)
-    except (WalkError, spice.BenchError, measure.MeasureError, raw.RawError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return spice.run_bench(work, (WalkError, measure.MeasureError, raw.RawError))
 
 
 if __name__ == "__main__":

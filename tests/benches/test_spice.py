@@ -54,3 +54,24 @@ def test_breakpoint_free_tia_source_holds_the_pwl_corners():
         corners = [float(word) for word in behavioural.split("pwl(time,")[1].rstrip(")").split(",")]
         assert corners[0::2] == pytest.approx([float(time) * 1e-12 for time, _ in pairs], rel=1e-6)
         assert corners[1::2] == pytest.approx([eval(level) for _, level in pairs], abs=1e-6)
+
+
+class Refused(Exception):
+    pass
+
+
+def test_run_bench_gives_two_outside_signoff_and_one_on_a_bench_error(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert spice.run_bench(lambda *found: None) == 2
+
+    monkeypatch.setattr(spice, "environment", lambda: ("folder", "header", "netlist", 1.2, 2.5))
+    seen = []
+    assert spice.run_bench(lambda *found: seen.append(found)) == 0
+    assert seen == [("folder", "header", "netlist", 1.2, 2.5)]
+
+    def refuse(*found):
+        raise Refused("bad run")
+
+    assert spice.run_bench(refuse, (Refused,)) == 1
+    with pytest.raises(Refused):
+        spice.run_bench(refuse)
