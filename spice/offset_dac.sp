@@ -1,9 +1,10 @@
 .subckt offset_dac c0 c1 c2 c3 c4 c5 tp tn nbias vcc vdd vss
 
 * cascode base
-xrbt vcc vb vss rppd w=1u l=10u $ base at 0.76 vcc holds vce under 1.6 V and the switch drains under 1.2 V
+xrbt vcc vb vss rppd w=1u l=10u $ base at 0.76 vcc holds vce under 1.6 V and the switch drains under 1.25 V
 xrbb vb vss vss rppd w=1u l=32u
 xcb vb vss cap_cmim w=6u l=6u $ 55 fF base decoupling
+xcbt vcc vb cap_cmim w=10.8u l=10.8u $ 175 fF over the 55 fF splits the supply ramp at 0.76, so vb follows vcc and the cascodes keep vce under 1.6 V at power-up
 
 * cascodes
 xqp tp vb sp vss npn13G2 Nx=2 $ carries all 64 units at an end code
@@ -24,13 +25,19 @@ xmi5p c5b c5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmi5n c5b c5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * unit sources
-xmu0 d0 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=1 $ 0.3 of the first stage's tail unit, 60 uA for 1.4 mV steps
-xmu1 d1 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=2
-xmu2 d2 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=4
-xmu3 d3 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=8
-xmu4 d4 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=16
-xmu5 d5 nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=32
-xmux sp nbias vss vss sg13_lv_nmos w=1.2u l=0.5u m=1 $ extra unit on tp makes code 32 zero
+xmu0 d0 nbias vss vss sg13_lv_nmos w=1.52u l=1u m=1 $ full scale at half the first stage's tail keeps the end steps within 1.3 times the middle ones, where 0.8 of the tail gave 1.53
+xmu1 d1 nbias vss vss sg13_lv_nmos w=1.52u l=1u m=2 $ l=1u gives three times the area of a 0.5 um unit of the same current, which nearly halves the mismatch at the major carries
+xmu2 d2 nbias vss vss sg13_lv_nmos w=1.52u l=1u m=4
+xmu3 d3 nbias vss vss sg13_lv_nmos w=1.52u l=1u m=8
+xmu4 d4 nbias vss vss sg13_lv_nmos w=1.52u l=1u m=16
+xmu5 d5 nbias vss vss sg13_lv_nmos w=1.52u l=1u m=32
+xmux sp nbias vss vss sg13_lv_nmos w=1.52u l=1u m=1 $ extra unit on tp makes code 32 zero
+
+* bleeds
+xrsn sn vss vss rhigh w=0.5u l=18u $ 50 kohm draws 25 uA through xqn while nbias is low (vcc before vdd), so sn stays a vbe under vb
+xrsp sp vss vss rhigh w=0.5u l=18u $ the same on sp keeps code 32 at zero
+xmbn sn nbias vss vss sg13_lv_nmos w=1.52u l=1u m=1 $ one unit keeps xqn on at code 0, so sn sits a vbe under vb (1.2 V at fast) instead of floating to 1.48 V
+xmbp sp nbias vss vss sg13_lv_nmos w=1.52u l=1u m=1 $ the same unit on sp keeps code 32 at zero
 
 * steering
 xms0n sn c0 d0 vss sg13_lv_nmos w=1u l=0.13u m=1
