@@ -4,10 +4,8 @@
 * clock followers
 xqfp VCC CKP ckp_ef VSS npn13G2 Nx=1 $ 0.45 mA drives five clock pairs
 xqfn VCC CKN ckn_ef VSS npn13G2 Nx=1 $ 0.45 mA drives five clock pairs
-xrfp ckp_ef ckp_sink VSS rppd w=1u l=4u $ 0.5 V keeps the sink drain below 1.3 V
-xrfn ckn_ef ckn_sink VSS rppd w=1u l=4u $ 0.5 V keeps the sink drain below 1.3 V
-xmfp ckp_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
-xmfn ckn_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
+xrfp ckp_ef VSS VSS rppd w=1u l=12.8u $ 3.4 kohm, 0.45 mA at typ; a resistor, since an nmos sink here stood at the emitter while nbias was low
+xrfn ckn_ef VSS VSS rppd w=1u l=12.8u $ 3.4 kohm, 0.45 mA at typ
 
 * early master, transparent while the clock is low
 xrem1 VCC em_p VSS rppd w=2u l=1.35u $ 275 mV swing at 1.13 mA at typ

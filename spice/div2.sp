@@ -1,7 +1,9 @@
 .subckt div2 CKP CKN RSTN QP QN NBIAS VCC VDD VSS
 
-xrcas1 VCC vcas VSS rppd w=0.5u l=38u $ 50 uA divider puts vcas at 0.6 vcc
-xrcas2 vcas VSS VSS rppd w=0.5u l=57u $ 50 uA divider puts vcas at 0.6 vcc
+xrcas1 VCC vcas VSS rppd w=0.5u l=29.5u $ 50 uA divider puts vcas at 0.69 vcc, so in reset xqrk keeps vce under 1.6 V and the switch drain stays under 1.32 V
+xrcas2 vcas VSS VSS rppd w=0.5u l=65.5u $ 50 uA divider puts vcas at 0.69 vcc
+xccas1 VCC vcas cap_cmim w=6.8u l=6.8u $ 70 fF over 30 fF split the supply ramp near 0.69, so xqrk's emitter follows vcas up with vcc
+xccas2 vcas VSS cap_cmim w=4.5u l=4.5u
 
 * clock followers
 * the clock pairs take their bases 0.1 V below the follower emitters to let the reset device outvote a high clock
@@ -9,10 +11,8 @@ xqfp VCC CKP ckp_ef VSS npn13G2 Nx=1 $ 0.45 mA drives two clock pairs
 xqfn VCC CKN ckn_ef VSS npn13G2 Nx=1 $ 0.45 mA drives two clock pairs
 xrfp1 ckp_ef ckp_lo VSS rppd w=1u l=0.6u $ 0.1 V clock shift
 xrfn1 ckn_ef ckn_lo VSS rppd w=1u l=0.6u $ 0.1 V clock shift
-xrfp2 ckp_lo ckp_sink VSS rppd w=1u l=3.2u $ sink drain 0.5 V below the emitter
-xrfn2 ckn_lo ckn_sink VSS rppd w=1u l=3.2u $ sink drain 0.5 V below the emitter
-xmfp ckp_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
-xmfn ckn_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
+xrfp2 ckp_lo VSS VSS rppd w=1u l=11.9u $ 3.2 kohm, 0.45 mA at typ; a resistor, since an nmos sink here stood at the emitter while nbias was low
+xrfn2 ckn_lo VSS VSS rppd w=1u l=11.9u $ 3.2 kohm, 0.45 mA at typ
 
 * reset level shift
 * rst_y sits at vcc while RSTN is low and 0.55 V below it otherwise
@@ -21,8 +21,7 @@ xqrk rst_y vcas rst_k VSS npn13G2 Nx=1 $ cascode keeps the switch drain near 1 V
 xmrsw rst_k RSTN rst_s VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ 50 mV at 0.45 mA
 xmrst rst_s NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
 xqrf VCC rst_y rst_ef VSS npn13G2 Nx=1 $ 0.45 mA drives two reset devices
-xrrf rst_ef rst_sink VSS rppd w=1u l=4.9u $ sink drain 0.6 V below the emitter in reset
-xmrf rst_sink NBIAS VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 $ 0.45 mA
+xrrf rst_ef VSS VSS rppd w=1u l=14.3u $ 3.8 kohm, 0.45 mA in reset and 0.3 mA out of it
 
 * master, transparent while the clock is low
 * reset pulls mp and QP low, and the first output edge after release follows a rising clock

@@ -5,6 +5,8 @@
 * cascode bias
 xrcas1 VCC vcas VSS rppd w=0.5u l=38u $ 50 uA divider puts vcas at 0.6 vcc
 xrcas2 vcas VSS VSS rppd w=0.5u l=57u $ 50 uA divider puts vcas at 0.6 vcc
+xccas1 VCC vcas cap_cmim w=6.3u l=6.3u $ 60 fF over 40 fF split the supply ramp at 0.6, so the cascodes keep vce under 1.6 V as vcc rises
+xccas2 vcas VSS cap_cmim w=5.2u l=5.2u
 
 * the npn cascodes keep a deselected switch drain near 1 V while its pair emitters float up to 2 V
 * both selects of a phase step share the one tail, so the output averages the two inputs

@@ -1,13 +1,11 @@
 import argparse
-import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from snorx import measure
-from snorx.benches import spice
+from snorx.benches import devices, spice
 from snorx.measure import bit_order, prbs, raw
 from snorx.model.params import UI
 
@@ -52,11 +50,6 @@ FIRST_DATA = "xlane{k}.data"
 FIRST_CLOCK = "xlane{k}.cka"
 FIRST_OUTPUT = "xlane{k}.out7"
 FIRST_POLARITY = -1
-
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-# the kit's wire load and capacitor, with their terminal counts
-PASSIVE_MODELS = {"cparasitic": 2, "cap_cmim": 2}
-
 
 class ShiftLoadError(Exception):
     pass
@@ -197,109 +190,6 @@ def simulate(folder, name, text, saved):
 
 def inner(template, k):
     return f"v(xdut.{template.format(k=k)})"
-
-
-# device terminals
-
-
-def cell_bodies(netlist):
-    """Ports and instance lines of every subcircuit in the netlist, names in lower case."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
-    cells, current = {}, None
-    for line in text.split("\n"):
-        words = [word.lower() for word in line.split("$")[0].split()]
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            if len(words) < 2:
-                raise ShiftLoadError("a .subckt line names no cell")
-            current = words[1]
-            cells[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            cells[current][1].append((words[0], [word for word in words[1:] if "=" not in word]))
-    return cells
-
-
-def expand(cells, cell, nets, path, devices, parents=()):
-    """Appends the MOS devices of one instance of `cell` and of every instance below it, with their nets.
-
-    `nets` maps the cell's ports to the nets outside, and every other net of the cell is named `path` + its
-    own name, as ngspice names it.
-    """
-    if cell in parents:
-        raise ShiftLoadError(f"cell {cell} instantiates itself")
-    ports, body = cells[cell]
-    for name, words in body:
-        if len(words) < 2:
-            raise ShiftLoadError(f"instance {path}{name} names no cell")
-        nodes, child = words[:-1], words[-1]
-        local = ["0" if node == "0" else nets.get(node, path + node) for node in nodes]
-        if child in MOS_MODELS or child in PASSIVE_MODELS:
-            expected = 4 if child in MOS_MODELS else PASSIVE_MODELS[child]
-            if len(nodes) != expected:
-                raise ShiftLoadError(f"device {path}{name} has {len(nodes)} terminals, {expected} expected")
-            if child in MOS_MODELS:
-                devices.append((path + name, local))
-        elif child in cells:
-            if len(nodes) != len(cells[child][0]):
-                raise ShiftLoadError(f"instance {path}{name} of {child} connects {len(nodes)} nets to "
-                                     f"{len(cells[child][0])} ports")
-            expand(cells, child, dict(zip(cells[child][0], local)), f"{path}{name}.", devices, parents + (cell,))
-        else:
-            raise ShiftLoadError(f"instance {path}{name} is of cell {child}, which the netlist does not hold")
-    return devices
-
-
-def block_devices(netlist, top="shift_load"):
-    """(hierarchical name, [d, g, s, b]) of every MOS device under the block, nets named as ngspice names
-    them below the block's instance (xlane0.xs7.m), and the block's ports by their own names."""
-    cells = cell_bodies(netlist)
-    if top not in cells:
-        raise ShiftLoadError(f"the netlist holds no subcircuit {top}")
-    devices = expand(cells, top, {port: port for port in cells[top][0]}, "", [])
-    if not devices:
-        raise ShiftLoadError(f"{top} holds no MOS device")
-    return devices
-
-
-def terminal_vectors(devices, ports, nets):
-    """Vector of every net that a device terminal touches; None for ground."""
-    bench = dict(zip(ports, (nets[port] for port in ports)))
-    vectors = {}
-    for _, terminals in devices:
-        for net in terminals:
-            outside = bench.get(net)
-            if net == "0" or outside == "0":
-                vectors[net] = None
-            elif outside is not None:
-                vectors[net] = f"v({outside})"
-            else:
-                vectors[net] = f"v(xdut.{net})"
-    return vectors
-
-
-def terminal_stress(t, vectors, devices, nets, t_from):
-    """Largest voltage between two terminals of one device after t_from, that device and the pair."""
-    window = t >= t_from
-    if not window.any():
-        raise ShiftLoadError("no point of the run after the supplies settle")
-    zero = np.zeros(int(window.sum()))
-    worst = (-1.0, "", "")
-    for name, terminals in devices:
-        waves = []
-        for net in terminals:
-            vector = nets[net]
-            if vector is not None and vector not in vectors:
-                raise ShiftLoadError(f"the run holds no {vector}")
-            waves.append(zero if vector is None else vectors[vector][window])
-        for first in range(4):
-            for second in range(first + 1, 4):
-                peak = float(np.max(np.abs(waves[first] - waves[second])))
-                if peak > worst[0]:
-                    worst = (peak, name, "dgsb"[first] + "dgsb"[second])
-    return worst
 
 
 # decoding
@@ -548,20 +438,19 @@ def word_clock_timing(t, clk161, clkw, outputs, level, t_from):
 # bench
 
 
-def main_saved(nets):
+def main_saved(found):
     saved = [inner(template, k) for template in (FIRST_DATA, FIRST_CLOCK) for k in range(LANES)]
     saved += [f"v(q{n})" for n in range(LOAD_BITS)] + ["v(clk161)", "v(clkw)", "v(fclr)", "i(vdd)"]
-    return list(dict.fromkeys(saved + [vector for vector in nets.values() if vector is not None]))
+    return list(dict.fromkeys(saved + devices.saved_vectors(found)))
 
 
 def bench(folder, header, netlist, vdd):
-    devices = block_devices(netlist)
-    nets = terminal_vectors(devices, block_ports(netlist)["shift_load"], block_nets())
+    found = devices.block_devices(netlist, "shift_load", block_nets(), "xdut")
 
     setup, hold, spread = requirements(folder, header, netlist, vdd)
 
     streams = lane_streams()
-    saved = main_saved(nets)
+    saved = main_saved(found)
     vectors = simulate(folder, "shift_load", deck(header, netlist, "snorx shift-and-load, PRBS7 on skewed lanes",
                                                   main_sources(streams), main_stop(), saved, "shift_load.raw"), saved)
     t = vectors["time"]
@@ -588,7 +477,7 @@ def bench(folder, header, netlist, vdd):
     from_load, data_setup, data_hold = word_clock_timing(t, vectors["v(clk161)"], vectors["v(clkw)"], outputs,
                                                         level, t_load(1))
     power = measure.average_power(t, [vectors["i(vdd)"]], [vdd], t_load(1), t_load(LOADS))
-    stress, device, pair = terminal_stress(t, vectors, devices, nets, RESET_RELEASE)
+    stress, device, pair = devices.terminal_stress(t, vectors, found, RESET_RELEASE)
     print(f"largest terminal voltage {stress:.3f} V on {device}, terminals {pair}", file=sys.stderr)
 
     return {
@@ -626,7 +515,8 @@ def main(argv=None):
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
 
-    return spice.run_bench(work, (ShiftLoadError, measure.MeasureError, raw.RawError, bit_order.BitOrderError, OSError))
+    return spice.run_bench(work, (ShiftLoadError, devices.DevicesError, measure.MeasureError, raw.RawError,
+                                  bit_order.BitOrderError, OSError))
 
 
 if __name__ == "__main__":

@@ -205,7 +205,7 @@ def test_word_clock_timing_reads_distances_from_loads_and_data():
     assert hold == pytest.approx(3.5 * CYCLE, rel=1e-3)
 
 
-# device terminals
+# netlists
 
 
 NETLIST = """.subckt other A B
@@ -237,58 +237,6 @@ def write_cells(tmp_path, text):
 
 def project_cells(cells=("shift_stage", "shift_lane", "shift_load")):
     return "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
-
-
-def test_block_devices_expand_every_level_under_the_block(tmp_path):
-    devices = shift_load.block_devices(write_cells(tmp_path, NETLIST))
-    assert devices == [("xbuf.xa.xn", ["xbuf.mid", "d0", "vss", "vss"]),
-                       ("xbuf.xa.xp", ["xbuf.mid", "d0", "vdd", "vdd"]),
-                       ("xbuf.xb.xn", ["n1", "xbuf.mid", "vss", "vss"]),
-                       ("xbuf.xb.xp", ["n1", "xbuf.mid", "vdd", "vdd"]),
-                       ("xo", ["q0", "n1", "0", "0"])]
-    nets = shift_load.terminal_vectors(devices, ["d0", "q0", "vdd", "vss"],
-                                       {"d0": "d0", "q0": "q0", "vdd": "vdd", "vss": "0"})
-    assert nets == {"xbuf.mid": "v(xdut.xbuf.mid)", "n1": "v(xdut.n1)", "d0": "v(d0)", "q0": "v(q0)",
-                    "vss": None, "vdd": "v(vdd)", "0": None}
-
-
-def test_block_devices_refuse_a_wrong_port_count(tmp_path):
-    with pytest.raises(shift_load.ShiftLoadError, match="connects 3 nets to 4 ports"):
-        shift_load.block_devices(write_cells(tmp_path, NETLIST.replace("xb mid OUT VDD VSS inv", "xb mid OUT VDD inv")))
-    with pytest.raises(shift_load.ShiftLoadError, match="3 terminals"):
-        shift_load.block_devices(write_cells(tmp_path, NETLIST.replace("xo Q0 n1 0 0 sg13", "xo Q0 n1 0 sg13")))
-
-
-def test_block_devices_refuse_an_unknown_or_missing_cell(tmp_path):
-    with pytest.raises(shift_load.ShiftLoadError, match="inverter"):
-        shift_load.block_devices(write_cells(tmp_path, NETLIST.replace("xa IN mid VDD VSS inv", "xa IN mid VDD VSS inverter")))
-    with pytest.raises(shift_load.ShiftLoadError, match="no subcircuit shift_load"):
-        shift_load.block_devices(write_cells(tmp_path, NETLIST.split(".subckt shift_load")[0]))
-    with pytest.raises(shift_load.ShiftLoadError, match="instantiates itself"):
-        shift_load.block_devices(write_cells(tmp_path, NETLIST.replace("xb mid OUT VDD VSS inv", "xb mid OUT VDD VSS pair")))
-
-
-def test_the_project_netlist_expands_to_every_device(tmp_path):
-    devices = shift_load.block_devices(write_cells(tmp_path, project_cells()))
-    names = {name for name, _ in devices}
-    assert len(names) == len(devices)
-    assert {f"xlane{k}.xs{s}.xfan" for k in range(8) for s in range(8)} <= names
-    # stage s of lane k drives data64 bit 8 s + k
-    outputs = {name.rsplit(".", 1)[0]: nets[0] for name, nets in devices if name.endswith(".xlbn")}
-    assert all(outputs[f"xlane{k}.xs{s}"] == f"q{bit_order.data64_bit(s, k)}" for k in range(8) for s in range(8))
-
-
-def test_terminal_stress_finds_the_largest_pair_in_either_order():
-    t = np.linspace(0, 1e-9, 101)
-    vectors = {"v(xdut.n1)": np.where(t > 0.5e-9, 1.35, 0.0), "v(xdut.n2)": np.where(t > 0.5e-9, 1.2, 0.0),
-               "v(d0)": np.where(t > 0.5e-9, 0.1, 1.2), "v(vdd)": np.full_like(t, 1.2)}
-    nets = {"n1": "v(xdut.n1)", "n2": "v(xdut.n2)", "d0": "v(d0)", "vss": None, "vdd": "v(vdd)"}
-    devices = [("xa", ["n1", "vdd", "vss", "vss"]), ("xb", ["n2", "d0", "vdd", "vdd"])]
-    for order in (devices, devices[::-1]):
-        assert shift_load.terminal_stress(t, vectors, order, nets, 0.0) == (pytest.approx(1.35), "xa", "ds")
-    assert shift_load.terminal_stress(t, vectors, devices, nets, 0.6e-9)[0] == pytest.approx(1.35)
-    with pytest.raises(shift_load.ShiftLoadError):
-        shift_load.terminal_stress(t, {}, devices, nets, 0.0)
 
 
 # the command
