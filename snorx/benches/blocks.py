@@ -62,6 +62,21 @@ FRONT_FIT_LIMIT = 0.02
 # flag_clr rises four CKO cycles after the clk_word rise that reads the flags, as the shift-and-load is designed
 FLAG_CLR_DELAY_UI = 32
 
+# first-stage thermal offset: a 40 mVppd square wave reads the offset before and after 600 mVppd held one way
+THERMAL_STRONG_VPPD = 0.6
+THERMAL_PROBE_VPPD = 0.04
+THERMAL_PROBE_HALF = 0.4e-9
+THERMAL_BASE = 6e-9
+THERMAL_HOLD = 25e-9
+THERMAL_READ = 24e-9
+# the offset is read on settled plateaus, which read the same at a 2, 5 and 10 ps maximum step
+THERMAL_MAX_STEP = 10e-12
+THERMAL_FIT_DT = UI / 16
+THERMAL_SETTLED = 2e-9
+THERMAL_TAU_BOUNDS = (0.2e-9, 50e-9)
+THERMAL_READ_TAUS = 3.0
+THERMAL_FIT_LIMIT = 0.1
+
 WORST_TRIMMED_OFFSET = 5e-3
 BURSTS = 10000
 SEED = 1
@@ -346,6 +361,65 @@ def small_signal_deck(header, netlist, ports, vdd, vcc):
     return "\n".join(lines) + "\n"
 
 
+def thermal_stimulus():
+    """Open-circuit levels and start times of the thermal run, the hold, the plateaus that read the offset
+    before and after it, and the stop time."""
+    half = THERMAL_PROBE_HALF
+    base = int(round(THERMAL_BASE / half))
+    read = int(round(THERMAL_READ / half))
+    t_hold = (base * half, base * half + THERMAL_HOLD)
+    before = np.arange(base) * half
+    after = t_hold[1] + np.arange(read) * half
+    starts = np.concatenate([before, [t_hold[0]], after])
+    probe = THERMAL_PROBE_VPPD * np.array([-1.0, 1.0])
+    levels = np.concatenate([probe[np.arange(base) % 2], [THERMAL_STRONG_VPPD], probe[np.arange(read) % 2]])
+
+    def plateaus(first):
+        return [(start + half / 2, start + half - STEP_EDGE) for start in first]
+
+    return starts, levels, t_hold, plateaus(before[before >= THERMAL_SETTLED]), plateaus(after), t_hold[1] + read * half
+
+
+def thermal_deck(header, netlist, ports):
+    starts, levels, _, _, _, t_stop = thermal_stimulus()
+    points = stimulus.pwl_points(starts, levels, STEP_EDGE)
+    nets, bias = common_nets(ports)
+    codes = [f"vc{bit} c{bit} {'vdd' if (model.DAC_ZERO_CODE >> bit) & 1 else '0'} 0" for bit in range(6)]
+    lines = [
+        "snorx blocks, first-stage thermal offset",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "la.sp"}"',
+        "",
+        f"vcc vcc 0 pwl(0 0 {spice.SUPPLY_RAMP * 1e12:g}p {{vcc}})",
+        f"vdd vdd 0 pwl(0 0 {spice.SUPPLY_RAMP * 1e12:g}p {{vdd}})",
+        *bias,
+        "",
+        "* tia model, no channel",
+        *spice.tia_source(points),
+        "rtiap tiap padp 50",
+        "rtian tian padn 50",
+        "",
+        # the bank is left off the LA output, because it would cost most of the run and the first stage's
+        # heating does not see the third stage's load
+        "* termination and la",
+        spice.instance("xterm", "rx_term", ports, {**nets, "padp": "padp", "padn": "padn", "inp": "inp", "inn": "inn"}),
+        spice.instance("xla", "la", ports, {**nets, "inp": "inp", "inn": "inn", "outp": "dlp", "outn": "dln",
+                                            **{f"c{bit}": f"c{bit}" for bit in range(6)}}),
+        *codes,
+        "",
+        ".option noinit klu",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 5p {t_stop * 1e12:.1f}p 0 {THERMAL_MAX_STEP * 1e12:g}p uic",
+        "write thermal.raw v(inp) v(inn) v(xla.o1p) v(xla.o1n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def ac_control():
     """An ac run whose real and imaginary parts are copied to a real plot, the only kind that raw files are read from."""
     names = [f"{node}_{part}" for node in AC_NODES for part in ("re", "im")]
@@ -513,6 +587,89 @@ def front_termination(folder):
     return {"r_term": r_term, "c_pad": c_pad, "pad_to_input": pad_to_input, "front_error": error, "table": table}
 
 
+def plateau_offsets(t, x, y, plateaus, full):
+    """Input-referred offset of each plateau from the mean input and output over it, with the gain taken
+    against the mean of the two plateaus beside it, so that a steady drift cancels.
+
+    The output is first taken back through the model's limiter, with the held level as v_sat, so that the
+    square wave's own compression does not bias the gain.
+    """
+    linear = full * np.arctanh(np.clip(y / full, -0.99, 0.99))
+    x_mean, y_mean = (np.array([np.mean(np.interp(np.linspace(start, stop, 16), t, v)) for start, stop in plateaus])
+                      for v in (x, linear))
+    times = np.array([(start + stop) / 2 for start, stop in plateaus])
+    x_other = (x_mean[:-2] + x_mean[2:]) / 2
+    y_other = (y_mean[:-2] + y_mean[2:]) / 2
+    gain = (y_mean[1:-1] - y_other) / (x_mean[1:-1] - x_other)
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise BlocksError("the thermal run's square wave reads a first-stage gain that is not above zero")
+    return times[1:-1], y_mean[1:-1] / gain - x_mean[1:-1]
+
+
+def fit_thermal(t, x, y, t_hold, before, after, dt=THERMAL_FIT_DT):
+    """Amplitude (input-referred, for the whole tail on one side), time constant, static offset and rms residual
+    of the first stage's thermal offset, from its input x and output y over the thermal run.
+
+    The offset read on the plateaus before and after the hold is fitted as the static offset plus the
+    amplitude times the one-pole response to y over its level at the end of the hold, which is the model's
+    own equation driven by the transistors' output.
+    """
+    t, x, y = (np.asarray(values, dtype=float) for values in (t, x, y))
+    if len(t) < 16 or len(x) != len(t) or len(y) != len(t):
+        raise BlocksError("the thermal fit needs matching time, input and output vectors of 16 points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BlocksError("the thermal run holds values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise BlocksError("the thermal run's time does not rise")
+    if len(before) < 4 or len(after) < 4:
+        raise BlocksError("the thermal run reads the offset on too few plateaus")
+    if t[0] > before[0][0] or t[-1] < after[-1][1]:
+        raise BlocksError(f"the thermal run covers {t[0] * 1e9:.3g} to {t[-1] * 1e9:.3g} ns, short of its "
+                          f"plateaus from {before[0][0] * 1e9:.3g} to {after[-1][1] * 1e9:.3g} ns")
+
+    held = (t >= (t_hold[0] + t_hold[1]) / 2) & (t <= t_hold[1])
+    full = float(np.mean(y[held])) if held.any() else math.nan
+    if not full > 0:
+        raise BlocksError("the first stage's output is not high at the end of the strong level")
+    grid = np.arange(0.0, after[-1][1], dt)
+    imbalance = np.clip(np.interp(grid, t, y) / full, -1.0, 1.0)
+
+    times, offsets = (np.concatenate(pair) for pair in zip(plateau_offsets(t, x, y, before, full),
+                                                           plateau_offsets(t, x, y, after, full)))
+
+    def solve(log_tau):
+        state = np.interp(times, grid, model.thermal_response(imbalance, dt, math.exp(log_tau)))
+        basis = np.column_stack([np.ones_like(state), state])
+        coefficients, *_ = np.linalg.lstsq(basis, offsets, rcond=None)
+        return coefficients, offsets - basis @ coefficients
+
+    bounds = np.log(THERMAL_TAU_BOUNDS)
+    result = optimize.minimize_scalar(lambda log_tau: float(np.sum(solve(log_tau)[1] ** 2)), bounds=bounds,
+                                      method="bounded", options={"xatol": 1e-4})
+    if not result.success or not np.isfinite(result.x):
+        raise BlocksError(f"the thermal fit did not converge: {result.message}")
+    if min(result.x - bounds[0], bounds[1] - result.x) < 0.01:
+        raise BlocksError(f"the thermal time constant runs to the fit's bound of {math.exp(result.x) * 1e9:.3g} ns")
+    tau = math.exp(result.x)
+    (static, amplitude), residual = solve(result.x)
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if not (math.isfinite(amplitude) and math.isfinite(rms)):
+        raise BlocksError("the thermal fit gives a value that is not finite")
+    if rms > THERMAL_FIT_LIMIT * abs(amplitude):
+        raise BlocksError(f"the thermal fit leaves {rms * 1e6:.3g} uV rms against an amplitude of "
+                          f"{amplitude * 1e3:.3g} mV")
+    if after[-1][1] - t_hold[1] < THERMAL_READ_TAUS * tau:
+        raise BlocksError(f"the offset is read for {(after[-1][1] - t_hold[1]) * 1e9:.3g} ns after the hold, "
+                          f"short of {THERMAL_READ_TAUS:g} time constants of {tau * 1e9:.3g} ns")
+    return float(amplitude), tau, float(static), rms
+
+
+def thermal_offset(vectors):
+    _, _, t_hold, before, after, _ = thermal_stimulus()
+    return fit_thermal(vector(vectors, "time"), differential(vectors, ("inp", "inn")),
+                       differential(vectors, ("xla.o1p", "xla.o1n")), t_hold, before, after)
+
+
 # whole measurement
 
 def run_steps(folder, header, netlist, ports, vdd, max_step):
@@ -523,6 +680,10 @@ def run_steps(folder, header, netlist, ports, vdd, max_step):
 def run_small_signal(folder, header, netlist, ports, vdd, vcc):
     spice.simulate(folder, "small", small_signal_deck(header, netlist, ports, vdd, vcc), read=False)
     return {**small_signal(folder), **front_termination(folder)}
+
+
+def run_thermal(folder, header, netlist, ports):
+    return thermal_offset(spice.simulate(folder, "thermal", thermal_deck(header, netlist, ports)))
 
 
 def run_flag(folder, header, netlist, vdd, vcc):
@@ -544,8 +705,10 @@ def measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step=spic
         small = pool.submit(run_small_signal, folder, header, netlist, ports, vdd, vcc)
         blind = pool.submit(run_flag, folder / "flag", header, netlist, vdd, vcc)
         swings = pool.submit(run_swing, folder / "swing", header, netlist, vdd, vcc) if swing else None
+        heat = pool.submit(run_thermal, folder, header, netlist, ports)
         fits, instants = steps.result()
         front = small.result()
+        thermal_amplitude, thermal_tau, thermal_static, thermal_rms = heat.result()
         t_blind = float(blind.result())
         swing_figures = swings.result() if swing else {}
 
@@ -562,13 +725,16 @@ def measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step=spic
         **front["table"],
         t_blind=t_blind,
         t_flag_clr=FLAG_CLR_DELAY_UI * UI,
+        thermal_offset=thermal_amplitude,
+        thermal_tau=thermal_tau,
     )
     figures = {}
     for k, (_, rms, offset) in enumerate(fits, start=1):
         figures[f"stage{k}_fit_rms_pct"] = rms * 100
         figures[f"stage{k}_offset_mv"] = offset * 1e3
     figures.update(dc_gain=front["dc_gain"], noise_gain=front["noise_gain"],
-                   noise_out_rms_mv=front["v_noise_out_rms"] * 1e3, front_error_pct=front["front_error"] * 100)
+                   noise_out_rms_mv=front["v_noise_out_rms"] * 1e3, front_error_pct=front["front_error"] * 100,
+                   thermal_static_mv=thermal_static * 1e3, thermal_fit_rms_uv=thermal_rms * 1e6)
     return params, figures, swing_figures
 
 
@@ -601,12 +767,16 @@ def print_params(params, figures, swing_figures):
     print(f"noise_out_rms_mv = {figures['noise_out_rms_mv']:.3f}")
     print(f"offset_nominal_mv = {params.v_os * 1e3:.4f}")
     print(f"dac_lsb_mv = {params.dac_lsb * 1e3:.4f}")
+    print(f"thermal_offset_mv = {params.thermal_offset * 1e3:.4f}")
+    print(f"thermal_tau_ns = {params.thermal_tau * 1e9:.4f}")
 
 
 def bench(folder, header, netlist, vdd, vcc, corner_name, max_step=spice.MAX_STEP):
     params, figures, swing_figures = measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step)
     print_params(params, figures, swing_figures)
     print(f"front_fit_error_pct = {figures['front_error_pct']:.3f}")
+    print(f"thermal_static_mv = {figures['thermal_static_mv']:.4f}")
+    print(f"thermal_fit_rms_uv = {figures['thermal_fit_rms_uv']:.2f}")
     sys.stdout.flush()
 
     # the acquisition runs hold the specification's bound on the trimmed offset

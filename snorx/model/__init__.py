@@ -12,10 +12,11 @@ NAMES = {
               "front_end_gain", "polyphase_table", "pulse_response", "pulse_table", "symbol", "termination"),
     "link": ("DATA_PHASE", "POINTS_PER_UI", "Burst", "WordLink", "add_bits", "blind_window", "burst_at", "data_phase",
              "decide_word", "limit", "normal", "run_la", "sequence", "tanh", "uniform"),
-    "params": ("DAC_CODES", "DAC_ZERO_CODE", "PHASES", "STEP", "UI", "WORD_BITS", "CornerParams", "ParamsError",
-               "StageFit", "check"),
-    "stages": ("expm", "la_delay", "la_response", "lane_eye", "lane_waveform", "latency", "referred_pulse",
-               "sampler_waveform", "sampling_phases", "small_signal_gain", "stage_coefficients", "stage_response"),
+    "params": ("DAC_CODES", "DAC_ZERO_CODE", "PHASES", "STEP", "THERMAL_LOOP_LIMIT", "UI", "WORD_BITS",
+               "CornerParams", "ParamsError", "StageFit", "check", "thermal_loop_gain"),
+    "stages": ("THERMAL_PASSES", "THERMAL_TOLERANCE", "expm", "heated_stage", "la_delay", "la_response", "lane_eye",
+               "lane_waveform", "latency", "referred_pulse", "sampler_waveform", "sampling_phases", "small_signal_gain",
+               "stage_coefficients", "stage_response", "thermal_lag", "thermal_response"),
 }
 SUBMODULE = {name: submodule for submodule, names in NAMES.items() for name in names}
 

@@ -101,7 +101,10 @@ def statistical_eye(h, main, v_noise_rms, phase_step, t_rj_rms=0.0, t_dj_pp=0.0,
 
 
 def input_eye(params, vppd, ber=1e-12, n_phases=64, jitter=True):
-    """Statistical eye at the sampler input referred to the LA input, for a bit stream of vppd across the matched load."""
+    """Statistical eye at the sampler input referred to the LA input, for a bit stream of vppd across the matched load.
+
+    It holds no thermal offset of the first stage, for the reason given at referred_pulse.
+    """
     t, p = referred_pulse(params)
     phase_step = UI / n_phases
     phases = (np.arange(n_phases) - n_phases // 2) * phase_step

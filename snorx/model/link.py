@@ -8,7 +8,7 @@ from numba import njit
 from snorx.measure import prbs
 from snorx.model.front import PULSE_SPAN_UI, polyphase_table
 from snorx.model.params import DAC_CODES, DAC_ZERO_CODE, PHASES, UI, WORD_BITS, check
-from snorx.model.stages import la_delay, sampling_phases, small_signal_gain, stage_coefficients
+from snorx.model.stages import la_delay, sampling_phases, small_signal_gain, stage_coefficients, thermal_lag
 
 # simulation grid
 POINTS_PER_UI = 16
@@ -140,17 +140,48 @@ def tanh(u):
 
 
 @njit(cache=True, fastmath=True, error_model="numpy")
-def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state):
+def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, heat):
     """Each stage over the whole span: y = b0 x + z1 with z1 and z2 carried, then v_sat * tanh(y / v_sat).
 
     Stage by stage, and the limiter in its own loop over a slice, so that it vectorises and stays
-    off the recursion's critical path.
+    off the recursion's critical path. With a thermal term (thermal holds its amplitude, decay and
+    the first stage's gain; heat holds the offset, then the pair's last shares, oldest first) the
+    first stage runs point by point, as snorx.model.stages.heated_stage has it.
     """
     x_in = v_in[i_first:i_stop]
     x = v_out[i_first:i_stop]
-    for i in range(x.shape[0]):
-        x[i] = x_in[i] + v_offset
-    for s in range(b.shape[0]):
+    n = x.shape[0]
+    amplitude, decay = thermal[0], thermal[1]
+    first = 0
+    if amplitude != 0.0:
+        b0 = b[0, 0]
+        c1 = b[0, 1] - a[0, 1] * b0
+        c2 = b[0, 2] - a[0, 2] * b0
+        a1, a2 = a[0, 1], a[0, 2]
+        z1, z2 = state[0, 0], state[0, 1]
+        level = v_sat[0]
+        scale = 1.0 / level
+        # the share for the signal alone, tanh(a - b), from tanh a and tanh b by the subtraction rule
+        rest = tanh(thermal[2] * v_offset * scale)
+        offset = heat[0]
+        lag = heat.shape[0] - 1
+        shares = np.empty(n + lag)
+        shares[:lag] = heat[1:]
+        for i in range(n):
+            u = x_in[i] + v_offset + offset
+            limited = tanh((b0 * u + z1) * scale)
+            x[i] = level * limited
+            shares[i + lag] = (limited - rest) / (1.0 - limited * rest)
+            z1, z2 = c1 * u - a1 * z1 + z2, c2 * u - a2 * z1
+            offset += decay * (amplitude * shares[i] - offset)
+        state[0, 0], state[0, 1] = z1, z2
+        heat[0] = offset
+        heat[1:] = shares[n:]
+        first = 1
+    else:
+        for i in range(n):
+            x[i] = x_in[i] + v_offset
+    for s in range(first, b.shape[0]):
         b0 = b[s, 0]
         c1 = b[s, 1] - a[s, 1] * b0
         c2 = b[s, 2] - a[s, 2] * b0
@@ -248,6 +279,7 @@ class WordLink:
     BLOCK_WORDS = 16
     HISTORY_UI = 8
     JITTER_LIMIT_UI = 2.0
+    THERMAL_SETTLED = 1e-7
 
     def __init__(self, params, bursts=(), seed=0, v_os=None, dac_live=True):
         check(params)
@@ -263,6 +295,11 @@ class WordLink:
         self.a = np.array([a for _, a in coefficients])
         self.v_sat = np.array([stage.v_sat for stage in params.la_stages])
         self.state = np.zeros((len(params.la_stages), 2))
+        self.thermal = np.zeros(3)
+        self.heat = np.zeros(1 + thermal_lag(self.dt))
+        if params.thermal_offset:
+            self.thermal[:] = (params.thermal_offset, -math.expm1(-self.dt / params.thermal_tau),
+                               params.la_stages[0].gain)
         self.t_la = la_delay(params)
         self.v_noise_out = params.v_noise_rms * small_signal_gain(params)
         self.t_phase = sampling_phases(params)
@@ -376,11 +413,13 @@ class WordLink:
         self.quiet_words = self.quiet_words + 1 if quiet else 0
         self.last_offset = offset
 
-        # the LA has long settled two quiet words after the last pulse, so its output is held
-        if self.quiet_words > 2:
+        # the LA has long settled two quiet words after the last pulse, so its output is held once its
+        # thermal offset has also relaxed, to a level that moves the output by microvolts
+        if self.quiet_words > 2 and abs(self.heat[0]) < self.THERMAL_SETTLED:
             self.v_out[i_first:i_stop] = self.v_out[i_first - 1]
         else:
-            run_la(self.v_in, self.v_out, i_first, i_stop, offset, self.b, self.a, self.v_sat, self.state)
+            run_la(self.v_in, self.v_out, i_first, i_stop, offset, self.b, self.a, self.v_sat, self.state,
+                   self.thermal, self.heat)
         self.k_done = k_need
 
         flags, low, high, self.last_sample = decide_word(

@@ -10,6 +10,8 @@ PHASES = 8
 WORD_BITS = 128
 DAC_ZERO_CODE = 32
 DAC_CODES = 64
+# a thermal loop any stronger would slow the settling that the link and the fixed-point solution allow for
+THERMAL_LOOP_LIMIT = 0.5
 
 
 class ParamsError(ValueError):
@@ -65,6 +67,11 @@ class CornerParams:
     t_rj_rms: float = 1e-12
     t_dj_pp: float = 18e-12
 
+    # first-stage thermal offset, input-referred: it relaxes with thermal_tau toward thermal_offset times the
+    # pair's share of the tail (snorx.model.stages.heated_stage); zero leaves it out
+    thermal_offset: float = 0.0
+    thermal_tau: float = 0.0
+
     def __post_init__(self):
         object.__setattr__(self, "la_stages", tuple(self.la_stages))
         object.__setattr__(self, "t_sample", tuple(float(t) for t in self.t_sample))
@@ -91,6 +98,12 @@ class CornerParams:
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
+
+
+def thermal_loop_gain(params):
+    """Gain around the first stage's thermal loop at balance: offset, small-signal gain, power imbalance."""
+    first = params.la_stages[0]
+    return abs(params.thermal_offset) * first.gain / first.v_sat
 
 
 def check(params):
@@ -122,6 +135,13 @@ def check(params):
             problems.append(f"{name} = {value} must not be negative")
     if not math.isfinite(params.v_os):
         problems.append("v_os is not finite")
+    if not (math.isfinite(params.thermal_offset) and math.isfinite(params.thermal_tau)) or params.thermal_tau < 0:
+        problems.append("the thermal offset needs a finite amplitude and a finite time constant not below zero")
+    elif params.thermal_offset and not params.thermal_tau > 0:
+        problems.append("a thermal offset needs a time constant above zero")
+    elif params.thermal_offset and not problems and thermal_loop_gain(params) >= THERMAL_LOOP_LIMIT:
+        problems.append(f"the first stage's thermal loop gain of {thermal_loop_gain(params):.3g} must stay under "
+                        f"{THERMAL_LOOP_LIMIT:g}")
     if params.t_flag_clr + params.t_blind >= WORD_BITS * UI:
         problems.append("the flags are blind for the whole word")
     if bool(params.front_pulse) != (params.front_pulse_dt > 0):

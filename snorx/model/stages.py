@@ -6,7 +6,10 @@ from scipy import signal
 from snorx import measure
 from snorx.model import channel, stimulus
 from snorx.model.front import front_end, pulse_response
-from snorx.model.params import UI
+from snorx.model.params import STEP, UI, ParamsError
+
+THERMAL_PASSES = 60
+THERMAL_TOLERANCE = 1e-12
 
 
 def expm(m, terms=20):
@@ -59,8 +62,56 @@ def stage_response(stage, x, dt):
     return stage.v_sat * np.tanh(y / stage.v_sat)
 
 
-def la_response(params, x, dt):
-    for stage in params.la_stages:
+def thermal_lag(dt):
+    """Points by which the thermal state's drive lags, one step (UI/8) whatever the grid."""
+    return max(1, round(STEP / dt))
+
+
+def thermal_response(share, dt, tau):
+    """Thermal offset per volt of amplitude for the pair's share of the tail sampled every dt, from rest:
+    one pole of time constant tau.
+
+    The drive reaches the state one step late, which lets the link keep its limiter off the recursion's
+    critical path, and a step is a fraction of a percent of any thermal time constant.
+    """
+    decay = -math.expm1(-dt / tau)
+    return signal.lfilter(np.append(np.zeros(thermal_lag(dt) + 1), decay), [1.0, decay - 1.0], share)
+
+
+def heated_stage(params, x, dt, v_os=0.0):
+    """The first stage's output for the signal x and the static offset v_os at its input, with its thermal
+    offset added there, and that offset.
+
+    The offset relaxes toward thermal_offset times the pair's share of the tail, the first stage's limited
+    output over v_sat for the signal alone, in which the pair's power imbalance is exactly linear. v_os is
+    left out of the share because the offset that the model holds is the trimmed residual, and the DAC's
+    current flows in the first stage's loads without changing which side of the pair conducts. The drive's
+    lag makes each pass of the fixed point exact some samples further, and the loop's gain, held under one
+    half, makes the rest converge within a few passes.
+    """
+    stage = params.la_stages[0]
+    b, a = stage_coefficients(stage, dt)
+    linear = signal.lfilter(b, a, x + v_os)
+    alone = linear - stage.gain * v_os
+    heat = np.zeros(len(x))
+    for _ in range(THERMAL_PASSES):
+        share = np.tanh((alone + signal.lfilter(b, a, heat)) / stage.v_sat)
+        heated = params.thermal_offset * thermal_response(share, dt, params.thermal_tau)
+        change = np.max(np.abs(heated - heat), initial=0.0)
+        heat = heated
+        if change < THERMAL_TOLERANCE:
+            return stage.v_sat * np.tanh((linear + signal.lfilter(b, a, heat)) / stage.v_sat), heat
+    raise ParamsError(f"the first stage's thermal offset did not settle in {THERMAL_PASSES} passes")
+
+
+def la_response(params, x, dt, v_os=0.0):
+    stages = params.la_stages
+    if params.thermal_offset:
+        x, _ = heated_stage(params, x, dt, v_os)
+        stages = stages[1:]
+    else:
+        x = x + v_os
+    for stage in stages:
         x = stage_response(stage, x, dt)
     return x
 
@@ -84,7 +135,7 @@ def sampler_waveform(params, starts, levels, t_stop, dt=UI / 64, v_os=0.0, line=
     points = stimulus.pwl_points(starts, levels, params.t_edge_2080 / 0.6)
     t = np.arange(int(math.ceil(t_stop / dt))) * dt
     v_source = np.interp(t, [p[0] for p in points], [p[1] for p in points])
-    v_out = la_response(params, front_end(params, v_source, dt, line) + v_os, dt)
+    v_out = la_response(params, front_end(params, v_source, dt, line), dt, v_os)
     return t + la_delay(params), v_out
 
 
@@ -115,7 +166,11 @@ def latency(params, vppd, ui=UI):
 
 
 def referred_pulse(params, ui=UI, dt=UI / 64, line=channel.DEFAULT):
-    """Small-signal pulse at the sampler input divided by the LA gain, so it compares with the input noise."""
+    """Small-signal pulse at the sampler input divided by the LA gain, so it compares with the input noise.
+
+    The first stage's thermal offset is left out: it follows the balance of the last few nanoseconds of data,
+    which no pulse response carries, and over the balanced patterns of a statistical eye its mean is zero.
+    """
     t, p = pulse_response(params, ui, dt, line)
     for stage in params.la_stages:
         b, a = stage_coefficients(stage, dt)

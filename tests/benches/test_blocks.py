@@ -249,3 +249,90 @@ def test_small_signal_deck_writes_the_ac_run_as_a_real_plot():
     written = control[-1].split()
     assert written[:3] == ["write", "ac.raw", "frequency"]
     assert sorted(written[3:]) == sorted(f"{node}_{part}" for node in blocks.AC_NODES for part in ("re", "im"))
+
+
+def heated_stage_run(amplitude, tau, static=-0.15e-3, gain=2.6, v_sat=0.24, t_stop=None, dt=UI / 16):
+    """The thermal run's stimulus through a limiting stage whose input offset relaxes with tau toward
+    amplitude * y / v_sat, stepped point by point apart from the model's filter."""
+    starts, levels, t_hold, before, after, t_end = blocks.thermal_stimulus()
+    t = np.arange(0.0, t_end if t_stop is None else t_stop, dt)
+    x = 0.48 * levels[np.searchsorted(starts, t, side="right") - 1]
+    y = np.empty_like(t)
+    decay = -math.expm1(-dt / tau)
+    state = 0.0
+    for i, level in enumerate(x):
+        y[i] = v_sat * math.tanh(gain * (level + static + state) / v_sat)
+        state += decay * (amplitude * y[i] / v_sat - state)
+    return t, x, y, t_hold, before, after
+
+
+def test_thermal_stimulus_reads_plateaus_before_and_after_the_hold():
+    starts, levels, t_hold, before, after, t_stop = blocks.thermal_stimulus()
+    assert t_hold[1] - t_hold[0] == pytest.approx(blocks.THERMAL_HOLD)
+    assert levels[starts == t_hold[0]] == pytest.approx([blocks.THERMAL_STRONG_VPPD])
+    assert set(np.abs(levels[starts != t_hold[0]]).round(6)) == {blocks.THERMAL_PROBE_VPPD}
+    assert blocks.THERMAL_SETTLED <= before[0][0] and before[-1][1] < t_hold[0]
+    assert t_hold[1] < after[0][0] and after[-1][1] <= t_stop
+    assert t_stop - t_hold[1] == pytest.approx(blocks.THERMAL_READ, abs=blocks.THERMAL_PROBE_HALF / 2)
+
+
+def test_thermal_fit_recovers_a_known_offset_and_time_constant():
+    amplitude, tau, static, rms = blocks.fit_thermal(*heated_stage_run(4.7e-3, 5.5e-9))
+    assert amplitude == pytest.approx(4.7e-3, rel=0.02)
+    assert tau == pytest.approx(5.5e-9, rel=0.02)
+    assert static == pytest.approx(-0.15e-3, abs=0.02e-3)
+    assert rms < 0.02 * amplitude
+
+
+def test_thermal_fit_reads_an_offset_of_either_sign():
+    amplitude, tau, _, _ = blocks.fit_thermal(*heated_stage_run(-2e-3, 3e-9))
+    assert amplitude == pytest.approx(-2e-3, rel=0.02)
+    assert tau == pytest.approx(3e-9, rel=0.02)
+
+
+def test_thermal_fit_fails_on_a_short_or_broken_run():
+    t, x, y, t_hold, before, after = heated_stage_run(4.7e-3, 5.5e-9)
+    with pytest.raises(blocks.BlocksError, match="short of its plateaus"):
+        blocks.fit_thermal(t[t < 40e-9], x[t < 40e-9], y[t < 40e-9], t_hold, before, after)
+    broken = y.copy()
+    broken[len(y) // 2] = math.nan
+    with pytest.raises(blocks.BlocksError, match="not finite"):
+        blocks.fit_thermal(t, x, broken, t_hold, before, after)
+    with pytest.raises(blocks.BlocksError, match="not high"):
+        blocks.fit_thermal(t, x, -y, t_hold, before, after)
+    with pytest.raises(blocks.BlocksError, match="gain"):
+        blocks.fit_thermal(t, x, np.full_like(y, 0.1), t_hold, before, after)
+    with pytest.raises(blocks.BlocksError, match="few plateaus"):
+        blocks.fit_thermal(t, x, y, t_hold, before[:3], after)
+    with pytest.raises(blocks.BlocksError):
+        blocks.thermal_offset({"time": t})
+
+
+def test_thermal_fit_fails_where_the_run_cannot_hold_the_time_constant():
+    # 12 ns needs 36 ns of reading, and 200 ns lies past the fit's bound
+    with pytest.raises(blocks.BlocksError, match="time constants"):
+        blocks.fit_thermal(*heated_stage_run(4.7e-3, 12e-9))
+    with pytest.raises(blocks.BlocksError, match="bound"):
+        blocks.fit_thermal(*heated_stage_run(4.7e-3, 200e-9))
+
+
+def test_thermal_fit_fails_on_a_large_residual():
+    t, x, y, t_hold, before, after = heated_stage_run(4.7e-3, 5.5e-9)
+    # a 1 mV offset that jumps at random every 0.8 ns, beside a 4.7 mV thermal term
+    jumps = np.random.default_rng(3).normal(0.0, 1e-3, int(t[-1] / 0.8e-9) + 1)[(t / 0.8e-9).astype(int)]
+    noisy = 0.24 * np.tanh(np.arctanh(y / 0.24) + 2.6 * jumps / 0.24)
+    with pytest.raises(blocks.BlocksError, match="uV rms"):
+        blocks.fit_thermal(t, x, noisy, t_hold, before, after)
+
+
+def test_thermal_deck_runs_past_its_last_plateau_on_one_thread():
+    ports = blocks.cell_ports(blocks.ROOT / "spice" / "rx_term.sp")
+    ports.update(blocks.cell_ports(blocks.ROOT / "spice" / "cml_bias.sp"))
+    deck = blocks.thermal_deck("header.spice", "cells.spice", ports)
+    lines = deck.split("\n")
+    assert lines[0].startswith("snorx blocks") and "set num_threads=1" in lines
+    assert "{vdd}" in deck and "xbias nbias" in deck
+    tran = next(line.split() for line in lines if line.startswith("tran "))
+    assert float(tran[2].rstrip("p")) * 1e-12 >= blocks.thermal_stimulus()[4][-1][1]
+    assert next(line for line in lines if line.startswith("write ")).split()[2:] == [
+        "v(inp)", "v(inn)", "v(xla.o1p)", "v(xla.o1n)"]
