@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The kit's npn13G2 area mismatch gives a raw offset two to three times the plan's first estimate, which a 25 mV DAC cannot cover.
      - high
      - The first stage's pair and followers are large devices, and the DAC spans 40 mV or more with an LSB near 1.3 mV, its unit current mirrored from the first stage's tail.
-     - The offset bench runs 20 fixed-seed mismatch samples at slow and slow_cold. The worst trimmed offset is 2.26 mV at slow and 1.60 mV at slow_cold (row offset_trimmed, met), the raw sigma 7.32 and 5.52 mV (row offset_raw_sigma), and the DAC range about ±65 mV at slow and ±48 mV at slow_cold. The LSB is 2.76 to 3.14 mV at slow, larger than the fix intended, which the design notes record as open. The cocotb cases calibration_fails_high_offset and calibration_fails_low_offset cover cal_fail.
+     - The offset bench runs 20 fixed-seed mismatch samples at slow and slow_cold. With the DAC's full scale at half the first stage's tail (V11) the worst trimmed offset is 1.34 mV at slow and 1.07 mV at slow_cold (row offset_trimmed, met), the raw sigma 6.64 and 4.86 mV (row offset_raw_sigma), the DAC range ±44.6 to ±46.6 mV at slow and ±36.4 to ±38.2 mV at slow_cold, and its largest step 1.87 and 1.57 mV (rows dac_range, dac_range_cold and dac_step; offset bench runs of this design, before the clean-clone run). The cocotb cases calibration_fails_high_offset and calibration_fails_low_offset cover cal_fail.
    * - R6
      - A flag clear that lasts a whole word every word leaves the flags cleared all the time.
      - medium
@@ -191,27 +191,27 @@ The receiver as built was reviewed with every block on transistors, the bank dra
      - At DAC code 0 the steering switches of the offset DAC stand over 1.32 V.
      - medium
      - A standing bleed on sn balanced on sp, or a floor in the logic.
-     - Open.
+     - One unit from NBIAS bleeds sn and another sp, so code 32 stays zero and sn sits a Vbe under the cascode base at code 0 (1.21 V at fast, was 1.48 V). Two 50 kohm rhigh bleeds hold sn and sp the same way while NBIAS is low. The offset bench checks every sg13_lv device of the LA, the DAC and the bias for its largest terminal pair, and every npn13G2 for its Vce, at every code at zero input and at the code's null: rows offset_terminal and offset_vce at the slow corners with 20 mismatch samples, offset_terminal_nominal and offset_vce_nominal at typ and fast.
    * - V9
      - The LA tails' NMOS drains stand over 1.32 V during power-up, until NBIAS rises.
      - medium
      - Hold the emitter nodes down until NBIAS is up, or cascode the tail, and state the supply order.
-     - Open. A power-up bench of the lane's supplies is not built.
+     - Each LA tail has an npn13G2 cascode from one 0.54 VCC divider whose caps split the supply ramp. The power-up bench (``snorx/benches/power_up.py``) starts the whole lane from zero with VCC first, VDD first, both in 200 ps and both over 6 ns, and prints the largest terminal pair of every sg13_lv device and the largest Vce and reverse Veb of every npn13G2 (rows power_up_mos_terminal, power_up_npn_vce and power_up_npn_veb at every corner). It found the same fault in the demultiplexer's and dividers' follower sinks, now rppd loads, and lagging cascode bases in the dividers, the clock buffers, the phase mux and the DAC, now with split caps. The datasheet states the supply order. Rows power_up_mos_terminal and power_up_npn_vce stay in ``signoff/pending``: the bias block's mirror and replica, the DAC's switches and code inverters, the level shifters and the dividers' reset cascode still pass their ratings for tens to a few hundred picoseconds at the supply edges, and with VCC up alone the bias mirror stands at 1.38 V at fast, so VDD must come up no later than VCC.
    * - V10
      - The LA gain falls as 1/T because the bias holds I times R flat.
      - medium
      - A PTAT share in the LA tails, or more gain at typ.
-     - Open. The pending row la_gain names the cause.
+     - Open after three recorded attempts (higher loads, more tail current with the level plan rebalanced, larger pairs), which reach 28 to 32 at slow only with the second pair over 0.3 V of forward bias or the bandwidth under 8 GHz; a PTAT share was analysed and not built (design notes, "LA gain under the plan at slow"). Pending row la_gain gives the cause and the figures.
    * - V11
      - The offset DAC's step cannot reach 2 mV over its range, and its monotonicity check took the absolute difference.
      - medium
      - A PTAT unit with about ±45 mV of range, or 7 bits, and signed steps.
-     - Open. The pending row dac_step names the cause.
+     - Full scale is half the first stage's tail (was 0.8), which holds the end steps to 1.3 times the middle ones, and the units are 1 um long for matching. Range and step scale with absolute temperature like the offsets that the DAC cancels. The offset bench prints signed steps and counts codes whose step is not positive. Rows dac_step (at most 2 mV, 20 samples at slow and slow_cold), dac_step_nominal (typ and fast), dac_range (at least ±40 mV at slow), dac_range_cold and dac_range_fast (±29 mV, ±40 mV scaled to 0 °C) and dac_monotonic.
    * - V12
      - A strong packet that ends in a long run leaves a thermal offset in the first LA stage, which narrows the eye after it.
      - medium
      - Lower the first stage's self-heating imbalance, a thermal term in the model, and a strong packet ending in a run in la_eye.
-     - Open.
+     - The first pair is Nx = 12 (thermal resistance 0.7 of Nx = 8). The la_eye bench sends a 600 mVppd packet ending in 32 zeros before the 40 mVppd preamble and PRBS7 with no guard time, and the eye_width row is judged from the first PRBS7 bit. The model's first stage carries a first-order thermal offset whose amplitude and time constant the blocks bench fits on transistors at each corner (rows thermal_offset and thermal_tau, printed); after 48 ones at slow it halves the model's eye-width error against the transistor lane, from 19.6 to 9.8 % (design notes, "Model against the lane after a long run"). Most of the closure after longer runs comes from the channel's tail, and runs of 48 zeros or more close the eye under 0.6 UI at slow (pending row eye_after_long_run).
    * - V13
      - The flag clear is shown only at an ideal 50 ps edge with a third of its load.
      - low

@@ -10,7 +10,7 @@ Every block of the data path is one subcircuit in `spice/`, named as its file. P
 | VDD | 1.2 V | 1.14 to 1.26 V | bias, offset DAC, level shifters, CMOS logic |
 | VSS | 0 V | | common ground and substrate |
 
-Every npn13G2 keeps Vce at or below 1.6 V at every corner. Every sg13_lv device keeps each terminal pair within 1.32 V, so an NMOS tail never sits directly under a node that can rise above 1.3 V. An npn13G2 never saturates in normal operation (base-collector forward bias at most 0.3 V), because the kit's VBIC model gives a transient result that depends on the time step once the collector charge of saturation is involved.
+Every npn13G2 keeps Vce at or below 1.6 V at every corner. Every sg13_lv device keeps each terminal pair within 1.32 V, so an NMOS tail never sits directly under a node that can rise above 1.3 V, also while NBIAS is still low after power-up: the LA's and the clock buffers' tails sit under an npn13G2 cascode, and the followers of the dividers and demultiplexer have rppd loads. An npn13G2 never saturates in normal operation (base-collector forward bias at most 0.3 V), because the kit's VBIC model gives a transient result that depends on the time step once the collector charge of saturation is involved.
 
 One bias block, `cml_bias`, sets the unit current for the whole lane. It puts VCC/3 across an rppd through an npn13G2 follower whose Vbe a 1.5 Vbe multiplier in the reference divider cancels, and mirrors the follower's current into a replica and an NMOS source follower that drives NBIAS. NBIAS is the gate of a diode-connected sg13_lv_nmos of 2 um by 0.5 um carrying the unit current, 100 uA at typ, and every CML tail in the lane is an sg13_lv_nmos of length 0.5 um on NBIAS, 2 um wide per 100 uA. The product of the unit current and any rppd load then holds its value over process and temperature to within the spread given in the design notes. NBIAS settles within 5 % of its final value by 1 ns after the supplies ramp from zero. Where a tail sits under an emitter node that can rise above 1.3 V, an rppd drop or an npn13G2 cascode keeps the NMOS drain low.
 

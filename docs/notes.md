@@ -58,11 +58,39 @@ At Nx = 2 a stage gave 4.6 dB, because the kit's emitter resistance (28.5/Nx ohm
 
 ### NMOS tails under high emitter nodes
 
-The LA's emitter nodes reach 1.7 V at the fast corner with overdrive. An rppd of 93 to 140 ohm sits between each pair and its NMOS tail, and with each stage's own mirror no drain exceeded 0.88 V. The tails now hang on the shared NBIAS at 2 um by 0.5 um per 100 uA and keep the same resistors. The drain voltage has not been measured again on the shared bias.
+The LA's emitter nodes sit at 1.1 to 1.6 V in operation. An rppd of 93 to 140 ohm between each pair and its NMOS tail kept the drains under 0.88 V, but only while the tail carried current. Until NBIAS rises no current flows, and each emitter node follows its bases up to about a leakage Vbe under them, so the tails of the second and third stages stood at 1.77 V at fast during a 200 ps ramp of both supplies and at 2.15 V with VCC up alone (hand transient of the LA, bias and termination). Each tail now has an npn13G2 cascode between its rppd and its NMOS, with its base at 0.54 VCC from one divider in the LA. The divider's caps split the supply ramp at about its ratio, so the base needs no settling after power-up. With NBIAS low the NMOS drain rises only to a leakage Vbe under the cascode base (0.99 V at fast with VCC first), and the cascode takes the rest (Vce 1.42 V at most). In operation the drains sit at 0.37 to 0.50 V, against the bias replica's 0.68 V, and lost about 7 % of their current, so the tails now take 26, 26 and 39 units where 24, 24 and 36 did before. The rppd in each tail is 25 to 40 ohm and brings the emitter node down to about the cascode base (forward bias 0.24 V at most, stage 1 at slow_cold).
 
 ### LA gain under the plan at slow (open)
 
-On the loop-free bias the LA's mid-band gain, as the blocks bench's `.noise` run refers it, is 36.2 at typ, 31.6 at slow_cold and 60.4 at fast, but 16.4 (24.3 dB) at slow, against the plan's 30 dB (blocks bench at all four corners). The stage fits give 2.58, 2.40 and 2.77 a stage at slow. The unit current is 88 uA at slow against 101 uA at typ, and at 100 °C the pairs' transconductance falls further. The eye width at the LA output still meets its row at slow (0.896 UI, la_eye bench), because 40 mVppd reaches the samplers limited, but the gain margin for the offset and noise budget is thinner than planned.
+The bias holds each stage's I·R flat over temperature, so each stage's small-signal gain, I·R/2VT less its degeneration, falls as 1/T. Slow and slow_cold differ only in temperature (100 and 0 °C) and gave 16.4 and 31.6 with the same tail current (blocks bench, c05975d). The earlier reading of this note, that the slow corner's lower unit current was the cause, was wrong: the unit current is lower at slow_cold too.
+
+Three designs were tried by hand, each at the four corners, on the LA alone (termination, LA, DAC at code 32 and bias, 80 fF on each output, supplies DC). The figures are the mid-band gain at 1 GHz, the −3 dB bandwidth and the largest base-collector forward bias of the first, second and third pairs with 600 mVppd at the pads at fast, where it is largest (schematic):
+
+| design | gain typ / slow / slow_cold / fast | bandwidth at slow, slow_cold (GHz) | largest forward bias (V), pairs 1, 2, 3 |
+|---|---|---|---|
+| as built (c05975d) | 36.8 / 16.6 / 32.2 / 62.7 | 10.2, 9.6 | 0.16, 0.22, 0.25 |
+| stages 1 and 2 at Nx = 16 | 51.8 / 22.3 / – / – | 7.3, – | – |
+| stages 1 and 2 loads 1.3 times higher | 61.1 / 28.3 / – / – | 8.0, – | – |
+| stages 1 and 2 at 1.375 times the tail current, tops rebalanced | 54.4 / 25.0 / 46.6 / 92.8 | 9.9, 9.3 | 0.37, 0.24, 0.22 |
+| stage 2 at 7.2 mA, stage 1 load 60 ohm | 68.8 / 32.0 / 59.5 / 116.1 | 8.4, 7.9 | 0.31, 0.45, 0.16 |
+| stage 2 at 6 mA and 62 ohm, tops rebalanced | 60.3 / 27.9 / 52.7 / 101.3 | 8.2, 7.7 | 0.24, 0.32, 0.26 |
+| cascoded tails, stage 1 at Nx = 12 (built) | 43.3 / 18.8 / 37.1 / 74.6 | 9.95, 9.4 | 0.14, 0.26, 0.25 |
+
+A stage's gain is its swing over 2VT less its degeneration, so 30 dB from three stages at 100 °C needs swings of about 300 mV in every stage, or more in the first two while the data line keeps its swing. The level plan cannot hold them: from the TIA's common mode down to the data line each pair's base-collector forward bias must stay under 0.3 V, and the designs that reach 28 to 32 at slow put the second pair at 0.30 to 0.46 V at fast. Higher loads reach the gain only below the 8 GHz bandwidth of the plan. A PTAT share of the tails would add swing at 100 °C only. With the data line's swing held, it would have to raise stages 1 and 2 by 1.33 times each between 27 and 100 °C, where a PTAT current rises 1.24 times, and the second pair would still pass 0.3 V. It was not built. The LA gain stays under the plan at slow (la_gain in `signoff/pending`). 40 mVppd still reaches the samplers limited at slow (40 mVppd times 18.8 is 750 mVppd against the data line's 540 mVppd), and the eye-width row is met there.
+
+### Eye after a strong packet's long run
+
+The la_eye bench judges the eye-width row after a 600 mVppd packet of 16 PRBS7 bits and a run of 32 zeros, followed with no guard time by the 40 mVppd packet, 16 bits of 1010 and then PRBS7. The window opens at the first PRBS7 bit. A run of zeros closes the eye more than a run of ones of the same length (0.530 against 0.735 UI at slow after 48 bits, hand runs), because the weak PRBS7 opens with lone ones among zeros. Longer runs close it further. Eye width at slow over 20-bit windows of the weak packet, counted from its first bit, after runs of zeros (hand transients at a 2 ps maximum step, schematic, the LA as built at cb3194d, code 32):
+
+| weak bits | no strong packet | 32 | 48 | 64 | 48, channel shorted |
+|---|---|---|---|---|---|
+| 16 to 35 | 0.897 | 0.641 | 0.530 | 0.426 | 0.895 |
+| 36 to 55 | 0.909 | 0.722 | 0.643 | 0.573 | 0.908 |
+| 56 to 75 | 0.943 | 0.820 | 0.768 | 0.725 | 0.937 |
+| 76 to 95 | 0.932 | 0.835 | 0.795 | 0.760 | 0.953 |
+| 96 to 115 | 0.943 | 0.865 | 0.865 | 0.844 | 0.967 |
+
+With the channel shorted the eye keeps 0.895 UI after 48 zeros, so most of the closure comes from the channel's skin-effect tail rather than from the first stage's self-heating. An FFT of the channel's S21 shows its step response still 3.6 % short of its final value 16 bits after the step, 2.5 % after 32 and 2.0 % after 48, so 16 bits after the strong packet's last edge about 21 mV of it is still missing, against the weak packet's ±40 mV, both open-circuit at the TIA. The first stage's self-heating adds the rest. After 64 ones at slow, without the channel, the LA's output pulses were 0.915 and 1.084 UI at the weak preamble's start, 0.969 and 1.030 with self-heating switched off in the first pair alone, and 1.002 and 0.998 with it off in all three (hand transients, LA alone). The first pair is therefore Nx = 12 where it was 8 (thermal resistance 1,213 against 1,747 K/W), which gave 0.930 and 1.068 UI. With the bench's 32-bit run the eye reads 0.671 UI at slow and 0.680 at slow_cold (la_eye, `signoff sim`, first stage at Nx = 12). After 48 zeros it read 0.574 and 0.587 UI, under the row's 0.6 UI. A receiver that must hold 0.6 UI after runs of 48 bits or more needs low-frequency equalisation of the channel's tail, which is not built (pending row eye_after_long_run).
 
 ### Self-heating lowers the LA's low-frequency gain
 
@@ -80,18 +108,28 @@ The first return-loss deck loaded the LA with the sampler bank and its clock buf
 
 The first 20-sample offset run at slow failed in 16 of 20 samples because the output kept one sign across the search window. Each pair's window was centred on the previous pair's null with a 16 mV margin, but the input-referred step grows toward the end codes (about 5 mV a code near 0 and 63 against 3.7 mV near 32), so code 63 fell more than 16 mV away. The margin is now 32 mV.
 
-### DAC step larger than designed at slow (open)
+### DAC step larger than designed at slow
 
-The offset DAC was designed for an LSB of about 1.3 mV and at least ±40 mV of range. At slow its step is 2.76 to 3.14 mV and its range about ±65 mV, and the steps grow toward the end codes, so the DAC or the first stage's gain is not linear over the range. The trimmed offset still meets offset_trimmed, because the search lands within one step. The cause lies in the offset DAC and its unit current from NBIAS and is not fixed. Offset bench, 20 fixed-seed mismatch samples, schematic:
+The offset DAC was designed for an LSB of about 1.3 mV and at least ±40 mV of range, and first gave 2.76 to 3.14 mV steps and about ±65 mV at slow. Its steps rose smoothly from the middle codes to both ends. A fit of A·atanh(x·u) + B·u to the offset against the code u matches every code within 0.075 mV rms at typ and 0.14 mV at slow, so the first stage's tanh at large imbalance caused it: the DAC's full scale was 0.8 of the first stage's tail. Unit mismatch at the major carries pulled the smallest step down to 1.41 mV in the slow samples but set none of the largest. Full scale is now half the tail, which holds the end steps to 1.29 times the middle ones, and the units are 1.52 um by 1 um, three times the area of a 0.5 um unit of the same current, which nearly halves the carry error. Offset bench, schematic (`signoff sim`, the slow corners with their 20 fixed-seed samples, typ and fast nominal):
 
-| corner | trimmed (mV) | raw (mV) | raw sigma, signed (mV) | codes | DAC range (±mV) | LSB (mV) |
-|---|---|---|---|---|---|---|
-| slow | 0.18 to 2.26 | 0.009 to 15.01 | 7.32 | 23 to 38 | 64.7 to 68.8 | 2.76 to 3.14 |
-| slow_cold | 0.036 to 1.60 | 0.24 to 10.86 | 5.52 | 24 to 38 | 47.5 to 51.0 | 1.99 to 2.28 |
+| corner | range (±mV) | step, smallest and largest (mV) | codes not rising | raw (mV) | trimmed (mV) |
+|---|---|---|---|---|---|
+| slow | 44.6 to 46.6 | 0.967, 1.874 | 0 | 0.47 to 13.86 (sigma 6.64) | 1.335 at most |
+| slow_cold | 36.4 to 38.2 | 0.763, 1.565 | 0 | 0.37 to 9.65 (sigma 4.86) | 1.066 at most |
+| typ | 38.4 | 1.118, 1.475 | 0 | 0.052 | 0.052 |
+| fast | 34.8 | 1.008, 1.351 | 0 | 0.042 | 0.042 |
+
+The range and the step scale with absolute temperature, as unit and tail come from the same NBIAS, and so do the offsets that the DAC cancels (a pair's offset sigma goes as n·VT + Ic·re). ±40 mV is therefore set at 100 °C and ±29 mV (±40 mV scaled by 273/373) at the 0 °C corners, and the range is six times the raw sigma or more at both slow corners. Three unit sizes were tried before the last one: 0.86 um by 0.5 um gave ±44.3 mV and a largest step of 1.997 mV in one sample (too little margin at the carries), 0.8 um by 0.5 um gave ±40.8 mV, and with the first stage at Nx = 12 the range of the first fell to ±40.2 mV.
+
+At code 0 no unit current flowed in the sn cascode, so sn floated to 1.48 V at fast and the steering switches stood over 1.32 V. One unit now bleeds sn and another sp, which keeps code 32 at zero and holds sn a Vbe under the cascode base (1.21 V at fast). Two 50 kohm rhigh bleeds do the same while NBIAS is low.
+
+### Offset bench that nulls every code in one sweep
+
+The offset bench restarted an operating point at nearly every code, about 0.4 s each, which set its time. It now sweeps the code in one DC analysis, with the code bits ramped between codes so that each point starts from the last, once at zero input and once with a high-gain loop that drives the input to the output's null. It fails when the loop leaves more than 1 mV at the LA output. Against the old window search it agrees within 13 uV on nominal and mismatch samples, with the same trimmed codes, and it costs 226 to 273 CPU s for 20 samples at the slow corners against 466 before (same machine load). It also judges every sg13_lv device of the LA, the DAC and the bias for its largest terminal pair, and every npn13G2 for its Vce, at each code at zero input and at the null: the largest were 1.264 V (the bias replica's drain to bulk) and 1.308 V (the DAC cascode at code 0, slow_cold).
 
 ### Trimmed offset bounded by one LSB (open)
 
-In sample 18 at slow the raw offset at code 32 is +0.009 mV, the first trial reads high and clears bit 5, so the search can reach at most code 31, whose residual is -2.26 mV (one step of 2.27 mV). The successive approximation truncates, so the trimmed offset is bounded by one LSB and not by half of one. With the largest step at slow, 3.14 mV, this still meets the 5 mV limit. A final comparison between the last code and the one above it would halve the bound, and is not built.
+In sample 18 at slow the raw offset at code 32 is +0.009 mV, the first trial reads high and clears bit 5, so the search can reach at most code 31, whose residual is -2.26 mV (one step of 2.27 mV). The successive approximation truncates, so the trimmed offset is bounded by one LSB and not by half of one. With the largest step at slow, 1.87 mV, this meets the 5 mV limit with room. A final comparison between the last code and the one above it would halve the bound, and is not built.
 
 ## Bias
 
@@ -122,7 +160,7 @@ With the bandgap, the unit current times a 2 um by 1.44 um rppd moved -7.5 % to 
 
 ### Operating limits of the bias block
 
-Settled, at every corner, the largest sg13_lv terminal pair is 1.263 V (slow_cold), every npn13G2 Vce lies between 0.70 and 1.22 V and the largest base-collector forward bias is 0.087 V (hand transients to 6 ns). During the supply ramp the PMOS cascode sees up to 1.53 V from drain to source for 80 to 100 ps at every corner, before the replica gate has risen. This is over the 1.32 V limit and is not fixed. The block draws about 23 mW at typ against about 10 mW for the bandgap.
+Settled, at every corner, the largest sg13_lv terminal pair is 1.263 V (slow_cold), every npn13G2 Vce lies between 0.70 and 1.22 V and the largest base-collector forward bias is 0.087 V (hand transients to 6 ns). During the supply ramp the PMOS cascode sees up to 1.53 V from drain to source for 80 to 100 ps at every corner, before the replica gate has risen. This is over the 1.32 V limit and is not fixed. The power-up bench now judges it with the rest of the lane ("Power-up with either supply first"). The block draws about 23 mW at typ against about 10 mW for the bandgap.
 
 ## Clocks and latches
 
@@ -311,6 +349,22 @@ With the dummies and 0.2 um master pass gates, the first flop's required setup f
 The block grew from 993 to 1,402 transistors with the dummies, and the bench took 83, 82, 84 and 115 CPU s at typ, slow, slow_cold and fast, one run after another, against 67 to 80 s before. The same fast netlist took 80 s in another run, so the figure moves by up to 40 % on the shared machine. Building the circuit takes about 2.2 s a run, so one deck for the four runs with alter and reset would save about 7 s, and it was not done (open, with the bench budgets).
 
 ## Lane
+
+### Power-up with either supply first
+
+The power-up bench (`python3 -m snorx.benches.power_up`) starts the whole lane from zero four ways: VCC first with VDD 3 ns later, VDD first with VCC 3 ns later, both in 200 ps, and both over 6 ns. It judges every sg13_lv device by its largest terminal pair, and every npn13G2 by its collector-emitter voltage and its reverse base-emitter voltage, over the whole run. Its first runs found, beside the LA tails above:
+
+| block | devices | stress (V) | cause | fix |
+|---|---|---|---|---|
+| demux2, div2 | clock and reset followers' NMOS sinks | 1.70 to 2.16 drain to source, standing while only VCC is up | the follower emitter sits a Vbe under VCC with no sink current | rppd loads to VSS, 0.45 mA at typ |
+| div2 | xqrk, the reset cascode | Vce 1.61 to 1.71 standing in reset, 1.8 to 2.1 at 0.2 ns | rst_y sits at VCC in reset, over a base at 0.6 VCC whose divider lags the ramp | base at 0.7 VCC, divider caps split at that ratio |
+| offset_dac | xqp, xqn | Vce 2.04 to 2.30 at 0.2 ns | the cascode base's 55 fF to VSS lags the ramp | a 175 fF cap from the base to VCC |
+| offset_dac | xmbn and the sn steering switches | 1.40 to 1.56 with VCC first | with NBIAS low no unit holds sn down | 50 kohm rhigh bleeds on sn and sp |
+| clk_buf | xqc, the cascode | Vce 1.61 to 1.92 for 1 to 2 ns | vcas charges 150 fF through about 13 kohm | a 207 fF cap from vcas to VCC |
+| phase_mux | cascodes | Vce 1.60 to 1.78 at each supply edge | the 50 uA divider lags the ramp | divider caps split at its ratio |
+| cml_bias | xpc, xpo, xmf, xmo | 1.38 to 1.79 at the supply edges, xpo 1.38 standing at fast with VCC alone | the mirror and replica settle after the ramp | not fixed |
+| level_shift | xm3, xm4 | gate to bulk 1.32 to 1.44 at each supply edge | the follower-fed gates move with VCC before the tail settles | not fixed |
+| edge_flag | output inverters | 1.336 at fast, VDD first, at the VCC edge | kick through the level shifter | not fixed |
 
 ### Lane operating point that does not converge
 
@@ -523,3 +577,55 @@ The flow sources its global-routing Tcl once, in the floorplan step, and keeps t
 
 check_setup reported rst_n as an input without an input delay, because the reset had only a false path. The flow bench fails on any check_setup line, so the constraints give rst_n an input delay of 0 beside its false path.
 
+## First-stage thermal offset
+
+### Eye closed by a long run before the weak packet
+
+Every npn13G2 carries the kit's VBIC self-heating network, with rth = 3260·(4/Nx)^0.9 K/W and cth = 1.6 pF·(Nx/4)^0.95, about 1.75 K/mW and 5.5 ns at Nx = 8. While the first LA stage is limited, one device of its pair carries the whole tail at about 1.2 V Vce and the other carries none, so a run of equal bits warms one device, lowers its Vbe and leaves an input-referred offset that favours the run's sign until the pair cools. The lane's 16-bit strong packet has runs of seven bits at most and cannot show it. After a 600 mVppd packet ending in 48 ones, the whole lane at slow still carried its 144 bits, but its sampler-input eye narrowed to 0.73 UI against 0.92 UI after the lane's own packet, and the model without a thermal term gave an eye 19.6 % wider, close to the 20 % that the agreement rows allow (hand run, in the last entry of this section).
+
+### Thermal term in the model
+
+The first stage carries an input-referred offset v_th with τ·dv_th/dt = A·s − v_th, where s is the pair's share of the tail, that is the first stage's limited output over its v_sat for the signal alone. The power imbalance between the two devices is I·Vce·s, with Vce that of a device carrying the whole tail, because the drop across the loads cancels between the two sides. A one-pole filter of s is therefore the first-order thermal state, and A (the offset with the whole tail on one side) and τ are fitted at each corner by the blocks bench. The term runs wherever the LA stages run in the time domain: in `la_response`, which gives the sampler-input waveform that the lane bench compares with the transistors, and in the word-rate link of the burst runs. The statistical eye is built from the pulse response, which carries no such state, and over its balanced patterns the term's mean would be zero.
+
+The static offset is left out of s. The model holds the trimmed residual at the LA input, while the DAC's current flows in the first stage's loads and does not change which side of the pair conducts. A first form drove the state from the stage's output with the offset included. The 5 mV worst trimmed offset of the acquisition runs then added about 0.36 mV of thermal offset at idle at typ, and the 10,000-burst run read 99.90 % with a worst pick of 3.46 steps, against 99.97 % and 1.01 steps without the term (blocks bench at typ on that form). A mismatch of the pair itself, trimmed by the DAC, would add a term that the model leaves out, A times the pair's share at idle, about 0.5 mV for 7 mV of raw offset at typ.
+
+In both paths the drive reaches the state one step (UI/8) late, so the link can keep the first stage's limiter off its recursion's critical path. A step is 0.2 % of the time constant. `la_response` solves the loop as a fixed point, which converges because the loop gain A·G1/v_sat (0.073 at typ, 0.051 at slow) must stay under 0.5 by the parameter check, and it agrees with the link within 1e-12 V. The link holds its idle output only after two quiet words and once |v_th| is under 0.1 uV. A 1010 at 10 or 100 mV at the LA input, with or without 5 mV of static offset, leaves a mean under 0.1 % of A, and a 600 mVppd PRBS7 moves v_th by some percent of A about a mean under 2A/127. The link costs about 10 % more a bit with the term (about 2.2 against 2.0 us, nominal parameters with A = 5 mV, shared machine), and the 10,000-burst run 24 to 30 CPU s more (157 against 127 s at typ and 145 against 121 s at slow, for the same parameters in one process).
+
+### Fit on the blocks bench
+
+The blocks bench runs a deck of its own for the term: the termination, the LA with its DAC at code 32 and the bias, driven from the TIA model with 50 ohm a side and no channel. The sampler bank is left off, because it would cost most of the run and the first stage's heating does not see the third stage's load. The input is a 40 mVppd square wave of 0.8 ns period for 6 ns, 600 mVppd held for 25 ns, then the square wave again for 24 ns. On the last half of each plateau the offset is read from the first stage's input and output, with the output taken back through tanh on its held level and the gain taken against the two plateaus beside it. The plateaus from 2 ns on are fitted with a static offset plus A times the model's own one-pole response to the transistors' share (the output over its held level), with τ searched from 0.2 to 50 ns. The bench fails when the run stops short of its plateaus, when a value is not finite, when the first stage is not high at the end of the hold or reads a gain that is not above zero, when τ runs to a bound, when the residual exceeds 10 % of A, or when the 24 ns of reading hold fewer than three time constants. The plateaus read the same at a maximum step of 2, 5 and 10 ps (4.832, 4.832 and 4.831 mV, 5.463 ns, hand decks at slow), so the deck runs at 10 ps.
+
+| corner | A (mV) | τ (ns) | static offset (mV) | residual (uV rms) | loop gain | deck CPU (s) |
+|---|---:|---:|---:|---:|---:|---:|
+| typ | 5.754 | 5.491 | -0.108 | 16.3 | 0.073 | 15.1 |
+| slow | 4.832 | 5.463 | -0.150 | 11.6 | 0.051 | 16.1 |
+
+These come from the blocks bench (`signoff sim signoff/snorx.toml blocks --corner typ` and `--corner slow`, schematic) on the LA of cb3194d, with `spice/` as committed. Every transistor figure of the bench was the same as before the deck was added. The model's rows moved as a change of seed moves them, which the second seed of each corner shows (model alone, on the same runs' parameters):
+
+| corner | seed | thermal term | acquired (%) | worst pick (steps) | 99.9th percentile (steps) | acquire_p999_ns |
+|---|---:|---|---:|---:|---:|---:|
+| typ | 1 | without | 99.97 | 1.013 | 0.974 | 371.3 |
+| typ | 1 | with | 99.94 | 1.018 | 0.983 | 382.8 |
+| typ | 2 | without | 99.94 | 1.021 | 0.974 | 379.5 |
+| typ | 2 | with | 99.95 | 1.015 | 0.968 | 366.0 |
+| slow | 1 | without | 99.96 | 2.431 | 0.979 | 379.5 |
+| slow | 1 | with | 99.97 | 2.431 | 0.975 | 381.4 |
+| slow | 2 | without | 99.95 | 2.592 | 0.979 | 382.1 |
+| slow | 2 | with | 100.00 | 0.995 | 0.974 | 371.3 |
+
+Seed 1 is the bench's own. The phase sweep, the no-guard sweep and the idle sweep read 100 %, 100 % and no burst word in every run, and the bench's 20,000-bit payload had no error with the term or without it.
+
+### Model against the lane after a long run
+
+The lane bench's deck at slow (`signoff sim signoff/snorx.toml lane --corner slow`, which chose phase 1 and code 32) was run again by hand with its stimulus alone changed: the lane's 16-bit strong packet and 48 ones after it at 600 mVppd, then with no guard time the lane's 40 mVppd packet (16 bits of 1010 and the PRBS7 payload) at the same phase, 48 UI later than in the lane, with the flag clear moved by as much. It cost 794 CPU s. Both transistor runs hold the schematic blocks with the drawn bank extracted, as the lane bench does. The model ran the same stimulus at the same code on the parameters of the lane bench's own block runs, and both eyes are taken at the sampler input as the lane bench takes them, over the payload's window. The LA is that of cb3194d, with `spice/` as committed.
+
+| stimulus | run | eye width (UI) | eye height (mV) | width against transistors (%) | height against transistors (%) |
+|---|---|---:|---:|---:|---:|
+| lane's packets | transistors, lane bench | 0.9187 | 319.36 | | |
+| lane's packets | model with the term | 0.9238 | 337.78 | 0.55 | 5.77 |
+| lane's packets | model without the term | 0.9277 | 337.99 | 0.98 | 5.83 |
+| 48 ones before the weak packet | transistors, hand run | 0.7277 | 290.60 | | |
+| 48 ones before the weak packet | model with the term | 0.7989 | 315.63 | 9.79 | 8.61 |
+| 48 ones before the weak packet | model without the term | 0.8706 | 331.63 | 19.64 | 14.12 |
+
+The transistors carried the 144 payload bits with no error. Over the first half of the payload window the eye is 0.728 UI on transistors, 0.799 UI with the term and 0.871 UI without, and over the second half 0.822, 0.869 and 0.897 UI. In the model the thermal offset stands at 2.8 mV as the weak packet starts, 2.4 mV as its payload starts and 0.7 mV at the middle of the payload. The term halves the model's width error after the long run and moves the lane bench's own agreement by under half a percentage point. The 9.8 % of width left was not traced. The second stage, which stays limited on the weak packet, heats in the same way and has no term in the model.
