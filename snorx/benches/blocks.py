@@ -267,15 +267,9 @@ def step_stimulus():
     return np.array(starts), np.array(levels), t_steps, t_sweep
 
 
-def steps_deck(header, netlist, ports, vdd, max_step):
-    starts, levels, _, t_sweep = step_stimulus()
-    points = stimulus.pwl_points(starts, levels, STEP_EDGE)
-    nets, bias = common_nets(ports)
-    codes = [f"vc{bit} c{bit} {'vdd' if (model.DAC_ZERO_CODE >> bit) & 1 else '0'} 0" for bit in range(6)]
-    saved = [f"v({node})" for pair in STAGE_NODES for node in pair]
-    saved += [f"v(ck{k}{side})" for k in range(8) for side in "pn"] + [f"v(q{k}{side})" for k in range(8) for side in "pn"]
-    lines = [
-        "snorx blocks, la steps and sampling instants",
+def tia_driven(header, netlist, bias, points):
+    """Includes, supplies ramped from zero, the bias and the TIA model on the pads with no channel."""
+    return [
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "la.sp"}"',
@@ -288,6 +282,19 @@ def steps_deck(header, netlist, ports, vdd, max_step):
         *spice.tia_source(points),
         "rtiap tiap padp 50",
         "rtian tian padn 50",
+    ]
+
+
+def steps_deck(header, netlist, ports, vdd, max_step):
+    starts, levels, _, t_sweep = step_stimulus()
+    points = stimulus.pwl_points(starts, levels, STEP_EDGE)
+    nets, bias = common_nets(ports)
+    codes = [f"vc{bit} c{bit} {'vdd' if (model.DAC_ZERO_CODE >> bit) & 1 else '0'} 0" for bit in range(6)]
+    saved = [f"v({node})" for pair in STAGE_NODES for node in pair]
+    saved += [f"v(ck{k}{side})" for k in range(8) for side in "pn"] + [f"v(q{k}{side})" for k in range(8) for side in "pn"]
+    lines = [
+        "snorx blocks, la steps and sampling instants",
+        *tia_driven(header, netlist, bias, points),
         "",
         "* bench phases, 50 ohm a side",
         *spice.bench_phases(),
@@ -387,18 +394,7 @@ def thermal_deck(header, netlist, ports):
     codes = [f"vc{bit} c{bit} {'vdd' if (model.DAC_ZERO_CODE >> bit) & 1 else '0'} 0" for bit in range(6)]
     lines = [
         "snorx blocks, first-stage thermal offset",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT / "spice" / "la.sp"}"',
-        "",
-        f"vcc vcc 0 pwl(0 0 {spice.SUPPLY_RAMP * 1e12:g}p {{vcc}})",
-        f"vdd vdd 0 pwl(0 0 {spice.SUPPLY_RAMP * 1e12:g}p {{vdd}})",
-        *bias,
-        "",
-        "* tia model, no channel",
-        *spice.tia_source(points),
-        "rtiap tiap padp 50",
-        "rtian tian padn 50",
+        *tia_driven(header, netlist, bias, points),
         "",
         # the bank is left off the LA output, because it would cost most of the run and the first stage's
         # heating does not see the third stage's load

@@ -8,19 +8,9 @@ from snorx.measure import bit_order
 
 ROOT = Path(__file__).parents[2]
 
-NETLIST = """.subckt other A B
-xm1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u
-.ends other
-.subckt inv IN OUT VDD VSS
-xn OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u $ a comment w=2u
-xp OUT IN VDD VDD sg13_lv_pmos w=2u l=0.13u
-.ends inv
-.subckt pair IN OUT VDD VSS
-xa IN mid VDD VSS inv
-xb mid OUT VDD VSS inv
-xw mid VSS cparasitic c=2f
-.ends pair
-.subckt top D0 Q0
+CELLS = (Path(__file__).parent.parent / "cases" / "device_cells.spice").read_text()
+
+NETLIST = CELLS + """.subckt top D0 Q0
 + VCC VDD VSS
 xbuf D0 n1 VDD VSS pair
 xc n1 VSS cap_cmim w=2u l=2u
