@@ -75,7 +75,7 @@ POWER_CSV := build/power-split/power_split.csv
 datasheet:
 	$(PYTHON) -m snorx.docgen.datasheet docs/datasheet.md --readme README.md \
 		$(if $(wildcard $(POWER_CSV)),--power "$(POWER_LABEL)=$(POWER_CSV)") \
-		--release "$(RELEASE_LABEL)=build/release" \
+		$(if $(wildcard build/release),--release "$(RELEASE_LABEL)=build/release") \
 		--values "$(RUN_LABEL)=build/signoff/snorx/spec/values.csv" \
 		--values "$(RUN_LABEL), sampler bank=build/signoff/sampler_bank/spec/values.csv"
 

@@ -241,19 +241,24 @@ def power_table(label, path):
 
 
 POWER_HEADING = "#### Power by block at typ"
+RELEASE_HEADING = "#### Release verdicts"
+
+
+def kept_table(text, heading):
+    """A table of an earlier datasheet under its heading, as it stands; empty when it has none."""
+    if heading not in text:
+        return []
+    section = text.split(heading, 1)[1].split("\n#### ", 1)[0].strip("\n")
+    return [heading, ""] + section.split("\n")
 
 
 def kept_power_table(text):
-    """The power table of an earlier datasheet, as it stands; empty when it has none."""
-    if POWER_HEADING not in text:
-        return []
-    section = text.split(POWER_HEADING, 1)[1].split("\n#### ", 1)[0].strip("\n")
-    return [POWER_HEADING, ""] + section.split("\n")
+    return kept_table(text, POWER_HEADING)
 
 
 def release_table(label, folder):
     """The last line of each configuration's release log, which must be a verdict."""
-    lines = ["#### Release verdicts", "",
+    lines = [RELEASE_HEADING, "",
              f"`signoff run --release` on each configuration ({label}). Any open item fails the release bars.", "",
              "| configuration | verdict |", "|---|---|"]
     for config in CONFIGS:
@@ -268,7 +273,7 @@ def release_table(label, folder):
     return lines
 
 
-def generate(runs, pending_path, power=None, release=None, kept_power=()):
+def generate(runs, pending_path, power=None, release=None, kept_power=(), kept_release=()):
     values = read_values(runs)
     pending = pending_keys(pending_path)
     lines = [BEGIN, ""]
@@ -276,6 +281,8 @@ def generate(runs, pending_path, power=None, release=None, kept_power=()):
         lines += table(config, values, pending) + [""]
     if release:
         lines += release_table(*release) + [""]
+    elif kept_release:
+        lines += list(kept_release) + [""]
     if power:
         lines += power_table(*power) + [""]
     elif kept_power:
@@ -316,7 +323,7 @@ def main(argv=None):
     release = labelled("--release", args.release, "FOLDER") if args.release else None
     try:
         text = args.datasheet.read_text()
-        tables = generate(runs, args.pending, power, release, kept_power_table(text))
+        tables = generate(runs, args.pending, power, release, kept_power_table(text), kept_table(text, RELEASE_HEADING))
         args.datasheet.write_text(splice(text, tables))
         if args.readme:
             values = read_values(runs)

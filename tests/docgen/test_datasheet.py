@@ -106,3 +106,9 @@ def test_power_table_kept_without_a_new_split():
     text = "#### Configuration a\n\n| x |\n\n#### Power by block at typ\n\nfrom run P.\n\n| bias | 1 |\n\n#### Open items\n"
     assert datasheet.kept_power_table(text) == ["#### Power by block at typ", "", "from run P.", "", "| bias | 1 |"]
     assert datasheet.kept_power_table("#### Configuration a\n") == []
+
+
+def test_release_table_of_an_earlier_datasheet_is_kept(tmp_path):
+    text = "#### Release verdicts\n\nfrom run R.\n\n| snorx | SIGNOFF OPEN |\n\n#### Power by block at typ\n"
+    assert datasheet.kept_table(text, datasheet.RELEASE_HEADING) == [
+        "#### Release verdicts", "", "from run R.", "", "| snorx | SIGNOFF OPEN |"]
