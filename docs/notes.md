@@ -366,6 +366,8 @@ The power-up bench (`python3 -m snorx.benches.power_up`) starts the whole lane f
 | level_shift | xm3, xm4 | gate to bulk 1.32 to 1.44 at each supply edge | the follower-fed gates move with VCC before the tail settles | not fixed |
 | edge_flag | output inverters | 1.336 at fast, VDD first, at the VCC edge | kick through the level shifter | not fixed |
 
+With these fixes the clean-clone CI run on 84f2fa8 read, over the four sequences, a largest sg13_lv terminal pair of 1.680, 1.799, 1.748 and 1.613 V at typ, slow, slow_cold and fast, all in the bias block at a supply edge, and a largest npn13G2 Vce of 1.615, 1.499, 1.601 and 1.662 V, all in the dividers' reset cascode when rst_n is released or VCC rises. No rating is passed once the supplies and rst_n have settled, but with VCC up alone the bias block's PMOS mirror stands at 1.38 V at fast, so VDD must come up no later than VCC. The reset cascode's emitter must sit between VCC − 1.6 V and 1.32 V in reset, a 0.3 V window at fast, and its base at 0.69 VCC puts the standing figures inside it (Vce 1.49 V and switch drain 1.14 V in reset at fast, slow ramp of the same run). When the switch turns on, the emitter falls before the level shift's current pulls the collector down, which leaves the 40 ps peaks. Reverse base-emitter voltage reached 0.458 V at most, against BVEBO of 1.0 V. The bench costs about 9 to 10 CPU minutes a corner (the slow ramp alone three of them), against a few planned.
+
 ### Lane operating point that does not converge
 
 With every block on transistors, the lane's operating point failed in gmin stepping, source stepping and ngspice's transient fallback, also with node sets on the edge flags' clear inverters and looser tolerances. Eight samplers and eight sticky flags fed from a balanced idle input leave many balanced latches, and the self-heating nodes of the HBTs reported NaN during the iterations. The lane now powers up from zero with `uic`. VCC and VDD ramp up in 200 ps, every bench source sits on the supply node that it follows, so it ramps with it, and rst_n is released at 0.6 ns, well inside the 1 ns of idle.
