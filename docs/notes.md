@@ -58,7 +58,7 @@ At Nx = 2 a stage gave 4.6 dB, because the kit's emitter resistance (28.5/Nx ohm
 
 ### NMOS tails under high emitter nodes
 
-The LA's emitter nodes sit at 1.1 to 1.6 V in operation. An rppd of 93 to 140 ohm between each pair and its NMOS tail kept the drains under 0.88 V, but only while the tail carried current. Until NBIAS rises no current flows, and each emitter node follows its bases up to about a leakage Vbe under them, so the tails of the second and third stages stood at 1.77 V at fast during a 200 ps ramp of both supplies and at 2.15 V with VCC up alone (hand transient of the LA, bias and termination). Each tail now has an npn13G2 cascode between its rppd and its NMOS, with its base at 0.54 VCC from one divider in the LA. The divider's caps split the supply ramp at about its ratio, so the base needs no settling after power-up. With NBIAS low the NMOS drain rises only to a leakage Vbe under the cascode base (0.99 V at fast with VCC first), and the cascode takes the rest (Vce 1.42 V at most). In operation the drains sit at 0.37 to 0.50 V, against the bias replica's 0.68 V, and lost about 7 % of their current, so the tails now take 26, 26 and 39 units where 24, 24 and 36 did before. The rppd in each tail is 25 to 40 ohm and brings the emitter node down to about the cascode base (forward bias 0.24 V at most, stage 1 at slow_cold).
+The LA's emitter nodes sit at 1.1 to 1.6 V in operation. An rppd of 93 to 140 ohm between each pair and its NMOS tail kept the drains under 0.88 V, but only while the tail carried current. Until NBIAS rises no current flows, and each emitter node follows its bases up to about a leakage Vbe under them, so the tails of the second and third stages stood at 1.77 V at fast during a 200 ps ramp of both supplies and at 2.15 V with VCC up alone (hand transient of the LA, bias and termination). Each tail now has an npn13G2 cascode between its rppd and its NMOS, with its base at 0.54 VCC from one divider in the LA. The divider's caps split the supply ramp at about its ratio, so the base needs no settling after power-up. With NBIAS low the NMOS drain rises only to a leakage Vbe under the cascode base (0.99 V at fast with VCC first), and the cascode takes the rest (Vce 1.42 V at most). In operation the drains sit at 0.37 to 0.50 V, against the bias replica's 0.68 V, and lost about 7 % of their current, so the tails now take 26, 26 and 39 units where 24, 24 and 36 did before. The rppd in each tail is 25 to 40 ohm and brings the emitter node down to about the cascode base (forward bias 0.24 V at most, stage 1 at slow_cold, hand DC runs of the LA alone, schematic).
 
 ### LA gain under the plan at slow (open)
 
@@ -90,7 +90,7 @@ The la_eye bench judges the eye-width row after a 600 mVppd packet of 16 PRBS7 b
 | 76 to 95 | 0.932 | 0.835 | 0.795 | 0.760 | 0.953 |
 | 96 to 115 | 0.943 | 0.865 | 0.865 | 0.844 | 0.967 |
 
-With the channel shorted the eye keeps 0.895 UI after 48 zeros, so most of the closure comes from the channel's skin-effect tail rather than from the first stage's self-heating. An FFT of the channel's S21 shows its step response still 3.6 % short of its final value 16 bits after the step, 2.5 % after 32 and 2.0 % after 48, so 16 bits after the strong packet's last edge about 21 mV of it is still missing, against the weak packet's ±40 mV, both open-circuit at the TIA. The first stage's self-heating adds the rest. After 64 ones at slow, without the channel, the LA's output pulses were 0.915 and 1.084 UI at the weak preamble's start, 0.969 and 1.030 with self-heating switched off in the first pair alone, and 1.002 and 0.998 with it off in all three (hand transients, LA alone). The first pair is therefore Nx = 12 where it was 8 (thermal resistance 1,213 against 1,747 K/W), which gave 0.930 and 1.068 UI. With the bench's 32-bit run the eye reads 0.671 UI at slow and 0.680 at slow_cold (la_eye, `signoff sim`, first stage at Nx = 12). After 48 zeros it read 0.574 and 0.587 UI, under the row's 0.6 UI. A receiver that must hold 0.6 UI after runs of 48 bits or more needs low-frequency equalisation of the channel's tail, which is not built (pending row eye_after_long_run).
+With the channel shorted the eye keeps 0.895 UI after 48 zeros, so most of the closure comes from the channel's skin-effect tail rather than from the first stage's self-heating. An FFT of the channel's S21 shows its step response still 3.6 % short of its final value 16 bits after the step, 2.5 % after 32 and 2.0 % after 48, so 16 bits after the strong packet's last edge about 21 mV of it is still missing, against the weak packet's ±40 mV, both open-circuit at the TIA. The first stage's self-heating adds the rest. After 64 ones at slow, without the channel, the LA's output pulses were 0.915 and 1.084 UI at the weak preamble's start, 0.969 and 1.030 with self-heating switched off in the first pair alone, and 1.002 and 0.998 with it off in all three (hand transients, LA alone). The first pair is therefore Nx = 12 where it was 8 (thermal resistance 1,213 against 1,747 K/W), which gave 0.930 and 1.068 UI. Nx = 16 in the first pair stopped that transient at 6.2 ns with "Timestep too small" at the DAC's cascode and cost 2.5 GHz of the LA's bandwidth with the second pair at Nx = 16 too (hand AC run), so it was not taken. The bench's maximum step went from 2 to 3 ps for the longer stimulus, with the eye within 0.002 UI of the 1 and 2 ps runs at slow (la_eye deck by hand, schematic). With the bench's 32-bit run the eye reads 0.671 UI at slow and 0.680 at slow_cold (la_eye, `signoff sim`, first stage at Nx = 12). After 48 zeros it read 0.574 and 0.587 UI, under the row's 0.6 UI. A receiver that must hold 0.6 UI after runs of 48 bits or more needs low-frequency equalisation of the channel's tail, which is not built (pending row eye_after_long_run).
 
 ### Self-heating lowers the LA's low-frequency gain
 
@@ -352,7 +352,7 @@ The block grew from 993 to 1,402 transistors with the dummies, and the bench too
 
 ### Power-up with either supply first
 
-The power-up bench (`python3 -m snorx.benches.power_up`) starts the whole lane from zero four ways: VCC first with VDD 3 ns later, VDD first with VCC 3 ns later, both in 200 ps, and both over 6 ns. It judges every sg13_lv device by its largest terminal pair, and every npn13G2 by its collector-emitter voltage and its reverse base-emitter voltage, over the whole run. Its first runs found, beside the LA tails above:
+The power-up bench (`python3 -m snorx.benches.power_up`) starts the whole lane from zero four ways: VCC first with VDD 3 ns later, VDD first with VCC 3 ns later, both in 200 ps, and both over 6 ns. It judges every sg13_lv device by its largest terminal pair, and every npn13G2 by its collector-emitter voltage and its reverse base-emitter voltage, over the whole run. Its first runs (`signoff sim` at the four corners during the design, schematic blocks with the bank extracted) found, beside the LA tails above:
 
 | block | devices | stress (V) | cause | fix |
 |---|---|---|---|---|
