@@ -90,7 +90,7 @@ The la_eye bench judges the eye-width row after a 600 mVppd packet of 16 PRBS7 b
 | 76 to 95 | 0.932 | 0.835 | 0.795 | 0.760 | 0.953 |
 | 96 to 115 | 0.943 | 0.865 | 0.865 | 0.844 | 0.967 |
 
-With the channel shorted the eye keeps 0.895 UI after 48 zeros, so most of the closure comes from the channel's skin-effect tail rather than from the first stage's self-heating. An FFT of the channel's S21 shows its step response still 3.6 % short of its final value 16 bits after the step, 2.5 % after 32 and 2.0 % after 48, so 16 bits after the strong packet's last edge about 21 mV of it is still missing, against the weak packet's ±40 mV, both open-circuit at the TIA. The first stage's self-heating adds the rest. After 64 ones at slow, without the channel, the LA's output pulses were 0.915 and 1.084 UI at the weak preamble's start, 0.969 and 1.030 with self-heating switched off in the first pair alone, and 1.002 and 0.998 with it off in all three (hand transients, LA alone). The first pair is therefore Nx = 12 where it was 8 (thermal resistance 1,213 against 1,747 K/W), which gave 0.930 and 1.068 UI. Nx = 16 in the first pair stopped that transient at 6.2 ns with "Timestep too small" at the DAC's cascode and cost 2.5 GHz of the LA's bandwidth with the second pair at Nx = 16 too (hand AC run), so it was not taken. The bench's maximum step went from 2 to 3 ps for the longer stimulus, with the eye within 0.002 UI of the 1 and 2 ps runs at slow (la_eye deck by hand, schematic). With the bench's 32-bit run the eye reads 0.671 UI at slow and 0.680 at slow_cold (la_eye, `signoff sim`, first stage at Nx = 12). After 48 zeros it read 0.574 and 0.587 UI, under the row's 0.6 UI. A receiver that must hold 0.6 UI after runs of 48 bits or more needs low-frequency equalisation of the channel's tail, which is not built (pending row eye_after_long_run).
+With the channel shorted the eye keeps 0.895 UI after 48 zeros, so most of the closure comes from the channel's skin-effect tail rather than from the first stage's self-heating. An FFT of the channel's S21 shows its step response still 3.6 % short of its final value 16 bits after the step, 2.5 % after 32 and 2.0 % after 48, so 16 bits after the strong packet's last edge about 21 mV of it is still missing, against the weak packet's ±40 mV, both open-circuit at the TIA. The first stage's self-heating adds the rest. After 64 ones at slow, without the channel, the LA's output pulses were 0.915 and 1.084 UI at the weak preamble's start, 0.969 and 1.030 with self-heating switched off in the first pair alone, and 1.002 and 0.998 with it off in all three (hand transients, LA alone). The first pair is therefore Nx = 12 where it was 8 (thermal resistance 1,213 against 1,747 K/W), which gave 0.930 and 1.068 UI. Nx = 16 in the first pair stopped that transient at 6.2 ns with "Timestep too small" at the DAC's cascode and cost about 3 GHz of the LA's bandwidth with the second pair at Nx = 16 too (hand AC runs at typ and slow), so it was not taken. The bench's maximum step went from 2 to 3 ps for the longer stimulus, with the eye within 0.002 UI of the 1 and 2 ps runs at slow (la_eye deck by hand, schematic). With the bench's 32-bit run the eye reads 0.671 UI at slow and 0.680 at slow_cold (la_eye, `signoff sim`, first stage at Nx = 12). After 48 zeros it read 0.574 and 0.587 UI, under the row's 0.6 UI. A receiver that must hold 0.6 UI after runs of 48 bits or more needs low-frequency equalisation of the channel's tail, which is not built (pending row eye_after_long_run).
 
 ### Self-heating lowers the LA's low-frequency gain
 
