@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane plots test pytest signoff release verdicts pending datasheet power-split clean bench-times crossed layout-plot
+.PHONY: all setup build lane plots test pytest signoff release verdicts pending datasheet power-split clean bench-times bench-load run-times crossed layout-plot
 
 all: build
 
@@ -61,7 +61,7 @@ verdicts:
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff pending run-times
 
 # the lane's power by block at typ, from the typ lane run; one more lane transient to the end of the payload
 power-split: setup
@@ -105,6 +105,25 @@ bench-times: build
 		done; \
 	done
 	@$(PYTHON) -m snorx.docgen.bench_times $(BENCH_OUT) $(BENCH_CORNERS)
+
+# every configuration's whole sign-off run as CI makes it, all runs at once on JOBS cores, into LOAD_OUT, with
+# each bench's CPU and wall time over its corners and samples; the verdicts are printed, not judged
+LOAD_OUT ?= build/bench-load
+bench-load: build
+	@mkdir -p $(LOAD_OUT)
+	@for config in $(SIGNED); do \
+		name=$$(basename $$config .toml); \
+		signoff run -j $(JOBS) --out $(LOAD_OUT)/$$name $$config > $(LOAD_OUT)/$$name.log 2>&1; \
+		echo "$$name: $$(tail -n 1 $(LOAD_OUT)/$$name.log)"; \
+		$(PYTHON) -m snorx.docgen.bench_times --run $(LOAD_OUT)/$$name || exit 1; \
+	done
+
+# the same table from the last sign-off run of make test
+run-times:
+	@for config in $(SIGNED); do \
+		name=$$(basename $$config .toml); echo "bench times of the $$name sign-off run:"; \
+		$(PYTHON) -m snorx.docgen.bench_times --run build/signoff/$$name || exit 1; \
+	done
 
 # each block's shortest bench at the corners that cross the locked ones; run outside CI
 CROSSED := slow_cold,fast_hot_low,slow_dev_fast_pass,fast_dev_slow_pass

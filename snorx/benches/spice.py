@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -24,6 +25,7 @@ RESET_RELEASE = 0.6e-9
 CONTROL_EDGE = 50e-12
 FLAG_CLR_WIDTH = 8 * UI
 MAX_STEP = 1e-12
+HOLD_LAST = 1e-6
 
 SIGNALS = [f"d{k}" for k in range(8)] + ["cko"] + [f"f{k}" for k in range(8)]
 
@@ -106,9 +108,12 @@ def tia_source(points, breakpoints=True):
             f"vtian tian vcc {pwl(points, -0.5, tia_cm)}",
         ]
 
-    # a pwl of time in a B source sets no breakpoints, each of which would restart the step from a tenth
+    # a pwl of time in a B source sets no breakpoints, each of which would restart the step from a tenth.
+    # it carries its last slope on past the last corner, so the last level is held to a microsecond
+    held = list(points) + [(points[-1][0] + HOLD_LAST, points[-1][1])]
+
     def corners(scale):
-        return ", ".join(f"{time:.6e}, {-TIA_CM_BELOW_VCC + value * scale:.6f}" for time, value in points)
+        return ", ".join(f"{time:.6e}, {-TIA_CM_BELOW_VCC + value * scale:.6f}" for time, value in held)
 
     return [
         f"btiap tiap vcc v = pwl(time, {corners(0.5)})",
@@ -176,7 +181,6 @@ def environment():
     return folder, header, netlist, vdd, vcc
 
 
-
 def run_bench(work, errors=()):
     """Exit status of work(folder, header, netlist, vdd, vcc) under signoff: 2 outside it, 1 on a bench error."""
     try:
@@ -184,12 +188,24 @@ def run_bench(work, errors=()):
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    started = time.monotonic()
     try:
         work(*found)
     except (BenchError, *errors) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        record_bench(found[0], time.monotonic() - started)
     return 0
+
+
+def record_bench(folder, wall_s):
+    """The whole bench's CPU time, its own threads and every child it waited for, in bench_cpu.tsv."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    if Path(folder).is_dir():
+        (Path(folder) / "bench_cpu.tsv").write_text(f"{cpu_s:.2f}\t{wall_s:.2f}\n")
 
 def bank_body(netlist):
     """Lines of the sampler_bank subcircuit in a netlist, continuation lines joined."""

@@ -1,7 +1,9 @@
-"""Table of make bench-times: each bench's CPU and wall time at each corner, and its ngspice runs.
+"""Tables of bench run times: make bench-times, one run at a time, and a sign-off run, all runs at once.
 
-Reads CORNER.txt (one /usr/bin/time line a bench) and every cpu_times.tsv under BENCH.CORNER/, which
-snorx.benches.spice.simulate appends to; prints a Markdown table and writes it to table.md in the same folder.
+For make bench-times it reads CORNER.txt (one /usr/bin/time line a bench) and every cpu_times.tsv under
+BENCH.CORNER/, which snorx.benches.spice.simulate appends to. For a sign-off run (--run) it reads the
+bench_cpu.tsv that each bench run writes (its whole CPU and wall time, children included) and the
+cpu_times.tsv beside it. Either table is printed in Markdown and written to table.md in the folder read.
 """
 import argparse
 import re
@@ -68,13 +70,60 @@ def table(out, corners):
     return text
 
 
+def bench_run(path):
+    """(CPU s, wall s) of one bench run from its bench_cpu.tsv."""
+    words = Path(path).read_text().split()
+    if len(words) != 2:
+        raise TimesError(f"{path}: not CPU and wall: {' '.join(words)!r}")
+    return float(words[0]), float(words[1])
+
+
+def run_table(run):
+    """Each bench of a sign-off run folder: its runs (corners and samples), their CPU, their longest wall time
+    and the CPU of the ngspice runs inside them, by part of the run (spec, or a fault's folder)."""
+    run = Path(run)
+    benches = {}
+    folders = {path.parent for name in ("bench_cpu.tsv", "cpu_times.tsv") for path in run.rglob(name)}
+    if not folders:
+        raise TimesError(f"{run} holds no bench run with a bench_cpu.tsv or cpu_times.tsv")
+    for folder in sorted(folders):
+        parts = folder.relative_to(run).parts
+        if len(parts) < 3:
+            raise TimesError(f"{folder} is not a bench run folder (PART/BENCH/CORNER)")
+        key = ("/".join(parts[:-2]), parts[-2])
+        spice_cpu = sum(cpu for _, _, cpu, _ in sub_runs(folder))
+        recorded = folder / "bench_cpu.tsv"
+        cpu, wall = bench_run(recorded) if recorded.exists() else (None, None)
+        count, total, longest, total_spice, unrecorded = benches.get(key, (0, 0.0, 0.0, 0.0, 0))
+        benches[key] = (count + 1, total + (cpu or 0.0), max(longest, wall or 0.0), total_spice + spice_cpu,
+                        unrecorded + (cpu is None))
+    rows = ["| part | bench | runs | CPU s | longest wall s | ngspice CPU s |", "|---|---|---:|---:|---:|---:|"]
+    all_cpu = all_spice = 0.0
+    for (part, bench), (count, total, longest, total_spice, unrecorded) in sorted(benches.items()):
+        # a run without its own record (a bench that stopped early) counts its ngspice runs alone
+        note = f" ({unrecorded} without a bench record)" if unrecorded else ""
+        rows.append(f"| {part} | {bench} | {count}{note} | {total:.0f} | {longest:.0f} | {total_spice:.0f} |")
+        all_cpu += total
+        all_spice += total_spice
+    rows.append(f"| all | | | {all_cpu:.0f} | | {all_spice:.0f} |")
+    text = "\n".join(rows) + "\n"
+    (run / "table.md").write_text(text)
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snorx.docgen.bench_times")
-    parser.add_argument("out", help="the folder of make bench-times")
-    parser.add_argument("corners", nargs="+")
+    parser.add_argument("out", help="the folder of make bench-times, or with --run a sign-off run's folder")
+    parser.add_argument("corners", nargs="*")
+    parser.add_argument("--run", action="store_true", help="read a sign-off run's folder (build/signoff/NAME)")
     args = parser.parse_args(argv)
     try:
-        print(table(args.out, args.corners), end="")
+        if args.run:
+            print(run_table(args.out), end="")
+        elif not args.corners:
+            raise TimesError("give the corners of make bench-times, or --run for a sign-off run")
+        else:
+            print(table(args.out, args.corners), end="")
     except (TimesError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -52,8 +52,10 @@ def test_breakpoint_free_tia_source_holds_the_pwl_corners():
         assert behavioural.split()[:3] == ["b" + name[1:], positive, negative]
         pairs = re.findall(r"([\d.]+)p \{([^}]*)\}", line)
         corners = [float(word) for word in behavioural.split("pwl(time,")[1].rstrip(")").split(",")]
-        assert corners[0::2] == pytest.approx([float(time) * 1e-12 for time, _ in pairs], rel=1e-6)
-        assert corners[1::2] == pytest.approx([eval(level) for _, level in pairs], abs=1e-6)
+        # and the last level held a microsecond on, where pwl() would carry the last slope on
+        assert corners[0:-2:2] == pytest.approx([float(time) * 1e-12 for time, _ in pairs], rel=1e-6)
+        assert corners[1:-2:2] == pytest.approx([eval(level) for _, level in pairs], abs=1e-6)
+        assert corners[-2:] == pytest.approx([1.25e-9 + spice.HOLD_LAST, corners[-3]], rel=1e-9)
 
 
 class Refused(Exception):
@@ -75,3 +77,14 @@ def test_run_bench_gives_two_outside_signoff_and_one_on_a_bench_error(monkeypatc
     assert spice.run_bench(refuse, (Refused,)) == 1
     with pytest.raises(Refused):
         spice.run_bench(refuse)
+
+
+def test_run_bench_records_its_cpu_and_wall_time_also_on_an_error(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "environment", lambda: (tmp_path, "header", "netlist", 1.2, 2.5))
+
+    def refuse(*found):
+        raise Refused("bad run")
+
+    assert spice.run_bench(refuse, (Refused,)) == 1
+    cpu, wall = (float(word) for word in (tmp_path / "bench_cpu.tsv").read_text().split())
+    assert cpu > 0 and wall >= 0

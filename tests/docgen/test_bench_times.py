@@ -34,3 +34,45 @@ def test_a_line_not_understood_stops_the_table(tmp_path):
 def test_a_corner_with_no_times_stops_the_table(tmp_path):
     write_run(tmp_path)
     assert bench_times.main([str(tmp_path), "typ", "slow"]) == 1
+
+
+def write_signoff_run(run):
+    lane = run / "spec" / "lane" / "typ"
+    lane.mkdir(parents=True)
+    (lane / "bench_cpu.tsv").write_text("600.00\t640.00\n")
+    (lane / "cpu_times.tsv").write_text("steps\t130.00\t150.00\nlane\t450.00\t470.00\n")
+    for sample in (1, 2):
+        offset = run / "spec" / "offset" / f"slow_sample_{sample}"
+        offset.mkdir(parents=True)
+        (offset / "bench_cpu.tsv").write_text(f"{10 * sample:.2f}\t{12 * sample:.2f}\n")
+        (offset / "cpu_times.tsv").write_text(f"offset\t{9 * sample:.2f}\t{11 * sample:.2f}\n")
+
+
+def test_run_table_sums_the_corners_and_samples_of_each_bench(tmp_path):
+    write_signoff_run(tmp_path)
+    text = bench_times.run_table(tmp_path)
+    assert "| spec | lane | 1 | 600 | 640 | 580 |" in text
+    assert "| spec | offset | 2 | 30 | 24 | 27 |" in text
+    assert "| all | | | 630 | | 607 |" in text
+    assert (tmp_path / "table.md").read_text() == text
+
+
+def test_run_table_marks_a_run_that_left_no_bench_record(tmp_path):
+    write_signoff_run(tmp_path)
+    stopped = tmp_path / "spec" / "walk" / "fast"
+    stopped.mkdir(parents=True)
+    (stopped / "cpu_times.tsv").write_text("walk\t200.00\t210.00\n")
+    assert "| spec | walk | 1 (1 without a bench record) | 0 | 0 | 200 |" in bench_times.run_table(tmp_path)
+
+
+def test_run_table_refuses_a_garbled_record(tmp_path):
+    write_signoff_run(tmp_path)
+    (tmp_path / "spec" / "lane" / "typ" / "bench_cpu.tsv").write_text("600\n")
+    with pytest.raises(bench_times.TimesError):
+        bench_times.run_table(tmp_path)
+    assert bench_times.main([str(tmp_path), "--run"]) == 1
+
+
+def test_run_table_refuses_a_folder_with_no_runs(tmp_path):
+    assert bench_times.main([str(tmp_path), "--run"]) == 1
+    assert bench_times.main([str(tmp_path)]) == 1
