@@ -37,7 +37,11 @@ BLIND_TRIALS = 11
 BLIND_PERIOD_UI = 13
 BLIND_READ_LAG = 100e-12
 
-MAX_STEP = 1e-12
+# these steps gave the 1 ps counts, margins (within 4 mV) and sweep patterns at typ, slow, slow_cold and fast.
+# at 4 ps the fast margin moved 7 mV, and at 4.5 ps every deck stopped on a too small time step at typ.
+FUNCTIONAL_MAX_STEP = 3e-12
+SWEEP_MAX_STEP = 4e-12
+HOLD_LAST = 1e-6
 SAVED = ["v(fp)", "v(fn)", "v(flag)", "v(clr)", "v(xflag.eps)", "v(xflag.ens)"]
 
 
@@ -134,27 +138,35 @@ def sampler_points(values, phase):
     return points
 
 
+def held(points):
+    """The corners with the last level held to a microsecond, since a b source's pwl() carries its last slope
+    on past the last corner."""
+    return points + [(points[-1][0] + HOLD_LAST, points[-1][1])]
+
+
+# b sources with a pwl of time set no breakpoints, where a v source would restart the time step from a tenth
+# at every sampler edge. with v sources the fast margin moved 6 mV at 3 ps.
 def sampler_source(name, values, phase):
     low = -Q_HIGH_BELOW_VCC - Q_SWING
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
-        body = " ".join(f"{t * 1e12:.3f}p {{{low + Q_SWING * (value if sign > 0 else 1 - value):+.4f}}}"
-                        for t, value in sampler_points(values, phase))
-        lines += [f"v{name}{side} {name}{side}s vcc pwl({body})",
+        corners = ", ".join(f"{t:.6e}, {low + Q_SWING * (value if sign > 0 else 1 - value):.4f}"
+                            for t, value in held(sampler_points(values, phase)))
+        lines += [f"b{name}{side} {name}{side}s vcc v = pwl(time, {corners})",
                   f"r{name}{side} {name}{side}s {name}{side} {Q_SOURCE_OHMS}"]
     return lines
 
 
 def clear_source(rises):
     edge = spice.CONTROL_EDGE
-    points = ["0 0"]
+    points = [(0.0, "0")]
     for rise in rises:
-        points += [f"{rise * 1e12:.3f}p 0", f"{(rise + edge) * 1e12:.3f}p {{vdd}}",
-                   f"{(rise + CLEAR_WIDTH) * 1e12:.3f}p {{vdd}}", f"{(rise + CLEAR_WIDTH + edge) * 1e12:.3f}p 0"]
-    return [f"vclr clrs 0 pwl({' '.join(points)})", f"rclr clrs clr {CLEAR_SOURCE_OHMS}"]
+        points += [(rise, "0"), (rise + edge, "{vdd}"), (rise + CLEAR_WIDTH, "{vdd}"), (rise + CLEAR_WIDTH + edge, "0")]
+    corners = ", ".join(f"{t:.6e}, {value}" for t, value in held(points))
+    return [f"bclr clrs 0 v = pwl(time, {corners})", f"rclr clrs clr {CLEAR_SOURCE_OHMS}"]
 
 
-def deck(header, netlist, stimulus, raw_name):
+def deck(header, netlist, stimulus, raw_name, max_step):
     ports = spice.subckt_ports(netlist)
     nets = {"vcc": "vcc", "vdd": "vdd", "vss": "0", "nbias": "nbias"}
     phase_deg = -360 * (spice.CLOCK_START + FLAG_PHASE * STEP) / UI
@@ -188,12 +200,13 @@ def deck(header, netlist, stimulus, raw_name):
         "xlsn load flag 0 0 sg13_lv_nmos w=1u l=0.13u",
         "xlsp load flag vdd vdd sg13_lv_pmos w=2u l=0.13u",
         "",
-        # an hbt operating point can fail under klu, so the default solver is kept
+        # the default solver is kept, because under klu the slow operating point meets a singular matrix and
+        # the typ one starts the flag in the other state, whose self-heating moves the blind window a fine step
         ".option noinit",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        f"tran 5p {stimulus.t_stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p",
+        f"tran 5p {stimulus.t_stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
         f"write {raw_name} {' '.join(SAVED)}",
         ".endc",
         ".end",
@@ -287,10 +300,10 @@ def merge(first, second):
     return offsets[order], survived[order]
 
 
-def run(folder, header, netlist, name, stimulus):
+def run(folder, header, netlist, name, stimulus, max_step):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vectors = spice.simulate(folder, name, deck(header, netlist, stimulus, f"{name}.raw"))
+    vectors = spice.simulate(folder, name, deck(header, netlist, stimulus, f"{name}.raw", max_step))
     missing = [vector for vector in SAVED if vector not in vectors]
     if missing:
         raise FlagError(f"run {name} holds no {', '.join(missing)}")
@@ -311,7 +324,7 @@ def cleared(t, state, clears):
 def sweep(folder, header, netlist, name, offsets):
     """Whether the edge of each trial leaves the flag set once its clear pulse is over."""
     stimulus = blind_stimulus(offsets)
-    vectors = run(folder, header, netlist, name, stimulus)
+    vectors = run(folder, header, netlist, name, stimulus, SWEEP_MAX_STEP)
     t, state = vectors["time"], vectors["v(fp)"] - vectors["v(fn)"]
 
     # a trial whose clear never took hold would read as a surviving edge
@@ -332,7 +345,7 @@ def blind_window(folder, header, netlist, vdd, vcc):
 
 def functional(folder, header, netlist, vdd):
     stimulus = functional_stimulus()
-    vectors = run(folder, header, netlist, "flag", stimulus)
+    vectors = run(folder, header, netlist, "flag", stimulus, FUNCTIONAL_MAX_STEP)
     t = vectors["time"]
     failures = count_failures(t, vectors["v(flag)"], vdd / 2, stimulus.checks)
     state = vectors["v(fp)"] - vectors["v(fn)"]

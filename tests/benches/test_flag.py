@@ -158,3 +158,14 @@ def test_cleared_needs_the_flag_below_zero_inside_each_pulse():
     assert flag.cleared(T, state, clears[::-1]).tolist() == [False, True]
     with pytest.raises(flag.FlagError):
         flag.cleared(T, state, [12e-9])
+
+
+def test_breakpoint_free_sources_hold_their_last_level():
+    line = flag.clear_source([1e-9, 3e-9])[0]
+    corners = [word.strip() for word in line.split("pwl(time,")[1].rstrip(")").split(",")]
+    assert corners[-1] == corners[-3] == "0"
+    assert float(corners[-2]) - float(corners[-4]) == pytest.approx(flag.HOLD_LAST)
+    for line in flag.sampler_source("a", [0, 1, 1, 0, 1], 0)[0::2]:
+        corners = [float(word) for word in line.split("pwl(time,")[1].rstrip(")").split(",")]
+        assert corners[-1] == corners[-3]
+        assert corners[-2] - corners[-4] == pytest.approx(flag.HOLD_LAST)
