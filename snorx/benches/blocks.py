@@ -316,7 +316,7 @@ def steps_deck(header, netlist, ports, vdd, max_step):
     return "\n".join(lines) + "\n"
 
 
-def small_signal_deck(header, netlist, ports, vdd, vcc):
+def small_signal_deck(header, netlist, ports, vdd, vcc, process=None):
     nets, bias = common_nets(ports)
     codes = [f"vc{bit} c{bit} 0 dc {vdd if (DC_CODES[0] >> bit) & 1 else 0:g}" for bit in range(6)]
     lines = [
@@ -355,6 +355,10 @@ def small_signal_deck(header, netlist, ports, vdd, vcc):
 
     # the default solver, because klu breaks .noise
     control = [".control", "set num_threads=1", "set filetype=binary"]
+    if process == "ff":
+        # at the ff process direct iteration and both gmin steppings fail at every operating point of the
+        # deck and source stepping finds it, so the deck starts there (the same point within nanovolts)
+        control.append("option noopiter gminsteps=0")
     for index, code in enumerate(DC_CODES):
         if index:
             control += [f"alter vc{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(6)]
@@ -674,7 +678,8 @@ def run_steps(folder, header, netlist, ports, vdd, max_step):
 
 
 def run_small_signal(folder, header, netlist, ports, vdd, vcc):
-    spice.simulate(folder, "small", small_signal_deck(header, netlist, ports, vdd, vcc), read=False)
+    process = os.environ.get("SIGNOFF_PROCESS")
+    spice.simulate(folder, "small", small_signal_deck(header, netlist, ports, vdd, vcc, process), read=False)
     return {**small_signal(folder), **front_termination(folder)}
 
 

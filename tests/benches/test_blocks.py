@@ -336,3 +336,15 @@ def test_thermal_deck_runs_past_its_last_plateau_on_one_thread():
     assert float(tran[2].rstrip("p")) * 1e-12 >= blocks.thermal_stimulus()[4][-1][1]
     assert next(line for line in lines if line.startswith("write ")).split()[2:] == [
         "v(inp)", "v(inn)", "v(xla.o1p)", "v(xla.o1n)"]
+
+
+def test_small_signal_deck_skips_to_source_stepping_only_at_the_ff_process():
+    ports = {}
+    for name in ("rx_term", "cml_bias", "la_stage", "offset_dac", "clk_buf", "sampler", "sampler_bank"):
+        ports.update(blocks.cell_ports(blocks.ROOT / "spice" / f"{name}.sp"))
+    for process, expected in (("ff", True), ("tt", False), ("ss", False), (None, False)):
+        lines = blocks.small_signal_deck("header.spice", "cells.spice", ports, 1.2, 2.5, process).split("\n")
+        assert ("option noopiter gminsteps=0" in lines) == expected
+        if expected:
+            assert lines.index("option noopiter gminsteps=0") < next(
+                index for index, line in enumerate(lines) if line.startswith("dc "))
