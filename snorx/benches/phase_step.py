@@ -32,6 +32,13 @@ CLOCK_SOURCE_OHMS = 50
 Q_INPUTS_FF = 19
 CLOCK_INPUTS_FF = 9
 
+# start
+# each run starts from an operating point with every sine phase held at its middle and released at once.
+# npn13G2's self-heating takes about 5 ns, so a pair left switched at the operating point stays lopsided for the
+# whole run
+HOLD_RELEASE = 5e-12
+SETTLE = 0.1e-9
+
 # search
 # every probe is a half-UI pulse in a slot of two cycles and one phase step, so each slot lands on the
 # next sampler and every probe sees the same pattern before it
@@ -41,6 +48,9 @@ READ_DELAY = 0.75 * UI
 DECIDED = 0.05
 SIGN_FLOOR = 1e-3
 CLOCK_SETTLED = 0.5e-12
+# the first three probes lie 3.1 ps apart around the prior, so four halvings take the bracket under the
+# resolution. a sampler outside them is sought in steps of half a span
+FIRST_SPAN = 6.2e-12
 SPAN = 24e-12
 REACH = 40e-12
 FIRST_PROBES = 3
@@ -107,14 +117,15 @@ def next_edges(offsets, decisions, prior, count, span=SPAN, reach=REACH):
     return edges
 
 
-def search(run, priors, span=SPAN, first=FIRST_PROBES, probes=PROBES, resolution=RESOLUTION, max_runs=MAX_RUNS):
+def search(run, priors, first_span=FIRST_SPAN, span=SPAN, first=FIRST_PROBES, probes=PROBES, resolution=RESOLUTION,
+           max_runs=MAX_RUNS):
     """Sampling instants of all samplers at once, each the middle of the bracket narrowed around its prior.
 
     run takes edge times (one row a probe, one column a sampler) and gives the decisions, True where the
     sampler took the level after the edge.
     """
     priors = np.asarray(priors, dtype=float)
-    edges = priors[None, :] + np.linspace(-span / 2, span / 2, first)[:, None]
+    edges = priors[None, :] + np.linspace(-first_span / 2, first_span / 2, first)[:, None]
     offsets, decisions = [[] for _ in priors], [[] for _ in priors]
     for runs in range(1, max_runs + 1):
         taken = np.asarray(run(edges), dtype=bool)
@@ -201,7 +212,6 @@ def data_source(starts):
         levels = (low, high) if sign > 0 else (high, low)
         return "pwl(" + " ".join(f"{t * 1e12:.4f}p {levels[v]:+.4f}" for t, v in points) + ")"
 
-    # sources sit on vcc, so they ramp with it at power-up
     return [
         f"vdatp datp vcc {pwl(+1)}",
         f"vdatn datn vcc {pwl(-1)}",
@@ -210,16 +220,28 @@ def data_source(starts):
     ]
 
 
+def phase_deg(k):
+    return -360 * (spice.CLOCK_START + k * STEP) / UI
+
+
+def hold(net, amplitude, k):
+    """Series source from net to net + 'h' that takes a sine of phase k and this amplitude back to its middle
+    at the operating point, and lets go of it by HOLD_RELEASE."""
+    offset = -amplitude * np.sin(np.radians(phase_deg(k)))
+    return f"vh{net} {net}h {net} pwl(0 {offset:+.6f} {HOLD_RELEASE * 1e12:g}p 0)"
+
+
 def ideal_phases():
     middle, amplitude = -CLOCK_MIDDLE_BELOW_VCC, CLOCK_SWING / 2
     lines = []
     for k in range(PHASES):
-        phase_deg = -360 * (spice.CLOCK_START + k * STEP) / UI
         lines += [
-            f"vck{k}p ck{k}ps vcc sin({middle:g} {amplitude:g} {1 / UI:.6g} 0 0 {phase_deg:.4f})",
-            f"vck{k}n ck{k}ns vcc sin({middle:g} {-amplitude:g} {1 / UI:.6g} 0 0 {phase_deg:.4f})",
-            f"rck{k}p ck{k}ps ck{k}p {CLOCK_SOURCE_OHMS}",
-            f"rck{k}n ck{k}ns ck{k}n {CLOCK_SOURCE_OHMS}",
+            f"vck{k}p ck{k}ps vcc sin({middle:g} {amplitude:g} {1 / UI:.6g} 0 0 {phase_deg(k):.4f})",
+            f"vck{k}n ck{k}ns vcc sin({middle:g} {-amplitude:g} {1 / UI:.6g} 0 0 {phase_deg(k):.4f})",
+            hold(f"ck{k}ps", amplitude, k),
+            hold(f"ck{k}ns", -amplitude, k),
+            f"rck{k}p ck{k}psh ck{k}p {CLOCK_SOURCE_OHMS}",
+            f"rck{k}n ck{k}nsh ck{k}n {CLOCK_SOURCE_OHMS}",
         ]
     return lines
 
@@ -243,7 +265,9 @@ def q_loads():
 def clock_buffers(ports, nets):
     lines = spice.bench_phases()
     for k in range(PHASES):
-        lines.append(spice.instance(f"xck{k}", "clk_buf", ports, {**nets, "inp": f"ph{k}p", "inn": f"ph{k}n",
+        lines += [hold(f"ph{k}p", spice.CLOCK_SWING, k), hold(f"ph{k}n", -spice.CLOCK_SWING, k)]
+    for k in range(PHASES):
+        lines.append(spice.instance(f"xck{k}", "clk_buf", ports, {**nets, "inp": f"ph{k}ph", "inn": f"ph{k}nh",
                                                                   "outp": f"ck{k}p", "outn": f"ck{k}n"}))
     for k in range(PHASES):
         for side in "pn":
@@ -268,7 +292,8 @@ def deck(title, header, netlist, ports, front, starts, t_stop, raw_name, max_ste
         title,
         *includes,
         "",
-        *spice.supplies(),
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
         spice.instance("xbias", "cml_bias", ports, nets),
         "",
         "* clocks",
@@ -282,12 +307,13 @@ def deck(title, header, netlist, ports, front, starts, t_stop, raw_name, max_ste
         "* q wires and inputs",
         *q_loads(),
         "",
-        ".option noinit klu",
+        # the first newton iteration fails at every corner, in the hbts' self-heating or on a singular matrix that
+        # the bench would take for a failure, so the operating point goes straight to gmin stepping
+        ".option noinit klu noopiter",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        # the bank's balanced latches have no operating point, so the run powers up from zero
-        f"tran 5p {t_stop * 1e12:.1f}p 0 {max_step * 1e12:g}p uic",
+        f"tran 5p {t_stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
         f"write {raw_name} {saved}",
         ".endc",
         ".end",
@@ -374,11 +400,12 @@ def full_swing(strongest, weakest, threshold=DECIDED):
                              f"({high * 1e3:+.1f} and {low * 1e3:+.1f} mV at its extremes)")
 
 
-# clocks, first guess of the instants after the phase sources cross, and the time the bias and clocks take to
-# settle; the clock buffers' cascode bias takes about 2.5 ns at slow
+# clocks, first guess of each instant against the crossing of its phase source, and the time the clocks take
+# to settle after their release. the guesses sit 0.05 ps off round values, which put the last probe at slow
+# within femtoseconds of the instants, where the latch has not decided by the read and Q reads about 1 mV
 BENCHES = {
-    "bank": (lambda ports, nets: ideal_phases(), 0.0, 1.2e-9),
-    "phase_step": (clock_buffers, 5e-12, 3e-9),
+    "bank": (lambda ports, nets: ideal_phases(), -4.95e-12, SETTLE),
+    "phase_step": (clock_buffers, -1.95e-12, SETTLE),
 }
 
 

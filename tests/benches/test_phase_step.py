@@ -113,6 +113,20 @@ def test_search_reaches_past_its_first_span():
     assert np.abs(found - early).max() <= phase_step.RESOLUTION / 2
 
 
+def test_search_near_its_prior_takes_five_runs():
+    truth = UNIFORM + np.array([0.4, -1.7, 2.9, 0, -2.9, 1.1, 0, 2.2]) * 1e-12
+    found, runs = phase_step.search(sampler_bank(truth), UNIFORM)
+    assert np.abs(found - truth).max() <= phase_step.RESOLUTION / 2
+    assert runs == 5
+
+
+def test_search_finds_samplers_a_step_off():
+    truth = UNIFORM + np.array([0, 0, STEP, -STEP, 0, 0, 0, 0])
+    found, runs = phase_step.search(sampler_bank(truth), UNIFORM)
+    assert np.abs(found - truth).max() <= phase_step.RESOLUTION / 2
+    assert runs <= 8
+
+
 def test_search_fails_without_an_instant_in_reach():
     with pytest.raises(PhaseError, match="sampler 3"):
         phase_step.search(sampler_bank(UNIFORM + np.array([0, 0, 0, 55e-12, 0, 0, 0, 0])), UNIFORM)
@@ -136,6 +150,55 @@ def test_probe_pulses_repeat_one_slot_apart():
     assert 1e-9 < starts[0] < 1e-9 + phase_step.SLOT
     for start, (probe, k, cycle) in rows[1:]:
         assert start == pytest.approx(20e-12 + k * STEP + cycle * UI, abs=1e-16)
+
+
+# start from the operating point
+
+def sine_at_zero(line):
+    middle, amplitude, _, _, _, phase_deg = (float(word) for word in line.split("sin(")[1].rstrip(")").split())
+    return middle, middle + amplitude * np.sin(np.radians(phase_deg))
+
+
+def holds(lines):
+    """Points of every hold's pwl, by the net it starts from."""
+    found = {}
+    for line in lines:
+        if line.startswith("vh"):
+            values = line.split("pwl(")[1].rstrip(")").split()
+            found[line.split()[2]] = [float(value.rstrip("p")) for value in values]
+    return found
+
+
+def test_ideal_phases_sit_at_their_middle_at_the_operating_point():
+    lines = phase_step.ideal_phases()
+    held = holds(lines)
+    sines = [line for line in lines if " sin(" in line]
+    assert len(sines) == len(held) == 16
+    for line in sines:
+        middle, start = sine_at_zero(line)
+        assert start + held[line.split()[1]][1] == pytest.approx(middle, abs=1e-6)
+
+
+def test_bench_phases_reach_the_clock_buffers_at_their_middle():
+    ports = {"clk_buf": ["inp", "inn", "outp", "outn", "nbias", "vcc", "vdd", "vss"]}
+    nets = {"vcc": "vcc", "vdd": "vdd", "vss": "0", "nbias": "nbias"}
+    lines = phase_step.clock_buffers(ports, nets)
+    held = holds(lines)
+    for line in lines:
+        if " sin(" in line:
+            middle, start = sine_at_zero(line)
+            # ph0ps reaches ph0p through 50 ohm, and the buffer input draws next to nothing at the operating point
+            assert start + held[line.split()[1][:-1]][1] == pytest.approx(middle, abs=1e-6)
+    inputs = [line.split()[1:3] for line in lines if line.startswith("xck")]
+    assert len(inputs) == 8 and all(net[:-1] in held for pair in inputs for net in pair)
+
+
+def test_holds_let_go_before_the_first_pulse():
+    for points in holds(phase_step.ideal_phases()).values():
+        assert points[0] == 0 and points[2:] == [phase_step.HOLD_RELEASE * 1e12, 0.0]
+    assert phase_step.HOLD_RELEASE < phase_step.SETTLE
+    rows = phase_step.pulses(np.tile(UNIFORM, (1, 1)), phase_step.SETTLE)
+    assert rows[0][0] - phase_step.DATA_EDGE_0100 / 2 > phase_step.SETTLE
 
 
 # reading a run
