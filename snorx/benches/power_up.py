@@ -16,7 +16,9 @@ MOS_RATING = 1.32
 VCE_RATING = 1.6
 VEB_RATING = 1.0
 
-SETTLE = 2e-9
+# each run ends this long after its last supply edge or the release of rst_n; the bias settles within a
+# nanosecond, and every figure of the 2 ns tail at typ, slow_cold and fast was reached within 0.6 ns
+AFTER_LAST_EVENT = 1e-9
 
 # the lane bench's integration: trap, or gear where the MOS process is ss, since trapezoidal steps drive an
 # HBT's self-heating node to NaN there, and a 3 ps maximum step. Steps over 4 ps stop at a level shifter's
@@ -41,8 +43,14 @@ class Case:
         return self.vdd_start + self.ramp
 
     @property
+    def release(self):
+        """rst_n's release, as long after VDD settles as in the lane bench."""
+        return self.vdd_settled + spice.RESET_RELEASE - spice.SUPPLY_RAMP
+
+    @property
     def t_stop(self):
-        return max(self.vcc_start, self.vdd_start) + self.ramp + SETTLE
+        last = max(self.vcc_start + self.ramp, self.vdd_settled, self.release + spice.CONTROL_EDGE)
+        return last + AFTER_LAST_EVENT
 
 
 CASES = (
@@ -60,9 +68,8 @@ def ramp(start, length, level):
 
 
 def controls(case):
-    """rst_n and the DAC code from the 1.2 V logic; rst_n is released as long after VDD settles as in the
-    lane bench."""
-    release = case.vdd_settled + spice.RESET_RELEASE - spice.SUPPLY_RAMP
+    """rst_n and the DAC code from the 1.2 V logic."""
+    release = case.release
     lines = [line for line in spice.controls(DAC_CODE) if not line.startswith("vrst ")]
     return [f"vrst rsts 0 pwl(0 0 {release * 1e12:g}p 0 {(release + spice.CONTROL_EDGE) * 1e12:g}p {{vdd}})"] + lines
 

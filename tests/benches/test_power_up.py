@@ -29,10 +29,11 @@ def deck(name, saved=("v(xlane.nbias)",), method="trap"):
 # decks
 
 
-def test_four_cases_each_end_two_ns_after_the_last_supply():
+def test_four_cases_each_end_one_ns_after_the_last_supply_edge_or_reset_release():
     assert [case.name for case in power_up.CASES] == ["vcc_first", "vdd_first", "together", "slow"]
     stops = {case.name: case.t_stop for case in power_up.CASES}
-    assert stops == pytest.approx({"vcc_first": 5.2e-9, "vdd_first": 5.2e-9, "together": 2.2e-9, "slow": 8e-9})
+    # rst_n rises 0.4 ns after VDD settles, in 50 ps; VCC last in vdd_first
+    assert stops == pytest.approx({"vcc_first": 4.65e-9, "vdd_first": 4.2e-9, "together": 1.65e-9, "slow": 7.45e-9})
 
 
 @pytest.mark.parametrize("name, vcc, vdd", [
@@ -63,7 +64,7 @@ def test_reset_is_released_after_vdd_and_every_logic_source_follows_vdd():
 
 def test_pads_idle_and_clocks_ride_on_vcc():
     text = deck("vdd_first")
-    assert re.search(r"(?m)^btiap tiap vcc v = pwl\(time, 0\.0+e\+00, -0\.400000, 5\.2", text)
+    assert re.search(r"(?m)^btiap tiap vcc v = pwl\(time, 0\.0+e\+00, -0\.400000, 4\.2", text)
     assert "rtiap tiap padp 50\n" in text and "rtian tian padn 50\n" in text
     assert len(re.findall(r"(?m)^vph\dp ph\dps vcc sin\(", text)) == 8
     assert "\nxchp" not in text
