@@ -76,16 +76,17 @@ def run_burst(loop, burst, timing, t_window=ACQUIRE_WINDOW):
     judged is not acquired.
     """
     t_eval = burst.t_start + t_window
-    history = [(loop.link.t_word, loop.out.phase_sel)]
-    while loop.link.t_word + WORD_TIME <= t_eval:
+    link = loop.link
+    history = [(link.t_word, loop.out.phase_sel)]
+    while link.t_word + WORD_TIME <= t_eval:
         phase_sel = loop.step().phase_sel
-        history.append((loop.link.t_word, phase_sel))
+        history.append((link.t_word, phase_sel))
 
     centre = eye_centre(burst, timing(burst.vppd), t_eval)
-    t_phase = loop.link.t_phase.tolist()
+    t_phase = link.t_phase.tolist()
     verdicts = {phase_sel: pick_error(t_phase, phase_sel, centre) for phase_sel in {p for _, p in history}}
     error, within = verdicts[history[-1][1]]
-    judged = len(history) > 1 and loop.link.t_word <= t_eval and math.isfinite(error)
+    judged = len(history) > 1 and link.t_word <= t_eval and math.isfinite(error)
     if not judged:
         return math.nan, False, t_window, False
     t_reached = t_window

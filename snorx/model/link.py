@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import math
 from dataclasses import dataclass
@@ -12,6 +13,8 @@ from snorx.model.stages import la_delay, sampling_phases, small_signal_gain, sta
 
 # simulation grid
 POINTS_PER_UI = 16
+# a 1010 preamble repeats every two bits
+PERIOD = 2 * POINTS_PER_UI
 
 
 # bursts
@@ -49,7 +52,8 @@ class Burst:
         return self.t_start + self.count * self.ui
 
     def bits(self):
-        preamble = (1 - np.arange(self.preamble_bits) % 2).astype(np.uint8)
+        preamble = np.ones(self.preamble_bits, dtype=np.uint8)
+        preamble[1::2] = 0
         if self.payload in ("ones", "zeros"):
             payload = np.full(self.payload_bits, int(self.payload == "ones"), dtype=np.uint8)
         else:
@@ -95,33 +99,141 @@ DATA_PHASE.update({1 << k | 1 << (k + 1) % PHASES: k for k in range(PHASES)})
 
 # burst simulation kernels
 
-@njit(cache=True, fastmath=True, error_model="numpy")
-def add_bits(v_in, k_base, dt, bit_time, bit_level, table, t_table):
-    """Add each bit's pulse to the grid from the row of the polyphase table nearest its phase."""
+def add_bits(v_in, k_base, dt, bit_time, bit_level, table, t_table, filled=None):
+    """Add each bit's pulse to the grid from the row of the polyphase table nearest its phase; returns the
+    number of points copied from a period earlier.
+
+    v_in is known to hold zeros from index filled on (None when nothing is known).
+    """
+    n_bits = len(bit_time)
+    first = np.empty(n_bits, dtype=np.int64)
+    rows = np.empty(n_bits, dtype=np.int64)
+    starts = np.empty(n_bits + 1, dtype=np.int64)
+    stops = np.empty(n_bits + 1, dtype=np.int64)
+    return pulse_sum(v_in, k_base, dt, bit_time, bit_level, table, t_table, len(v_in) if filled is None else filled,
+                     first, rows, starts, stops)
+
+
+@njit(error_model="numpy")
+def pulse_sum(v_in, k_base, dt, bit_time, bit_level, table, t_table, filled, first, rows, starts, stops):
+    """Each point of v_in plus the pulses that reach it, bit after bit, in the order of the bits; returns the
+    number of points copied.
+
+    A point whose bits all repeat those two bits earlier (level, row and first point PERIOD later) gets
+    the same terms in the same order as the point PERIOD before it, so where the block also held equal
+    values there it is copied rather than summed. The rest are summed pulse by pulse.
+    """
     n_points = v_in.shape[0]
     n_rows = table.shape[0]
     n_taps = table.shape[1]
-    for n in range(bit_time.shape[0]):
-        x = (bit_time[n] + t_table) / dt - k_base
-        i_first = int(math.ceil(x))
-        row = int(round((i_first - x) * n_rows))
+    n_bits = bit_time.shape[0]
+
+    # first point and row of each bit: x = (t + t_table) / dt - k_base is taken with the reciprocal of dt,
+    # so that every bit keeps the point and row that the model has always given it, and is rounded up; the
+    # row rounds (first - x) * n_rows half to even. Both roundings truncate, which is exact and calls no libm.
+    inverse = 1.0 / dt
+    ordered = True
+    for n in range(n_bits):
+        x = (bit_time[n] + t_table) * inverse - k_base
+        i_first = int(x)
+        if i_first < x:
+            i_first += 1
+        y = (i_first - x) * n_rows
+        row = int(y)
+        fraction = y - row
+        if fraction > 0.5 or (fraction == 0.5 and row % 2 == 1):
+            row += 1
         # a bit just after a grid point rounds to the next row, which is row 0 one point earlier
         if row == n_rows:
             i_first -= 1
             row = 0
-        level = bit_level[n]
-        j_first = max(0, -i_first)
-        j_stop = min(n_taps, n_points - i_first)
-        if j_stop <= j_first:
+        first[n] = i_first
+        rows[n] = row
+        if n > 0 and i_first < first[n - 1]:
+            ordered = False
+
+    # spans of repeating bits: bit g0 and those before it end, and bit g1 - 1 starts, outside each span
+    n_copies = 0
+    capacity = starts.shape[0]
+    g0 = -1
+    for n in range(2, n_bits + 1):
+        repeats = False
+        if n < n_bits and ordered:
+            repeats = ((bit_level[n] == bit_level[n - 2]) & (rows[n] == rows[n - 2])
+                       & (first[n] - first[n - 2] == PERIOD))
+        if repeats:
+            if g0 < 0:
+                g0 = n
             continue
-        # slices rather than offset indices, so the loop vectorises
-        pulse = table[row, j_first:j_stop]
-        out = v_in[i_first + j_first:i_first + j_stop]
-        for j in range(j_stop - j_first):
-            out[j] += level * pulse[j]
+        if g0 < 0:
+            continue
+        low = first[g0] + n_taps
+        high = first[n - 2]
+        g0 = -1
+        if low < PERIOD:
+            low = PERIOD
+        if high > n_points:
+            high = n_points
+        # split where the block already held different values a period apart; a span left out of a full list
+        # is summed instead
+        compared = filled + PERIOD
+        if compared > high:
+            compared = high
+        start = low
+        for i in range(low, compared):
+            if v_in[i] != v_in[i - PERIOD]:
+                if i > start and n_copies < capacity:
+                    starts[n_copies] = start
+                    stops[n_copies] = i
+                    n_copies += 1
+                start = i + 1
+        if high > start and n_copies < capacity:
+            starts[n_copies] = start
+            stops[n_copies] = high
+            n_copies += 1
+
+    # pulses outside the copies
+    c = 0
+    for n in range(n_bits):
+        low = first[n] if first[n] > 0 else 0
+        high = first[n] + n_taps
+        if high > n_points:
+            high = n_points
+        if high <= low:
+            continue
+        pulse = table[rows[n]]
+        level = bit_level[n]
+        while c < n_copies and stops[c] <= low:
+            c += 1
+        position = low
+        k = c
+        while position < high:
+            stop = starts[k] if k < n_copies and starts[k] < high else high
+            # slices rather than offset indices, so the loop vectorises
+            part = v_in[position:stop]
+            taps = pulse[position - first[n]:stop - first[n]]
+            for j in range(part.shape[0]):
+                part[j] += level * taps[j]
+            if stop == high:
+                break
+            if stops[k] > position:
+                position = stops[k]
+            k += 1
+
+    # copies, in rising order so that each source is final
+    copied = 0
+    for k in range(n_copies):
+        copied += stops[k] - starts[k]
+        for i in range(starts[k], stops[k], PERIOD):
+            count = stops[k] - i if stops[k] - i < PERIOD else PERIOD
+            target = v_in[i:i + count]
+            source = v_in[i - PERIOD:i - PERIOD + count]
+            for j in range(count):
+                target[j] = source[j]
+    return copied
 
 
-@njit(cache=True, fastmath=True, error_model="numpy", inline="always")
+@njit(fastmath=True, error_model="numpy", inline="always")
 def tanh(u):
     """tanh to 1e-14 with one division, where libm's costs three times as much.
 
@@ -139,7 +251,7 @@ def tanh(u):
     return 2.0 * d * c / (c * c + d * d)
 
 
-@njit(cache=True, fastmath=True, error_model="numpy")
+@njit(fastmath=True, error_model="numpy")
 def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, heat):
     """Each stage over the whole span: y = b0 x + z1 with z1 and z2 carried, then v_sat * tanh(y / v_sat).
 
@@ -165,8 +277,10 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
         rest = tanh(thermal[2] * v_offset * scale)
         offset = heat[0]
         lag = heat.shape[0] - 1
+        # element loops rather than slice assignment, which costs seconds of compile time
         shares = np.empty(n + lag)
-        shares[:lag] = heat[1:]
+        for j in range(lag):
+            shares[j] = heat[1 + j]
         for i in range(n):
             u = x_in[i] + v_offset + offset
             limited = tanh((b0 * u + z1) * scale)
@@ -176,7 +290,8 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
             offset += decay * (amplitude * shares[i] - offset)
         state[0, 0], state[0, 1] = z1, z2
         heat[0] = offset
-        heat[1:] = shares[n:]
+        for j in range(lag):
+            heat[1 + j] = shares[n + j]
         first = 1
     else:
         for i in range(n):
@@ -195,14 +310,14 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
         limit(x, v_sat[s])
 
 
-@njit(cache=True, fastmath=True, error_model="numpy")
+@njit(fastmath=True, error_model="numpy")
 def limit(x, v_sat):
     scale = 1.0 / v_sat
     for i in range(x.shape[0]):
         x[i] = v_sat * tanh(x[i] * scale)
 
 
-@njit(cache=True)
+@njit
 def uniform(state):
     """splitmix64, one generator a link so runs repeat whatever else draws numbers."""
     state[0] += np.uint64(0x9E3779B97F4A7C15)
@@ -213,7 +328,7 @@ def uniform(state):
     return float(z >> np.uint64(11)) * 2.0 ** -53
 
 
-@njit(cache=True)
+@njit
 def normal(state):
     """Marsaglia's polar method."""
     while True:
@@ -224,7 +339,7 @@ def normal(state):
             return u * math.sqrt(-2.0 * math.log(s) / s)
 
 
-@njit(cache=True, error_model="numpy")
+@njit(error_model="numpy")
 def decide_word(v_out, k_base, dt, t_first, ui, t_phase, t_rj_rms, t_dj_pp, t_jitter_limit, v_noise_rms, blind,
                 phase, last_sample, random_state, jitter, noise, decisions):
     """Sampler decisions, sticky flags outside the blind window, and the data of one word.
@@ -242,7 +357,10 @@ def decide_word(v_out, k_base, dt, t_first, ui, t_phase, t_rj_rms, t_dj_pp, t_ji
         jitter[m] = min(max(j, -t_jitter_limit), t_jitter_limit)
         for k in range(n_phases):
             x = (t_first + m * ui + t_phase[k] + jitter[m]) / dt - k_base
-            i = int(math.floor(x))
+            # floor by truncation, because a generic x86-64 has no rounding instruction and calls libm
+            i = int(x)
+            if i > x:
+                i -= 1
             v = v_out[i] + (x - i) * (v_out[i + 1] - v_out[i])
             n = v_noise_rms * normal(random_state) if abs(v) < reach else 0.0
             noise[m, k] = n
@@ -265,6 +383,14 @@ def decide_word(v_out, k_base, dt, t_first, ui, t_phase, t_rj_rms, t_dj_pp, t_ji
             else:
                 high |= np.uint64(1) << np.uint64(m - 64)
     return flags, low, high, previous
+
+
+@njit
+def last_nonzero(v):
+    for i in range(v.shape[0] - 1, -1, -1):
+        if v[i] != 0.0:
+            return i
+    return -1
 
 
 # word-rate link
@@ -303,6 +429,7 @@ class WordLink:
         self.t_la = la_delay(params)
         self.v_noise_out = params.v_noise_rms * small_signal_gain(params)
         self.t_phase = sampling_phases(params)
+        self.t_jitter_limit = self.JITTER_LIMIT_UI * UI
         self.t_reach = (WORD_BITS + 1) * UI + float(self.t_phase.max()) + self.JITTER_LIMIT_UI * UI - self.t_la
         self.blind = blind_window(params, self.t_phase)
 
@@ -320,6 +447,9 @@ class WordLink:
         self.noise = np.zeros((WORD_BITS, PHASES))
 
         self.bursts = []
+        self.burst_starts = []
+        self.burst_reaches = []
+        self.burst_jitter = []
         self.symbol_cache = {}
         self.first_live = 0
         for burst in bursts:
@@ -330,18 +460,21 @@ class WordLink:
         if self.bursts and burst.t_start < self.bursts[-1].t_start:
             raise ValueError("bursts must be added in order of start time")
         self.bursts.append(burst)
+        self.burst_starts.append(burst.t_start)
+        self.burst_reaches.append(burst.t_end + PULSE_SPAN_UI * UI)
+        self.burst_jitter.append((self.params.t_rj_rms if burst.t_rj_rms is None else burst.t_rj_rms,
+                             self.params.t_dj_pp if burst.t_dj_pp is None else burst.t_dj_pp))
         k_end = self.k_base + len(self.v_in)
         if burst.t_start + self.t_table < k_end * self.dt:
             t_bits, v_bits = self.symbol_cache.setdefault(len(self.bursts) - 1, burst.symbols())
             keep = t_bits + self.t_table < k_end * self.dt
             add_bits(self.v_in[self.k_done - self.k_base:], self.k_done, self.dt, t_bits[keep], v_bits[keep],
-                     self.table, self.t_table)
+                     self.table, self.t_table, max(0, self.k_signal_end - self.k_done))
             self.k_signal_end = self.signal_end()
 
     def signal_end(self):
         """Grid index just past the last nonzero LA input of the block."""
-        nonzero = np.flatnonzero(self.v_in)
-        return self.k_base + (int(nonzero[-1]) + 1 if len(nonzero) else 0)
+        return self.k_base + last_nonzero(self.v_in) + 1
 
     @property
     def t_word(self):
@@ -349,14 +482,14 @@ class WordLink:
         return self.word_index * WORD_BITS * UI
 
     def active_burst(self, t):
-        for burst in reversed(self.bursts[self.first_live:]):
-            if burst.t_start <= t:
-                return burst if t < burst.t_end + PULSE_SPAN_UI * UI else None
-        return None
+        """Index of the latest live burst started by t, or None once its pulses have passed."""
+        index = bisect.bisect_right(self.burst_starts, t) - 1
+        if index < self.first_live or t >= self.burst_reaches[index]:
+            return None
+        return index
 
     def symbols_between(self, t_low, t_high):
-        while (self.first_live < len(self.bursts)
-               and self.bursts[self.first_live].t_end + PULSE_SPAN_UI * UI < t_low - UI):
+        while self.first_live < len(self.bursts) and self.burst_reaches[self.first_live] < t_low - UI:
             self.symbol_cache.pop(self.first_live, None)
             self.first_live += 1
         times, levels = [], []
@@ -386,7 +519,7 @@ class WordLink:
         v_in = np.zeros(length)
         t_low, t_high = k_base * self.dt, (k_base + length) * self.dt
         bit_time, bit_level = self.symbols_between(t_low - self.t_table, t_high - self.t_table)
-        add_bits(v_in, k_base, self.dt, bit_time, bit_level, self.table, self.t_table)
+        add_bits(v_in, k_base, self.dt, bit_time, bit_level, self.table, self.t_table, 0)
         self.k_base, self.v_in, self.v_out = k_base, v_in, v_out
         self.k_signal_end = self.signal_end()
 
@@ -394,23 +527,29 @@ class WordLink:
         """Advance one word; returns the flags and the 128 data bits of the selected phase."""
         if not 0 <= dac_code < DAC_CODES:
             raise ValueError(f"dac_code {dac_code} lies outside 0..{DAC_CODES - 1}")
-        phase = data_phase(phase_sel)
+        phase = DATA_PHASE.get(phase_sel)
+        if phase is None:
+            phase = data_phase(phase_sel)
         params = self.params
 
         # jitter of the burst under way
-        t_first = self.t_word
-        burst = self.active_burst(t_first)
-        rj = params.t_rj_rms if burst is None or burst.t_rj_rms is None else burst.t_rj_rms
-        dj = params.t_dj_pp if burst is None or burst.t_dj_pp is None else burst.t_dj_pp
+        t_first = self.word_index * WORD_BITS * UI
+        index = self.active_burst(t_first)
+        rj, dj = (params.t_rj_rms, params.t_dj_pp) if index is None else self.burst_jitter[index]
 
         # limiting amplifier up to the last sample of the word
         k_need = int(math.ceil((t_first + self.t_reach) / self.dt)) + 2
-        if k_need > self.k_base + len(self.v_out):
+        k_base = self.k_base
+        if k_need > k_base + len(self.v_out):
             self.refill(k_need)
+            k_base = self.k_base
         offset = self.v_os + (params.dac_lsb * (dac_code - DAC_ZERO_CODE) if self.dac_live else 0.0)
-        i_first, i_stop = self.k_done - self.k_base, k_need - self.k_base
-        quiet = offset == self.last_offset and self.k_done >= self.k_signal_end
-        self.quiet_words = self.quiet_words + 1 if quiet else 0
+        k_done = self.k_done
+        i_first, i_stop = k_done - k_base, k_need - k_base
+        if offset == self.last_offset and k_done >= self.k_signal_end:
+            self.quiet_words += 1
+        else:
+            self.quiet_words = 0
         self.last_offset = offset
 
         # the LA has long settled two quiet words after the last pulse, so its output is held once its
@@ -423,11 +562,11 @@ class WordLink:
         self.k_done = k_need
 
         flags, low, high, self.last_sample = decide_word(
-            self.v_out, self.k_base, self.dt, t_first - self.t_la, UI, self.t_phase, rj, dj, self.JITTER_LIMIT_UI * UI,
+            self.v_out, k_base, self.dt, t_first - self.t_la, UI, self.t_phase, rj, dj, self.t_jitter_limit,
             self.v_noise_out, self.blind, phase, self.last_sample, self.random_state, self.jitter, self.noise,
             self.decisions)
         self.word_index += 1
-        return int(flags), int(low) | int(high) << 64
+        return flags, low | high << 64
 
 
 def blind_window(params, t_phase):

@@ -1,4 +1,5 @@
 from functools import lru_cache
+from operator import add
 
 PHASES = 8
 WORD_BITS = 128
@@ -173,10 +174,6 @@ def rises(flags):
 EDGE_WIDE = [CLUSTER[flags] and flags.bit_count() >= 3 and rises(flags) == 1 for flags in range(1 << PHASES)]
 
 
-def near(a, b):
-    return (a - b) % PHASES in (0, 1, PHASES - 1)
-
-
 def walk(position, target):
     """Next half-step position toward phase `target`: {j}, {j, j+1}, {j+1, j+2}, ..., {t}."""
     remaining = (2 * target - position) % (2 * PHASES)
@@ -198,6 +195,13 @@ def phase_select(position):
     if position & 1:
         select |= 1 << ((low + 1) % PHASES)
     return select
+
+
+# lookup tables of the step, by half-step position, walk target and flag word
+WALKS = [[walk(position, target) for target in range(PHASES)] for position in range(2 * PHASES)]
+PHASE_SELECTS = [phase_select(position) for position in range(2 * PHASES)]
+FLAG_BITS = [tuple((flags >> k) & 1 for k in range(PHASES)) for flags in range(1 << PHASES)]
+NEAR_STEPS = (0, 1, PHASES - 1)
 
 
 def successive_approximation(sign_of_code):
@@ -315,62 +319,70 @@ class Logic:
         data (the captured 128-bit word) steps the PRBS checker; without it the checker holds.
         """
         write = self._write
-        self._write = None
-        control = write[1] if write and write[0] == REG_CONTROL else 0
-        recalibrate = bool(control & 2)
-        clear_errors = bool(control & 4)
+        recalibrate = clear_errors = False
+        if write is not None:
+            self._write = None
+            if write[0] == REG_CONTROL:
+                recalibrate = bool(write[1] & 2)
+                clear_errors = bool(write[1] & 4)
 
         # burst detector; an idle line's data sits at one level, a burst's does not
         s = self.sync2
-        one_sided = self.ones_q <= ONE_SIDED or self.ones_q >= WORD_BITS - ONE_SIDED
+        ones_q = self.ones_q
+        one_sided = ones_q <= ONE_SIDED or ones_q >= WORD_BITS - ONE_SIDED
         valid = CLUSTER[s]
-        word_pick = WORD_PICK[s]
         run, anchor = self.run, self.anchor
         if not valid:
             run = 0
-        elif run == 0 or not near(word_pick, anchor):
-            run, anchor = 1, word_pick
         else:
-            run = min(run + 1, 7)
-        quiet = min(self.quiet + 1, 15) if s in (0, ALL_FLAGS) or one_sided else 0
-        if self.in_burst:
+            word_pick = WORD_PICK[s]
+            if run == 0 or (word_pick - anchor) % PHASES not in NEAR_STEPS:
+                run, anchor = 1, word_pick
+            else:
+                run = run + 1 if run < 7 else 7
+        if s == 0 or s == ALL_FLAGS or one_sided:
+            quiet = self.quiet + 1 if self.quiet < 15 else 15
+        else:
+            quiet = 0
+        was_in_burst = self.in_burst
+        if was_in_burst:
             in_burst = quiet < self.quiet_words
         else:
             # a full run keeps idle noise near the data sampler from starting a burst
-            on_data = run == 7 and on_edge(s, self.position >> 1)
-            in_burst = valid and run >= self.hold_words and (not one_sided or on_data)
-        burst_start = in_burst and not self.in_burst
+            in_burst = (valid and run >= self.hold_words
+                        and (not one_sided or (run == 7 and on_edge(s, self.position >> 1))))
         window = (s,) + self.window
-        window_pick = pick_window(window)
 
         # edge search; a word with no flag is a run of identical bits and changes nothing
         state, target, words, timeout = self.state, self.target, self.words, self.timeout
         restart, agree, arm = False, False, False
         walk_target = self.force_phase if self.force_phase_enable else self.target
-        if self.state == IDLE:
-            if burst_start:
+        if state == IDLE:
+            if in_burst and not was_in_burst:
                 timeout, arm = False, True
+                window_pick = pick_window(window)
                 if window_pick is not None:
                     state, target = WALK, window_pick
                 else:
                     state, words = SEARCH, 0
-        elif self.state == SEARCH:
+        elif state == SEARCH:
             if not in_burst:
                 state = IDLE
             else:
-                words = min(self.words + 1, 63)
-                if words >= DETECT_WORDS and window_pick is not None:
+                words = self.words + 1 if self.words < 63 else 63
+                window_pick = pick_window(window) if words >= DETECT_WORDS else None
+                if window_pick is not None:
                     state, target = WALK, window_pick
                 elif words >= self.timeout_words:
                     state, timeout = HOLD, True
-        elif self.state == WALK:
+        elif state == WALK:
             if self.position == 2 * walk_target:
                 state = LOCKED if in_burst else IDLE
         elif not in_burst:
             state = IDLE
         elif s == 0:
             restart, agree = self.restart, self.agree
-        elif window_pick is None or not NARROW[s]:
+        elif not NARROW[s] or pick_window(window) is None:
             # edges spread over more than five phases, as in a payload with heavy jitter, give no centre to follow
             pass
         elif window_away(window, self.target):
@@ -379,7 +391,7 @@ class Logic:
                 state, words, timeout, arm = SEARCH, 0, False, True
             else:
                 restart = True
-        elif self.state == HOLD:
+        elif state == HOLD:
             # after a time-out, a centre that agrees with the held phase for two words locks it
             if self.agree:
                 state, timeout, arm = LOCKED, False, True
@@ -388,32 +400,30 @@ class Logic:
 
         # late look: every LATE_WORDS words up to LATE_LOOKS times, the flag counts of the last LATE_WORDS
         # words pick again, and a pick one step from the held phase walks there
-        bits = tuple((s >> k) & 1 for k in range(PHASES))
-        age, late_counts = self.age, self.late_counts
+        age = self.age
         if not in_burst:
             age, late_counts = 0, (0,) * PHASES
         elif arm:
-            age, late_counts = 1, bits
-        elif self.age == 0:
-            pass
-        elif self.age % LATE_WORDS == 0:
+            age, late_counts = 1, FLAG_BITS[s]
+        elif age == 0:
+            late_counts = self.late_counts
+        elif age % LATE_WORDS == 0:
             late = late_pick(self.late_counts)
             if (self.state == LOCKED and state == LOCKED and late is not None
                     and (late - self.target) % PHASES in (1, PHASES - 1)):
                 state, target = WALK, late
-            if self.age == LATE_WORDS * LATE_LOOKS:
+            if age == LATE_WORDS * LATE_LOOKS:
                 age, late_counts = 0, (0,) * PHASES
             else:
-                age, late_counts = self.age + 1, bits
+                age, late_counts = age + 1, FLAG_BITS[s]
         else:
-            age, late_counts = self.age + 1, tuple(n + b for n, b in zip(self.late_counts, bits))
+            age, late_counts = age + 1, tuple(map(add, self.late_counts, FLAG_BITS[s]))
 
-        position = walk(self.position, walk_target)
+        position = WALKS[self.position][walk_target]
 
         # offset calibration
         hold = in_burst or self.force_dac_enable
         enabled = not self.ready or self.track_enable
-        high = self.ones_q > WORD_BITS // 2
         active, count, bit, trial, good = self.active, self.count, self.bit, self.trial, self.good
         decision, up, ready, cal_fail = self.decision, self.up, self.ready, self.cal_fail
         if recalibrate:
@@ -421,12 +431,12 @@ class Logic:
             up, ready, cal_fail = True, False, False
         elif hold or not enabled:
             active, count = False, 0
-        elif not self.active:
+        elif not active:
             active, count = True, 0
         else:
             count = self.count + 1
             if self.count == CAL_SETTLE:
-                decision = high
+                decision = ones_q > WORD_BITS // 2
             if self.count == CAL_SETTLE + CAL_GUARD:
                 count = 0
                 if not self.ready:
@@ -452,16 +462,16 @@ class Logic:
             dac = good
 
         # prbs checker
-        word_errors, error_count, history = self.word_errors, self.error_count, self.history
         if data is not None:
             word_errors = prbs_errors(self.data_q, self.history, 31 if self.prbs31 else 7)
-            error_count = min(self.error_count + word_errors, ERROR_COUNT_MAX)
-            history = self.data_q >> (WORD_BITS - 31)
+            self.error_count = min(self.error_count + word_errors, ERROR_COUNT_MAX)
+            self.word_errors = word_errors
+            self.history = self.data_q >> (WORD_BITS - 31)
         if clear_errors:
-            error_count = 0
+            self.error_count = 0
 
         # registers
-        if write:
+        if write is not None:
             address, value = write
             if address == REG_CONTROL:
                 self.prbs31 = bool(value & 1)
@@ -489,12 +499,11 @@ class Logic:
         self.age, self.late_counts = age, late_counts
         self.active, self.count, self.bit, self.trial, self.good = active, count, bit, trial, good
         self.decision, self.up, self.ready, self.cal_fail, self.dac = decision, up, ready, cal_fail, dac
-        self.word_errors, self.error_count, self.history = word_errors, error_count, history
         return self.output()
 
     def output(self):
         out = Output()
-        out.phase_sel = phase_select(self.position)
+        out.phase_sel = PHASE_SELECTS[self.position]
         out.dac_code = self.dac
         out.ready = self.ready
         out.cal_fail = self.cal_fail

@@ -212,6 +212,48 @@ def test_a_bit_just_after_a_grid_point_lands_on_it():
     assert np.abs(placed[2] - placed[0]).max() < 1e-3 * np.abs(placed[0]).max()
 
 
+def plain_pulses(v, k_base, dt, bit_time, bit_level, table, t_table):
+    rows, taps = table.shape
+    for t_bit, level in zip(bit_time, bit_level):
+        x = (t_bit + t_table) * (1.0 / dt) - k_base
+        first = math.ceil(x)
+        row = round((first - x) * rows)
+        if row == rows:
+            first, row = first - 1, 0
+        low, high = max(0, first), min(len(v), first + taps)
+        if high > low:
+            v[low:high] += level * table[row, low - first:high - first]
+    return v
+
+
+@pytest.mark.parametrize("ppm", [-5.0, -0.3, 0.0, 2.0, 5.0])
+def test_copied_preamble_points_equal_the_plain_sum_bit_for_bit(ppm):
+    dt = UI / model.POINTS_PER_UI
+    table, t_table = model.polyphase_table(NOMINAL, dt)
+    bursts = model.sequence(model.Burst(t_start=3.3 * UI, vppd=0.6, bits_sent=1500, ppm=ppm),
+                            model.Burst(t_start=3 * model.STEP, vppd=40e-3, preamble_bits=1200, payload_bits=300,
+                                        payload="prbs7", ppm=-ppm),
+                            model.Burst(t_start=0.0, vppd=0.2, preamble_bits=2000, payload="ones", payload_bits=600))
+    symbols = [burst.symbols() for burst in bursts]
+    bit_time, bit_level = (np.concatenate(parts) for parts in zip(*symbols))
+    k_base = 37
+    n_points = int(bursts[-1].t_end / dt) - 500
+
+    # a fresh block, and the last two bursts added to one that already holds the first
+    v = np.zeros(n_points)
+    copied = model.add_bits(v, k_base, dt, bit_time, bit_level, table, t_table, 0)
+    expected = plain_pulses(np.zeros(n_points), k_base, dt, bit_time, bit_level, table, t_table)
+    assert np.array_equal(v.view(np.uint64), expected.view(np.uint64))
+    assert copied > n_points / 2
+
+    v = plain_pulses(np.zeros(n_points), k_base, dt, *symbols[0], table, t_table)
+    filled = int(np.flatnonzero(v)[-1]) + 1
+    later = np.concatenate([symbols[1][0], symbols[2][0]]), np.concatenate([symbols[1][1], symbols[2][1]])
+    copied = model.add_bits(v, k_base, dt, *later, table, t_table, filled)
+    assert np.array_equal(v.view(np.uint64), expected.view(np.uint64))
+    assert copied > 0
+
+
 def reference_decisions(params, bursts, jitter, noise, offset, words):
     """The same link written plainly: pulses added bit by bit, lfilter and np.tanh, np.interp sampling."""
     dt = UI / model.POINTS_PER_UI
