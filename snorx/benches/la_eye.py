@@ -151,8 +151,9 @@ def deck(header, netlist, ladder, code, t_stop, raw_name):
         "set num_threads=1",
         "set filetype=binary",
         # the sampler latches have no DC operating point with the clocks frozen, so the run starts from zero
-        # a 3 ps maximum step gives the eye width of a 1 ps step within 0.002 UI at slow, strong packet included
-        f"tran 5p {t_stop * 1e12:.1f}p 0 3p uic",
+        # a 3 ps maximum step gives the eye width of a 1 ps step within 0.002 UI at slow, strong packet included,
+        # and 4 ps that of 3 ps within 0.0002 UI and the height within 1 mV at both slow corners
+        f"tran 5p {t_stop * 1e12:.1f}p 0 4p uic",
         f"write {raw_name} v(dlp) v(dln)",
         ".endc",
         ".end",

@@ -24,7 +24,8 @@ CONTROL_EDGE = 50e-12
 # the bias and the dividers have settled by T_START, and the word clock has toggled twice by T_STOP
 T_START = 3.0e-9
 T_STOP = 5.5e-9
-MAX_STEP = 2e-12
+# 3 ps holds every figure of a 2 ps step within 3.3 mV at all four corners, where 4 ps moved the clock swing 6 mV at typ
+MAX_STEP = 3e-12
 GRID = 1e-12
 
 # latch outputs of each cell, in the cell's own net names
