@@ -8,12 +8,12 @@ The measurements run two ngspice processes at a time. Every deck holds the bias 
 
 | run | deck | what it gives |
 |---|---|---|
-| steps | transient at the lane's maximum step, started from its operating point | each LA stage's fit and the eight sampling instants |
-| small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
+| steps | transient at a 1 ps maximum step, powered up from zero with `uic` | each LA stage's fit and the eight sampling instants |
+| small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver, straight to source stepping at the ff process | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
 | flag | `snorx.benches.flag.blind_window` | the flags' blind window after flag_clr rises |
 | swing | `snorx.benches.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
 
-The steps run starts from its operating point instead of from zero, so that the bias has settled before the first step. Its input is held at -40 mVppd until then, because the sampler bank has no operating point that converges with the LA balanced, and the slaves and the LA output are given node sets in the state that input gives. The held input leaves the LA's devices unevenly heated at the start, so each stage's fit carries its own input offset. The TIA model (50 ohm a side, no channel, 15 ps edges) then steps between plus and minus 4, 40 and 600 mVppd, 250 ps at each level, and sends a 40 mVppd 1010 pattern whose bits last one UI plus 2.5 ps, so that its edges walk through one UI against the clocks in 46 bits.
+The steps run powers up from zero with `uic` and holds its input at -40 mVppd until its first step at 2 ns, by which the bias has settled. The held input leaves the LA's devices unevenly heated at the start, so each stage's fit carries its own input offset. The TIA model (50 ohm a side, no channel, 15 ps edges) then steps between plus and minus 4, 40 and 600 mVppd, 250 ps at each level, and sends a 40 mVppd 1010 pattern whose bits last one UI plus 2.5 ps, so that its edges walk through one UI against the clocks in 46 bits.
 
 Each LA stage is fitted to the model's stage, a gain, a second-order low pass (natural frequency and damping), a delay and `v_sat * tanh(x / v_sat)`, from its own differential input and output over all three step sizes together. An input offset is fitted beside it and printed but not passed on, because the model takes the amplifier's offset at its input. Every sample of the fit is weighted by the output swing expected around it, so that the small steps set the linear part and the large ones set `v_sat`. A stage whose fit leaves more than 5 % rms of its output swing fails the bench.
 
@@ -63,7 +63,7 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 | codes | phase_sel and dac_code from the logic on the model |
 | loads | each level-shifter output drives an sg13_lv inverter (1 um and 2 um) on a separate supply |
 
-The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 2 ps, and the TIA's levels come from a B source's piecewise-linear function of time, which sets no breakpoints (see the design notes, "Run time"). It integrates with gear at the ss corners (slow and slow_cold) and with trapezoidal steps elsewhere, because trapezoidal steps drive a self-heating node to NaN at the ss corners and gear steps are far slower at fast (see the design notes). The bench prints `gear_integration` as 1 where gear was used.
+The lane starts from zero volts with `uic`, because the operating point of the whole lane does not converge. VCC and VDD ramp up in 200 ps, and every bench source is referred to the supply that it follows. The transient prints every 5 ps with a maximum step of 3 ps, and the TIA's levels come from a B source's piecewise-linear function of time, which sets no breakpoints (see the design notes, "Run time"). It integrates with gear at the ss corners (slow and slow_cold) and with trapezoidal steps elsewhere, because trapezoidal steps drive a self-heating node to NaN at the ss corners and gear steps are far slower at fast (see the design notes). The bench prints `gear_integration` as 1 where gear was used.
 
 ### Figures
 
@@ -84,7 +84,7 @@ The script exits non-zero when ngspice reports an error, a raw file is short, ga
 
 ## Flag and phase-walk bench
 
-The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic`, integration method, breakpoint-free TIA source and 2 ps maximum step are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
+The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic`, integration method, breakpoint-free TIA source and 3 ps maximum step are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
 
 The walk has nine segments of 1.376 ns from 3.0 ns, with phases 0, 1, ..., 7, 0. Each segment opens with one word (8 UI) in which the previous and the new phase are both selected, and then holds the new phase alone for 0.6 ns. At the start of each segment the bits move one step (12.1 ps) later, so the data edges fall between samplers j+4 and j+5 while phase j is selected. flag_clr gives one 8 UI pulse 0.1 ns into every segment. The first segment waits until 3.0 ns because the bank's clocks grow slowly after power-up (design notes, "Clock buffers that start late").
 

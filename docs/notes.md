@@ -302,7 +302,7 @@ The phase-step bench's first search (`signoff sim signoff/snorx.toml phase_step 
 
 ### Clock buffers that start late
 
-After the supplies ramp from zero, the clock buffers reach their swing slowly. The figures below come from development runs of the phase-step bench at slow and of the walk bench at typ and slow (`signoff sim`, schematic bank without wire loads), with the walk's own reads of the raw files. Each buffer's cascode base (vcas) charges its 150 fF cap_cmim through the 50 uA divider, about 13 kohm, and is still rising at 5 ns (1.09 V at 3 ns and 1.23 V at 5.5 ns at typ). At slow the clock at the bank's pins was 13 mVppd until 1.5 ns, 140 mVppd at 2.5 ns and 237 mVppd at 3 ns, and its crossing still moved by 0.6 ps between 2.3 and 5 ns. The clocks have 80 % of their swing at 3 ns at typ and 70 % at slow, and 90 % only at 3.5 and 4.1 ns. In the first walk run, whose checks started at 1.8 ns, flag 2 read set at slow while its samples never differed. The phase-step bench now waits 3 ns before its first probe and refuses any clock edge that does not follow the one before by one UI within 0.5 ps, and the walk bench starts its checks at 3.0 ns. The lane's flag_clr and weak preamble fall near 3 ns, so the lane reads its slow-corner flags with about 70 % of the clock swing, which may be why its transistor flags ({3, 4, 5}) differ from the model's ({3, 4}) at slow; that was not checked. The 144 bits that the lane row judges begin 4.1 ns after power-up. In the product the clock path runs continuously, so the late start matters only at power-up, and the cascode base's time constant is left as drawn (open).
+After the supplies ramp from zero, the clock buffers reach their swing slowly. The figures below come from development runs of the phase-step bench at slow and of the walk bench at typ and slow (`signoff sim`, schematic bank without wire loads), with the walk's own reads of the raw files. Each buffer's cascode base (vcas) charges its 150 fF cap_cmim through the 50 uA divider, about 13 kohm, and is still rising at 5 ns (1.09 V at 3 ns and 1.23 V at 5.5 ns at typ). At slow the clock at the bank's pins was 13 mVppd until 1.5 ns, 140 mVppd at 2.5 ns and 237 mVppd at 3 ns, and its crossing still moved by 0.6 ps between 2.3 and 5 ns. The clocks have 80 % of their swing at 3 ns at typ and 70 % at slow, and 90 % only at 3.5 and 4.1 ns. In the first walk run, whose checks started at 1.8 ns, flag 2 read set at slow while its samples never differed. The phase-step bench now waits 3 ns before its first probe and refuses any clock edge that does not follow the one before by one UI within 0.5 ps, and the walk bench starts its checks at 3.0 ns. The lane's flag_clr and weak preamble fall near 3 ns, so the lane reads its slow-corner flags with about 70 % of the clock swing, which may be why its transistor flags ({3, 4, 5}) differ from the model's ({3, 4}) at slow; that was not checked. The 144 bits that the lane row judges begin 4.1 ns after power-up. In the product the clock path runs continuously, so the late start matters only at power-up, and the cascode base's time constant is left as drawn (open). The phase-step benches have since started from an operating point, which settles the cascode bias before the first probe (see "CPU cuts that keep every figure").
 
 ## Shift-and-load
 
@@ -471,6 +471,75 @@ The walk bench at typ (`signoff sim signoff/snorx.toml walk --corner typ`) met e
 ### Fault on the shortest bench that catches it
 
 The planted swap of two bank clocks ran the blocks bench and its 10,000-burst model run at four corners (about 260 CPU s each, two ngspice runs at a time) to fail acquisition_every_phase. The drawn bank's own bench, which drives the extracted bank alone with ideal phases for 1.2 ns, sees the swap in its phase steps: with the patch applied to a copy, the bank bench at typ read instants of 51.4 ps for sampler 2 and 39.2 ps for sampler 3, a largest step of 84.8 ps (modulo the UI) and a step error of 72.6 ps against the row's 4 ps (`signoff sim signoff/sampler_bank.toml bank --corner typ`). The fault now stands in the sampler bank's configuration and must fail bank_phase_step.
+
+### Benches under load
+
+A clean-clone CI run on 658b89d took 50 min 20 s on a quiet 8-core machine and 18,810 CPU s. The table below gives each bench at typ with every bench of the receiver's configuration running at once (`signoff sim -j 8 signoff/snorx.toml lane blocks offset la_eye flag phase_step walk shift_load power_up --corner typ`, code of 658b89d, table by `python3 -m snorx.docgen.bench_times --run`). Its CPU times are about twice those of the quiet 984a5bd table above: a one-flag deck cut to 4 ns cost 17.4 to 18.3 CPU s alone and 18.6 to 19.6 s with seven copies beside it, so most of the difference is the machine, not the load.
+
+| bench at typ | runs | CPU s | longest wall s | ngspice CPU s | largest ngspice runs (CPU s) |
+|---|---:|---:|---:|---:|---|
+| lane | 1 | 1,078 | 966 | 1,057 | lane 745, steps 131, flag_coarse 71, small 67, flag_fine 25, thermal 18 |
+| blocks | 1 | 594 | 452 | 424 | steps 132, swing 110, flag_coarse 71, small 69 |
+| power_up | 1 | 574 | 622 | 572 | slow 216, vcc_first 148, vdd_first 135, together 73 |
+| walk | 1 | 537 | 577 | 536 | walk 536 |
+| phase_step | 1 | 485 | 526 | 485 | first run 106, six more at 62 to 64 |
+| offset | 21 | 238 | 14 | 208 | 20 samples at about 10 |
+| shift_load | 1 | 209 | 246 | 208 | main run 118, three probes at 30 |
+| flag | 1 | 183 | 218 | 183 | flag 87, flag_coarse 69, flag_fine 26 |
+| la_eye | 1 | 172 | 217 | 170 | la_eye 165 |
+
+At fast the small-signal deck alone cost 348 CPU s in the blocks bench (`signoff sim signoff/snorx.toml blocks --corner fast`, same load), and the blocks bench 873 CPU s. The flow bench took 1,641 CPU s on its two cores (`python3 -m snorx.benches.flow`, run beside the others).
+
+### CPU cuts that keep every figure
+
+Each cut below was measured against runs of the unchanged decks at the corners named, and none changes a row, a corner, a sample count, a stimulus or a limit.
+
+The one-flag decks ran at a 1 ps maximum step from V sources, whose every corner is a breakpoint. They now take the sampler outputs and flag_clr from B sources with `pwl(time, ...)`, which set none, and run the blind-window sweeps at 4 ps and the functional deck at 3 ps. At typ, slow, slow_cold and fast (hand runs of the flag bench's decks on each corner's netlist) every coarse and fine sweep kept its pattern of lost and surviving edges, so `blind_ps` and the model's `t_blind` are unchanged (212.1, 309.1, 333.3 and 139.4 ps), and the four counts stayed 0. The functional deck's margin moved by +0.9, +0.1, +0.4 and +3.8 mV (89.7, 61.8, 72.0 and 113.8 mV, `signoff sim` of the flag bench at the four corners). At fast the margin is the peak of narrow clock feedthrough on the edge pulse, which a coarser step clips: V sources at 3 ps moved it 6.1 mV and B sources at 4 ps 6.9 mV, so the functional deck stays at 3 ps. At 4.5 ps every deck stopped on a too small time step at typ. KLU was tried and not taken: the fine sweep at typ started the flag in its other state, whose self-heating moved the blind window one fine step (224.2 ps), and at slow it met a singular matrix outside any stepping. A flag bench run now costs about 48 CPU s a corner against 183, and the sweeps inside the blocks and lane benches about 31 against 96.
+
+A B source's `pwl(time, ...)` carries its last slope on past its last corner, where a V source holds its last level. The flag bench's new sources, and the TIA source of the lane, walk and power-up benches, now repeat their last level a microsecond later. In the lane this moved the TIA input only in the last 68 ps of the run, where it had been ramping on at the last edge's slope, 2.1 ns after the judged payload, and the flag figures above are the same with and without the held level.
+
+The small-signal deck at the ff process failed direct iteration and both gmin steppings at every operating point of its DC sweeps, noise and AC runs, and found each by source stepping. At the ff process only, it now skips to source stepping (`option noopiter gminsteps=0`): 63 against 348 CPU s at fast, with every sweep, noise and AC vector within 2e-7 of the old one relative to its largest value, and the nominal offset, LSB, gains and noise equal to nine or more figures (hand runs of the fast blocks run's deck). The lane and blocks benches both run this deck.
+
+The phase-step and bank searches powered up from zero in every one of their seven runs and waited 3 ns (phase_step, for the clock buffers' cascode bias) or 1.2 ns (bank) before the first probe. Each run now starts from an operating point with DC supplies, with a series source that holds every sine phase at its middle and lets go within 5 ps, and its first probe follows 0.1 ns later. A plain operating point with the sines at their t = 0 values spread the steps by 2.06 ps at typ, because a clock-buffer pair left switched at the operating point keeps its two HBTs 22 K apart, and npn13G2 self-heating takes about 5 ns to settle; held at their middle both sit at 14.9 K. No corner converges by direct iteration (the self-heating limiter meets NaN in the first Newton step), and under KLU a singular matrix was then reported before the stepping at slow and fast, so the decks skip direct iteration (`noopiter`) and converge in dynamic gmin stepping in 0.2 to 1.4 s. The first run's three probes now span ±3.1 ps around a prior moved to where the instants lie, so five runs reach the 0.2 ps brackets where seven did. Hand and `signoff sim` runs at every corner of both benches:
+
+| bench, corner | runs, CPU s before | after | instants moved | step min / max / error after |
+|---|---|---|---|---|
+| phase_step typ | 7, 485 | 5, 179 | -0.40 ps | 12.121 / 12.121 / 0 |
+| phase_step slow | 7, 440 | 5, 175 | -0.54 to -0.72 ps | 12.121 / 12.121 / 0 (error 0.19 before) |
+| phase_step slow_cold | 7, 542 | 5, 189 | -0.38 ps | 12.121 / 12.121 / 0 |
+| phase_step fast | 7, 552 | 5, 200 | -0.24 ps | 12.121 / 12.121 / 0 |
+| bank typ | 7, 234 | 5, 129 | -0.47 ps | 12.121 / 12.121 / 0 |
+| bank slow | 7, 227 | 5, 138 | -0.61 ps | 12.121 / 12.121 / 0 |
+| bank slow_cold | 7, 237 | 5, 126 | -0.45 ps | 12.121 / 12.121 / 0 |
+| bank fast | 7, 255 | 5, 136 | -0.30 to -0.68 ps | 11.927 / 12.315 / 0.194 (0.188 before) |
+
+Every step stays within 0.2 ps, one bracket, of the old one. The instants moved because the old runs judged clocks that were still settling: at the first probe the worst clock at the bank's pins was 21 % (slow) and 7.8 % (slow_cold) away from its settled swing, and now within 0.2 % at every corner. One run with a 15 ns settle put the settled instant at slow_cold between the two answers (0.1 to 0.3 ps after the new one, 0.15 to 0.33 ps before the old one). The planted clock swap still fails bank_phase_step with a step error of 72.6 ps at every corner, in 181 to 219 CPU s against about 260. A probe that lands within femtoseconds of a sampling instant leaves Q under the 1 mV that a decision needs and stops the bench; with priors on round values the bank at slow met one (1.0 and 0.8 mV), so the priors sit 0.05 ps off them and every corner now reads at least 45 mV. With the clock swap the search reads down to 1.7 mV at slow (3.9 mV before).
+
+The power-up cases ran 2 ns past the later of their last supply edge and the release of rst_n. From the runs of the unchanged bench at typ, slow_cold and fast, every figure of every case was reached within 0.6 ns of that event (the latest, npn Vce at slow_cold in vdd_first, between 0.2 and 0.6 ns), so each case now ends 1 ns after it, 17.95 ns of lane in all against 20.6. Single devices still move after that, the level shifters' followers and the demultiplexer's emitter followers by up to 0.44 V as the divider chain starts, all far under their ratings; the ratings of the settled states are not this bench's to judge.
+
+The model's word loop (10,000 bursts and their sweeps in the blocks bench) cost 173 to 175 CPU s a corner and now 126, with every figure equal bit for bit (acquisition dictionary and payload errors on the typ parameters rebuilt from a blocks run's raw files, and the RTL's reference held to the old one over about 390,000 words). Points of a 1010 preamble that repeat the point two bits earlier are copied instead of summed, a whole-block scan for the signal's end became a backward search, the floor and rounding of each bit's grid point truncate without libm, the burst under way is found by bisection, and the logic's reference takes its walks and selects from tables. numba's compiled code is no longer cached on disk, so each bench pays about 6.5 s of compilation.
+
+The swing deck now runs at a 3 ps maximum step (was 2 ps), with every latch swing, forward bias and clock swing within 3.3 mV of the 2 ps figures at all four corners and 30 % less CPU; at 4 ps the typ clock swing moved 6.3 mV. The la_eye deck runs at 4 ps (was 3 ps): its eye width moved 0.015 ps at slow and 0.002 ps at slow_cold, and the height 0.9 and 0.8 mV, for 6 to 10 % less CPU (hand runs of both decks on each corner's netlist).
+
+The flow bench cost 1,486 to 1,641 CPU s, 1,266 of them in detailed routing, whose first iteration met 1,688 violations, most of them Metal2 shorts and spacing between neighbouring cells' pin access. Global routing now leaves Metal2 to pin access (layer adjustment 0.9 on Metal2, so vertical routes go to Metal4), detailed routing keeps Metal2 one-way, global placement is wirelength-driven (`GPL_TIMING_DRIVEN = 0`, about 50 against 9 CPU s, with repair after global routing still closing setup), the metrics reports that the bench never reads are skipped, and idle OpenMP threads sleep instead of spinning (`OMP_WAIT_POLICY = PASSIVE`, a quarter less placement CPU with an identical database). Detailed routing then starts from 853 markers, most of them the router's own rechecks, and takes about 480 CPU s, and the bench 731 to 835 CPU s (development runs of `python3 -m snorx.benches.flow` on this configuration, two cores, loaded machine). Setup slack falls from 1.097 to 0.649 ns and the logic grows from 6,798 to 7,150 cells; hold slack is 0.094 ns and no violation is left. Two runs of one configuration gave identical databases after global routing, detailed routing and fill. Not taken: utilisation 30, 35 or 45 % (no faster, and at 45 % an antenna re-route of 200 to 300 CPU s), Metal4 as the top routing layer, every routing layer one-way (1,390 violations at the first iteration), skipping repair after global routing (setup -0.380 ns), and reusing global routing's pin access in the first detailed pass, which saved about 40 CPU s but crashed OpenROAD whenever antenna repair inserted diodes unless the `detailed_route` command was wrapped.
+
+### Cuts that did not hold
+
+Three larger maximum steps for the whole-lane transients (hand runs of the lane, walk and power-up decks, trapezoidal at typ and fast, gear at the ss corners):
+
+| bench, corner | step | CPU s against 3 ps | figures against 3 ps |
+|---|---|---|---|
+| lane typ | 3.5 ps | 737 against 800 | flag 5 reads set at 3.46 ns, where 2 and 3 ps agree that it is clear |
+| lane typ | 4 ps | 674 against 800 | flag 5 set, as at 3.5 ps |
+| lane slow | 4 ps | 561 against 684 | same bits, eye within 0.07 ps and 0.41 % |
+| walk typ, fast | 4 ps | 475 against 558, 485 against 586 | every count equal |
+| walk slow | 3.5 and 4 ps | 447 and 360 against 470 | 71 flag checks against 72; 466 pulses and 216 toggles against 467 and 217 at 4 ps |
+| power_up typ | 3.5 ps | 435 against 473 | Vce within 3.5 mV |
+| power_up typ | 4 ps | | vcc_first stops at 3.566 ns; Vce 10.1 and 13.3 mV lower in together and slow |
+
+At 4.5 ps and above the lane stops with "Timestep too small". The device named in that message is not the cause: ngspice names the first npn13G2 of its device list, which is the last one parsed, and with the level shifters' lines reordered or self-heating switched off in a copy of the kit's library it named other devices. With ngspice's debug output the first fault is a singular KLU refactorisation, after which the failed Newton iterate holds NaN and every retry from it fails. The bank's master latch regenerates with a time constant of 2.39 ps (0.2 ps step), and a trapezoidal step beyond about twice that meets a Jacobian that passes through zero while a latch resolves, which fits the 4 to 4.5 ps edge but was not proved. The default solver, gmin 1e-10, itl4 40, xmu 0.3, gear, and trtol 2 and 3 all stopped at 6 ps, and trtol 1 ran through at more cost than 3 ps. The cost also falls more slowly than the step, because the Newton iterations a time point rise (5.44, 5.84 and 6.06 at 3, 3.5 and 4 ps in the typ lane). The three benches stay at 3 ps.
+
+The walk was tried from an operating point, as the phase-step benches now start, with every bench phase held at its middle, the pads held at the level of the bit under way, rst_n released at 0.1 ns and the whole stimulus 25 UI earlier. With KLU and `rshunt=1e12` the operating point converged in dynamic gmin stepping at typ and slow (440 and 397 CPU s against 502 and 471), but at fast every stepping method and the transient fallback failed with singular matrices in the clock buffers, the phase mux and the first divider, and at slow the walk judged 70 flag checks against 72. It was not taken; the fast operating point is the review's W8.
 
 ## Model
 
