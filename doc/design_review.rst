@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Findings S1 to S6 come from a second reading of the plan and the specification, in which nothing was simulated. Findings L1 to L5 come from the review of the first transistor lane, and V1 to V16 from the review of the built receiver, in the sections below. A finding whose part is not built yet keeps its rule in the part's description and stands in ``signoff/pending`` until that part and its test exist.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its fix and the test or run that covers it. Findings R1 to R11 come from the first review. Findings S1 to S6 come from a second reading of the plan and the specification, in which nothing was simulated. Findings L1 to L5 come from the review of the first transistor lane, V1 to V16 from the review of the built receiver, and W1 to W8 from the review after the front-end repairs, in the sections below. A finding whose part is not built yet keeps its rule in the part's description and stands in ``signoff/pending`` until that part and its test exist.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,58 @@ The receiver as built was reviewed with every block on transistors, the bank dra
      - low
      - Print the bracket width beside each step.
      - Open.
+
+Review after the front-end repairs
+----------------------------------
+
+The receiver after the late look, the speed work and the front-end repairs was reviewed with DC operating points of single blocks at the fast process and supply at 0 and 100 °C, a clean-clone CI run on a quiet 8-core machine, and runs of the model at every corner on block parameters measured afresh (other seeds of the acquisition run, more deterministic jitter, payloads with long runs, and a 1,000,000-bit payload at ±5 ppm checked as a bit stream). The lane and offset benches were also run once at ff, 2.625 V, 100 °C. A finding whose fix is not built yet is marked open and listed in ``signoff/pending`` under review_open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The model frames its words on the reference clock, while the circuit's demultiplexer, dividers and word clock follow the selected phase's clock, so at every wrap between phases 7 and 0 the model repeats or drops a bit that the circuit does not, and its payload check cannot see it.
+     - medium
+     - The model's word frame follows the selected clock, payloads are judged on the bit stream as the RTL's checker sees it, and the walk crosses the wrap both ways with the demultiplexed stream checked.
+     - Open.
+   * - W2
+     - The pick has no jitter margin and sometimes lands on the edge: acquisition falls to 79 to 80.5 % at 36 ps of deterministic jitter with picks 4 steps off, and single picks 2.6 to 3.5 steps off appear at the specified 18 ps.
+     - high
+     - A pick that is never more than two steps off, the specification's 99.9 % held at 1.5 and 2 times its jitter, and margin scans.
+     - Open.
+   * - W3
+     - With rst_n held low the dividers' reset switch stands at 1.291 V at fast and 1.394 V at ff, 2.625 V, 100 °C, and the DAC's sn reaches 1.302 V at code 0 there.
+     - medium
+     - A bleed of a few uA on rst_k, and a DC ratings bench over the static states at 0 and 100 °C.
+     - Open.
+   * - W4
+     - A limiting LA stage puts 1.50 to 1.56 mA per um of width into its rppd load at fast, and the first stage at code 63 2.34 mA/um, against 1.2 mA/um.
+     - medium
+     - Wider loads at the same ohms, and current density in the ratings bench.
+     - Open.
+   * - W5
+     - The LA's cascode-base caps split the supply ramp at 0.44 VCC, not at their divider's 0.54.
+     - low
+     - Caps sized to the divider.
+     - Open.
+   * - W6
+     - The model's thermal term covers the first stage only, while about 44 % of the long-run distortion comes from stages 2 and 3, and no row compares model and transistors after a long run.
+     - medium
+     - A second thermal state fitted at the corner, and an agreement row after a strong packet that ends in a long run.
+     - Open.
+   * - W7
+     - CI does not fit a 2-core machine: 50 min 20 s and 18,810 CPU s on 8 cores, so about 134 minutes on two.
+     - high
+     - At least 40 % less CPU with every row, corner and sample kept, -j from the core count, and the longest runs first.
+     - Partly. Every bench run records its whole CPU and wall time, ``make test`` ends with a table of each bench's CPU over its corners and samples, ``make bench-load`` makes the same run and table on its own, and sign-off takes as many jobs as ``nproc`` gives. Cuts that keep every figure within its last value (design notes, "CPU cuts that keep every figure"): the flag decks from breakpoint-free sources at 3 and 4 ps, the small-signal deck straight to source stepping at the ff process, the phase-step and bank searches from an operating point in five runs, the power-up cases 1 ns past their last event, the model's word loop, the swing and la_eye decks at 3 and 4 ps, and the flow's routing. The clean-clone CI run on 8127b76 on 8 cores took 1,994 s and 12,758 CPU s (was 3,020 s and 18,810 CPU s), with every row, corner, sample count and stimulus kept; the 30 minutes and 11,000 CPU s asked for are not met (pending row bench_budgets). The two-core run is recorded in the design notes ("CI on two cores").
+   * - W8
+     - The receiver's small-signal deck finds its operating point at the fast corner only by source stepping, and at ff, 2.625 V, 100 °C not at all.
+     - medium
+     - Give the node or block without a well-posed DC solution one.
+     - Open. The small-signal deck now goes straight to source stepping at the ff process, which removes its cost (63 against 348 CPU s at fast) but not the cause. The walk bench could not start from an operating point at fast for the same reason (design notes, "Cuts that did not hold").

@@ -55,96 +55,96 @@ Each row of the sign-off configurations is listed with its value at every corner
 
 | row | about | source | typ | slow | slow_cold | fast | unit | limit | status | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lane_typ | errors in 96 PRBS7 bits of the 40 mVppd packet after the 600 mVppd packet, whole transistor lane | extracted | 0 |  |  |  | bits | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| lane | errors in 96 PRBS7 bits of the 40 mVppd packet after the 600 mVppd packet, whole transistor lane, sampler bank extracted | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| lane_bits | PRBS7 bits compared with those sent | extracted | 144 | 144 | 144 | 144 | bits | at least 96 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| power | power from pad to demultiplexer output, clock buffers and dividers included | extracted | 0.6159 |  |  |  | W | at most 1.3 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| eye_height_agreement | model against transistors, eye height at the sampler input | model against extracted | 2.62 | 2.68 | 2.83 | 1.18 | % | at most 20 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| eye_width_agreement | model against transistors, eye width at the sampler input | model against extracted | 0.33 | 0.65 | 0.34 | 0.38 | % | at most 20 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| return_loss | differential return loss, 50 MHz to 5.16 GHz, 200 fF of pad and ESD a side, schematic | schematic | 11.62 | 11.1 | 10.88 | 12.09 | dB | at least 10 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_trimmed | input-referred offset after trim, worst of a fixed-seed mismatch run | schematic |  | 1.286 (20 samples) | 1.049 (20 samples) |  | mV | at most 5 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_raw | input-referred offset before trim, worst of the same run | schematic |  | 13.72 (20 samples) | 9.544 (20 samples) |  | mV | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| eye_width | eye width at the limiting amplifier output, 40 mVppd in, nominal devices, trimmed code | extracted |  | 0.6709 | 0.6803 |  | UI | at least 0.6 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| phase_step_min | smallest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 11.93 | 12.12 | 12.12 | ps | at least 8.1 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| phase_step_max | largest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.31 | 12.12 | 12.12 | ps | at most 16.1 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load | CMOS 1:8 shift-and-load to 64 bits at 161.13 MHz, transistor bench | schematic | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_bits | bits compared in the shift-and-load bench | schematic | 256 | 256 | 256 | 256 | bits | at least 256 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| acquisition | model estimate: bursts whose chosen phase is within one step of the eye centre by 400 ns after preamble start, 1 ps rms random and 18 ps peak-to-peak deterministic jitter | model | 100 | 99.96 | 99.9 | 99.97 | % | at least 99.9 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| acquisition_bursts | bursts simulated by the model | model | 10000 | 10000 | 10000 | 10000 | bursts | at least 10000 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| acquisition_200ns | model: time by which 99.9% of bursts have chosen their phase | model | 373.5 | 379 | 400 | 294.9 | ns | at most 200 | missed (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| payload_5ppm | model estimate: errors in a 20,000-bit payload at 5 ppm frequency offset | model | 0 | 0 | 0 | 0 | bits | at most 0 | met (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| logic_bench | self-checking cocotb bench with its loops closed around the model | RTL | 0 (no corner) |  |  |  | cases | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| logic_cases | cases run by the logic bench | RTL | 44 (no corner) |  |  |  | cases | at least 8 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| logic_reset | unknown output bits after reset, Icarus | RTL | 0 (no corner) |  |  |  | bits | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | extracted | 1.097 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.097 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flow_violations | detailed-route violations of the logic in the kit's stock flow | extracted | 0 (the flow's slow and fast corners) |  |  |  | markers | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| power_up_mos_terminal | lane power-up from zero with VCC first, VDD first, both in 200 ps and both over 6 ns: largest voltage between two terminals of any sg13_lv device | extracted | 1.68 | 1.799 | 1.748 | 1.613 | V | at most 1.32 | missed, pending | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| power_up_npn_vce | lane power-up, the same four supply sequences: largest collector-emitter voltage of any npn13G2 | extracted | 1.615 | 1.499 | 1.601 | 1.662 | V | at most 1.6 | missed, pending | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| power_up_npn_veb | lane power-up, the same four supply sequences: largest reverse base-emitter voltage of any npn13G2, against BVEBO | extracted | 0.402 | 0.344 | 0.344 | 0.458 | V | at most 1 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flag_false_sets | one edge flag: checks that read set after a clear with equal samples on both inputs | schematic | 0 | 0 | 0 | 0 | checks | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flag_missed_sets | one edge flag: single-UI edges, one before and one inside a flag_clr pulse, that leave no set flag | schematic | 0 | 0 | 0 | 0 | edges | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flag_hold_lost | one edge flag: checks over 129 UI after a set that read cleared | schematic | 0 | 0 | 0 | 0 | checks | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flag_clear_failed | one edge flag: 776 ps flag_clr pulses with equal samples after which the flag still reads set | schematic | 0 | 0 | 0 | 0 | clears | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flag_margin | one edge flag: smallest distance of the flag and edge-pulse differentials from their threshold where their state is known | schematic | 88.8 | 61.7 | 71.5 | 109.9 | mV | at least 50 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| flag_blind | one edge flag: time after flag_clr rises in which a sampled edge leaves no set flag once the clear is over | schematic | 212.1 | 309.1 | 333.3 | 139.4 | ps | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_setup | shift-and-load: worst first-stage setup margin over 32 captures of eight lanes skewed over 300 ps, less the flop's own setup found at the corner | schematic | 223.8 | 187.1 | 191 | 233.8 | ps | at least 25 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_hold | shift-and-load: worst first-stage hold margin, as for setup | schematic | 234.2 | 262.5 | 260.1 | 230.6 | ps | at least 25 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_flag_clr_delay | shift-and-load: least time from a clk_word rise to the next flag_clr rise at the outputs, in 1.289 GHz cycles | schematic | 4.046 | 4.048 | 4.041 | 4.037 | cycles | at least 3 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_flag_clr_width | shift-and-load: flag_clr pulse width farthest from one 1.289 GHz cycle (776 ps) | schematic | 781.2 | 780.6 | 787.8 | 773.8 | ps | 700 to 850 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_flag_clr_count | shift-and-load: clk_word periods with other than exactly one flag_clr pulse | schematic | 0 | 0 | 0 | 0 | periods | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_terminal | shift-and-load: largest voltage between two terminals of one sg13_lv device over the PRBS7 run | schematic | 1.265 | 1.196 | 1.221 | 1.311 | V | at most 1.32 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_clkw_from_load | shift-and-load: least time from a CLK161 rise (the load) to the next clk_word edge | schematic | 3040 | 3026 | 3034 | 3055 | ps | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| shift_load_power | shift-and-load: VDD power with PRBS7 on all lanes | schematic | 0.00244 | 0.00219 | 0.00217 | 0.00274 | W | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| lane_replay_errors | PRBS7 checker errors of the RTL in the data128 words that lie wholly in the lane's payload with their history, the demux lanes replayed through the shift-and-load's bit order | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| lane_replay_words | data128 words that the replay judges, over the 16 word boundaries | extracted | 1 | 1 | 1 | 1 | words | at least 1 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| lane_replay_errors_before | checker errors in the word before the first judged word, which holds the preamble and shows that the checker reads the replayed bits | extracted | 20 | 25 | 27 | 20 | bits | at least 1 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| latch_swing_min | smallest settled swing over every CML latch kind of the lane | extracted | 181.6 | 152.3 | 162.8 | 197.8 | mV | at least 250 | missed, pending | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| latch_swing_max | largest settled swing over every CML latch kind of the lane | extracted | 265.8 | 243.3 | 239.7 | 285.1 | mV | at most 320 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| latch_vbc_max | largest base-collector forward bias of every npn13G2 of those latches, toggles included | extracted | 0.3429 | 0.2976 | 0.3028 | 0.3844 | V | at most 0.3 | missed, pending | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| clock_swing | differential peak-to-peak clock at a sampler's clock pins | extracted | 548.3 | 454.9 | 490 | 598 | mV | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| thermal_offset | model: first LA stage's thermal offset, input-referred, with the whole tail on one side, fitted on transistors after 600 mVppd held for 25 ns | model | 4.185 | 3.483 | 3.723 | 4.79 | mV | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| thermal_tau | model: time constant of the first LA stage's thermal offset, fitted on the same run | model | 5.578 | 5.553 | 5.569 | 5.601 | ns | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| acquisition_every_phase | model: least share of low-jitter bursts acquired over the arrival phases | model | 100 | 100 | 100 | 100 | % | at least 100 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| acquisition_no_guard | model: least share of no-guard bursts acquired over shifts of 1 to 7 steps | model | 100 | 100 | 100 | 100 | % | at least 100 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| idle_no_burst | model: idle words declared a burst over 10,000 idle words at each residual offset from 0 to 5 sigma of the noise | model | 0 | 0 | 0 | 0 | words | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| idle_calibration | model: successive approximation completed at every residual offset of the idle sweep | model | 1 | 1 | 1 | 1 | runs | at least 1 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| pick_error_mean | model: mean distance of the chosen phase from the eye centre | model | 0.2367 | 0.2518 | 0.2479 | 0.2114 | steps | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| pick_error_worst | model: largest distance of the chosen phase from the eye centre | model | 0.9972 | 1.02 | 1.057 | 1.514 | steps | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| pick_within_0p8 | model: share of bursts whose chosen phase lies within 0.8 step of the eye centre 400 ns after preamble start | model | 94.74 | 94.28 | 94.51 | 96.11 | % | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| pick_within_0p9 | model: as pick_within_0p8, within 0.9 step | model | 98.71 | 98.52 | 98.58 | 99.44 | % | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| pick_within_1p0 | model: as pick_within_0p8, within one step | model | 100 | 99.96 | 99.9 | 99.97 | % | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| pick_error_p999 | model: 99.9th percentile of the distance of the chosen phase from the eye centre | model | 0.9643 | 0.9851 | 1 | 0.957 | steps | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| model_blind_span | model: time from the flags' read at a clk_word rise, through flag_clr four CKO cycles later, to the end of the measured blind window, in which sampled edges are cleared unread | model | 3315 | 3412 | 3436 | 3242 | ps | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| front_termination | front end given to the model: termination per side, from the real part of the admittance at the pads below 100 MHz, AC run of the termination, pads, ESD and LA | extracted | 49.8 | 53.99 | 53.47 | 45.87 | ohm | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| front_pad_capacitance | front end given to the model: capacitance per side, fitted to the imaginary part of the admittance at the pads up to 5.16 GHz | extracted | 344.3 | 352.5 | 367.1 | 329.9 | fF | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| front_pad_to_input | front end given to the model: LA input per volt at the pads below 100 MHz | extracted | 0.9598 | 0.9534 | 0.9662 | 0.9606 | V/V | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| front_fit_error | front end given to the model: largest error of the fitted pad-to-LA-input response against the measured one from 50 MHz to 15.5 GHz; above 2 % the model takes the measured response | extracted | 7.253 | 6.478 | 8.245 | 7.212 | % | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_flag_mismatches | lane on transistors: flags read at F0 to F7 before each of nine flag_clr pulses that disagree with the samplers' own decisions since the clear | extracted | 0 | 0 |  | 0 | flags | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_flag_checks | flag comparisons that the samples decide, of 72 | extracted | 72 | 72 |  | 72 | flags | at least 64 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_mux_errors | bits taken from the phase mux on both edges of the first divider at each settled phase of the walk 0 to 7 and back to 0 that differ from the sent bits at the one latency found | extracted | 0 | 0 |  | 0 | bits | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_mux_bits | bits compared at the settled phases of the walk | extracted | 45 | 46 |  | 45 | bits | at least 40 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_mux_phase_faults | settled phases at which the mux data edges or rising clock edges lie more than half a step from where the first phase puts them against the selected bench phase, of 18 | extracted | 0 | 0 |  | 0 | phases | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_clock_faults | pulses of the mux clock and the three divider outputs over the walk shorter than 40 % or longer than 150 % of the nominal half-period or within 100 mV of zero, and divider half-periods without exactly one rising edge of the divider's input | extracted | 0 | 0 |  | 0 | pulses | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_clock_pulses | clock pulses checked over the walk | extracted | 466 | 467 |  | 466 | pulses | at least 420 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| walk_clock_toggles | divider half-periods checked over the walk | extracted | 216 | 217 |  | 216 | half-periods | at least 190 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_raw_sigma | standard deviation of the input-referred offset before trim over the fixed-seed mismatch run | schematic |  | 6.593 (sigma of 20 samples) |  |  | mV | reported | reported (stretch) | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| dac_step | largest input-referred step of the offset DAC between adjacent codes, worst of a fixed-seed mismatch run | schematic |  | 1.915 (20 samples) | 1.607 (20 samples) |  | mV | at most 2 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| dac_step_nominal | largest input-referred step of the offset DAC between adjacent codes, no mismatch | schematic | 1.47 |  |  | 1.347 | mV | at most 2 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| dac_range | half the input-referred shift from code 0 to code 63, worst of a fixed-seed mismatch run | schematic |  | 44.46 (20 samples) |  |  | mV | at least 40 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| dac_range_cold | half the input-referred shift from code 0 to code 63 at 0 °C, against ±40 mV scaled by 273/373, worst of a fixed-seed mismatch run | schematic |  |  | 36.41 (20 samples) |  | mV | at least 29 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| dac_range_fast | half the input-referred shift from code 0 to code 63 at 0 °C, against ±40 mV scaled by 273/373, no mismatch | schematic |  |  |  | 34.79 | mV | at least 29 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| dac_monotonic | codes whose input-referred offset does not rise above that of the code below, worst of a fixed-seed mismatch run | schematic |  | 0 (20 samples) | 0 (20 samples) |  | codes | at most 0 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_terminal | largest voltage between two terminals of one sg13_lv device of the LA, the offset DAC and the bias, at every code at zero input and at its null, worst of a fixed-seed mismatch run | schematic |  | 1.26 (20 samples) | 1.262 (20 samples) |  | V | at most 1.32 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_terminal_nominal | largest voltage between two terminals of one sg13_lv device of the LA, the offset DAC and the bias, at every code at zero input and at its null, no mismatch | schematic | 1.2 |  |  | 1.26 | V | at most 1.32 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_vce | largest collector-emitter voltage of any npn13G2 of the LA, the offset DAC and the bias, at every code at zero input and at its null, worst of a fixed-seed mismatch run | schematic |  | 1.246 (20 samples) | 1.317 (20 samples) |  | V | at most 1.6 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
-| offset_vce_nominal | largest collector-emitter voltage of any npn13G2 of the LA, the offset DAC and the bias, at every code at zero input and at its null, no mismatch | schematic | 1.264 |  |  | 1.282 | V | at most 1.6 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall) |
+| lane_typ | errors in 96 PRBS7 bits of the 40 mVppd packet after the 600 mVppd packet, whole transistor lane | extracted | 0 |  |  |  | bits | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| lane | errors in 96 PRBS7 bits of the 40 mVppd packet after the 600 mVppd packet, whole transistor lane, sampler bank extracted | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| lane_bits | PRBS7 bits compared with those sent | extracted | 144 | 144 | 144 | 144 | bits | at least 96 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| power | power from pad to demultiplexer output, clock buffers and dividers included | extracted | 0.6159 |  |  |  | W | at most 1.3 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| eye_height_agreement | model against transistors, eye height at the sampler input | model against extracted | 2.62 | 2.68 | 2.83 | 1.18 | % | at most 20 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| eye_width_agreement | model against transistors, eye width at the sampler input | model against extracted | 0.33 | 0.65 | 0.34 | 0.38 | % | at most 20 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| return_loss | differential return loss, 50 MHz to 5.16 GHz, 200 fF of pad and ESD a side, schematic | schematic | 11.62 | 11.1 | 10.88 | 12.09 | dB | at least 10 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_trimmed | input-referred offset after trim, worst of a fixed-seed mismatch run | schematic |  | 1.286 (20 samples) | 1.049 (20 samples) |  | mV | at most 5 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_raw | input-referred offset before trim, worst of the same run | schematic |  | 13.72 (20 samples) | 9.544 (20 samples) |  | mV | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| eye_width | eye width at the limiting amplifier output, 40 mVppd in, nominal devices, trimmed code | extracted |  | 0.6708 | 0.6803 |  | UI | at least 0.6 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| phase_step_min | smallest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.12 | 12.12 | 12.12 | ps | at least 8.1 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| phase_step_max | largest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.12 | 12.12 | 12.12 | ps | at most 16.1 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load | CMOS 1:8 shift-and-load to 64 bits at 161.13 MHz, transistor bench | schematic | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_bits | bits compared in the shift-and-load bench | schematic | 256 | 256 | 256 | 256 | bits | at least 256 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| acquisition | model estimate: bursts whose chosen phase is within one step of the eye centre by 400 ns after preamble start, 1 ps rms random and 18 ps peak-to-peak deterministic jitter | model | 100 | 99.96 | 99.9 | 99.97 | % | at least 99.9 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| acquisition_bursts | bursts simulated by the model | model | 10000 | 10000 | 10000 | 10000 | bursts | at least 10000 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| acquisition_200ns | model: time by which 99.9% of bursts have chosen their phase | model | 373.5 | 379 | 400 | 294.9 | ns | at most 200 | missed (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| payload_5ppm | model estimate: errors in a 20,000-bit payload at 5 ppm frequency offset | model | 0 | 0 | 0 | 0 | bits | at most 0 | met (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| logic_bench | self-checking cocotb bench with its loops closed around the model | RTL | 0 (no corner) |  |  |  | cases | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| logic_cases | cases run by the logic bench | RTL | 44 (no corner) |  |  |  | cases | at least 8 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| logic_reset | unknown output bits after reset, Icarus | RTL | 0 (no corner) |  |  |  | bits | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.649 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.094 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flow_violations | detailed-route violations of the logic in the kit's stock flow | extracted | 0 (the flow's slow and fast corners) |  |  |  | markers | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| power_up_mos_terminal | lane power-up from zero with VCC first, VDD first, both in 200 ps and both over 6 ns: largest voltage between two terminals of any sg13_lv device | extracted | 1.68 | 1.799 | 1.748 | 1.613 | V | at most 1.32 | missed, pending | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| power_up_npn_vce | lane power-up, the same four supply sequences: largest collector-emitter voltage of any npn13G2 | extracted | 1.615 | 1.499 | 1.601 | 1.662 | V | at most 1.6 | missed, pending | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| power_up_npn_veb | lane power-up, the same four supply sequences: largest reverse base-emitter voltage of any npn13G2, against BVEBO | extracted | 0.402 | 0.344 | 0.344 | 0.458 | V | at most 1 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_flag_mismatches | lane on transistors: flags read at F0 to F7 before each of nine flag_clr pulses that disagree with the samplers' own decisions since the clear | extracted | 0 | 0 |  | 0 | flags | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_flag_checks | flag comparisons that the samples decide, of 72 | extracted | 72 | 72 |  | 72 | flags | at least 64 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_mux_errors | bits taken from the phase mux on both edges of the first divider at each settled phase of the walk 0 to 7 and back to 0 that differ from the sent bits at the one latency found | extracted | 0 | 0 |  | 0 | bits | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_mux_bits | bits compared at the settled phases of the walk | extracted | 45 | 46 |  | 45 | bits | at least 40 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_mux_phase_faults | settled phases at which the mux data edges or rising clock edges lie more than half a step from where the first phase puts them against the selected bench phase, of 18 | extracted | 0 | 0 |  | 0 | phases | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_clock_faults | pulses of the mux clock and the three divider outputs over the walk shorter than 40 % or longer than 150 % of the nominal half-period or within 100 mV of zero, and divider half-periods without exactly one rising edge of the divider's input | extracted | 0 | 0 |  | 0 | pulses | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_clock_pulses | clock pulses checked over the walk | extracted | 466 | 467 |  | 466 | pulses | at least 420 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| walk_clock_toggles | divider half-periods checked over the walk | extracted | 216 | 217 |  | 216 | half-periods | at least 190 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flag_false_sets | one edge flag: checks that read set after a clear with equal samples on both inputs | schematic | 0 | 0 | 0 | 0 | checks | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flag_missed_sets | one edge flag: single-UI edges, one before and one inside a flag_clr pulse, that leave no set flag | schematic | 0 | 0 | 0 | 0 | edges | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flag_hold_lost | one edge flag: checks over 129 UI after a set that read cleared | schematic | 0 | 0 | 0 | 0 | checks | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flag_clear_failed | one edge flag: 776 ps flag_clr pulses with equal samples after which the flag still reads set | schematic | 0 | 0 | 0 | 0 | clears | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flag_margin | one edge flag: smallest distance of the flag and edge-pulse differentials from their threshold where their state is known | schematic | 89.7 | 61.8 | 72 | 113.8 | mV | at least 50 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| flag_blind | one edge flag: time after flag_clr rises in which a sampled edge leaves no set flag once the clear is over | schematic | 212.1 | 309.1 | 333.3 | 139.4 | ps | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_setup | shift-and-load: worst first-stage setup margin over 32 captures of eight lanes skewed over 300 ps, less the flop's own setup found at the corner | schematic | 223.8 | 187.1 | 191 | 233.8 | ps | at least 25 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_hold | shift-and-load: worst first-stage hold margin, as for setup | schematic | 234.2 | 262.5 | 260.1 | 230.6 | ps | at least 25 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_flag_clr_delay | shift-and-load: least time from a clk_word rise to the next flag_clr rise at the outputs, in 1.289 GHz cycles | schematic | 4.046 | 4.048 | 4.041 | 4.037 | cycles | at least 3 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_flag_clr_width | shift-and-load: flag_clr pulse width farthest from one 1.289 GHz cycle (776 ps) | schematic | 781.2 | 780.6 | 787.8 | 773.8 | ps | 700 to 850 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_flag_clr_count | shift-and-load: clk_word periods with other than exactly one flag_clr pulse | schematic | 0 | 0 | 0 | 0 | periods | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_terminal | shift-and-load: largest voltage between two terminals of one sg13_lv device over the PRBS7 run | schematic | 1.265 | 1.196 | 1.221 | 1.311 | V | at most 1.32 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_clkw_from_load | shift-and-load: least time from a CLK161 rise (the load) to the next clk_word edge | schematic | 3040 | 3026 | 3034 | 3055 | ps | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| shift_load_power | shift-and-load: VDD power with PRBS7 on all lanes | schematic | 0.00244 | 0.00219 | 0.00217 | 0.00274 | W | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| lane_replay_errors | PRBS7 checker errors of the RTL in the data128 words that lie wholly in the lane's payload with their history, the demux lanes replayed through the shift-and-load's bit order | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| lane_replay_words | data128 words that the replay judges, over the 16 word boundaries | extracted | 1 | 1 | 1 | 1 | words | at least 1 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| lane_replay_errors_before | checker errors in the word before the first judged word, which holds the preamble and shows that the checker reads the replayed bits | extracted | 20 | 25 | 27 | 20 | bits | at least 1 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| latch_swing_min | smallest settled swing over every CML latch kind of the lane | extracted | 181.5 | 152.3 | 162.7 | 197.8 | mV | at least 250 | missed, pending | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| latch_swing_max | largest settled swing over every CML latch kind of the lane | extracted | 265.6 | 243.2 | 239.6 | 285.2 | mV | at most 320 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| latch_vbc_max | largest base-collector forward bias of every npn13G2 of those latches, toggles included | extracted | 0.3433 | 0.297 | 0.3026 | 0.3838 | V | at most 0.3 | missed, pending | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| clock_swing | differential peak-to-peak clock at a sampler's clock pins | extracted | 549.8 | 455.8 | 491.1 | 601.3 | mV | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| thermal_offset | model: first LA stage's thermal offset, input-referred, with the whole tail on one side, fitted on transistors after 600 mVppd held for 25 ns | model | 4.185 | 3.483 | 3.723 | 4.79 | mV | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| thermal_tau | model: time constant of the first LA stage's thermal offset, fitted on the same run | model | 5.578 | 5.553 | 5.569 | 5.601 | ns | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| acquisition_every_phase | model: least share of low-jitter bursts acquired over the arrival phases | model | 100 | 100 | 100 | 100 | % | at least 100 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| acquisition_no_guard | model: least share of no-guard bursts acquired over shifts of 1 to 7 steps | model | 100 | 100 | 100 | 100 | % | at least 100 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| idle_no_burst | model: idle words declared a burst over 10,000 idle words at each residual offset from 0 to 5 sigma of the noise | model | 0 | 0 | 0 | 0 | words | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| idle_calibration | model: successive approximation completed at every residual offset of the idle sweep | model | 1 | 1 | 1 | 1 | runs | at least 1 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| pick_error_mean | model: mean distance of the chosen phase from the eye centre | model | 0.2367 | 0.2518 | 0.2479 | 0.2114 | steps | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| pick_error_worst | model: largest distance of the chosen phase from the eye centre | model | 0.9972 | 1.02 | 1.057 | 1.514 | steps | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| pick_within_0p8 | model: share of bursts whose chosen phase lies within 0.8 step of the eye centre 400 ns after preamble start | model | 94.74 | 94.28 | 94.51 | 96.11 | % | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| pick_within_0p9 | model: as pick_within_0p8, within 0.9 step | model | 98.71 | 98.52 | 98.58 | 99.44 | % | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| pick_within_1p0 | model: as pick_within_0p8, within one step | model | 100 | 99.96 | 99.9 | 99.97 | % | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| pick_error_p999 | model: 99.9th percentile of the distance of the chosen phase from the eye centre | model | 0.9643 | 0.9851 | 1 | 0.957 | steps | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| model_blind_span | model: time from the flags' read at a clk_word rise, through flag_clr four CKO cycles later, to the end of the measured blind window, in which sampled edges are cleared unread | model | 3315 | 3412 | 3436 | 3242 | ps | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| front_termination | front end given to the model: termination per side, from the real part of the admittance at the pads below 100 MHz, AC run of the termination, pads, ESD and LA | extracted | 49.8 | 53.99 | 53.47 | 45.87 | ohm | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| front_pad_capacitance | front end given to the model: capacitance per side, fitted to the imaginary part of the admittance at the pads up to 5.16 GHz | extracted | 344.3 | 352.5 | 367.1 | 329.9 | fF | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| front_pad_to_input | front end given to the model: LA input per volt at the pads below 100 MHz | extracted | 0.9598 | 0.9534 | 0.9662 | 0.9606 | V/V | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| front_fit_error | front end given to the model: largest error of the fitted pad-to-LA-input response against the measured one from 50 MHz to 15.5 GHz; above 2 % the model takes the measured response | extracted | 7.253 | 6.478 | 8.245 | 7.212 | % | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_raw_sigma | standard deviation of the input-referred offset before trim over the fixed-seed mismatch run | schematic |  | 6.593 (sigma of 20 samples) |  |  | mV | reported | reported (stretch) | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| dac_step | largest input-referred step of the offset DAC between adjacent codes, worst of a fixed-seed mismatch run | schematic |  | 1.915 (20 samples) | 1.607 (20 samples) |  | mV | at most 2 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| dac_step_nominal | largest input-referred step of the offset DAC between adjacent codes, no mismatch | schematic | 1.47 |  |  | 1.347 | mV | at most 2 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| dac_range | half the input-referred shift from code 0 to code 63, worst of a fixed-seed mismatch run | schematic |  | 44.46 (20 samples) |  |  | mV | at least 40 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| dac_range_cold | half the input-referred shift from code 0 to code 63 at 0 °C, against ±40 mV scaled by 273/373, worst of a fixed-seed mismatch run | schematic |  |  | 36.41 (20 samples) |  | mV | at least 29 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| dac_range_fast | half the input-referred shift from code 0 to code 63 at 0 °C, against ±40 mV scaled by 273/373, no mismatch | schematic |  |  |  | 34.79 | mV | at least 29 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| dac_monotonic | codes whose input-referred offset does not rise above that of the code below, worst of a fixed-seed mismatch run | schematic |  | 0 (20 samples) | 0 (20 samples) |  | codes | at most 0 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_terminal | largest voltage between two terminals of one sg13_lv device of the LA, the offset DAC and the bias, at every code at zero input and at its null, worst of a fixed-seed mismatch run | schematic |  | 1.26 (20 samples) | 1.262 (20 samples) |  | V | at most 1.32 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_terminal_nominal | largest voltage between two terminals of one sg13_lv device of the LA, the offset DAC and the bias, at every code at zero input and at its null, no mismatch | schematic | 1.2 |  |  | 1.26 | V | at most 1.32 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_vce | largest collector-emitter voltage of any npn13G2 of the LA, the offset DAC and the bias, at every code at zero input and at its null, worst of a fixed-seed mismatch run | schematic |  | 1.246 (20 samples) | 1.317 (20 samples) |  | V | at most 1.6 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
+| offset_vce_nominal | largest collector-emitter voltage of any npn13G2 of the LA, the offset DAC and the bias, at every code at zero input and at its null, no mismatch | schematic | 1.264 |  |  | 1.282 | V | at most 1.6 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall) |
 
 #### Configuration sampler_bank
 
 | row | about | source | typ | slow | slow_cold | fast | unit | limit | status | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bank_phase_step | largest distance of any adjacent sampling-phase step from 12.12 ps, wrap-around included, extracted sampler bank alone, driven by eight ideal 10.3125 GHz phases 45 degrees apart | extracted | 0 | 0 | 0 | 0.188 | ps | at most 4 | met | clean-clone CI run on 84f2fa8 (make test, 3,550 s wall), sampler bank |
+| bank_phase_step | largest distance of any adjacent sampling-phase step from 12.12 ps, wrap-around included, extracted sampler bank alone, driven by eight ideal 10.3125 GHz phases 45 degrees apart | extracted | 0 | 0 | 0 | 0.194 | ps | at most 4 | met | clean-clone CI run on 8127b76 (make test, 1,994 s wall), sampler bank |
 
 #### Release verdicts
 
@@ -191,8 +191,8 @@ Extracted (the lane on transistors with the sampler bank extracted), from make p
 
 Runs, earlier first; a later run's figure replaces an earlier one's:
 
-- clean-clone CI run on 84f2fa8 (make test, 3,550 s wall)
-- clean-clone CI run on 84f2fa8 (make test, 3,550 s wall), sampler bank
+- clean-clone CI run on 8127b76 (make test, 1,994 s wall)
+- clean-clone CI run on 8127b76 (make test, 1,994 s wall), sampler bank
 
 <!-- figures: end -->
 

@@ -523,6 +523,29 @@ The swing deck now runs at a 3 ps maximum step (was 2 ps), with every latch swin
 
 The flow bench cost 1,486 to 1,641 CPU s, 1,266 of them in detailed routing, whose first iteration met 1,688 violations, most of them Metal2 shorts and spacing between neighbouring cells' pin access. Global routing now leaves Metal2 to pin access (layer adjustment 0.9 on Metal2, so vertical routes go to Metal4), detailed routing keeps Metal2 one-way, global placement is wirelength-driven (`GPL_TIMING_DRIVEN = 0`, about 50 against 9 CPU s, with repair after global routing still closing setup), the metrics reports that the bench never reads are skipped, and idle OpenMP threads sleep instead of spinning (`OMP_WAIT_POLICY = PASSIVE`, a quarter less placement CPU with an identical database). Detailed routing then starts from 853 markers, most of them the router's own rechecks, and takes about 480 CPU s, and the bench 731 to 835 CPU s (development runs of `python3 -m snorx.benches.flow` on this configuration, two cores, loaded machine). Setup slack falls from 1.097 to 0.649 ns and the logic grows from 6,798 to 7,150 cells; hold slack is 0.094 ns and no violation is left. Two runs of one configuration gave identical databases after global routing, detailed routing and fill. Not taken: utilisation 30, 35 or 45 % (no faster, and at 45 % an antenna re-route of 200 to 300 CPU s), Metal4 as the top routing layer, every routing layer one-way (1,390 violations at the first iteration), skipping repair after global routing (setup -0.380 ns), and reusing global routing's pin access in the first detailed pass, which saved about 40 CPU s but crashed OpenROAD whenever antenna repair inserted diodes unless the `detailed_route` command was wrapped.
 
+### CI after the cuts
+
+The clean-clone CI run on 8127b76 (`.ci/run` with an empty HOME, 8 cores, nothing else running) returned 0 in 1,994 s (33 min 14 s) with 12,758 CPU s in all (user and system time of `.ci/run` and its children), against 3,020 s and 18,810 CPU s for the run on 658b89d: 32 % less CPU and 34 % less wall time, short of the 11,000 CPU s and 30 minutes asked for (pending row bench_budgets). The table is the one that `make test` now prints at its end (`make run-times`); the flow's 729 CPU s come from its own figure, because the flow bench runs outside the benches' shared runner.
+
+| part | bench | runs | CPU s | longest wall s | ngspice CPU s | against 658b89d (ngspice CPU s) |
+|---|---|---:|---:|---:|---:|---|
+| spec | lane | 4 | 3,636 | 993 | 3,576 | 4,347 |
+| spec | power_up | 4 | 1,762 | 499 | 1,756 | 2,460 |
+| spec | blocks | 4 | 1,757 | 385 | 1,218 | 2,217 |
+| spec | walk | 3 | 1,399 | 537 | 1,395 | 1,621 |
+| spec | shift_load | 4 | 631 | 222 | 629 | 801 |
+| spec | offset | 42 | 466 | 28 | 420 | 361 |
+| spec | phase_step | 3 | 442 | 169 | 441 | 1,488 |
+| spec | la_eye | 2 | 226 | 122 | 224 | 274 |
+| spec | flag | 4 | 189 | 51 | 187 | 800 |
+| spec | flow | 1 | 729 | | | 1,392 in detailed routing alone |
+| sampler bank, spec | bank | 4 | 542 | 148 | 540 | 881 |
+| sampler bank, fault bank_clocks_swapped | bank | 4 | 722 | 194 | 720 | 729 |
+
+Every figure of the run equals the 84f2fa8 run's but these (typ, slow, slow_cold, fast): eye_width 0.6708 UI at slow (0.6709), phase_step_min and phase_step_max 12.12 ps at slow (11.93 and 12.31), bank_phase_step 0.194 ps at fast (0.188), flag_margin 89.7, 61.8, 72.0 and 113.8 mV (88.8, 61.7, 71.5, 109.9), latch_swing_min, latch_swing_max and latch_vbc_max within 0.6 mV, clock_swing 549.8, 455.8, 491.1 and 601.3 mV (548.3, 454.9, 490.0, 598.0), and the flow's setup and hold slack, 0.649 and 0.094 ns (1.097 and 0.097), from its new placement. The lane's bits, power, eyes and agreement, the acquisition figures (99.90 % at slow_cold), the offsets, the power-up figures and the walk's counts are unchanged.
+
+Sign-off queues its runs in the order of their rows, the locked rows first, so the lanes and the return-loss runs start at once and the power-up and walk runs, on project rows, only after the locked benches: the walk started 964 to 1,000 s into the 1,538 s spec run and finished it. The sampler bank's configuration, run first, took about 4.5 minutes with its fault on fewer jobs than cores.
+
 ### Cuts that did not hold
 
 Three larger maximum steps for the whole-lane transients (hand runs of the lane, walk and power-up decks, trapezoidal at typ and fast, gear at the ss corners):
