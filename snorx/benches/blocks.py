@@ -359,12 +359,17 @@ def small_signal_deck(header, netlist, ports, vdd, vcc, process=None):
         # at the ff process direct iteration and both gmin steppings fail at every operating point of the
         # deck and source stepping finds it, so the deck starts there (the same point within nanovolts)
         control.append("option noopiter gminsteps=0")
+    # elsewhere direct iteration fails at the first point of every sweep, whose gmin stepping then finds the
+    # same points bit for bit; the noise and ac runs keep it, because their operating point moves by 1e-6
+    # without it
+    sweep, small = ([], []) if process == "ff" else (["option noopiter=1"], ["option noopiter=0"])
     for index, code in enumerate(DC_CODES):
         if index:
             control += [f"alter vc{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(6)]
-        control += [f"dc vin {DC_SPAN:g} {-DC_SPAN:g} -0.0005", f"write dc{code}.raw v(v-sweep) v(inp) v(inn) v(dlp) v(dln)"]
+        control += [*sweep, f"dc vin {DC_SPAN:g} {-DC_SPAN:g} -0.0005",
+                    f"write dc{code}.raw v(v-sweep) v(inp) v(inn) v(dlp) v(dln)"]
         if code == model.DAC_ZERO_CODE:
-            control += [f"alter vin dc={NOISE_BIAS:g}",
+            control += [*small, f"alter vin dc={NOISE_BIAS:g}",
                         f"noise v(dlp,dln) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}",
                         "setplot previous", "write noise.raw onoise_spectrum inoise_spectrum"]
             control += ac_control()

@@ -57,7 +57,9 @@ FIRST_PROBES = 3
 PROBES = 1
 RESOLUTION = 0.2e-12
 MAX_RUNS = 12
-MAX_STEP = 1e-12
+# at 2 ps every instant of both benches lands in the bracket that 1 ps gives, at every corner but one
+# instant of the bank at fast, one bracket later
+MAX_STEP = 2e-12
 
 
 # steps from instants

@@ -348,3 +348,19 @@ def test_small_signal_deck_skips_to_source_stepping_only_at_the_ff_process():
         if expected:
             assert lines.index("option noopiter gminsteps=0") < next(
                 index for index, line in enumerate(lines) if line.startswith("dc "))
+
+
+def test_small_signal_deck_skips_direct_iteration_in_its_sweeps_only():
+    ports = {}
+    for name in ("rx_term", "cml_bias", "la_stage", "offset_dac", "clk_buf", "sampler", "sampler_bank"):
+        ports.update(blocks.cell_ports(blocks.ROOT / "spice" / f"{name}.sp"))
+    lines = blocks.small_signal_deck("header.spice", "cells.spice", ports, 1.2, 2.5, "tt").split("\n")
+    setting = None
+    analyses = []
+    for line in lines:
+        if line.startswith("option noopiter="):
+            setting = line
+        elif line.split()[:1] in (["dc"], ["noise"], ["ac"]):
+            analyses.append((line.split()[0], setting))
+    assert [name for name, _ in analyses] == ["dc", "dc", "noise", "ac", "dc"]
+    assert all(setting == ("option noopiter=1" if name == "dc" else "option noopiter=0") for name, setting in analyses)
