@@ -79,7 +79,7 @@ The two wires of one clock pair are 8.5 um apart, so they do not run side by sid
 
 Two benches find each sampler's sampling instant on the extracted bank from the data edge at which its decision changes. The `bank` bench of the bank's own configuration drives the bank with eight ideal 10.3125 GHz sine phases 45 degrees apart, 500 mVppd through 50 ohm a side. The `phase_step` bench of the receiver's configuration drives it through the eight clock buffers from the bench phases, with each buffer output loaded by 100 um of wire and the inputs of an edge flag and the phase mux. In both, the data line comes from 40 ohm a side (the last LA stage's load) with 30 ps edges, and each Q output carries 100 um of wire and the inputs of two edge flags and the phase mux (19 fF a side).
 
-One transient answers for all eight samplers. Each run starts from an operating point with DC supplies, for which a series source holds every sine phase at its middle and lets it go within 5 ps. The bias and the clock buffers' cascode bias are then settled from the first cycle, and every pair of a clock buffer starts balanced, so that no HBT's self-heating (about 5 ns to settle) is left lopsided by a clock that sat high at the operating point. The first probe slot follows 0.1 ns after the release. Sampler k's probe is a rising data pulse half a UI wide in a slot of its own, and its decision is its Q read 0.75 UI after its clock's rising crossing at the bank's pins in the aimed cycle. The slots are 2 UI and one step apart, so every probe sees the same data before it. The first run places three probes over ±3.1 ps of the expected instant, a sampler outside them is sought in steps of 12 ps, and each later run bisects every sampler's bracket until all are 0.2 ps wide (five runs at every corner so far). The instant is the middle of the bracket, so each instant is known to ±0.1 ps and each step to ±0.2 ps.
+One transient answers for all eight samplers. Each run starts from an operating point with DC supplies, for which a series source holds every sine phase at its middle and lets it go within 5 ps. The bias and the clock buffers' cascode bias are then settled from the first cycle, and every pair of a clock buffer starts balanced, so that no HBT's self-heating (about 5 ns to settle) is left lopsided by a clock that sat high at the operating point. The first probe slot follows 0.1 ns after the release, and the transient runs at a 2 ps maximum step. Sampler k's probe is a rising data pulse half a UI wide in a slot of its own, and its decision is its Q read 0.75 UI after its clock's rising crossing at the bank's pins in the aimed cycle. The slots are 2 UI and one step apart, so every probe sees the same data before it. The first run places three probes over ±3.1 ps of the expected instant, a sampler outside them is sought in steps of 12 ps, and each later run bisects every sampler's bracket until all are 0.2 ps wide (five runs at every corner so far). The instant is the middle of the bracket, so each instant is known to ±0.1 ps and each step to ±0.2 ps.
 
 The steps are taken in ring order, each from sampler k's instant to sampler k+1's modulo one clock period, so the step from sampler 7 to sampler 0 crosses the period. The benches print `step_min_ps`, `step_max_ps`, `step_error_ps` (the largest distance of a step from 12.12 ps) and the eight instants. A bench fails when a run fails, a clock edge does not follow the one before by one UI within 0.5 ps, a Q reads under 1 mV, a sampler never decides by 50 mV each way, the decisions change more than once across the probes, no bracket is found within 40 ps, or the search needs more than 12 runs. With `--drawn`, which the configurations pass, the benches (and the lane and blocks benches) also fail when the netlist holds the schematic bank.
 

@@ -8,8 +8,8 @@ The measurements run two ngspice processes at a time. Every deck holds the bias 
 
 | run | deck | what it gives |
 |---|---|---|
-| steps | transient at a 1 ps maximum step, powered up from zero with `uic` | each LA stage's fit and the eight sampling instants |
-| small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver, straight to source stepping at the ff process | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
+| steps | transient at a 1 ps maximum step in the blocks bench and 2 ps in the lane bench, powered up from zero with `uic` | each LA stage's fit and the eight sampling instants |
+| small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver, the sweeps straight to gmin stepping, and every run straight to source stepping at the ff process | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
 | flag | `snorx.benches.flag.blind_window` | the flags' blind window after flag_clr rises |
 | swing | `snorx.benches.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
 

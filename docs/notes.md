@@ -564,6 +564,35 @@ At 4.5 ps and above the lane stops with "Timestep too small". The device named i
 
 The walk was tried from an operating point, as the phase-step benches now start, with every bench phase held at its middle, the pads held at the level of the bit under way, rst_n released at 0.1 ns and the whole stimulus 25 UI earlier. With KLU and `rshunt=1e12` the operating point converged in dynamic gmin stepping at typ and slow (440 and 397 CPU s against 502 and 471), but at fast every stepping method and the transient fallback failed with singular matrices in the clock buffers, the phase mux and the first divider, and at slow the walk judged 70 flag checks against 72. It was not taken; the fast operating point is the review's W8.
 
+### Searches and the lane's steps deck at 2 ps
+
+The phase-step and bank searches and the lane bench's own steps deck still ran at a 1 ps maximum step. At 2 ps every instant of the phase-step bench and of the bank lands in the 0.2 ps bracket that 1 ps gives, but one: at fast the bank's sampler 1 lands one bracket later (25.912 against 25.718 ps), with the same step error of 0.194 ps. The figures below come from `signoff sim` runs of both benches with `--max-step 2e-12` on a clean copy of f07504f, four to six runs at once, against the clean-clone CI run on 8127b76. The smallest decision that a search read stays well over the 1 mV that it needs.
+
+| bench, corner | instants against 1 ps | smallest decision, mV (1 ps) | CPU s (1 ps, in CI) |
+|---|---|---|---|
+| bank typ | equal | 172.8 (167.5) | 65 (131) |
+| bank slow | equal | 40.1 (45.3) | 57 (131) |
+| bank slow_cold | equal | 70.2 (55.4) | 73 (134) |
+| bank fast | sampler 1 one bracket later | 220.6 (229.5) | 81 (146) |
+| phase_step slow | equal | 12.4 (49.7) | 95 (125) |
+| phase_step slow_cold | equal | 165.0 (155.7) | 115 (166) |
+| phase_step fast | equal | 250.6 (243.7) | 110 (151) |
+
+With the planted clock swap the bank bench at slow still fails bank_phase_step, with a step error of 72.582 ps in eight runs and a smallest decision of 2.9 mV (72.582 ps, 1.7 mV and 175 CPU s at 1 ps), in 108 CPU s. Both benches now run at 2 ps.
+
+The lane bench measures its own blocks for the logic's codes and the model's eye, and its steps deck sets the stage fits and sampling instants. The same deck at 2 ps on each corner's cells from the 8127b76 run, with the other decks' raw files of that run, gives the codes of 1 ps at every corner and moves the model's eye by at most 0.0002 UI and 0.23 mV:
+
+| corner | phase, DAC code | model eye width, UI (1 ps) | model eye height, mV (1 ps) | steps deck CPU s at 2 ps (1 ps, in CI) |
+|---|---|---|---|---|
+| typ | 0, 32 | 0.9217 (0.9218) | 539.79 (539.89) | 74 (117) |
+| slow | 1, 32 | 0.9195 (0.9196) | 352.73 (352.96) | 61 (107) |
+| slow_cold | 1, 32 | 0.9183 (0.9185) | 475.60 (475.69) | 81 (135) |
+| fast | 0, 32 | 0.9232 (0.9233) | 625.24 (625.37) | 85 (130) |
+
+The lane bench's steps deck now runs at 2 ps and the blocks bench's stays at 1 ps. The lane bench at typ on the change (`signoff sim signoff/snorx.toml lane --corner typ`) received the same bit stream as the 8127b76 run and printed the same flags, power and replay figures, with the model's eye as in the table and the agreement at 0.32 and 2.64 % (0.33 and 2.62). Its steps deck took 71 CPU s against 121 s for the blocks bench's 1 ps deck, which ran beside it.
+
+The small-signal deck's five operating points each failed direct iteration before gmin stepping found them. Its three DC sweeps now skip direct iteration (`option noopiter=1` before each sweep, `option noopiter=0` before the noise run), and every vector of the deck is equal bit for bit to the old one's, in 48.6 against 56.7 CPU s (hand runs of the typ blocks deck from the 8127b76 run, side by side). Skipping it in the noise and AC runs as well saved 8 s more but moved their vectors by up to 9e-7 of their largest value, so those keep it. The blocks bench at typ on the change printed every figure of the 8127b76 run unchanged.
+
 ## Model
 
 ### OpenBLAS threads spin after scipy's expm
