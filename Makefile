@@ -33,8 +33,15 @@ lane: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run at once, because the sampler bank's short runs fill cores that the receiver's long
+# lane and walk runs leave idle; each log is printed whole once both have ended
 signoff: build
-	@for config in $(SIGNED); do signoff run -j $(JOBS) $$config || exit 1; done
+	@pids=""; for config in $(SIGNED); do \
+		signoff run -j $(JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNED); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the release bars on every configuration, outside CI; an open item fails it, so its verdict is recorded in
 # build/release and only a run that could not be judged fails the target
@@ -113,7 +120,11 @@ bench-load: build
 	@mkdir -p $(LOAD_OUT)
 	@for config in $(SIGNED); do \
 		name=$$(basename $$config .toml); \
-		signoff run -j $(JOBS) --out $(LOAD_OUT)/$$name $$config > $(LOAD_OUT)/$$name.log 2>&1; \
+		signoff run -j $(JOBS) --out $(LOAD_OUT)/$$name $$config > $(LOAD_OUT)/$$name.log 2>&1 & \
+	done; \
+	wait; \
+	for config in $(SIGNED); do \
+		name=$$(basename $$config .toml); \
 		echo "$$name: $$(tail -n 1 $(LOAD_OUT)/$$name.log)"; \
 		$(PYTHON) -m snorx.docgen.bench_times --run $(LOAD_OUT)/$$name || exit 1; \
 	done

@@ -66,7 +66,7 @@ Two commands do all set-up on a fresh machine of this kind (they install the pin
 | `make lane` | builds the channel ladder and the bank's GDS and runs the transistor lane at the typical corner through `signoff sim` (about 9 CPU minutes) |
 | `make test` | builds from source, runs pytest, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` runs `make test`, whose sign-off runs take as many jobs as the machine has cores (`nproc`, which a CPU affinity set with `taskset` narrows). The sign-off run gates it: `SIGNOFF OPEN` passes while everything that failed is on the pending list. The release run (`make release`, which runs `signoff run --release` on every configuration) applies the release bars, under which any open item fails. It is run outside CI, its logs are kept in `build/release/`, and the datasheet records its verdicts with the run that made them. Other targets: `make datasheet` (the datasheet's and this README's tables from the last `make test` and `make release`), `make power-split` (the lane's power by block at typ, from the typ lane run), `make plots` (from the typ runs), `make bench-times` (each bench once at typ and at slow, one run at a time, with its CPU and wall time and those of each ngspice run inside it), `make bench-load` (every configuration's whole sign-off run as CI makes it, all runs at once on as many jobs as the machine has cores, with each bench's CPU and wall time over its corners and samples), `make run-times` (the same table from the last `make test`, which prints it at its end) and `make crossed` (the crossed corners).
+`.ci/run` runs `make test`, whose sign-off runs take as many jobs as the machine has cores (`nproc`, which a CPU affinity set with `taskset` narrows). The two configurations are signed off at once, so that the sampler bank's short runs fill the cores that the receiver's lane and walk runs leave idle, and each run's log is printed whole when both have ended. The sign-off run gates it: `SIGNOFF OPEN` passes while everything that failed is on the pending list. The release run (`make release`, which runs `signoff run --release` on every configuration) applies the release bars, under which any open item fails. It is run outside CI, its logs are kept in `build/release/`, and the datasheet records its verdicts with the run that made them. Other targets: `make datasheet` (the datasheet's and this README's tables from the last `make test` and `make release`), `make power-split` (the lane's power by block at typ, from the typ lane run), `make plots` (from the typ runs), `make bench-times` (each bench once at typ and at slow, one run at a time, with its CPU and wall time and those of each ngspice run inside it), `make bench-load` (every configuration's whole sign-off run as CI makes it, all runs at once on as many jobs as the machine has cores, with each bench's CPU and wall time over its corners and samples), `make run-times` (the same table from the last `make test`, which prints it at its end) and `make crossed` (the crossed corners).
 
 ## Tools
 
