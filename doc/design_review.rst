@@ -281,7 +281,7 @@ The receiver after the late look, the speed work and the front-end repairs was r
      - CI does not fit a 2-core machine: 50 min 20 s and 18,810 CPU s on 8 cores, so about 134 minutes on two.
      - high
      - At least 40 % less CPU with every row, corner and sample kept, -j from the core count, and the longest runs first.
-     - Partly. Every bench run records its whole CPU and wall time, ``make test`` ends with a table of each bench's CPU over its corners and samples, ``make bench-load`` makes the same run and table on its own, and sign-off takes as many jobs as ``nproc`` gives. Cuts that keep every figure within its last value (design notes, "CPU cuts that keep every figure"): the flag decks from breakpoint-free sources at 3 and 4 ps, the small-signal deck straight to source stepping at the ff process, the phase-step and bank searches from an operating point in five runs, the power-up cases 1 ns past their last event, the model's word loop, the swing and la_eye decks at 3 and 4 ps, and the flow's routing. The clean-clone CI run on 8127b76 on 8 cores took 1,994 s and 12,758 CPU s (was 3,020 s and 18,810 CPU s), with every row, corner, sample count and stimulus kept; the 30 minutes and 11,000 CPU s asked for are not met (pending row bench_budgets). The two-core run is recorded in the design notes ("CI on two cores").
+     - Partly. Every bench run records its whole CPU and wall time, ``make test`` ends with a table of each bench's CPU over its corners and samples, ``make bench-load`` makes the same run and table on its own, sign-off takes as many jobs as ``nproc`` gives, both configurations are signed off at once and the walk is queued first of the project's rows. Cuts that keep every figure within its last value (design notes, "CPU cuts that keep every figure" and "Searches and the lane's steps deck at 2 ps"): the flag decks from breakpoint-free sources at 3 and 4 ps, the small-signal deck straight to source stepping at the ff process and its sweeps straight to gmin stepping elsewhere, the phase-step and bank searches from an operating point in five runs at 2 ps, the lane's own steps deck at 2 ps, the power-up cases 1 ns past their last event, the model's word loop, the swing and la_eye decks at 3 and 4 ps, and the flow's routing. The clean-clone CI run on 06bc979 took 1,543 s and 11,250 CPU s on 8 cores (was 3,020 s and 18,810 CPU s), and the one on 0758185 took 6,245 s and 11,892 CPU s on two cores (design notes, "CI on two cores"), with every row, corner, sample count and stimulus kept and every bench under a third of its time-out. The 30 minutes on 8 cores are met; the 11,000 CPU s and the 100 minutes on two cores are not (pending row bench_budgets).
    * - W8
      - The receiver's small-signal deck finds its operating point at the fast corner only by source stepping, and at ff, 2.625 V, 100 °C not at all.
      - medium

@@ -593,6 +593,50 @@ The lane bench's steps deck now runs at 2 ps and the blocks bench's stays at 1 p
 
 The small-signal deck's five operating points each failed direct iteration before gmin stepping found them. Its three DC sweeps now skip direct iteration (`option noopiter=1` before each sweep, `option noopiter=0` before the noise run), and every vector of the deck is equal bit for bit to the old one's, in 48.6 against 56.7 CPU s (hand runs of the typ blocks deck from the 8127b76 run, side by side). Skipping it in the noise and AC runs as well saved 8 s more but moved their vectors by up to 9e-7 of their largest value, so those keep it. The blocks bench at typ on the change printed every figure of the 8127b76 run unchanged.
 
+### CI on two cores
+
+The clean-clone CI run on 0758185 restricted to two cores (`taskset -c 0,1` on `.ci/run`, so that `nproc` and every job count give 2, empty HOME, the machine's six other cores idle but for short hand runs and one pytest run in its first 25 minutes) returned 0 in 6,245 s (1 h 44 min 5 s) with 11,892 CPU s in all, 190 % of two cores. pytest passed 527 tests, the sampler bank's configuration signed off (SIGNOFF PASS, spec 187 s, faults 428 s), and the receiver's stayed open on the same four pending rows as before (spec 5,536 s, faults 42 s). The configurations then ran one after the other. The table is the one that `make test` printed at its end, with each bench's time-out beside it; the flow's wall time is that of its run folder.
+
+| part | bench | runs | CPU s | longest wall s | ngspice CPU s | time-out, minutes |
+|---|---|---:|---:|---:|---:|---:|
+| spec | lane | 4 | 3,466 | 974 | 3,411 | 60 |
+| spec | power_up | 4 | 1,736 | 497 | 1,731 | 30 |
+| spec | blocks | 4 | 1,727 | 447 | 1,226 | 30 |
+| spec | walk | 3 | 1,322 | 482 | 1,319 | 30 |
+| spec | shift_load | 4 | 716 | 188 | 713 | 15 |
+| spec | offset | 42 | 514 | 18 | 461 | 10 |
+| spec | phase_step | 3 | 257 | 92 | 256 | 20 |
+| spec | la_eye | 2 | 244 | 132 | 242 | 20 |
+| spec | flag | 4 | 190 | 51 | 189 | 20 |
+| spec | flow | 1 | 736 | 702 | | 45 |
+| sampler bank, spec | bank | 4 | 331 | 97 | 329 | 10 |
+| sampler bank, fault bank_clocks_swapped | bank | 4 | 421 | 133 | 419 | 10 |
+
+Every bench's longest run took under a third of its time-out, the nearest being the lane (974 s against 60 minutes) and the walk (482 s against 30). The 104 minutes miss the 100 asked for, by the CPU itself: at two CPU seconds a second the run needs at least 5,946 s.
+
+Against the 8127b76 run every figure in both configurations' values tables is equal but the lane's agreement rows, which follow the lane's own steps deck at 2 ps: eye_height_agreement 2.64, 2.61, 2.85 and 1.21 % (2.62, 2.68, 2.83 and 1.18) and eye_width_agreement 0.32, 0.64, 0.33 and 0.37 % (0.33, 0.65, 0.34 and 0.38) at typ, slow, slow_cold and fast. The phase-step rows and bank_phase_step read as before at 2 ps.
+
+The clean-clone CI run on 323d68e (the same code and these notes) on all 8 cores returned 0 in 1,939 s (32 min 19 s) with 12,470 CPU s, and every figure equal to the two-core run's. The same benches cost more CPU there (lane 3,758 against 3,466 CPU s, walk 1,451 against 1,322, phase_step 337 against 257), because eight runs share the machine's caches and memory (see "Benches under load"), so the 8-core figure is the higher of the two. The spec run's critical path was one lane (1,031 s) and then one walk (577 s), which started only when the lanes ended; the power-up runs had taken the first free cores. Sign-off took 1,618 s for the receiver's spec items after about 250 s for the sampler bank's configuration.
+
+`make test` now signs off both configurations at once, each on as many jobs as there are cores, and the walk's rows stand first of the project's rows. The clean-clone CI run on 06bc979 on 8 cores, nothing else running, returned 0 in 1,543 s (25 min 43 s) with 11,250 CPU s, and every figure again equal to the two-core run's. The sampler bank's configuration ran inside the receiver's (its spec 196 s, its faults 195 s), the walks started 880 to 892 s into the receiver's spec run as the first lanes ended, and the last power-up run ended it at 1,448 s (1,451 s in all). The code is that of the 323d68e run but for the order, so the 1,220 CPU s between the two runs are the machine's load and not a cut. Its table:
+
+| part | bench | runs | CPU s | longest wall s | ngspice CPU s |
+|---|---|---:|---:|---:|---:|
+| spec | lane | 4 | 3,334 | 996 | 3,279 |
+| spec | power_up | 4 | 1,568 | 445 | 1,563 |
+| spec | blocks | 4 | 1,500 | 343 | 1,023 |
+| spec | walk | 3 | 1,327 | 513 | 1,323 |
+| spec | shift_load | 4 | 624 | 196 | 621 |
+| spec | offset | 42 | 481 | 32 | 437 |
+| spec | phase_step | 3 | 290 | 149 | 289 |
+| spec | la_eye | 2 | 231 | 177 | 229 |
+| spec | flag | 4 | 190 | 51 | 188 |
+| spec | flow | 1 | 637 | 436 | |
+| sampler bank, spec | bank | 4 | 354 | 191 | 352 |
+| sampler bank, fault bank_clocks_swapped | bank | 4 | 462 | 184 | 460 |
+
+The 30 minutes on 8 cores are met. The 11,000 CPU s and the 100 minutes on two cores are not (pending row bench_budgets): the two-core run was not repeated on 06bc979, whose change of order cannot shorten a run that keeps both cores busy.
+
 ## Model
 
 ### OpenBLAS threads spin after scipy's expm
