@@ -183,7 +183,7 @@ Extracted (the lane on transistors with the sampler bank extracted), from make p
 | snorx:spec:latch_vbc_max | the latch window of the review's L2, unmet after the same three attempts: the sampler master's data pair reaches 0.338 V at typ and 0.382 V at fast (the data line's high on its base, the master's low on its collector, and the kick at each toggle); 0.286 and 0.293 V at slow and slow_cold; the crossed corners give up to 0.382 V |
 | snorx:spec:power_up_mos_terminal | the power-up bench still finds sg13_lv devices over 1.32 V for tens to a few hundred picoseconds at the supply edges: the bias block's replica NMOS xmf and follower xmo (up to 1.80 V drain or gate to bulk at slow when VDD follows VCC) and its PMOS cascode xpc and mirror xpo (up to 1.61 V drain to source; with VCC up alone xpo stands at 1.38 V at fast, so the datasheet asks for VDD no later than VCC), the offset DAC's steering switches and code inverters (up to 1.56 V at the VCC edge with VDD first and 1.44 V at the VDD edge with VCC first), the level shifters' xm3 and xm4 (up to 1.44 V gate to bulk), the dividers' reset switch xmrsw (1.37 V at fast) and the edge flags' output inverters (1.336 V at fast); the bias's mirror and replica settle only after the ramp, and moving its cascode gate from VDD to VCC would move its corner compensation, so none of these is fixed yet (design notes, "Power-up with either supply first"); largest 1.680, 1.799, 1.748 and 1.613 V at typ, slow, slow_cold and fast (clean-clone CI runs on 84f2fa8 and 8127b76) |
 | snorx:spec:power_up_npn_vce | the dividers' reset cascode xqrk passes 1.6 V collector to emitter for some 40 ps when rst_n is released and at the VCC edge, because its emitter falls with the reset switch before its collector falls with the level shift's current, and in reset its emitter must sit between VCC - 1.6 V and 1.32 V, a 0.3 V window at fast; largest 1.615, 1.499, 1.601 and 1.662 V at typ, slow, slow_cold and fast (clean-clone CI runs on 84f2fa8 and 8127b76) |
-| bench_budgets | R11, L4 and the review's W7, unmet in CPU and on two cores: the clean-clone CI run on 06bc979 (make test on 8 cores, both configurations at once) took 1,543 s wall, inside the 30 minutes, and 11,250 CPU s against 11,000, and the one on 0758185 on two cores (taskset -c 0,1, the configurations one after the other) took 6,245 s (104 minutes) against 100 and 11,892 CPU s (from 3,020 s and 18,810 CPU s on 8 cores on 658b89d), with every row, corner, sample count and stimulus kept (design notes, "CI on two cores"); at two CPU seconds a second, 100 minutes hold only under about 11,400 CPU s. The same code cost 12,470 CPU s in an 8-core run one after the other, so this machine's CPU figures move by about 10 % with the load. The largest parts are the whole-lane transients: lane 3,334 CPU s over four corners, power_up 1,568, walk 1,327 (06bc979 run). Three recorded attempts at those did not hold: a larger maximum step (3.5 and 4 ps set flag 5 in the typ lane, lost walk checks at slow and moved the power-up Vce 10 to 13 mV, and 4.5 ps and more stop in a resolving latch), solver and integration options at 6 ps (all stopped but trtol 1, which cost more than 3 ps), and the walk from an operating point (no operating point at fast, the review's W8) (design notes, "Cuts that did not hold"). The lane transient costs 2.6 to 3.3 CPU s a bit against one (553 to 696 CPU s for its 211 UI in the 06bc979 run), and the lane, blocks, phase_step, shift_load, offset and flow benches stay over their plan budgets |
+| bench_budgets | R11, L4 and the review's W7, unmet in CPU and on two cores: the clean-clone CI run on 06bc979 (make test on 8 cores, both configurations at once) took 1,543 s wall, inside the 30 minutes, and 11,250 CPU s against 11,000, and the one on 0758185 on two cores (taskset -c 0,1, the configurations one after the other) took 6,245 s (104 minutes) against 100 and 11,892 CPU s (from 3,020 s and 18,810 CPU s on 8 cores on 658b89d), with every row, corner, sample count and stimulus kept (design notes, "CI on two cores"); at two CPU seconds a second, 100 minutes hold only under about 11,400 CPU s. The same code cost 12,470 CPU s in an 8-core run one after the other, so this machine's CPU figures for one code move by about 10 % from run to run. The largest parts are the whole-lane transients: lane 3,334 CPU s over four corners, power_up 1,568, walk 1,327 (06bc979 run). Three recorded attempts at those did not hold: a larger maximum step (3.5 and 4 ps set flag 5 in the typ lane, lost walk checks at slow and moved the power-up Vce 10 to 13 mV, and 4.5 ps and more stop in a resolving latch), solver and integration options at 6 ps (all stopped but trtol 1, which cost more than 3 ps), and the walk from an operating point (no operating point at fast, the review's W8) (design notes, "Cuts that did not hold"). The lane transient costs 2.6 to 3.3 CPU s a bit against one (553 to 696 CPU s for its 211 UI in the 06bc979 run), and the lane, blocks, phase_step, shift_load, offset and flow benches stay over their plan budgets |
 | la_gain | the LA's small-signal gain at mid-band is 18.8 (25.5 dB) at slow against the plan's 30 dB, and 43.3 at typ, 37.1 at slow_cold and 74.6 at fast (hand AC runs of the LA alone as built); the bias holds each stage's I·R flat, so each stage's gain I·R/2VT falls as 1/T, and slow and slow_cold differ only in temperature. Three recorded attempts (higher loads, more tail current with the level plan rebalanced, larger pairs; design notes, "LA gain under the plan at slow") reach 28 to 32 at slow only with the second pair's forward bias over 0.3 V or the bandwidth under 8 GHz, and a PTAT share of the tails rises 1.24 times from 27 to 100 °C where each of stages 1 and 2 needs 1.33. 40 mVppd still reaches the samplers limited at slow, and the eye-width row is met there |
 | wire_rparasitic | tool: signoff stops with "the schematic of rx_term has no .subckt Rparasitic" for the kit's wire-load resistor in a listed cell, so wire resistance in spice/ is written as the element that Rparasitic holds (r*res_rpara, tc1 3.53m), which simulates the same; the item stays open until signoff takes Rparasitic |
 | eye_after_long_run | after a 600 mVppd packet ending in 48 zeros the LA output eye over the weak packet's first 100 PRBS7 bits reads 0.574 UI at slow and 0.587 at slow_cold against the 0.6 UI of the eye-width row, which la_eye judges after a run of 32 (0.671 and 0.680 UI); the channel's skin-effect tail closes most of it (0.895 UI with the channel shorted), and low-frequency equalisation of the channel is not built (design notes, "Eye after a strong packet's long run") |

@@ -616,9 +616,9 @@ Every bench's longest run took under a third of its time-out, the nearest being 
 
 Against the 8127b76 run every figure in both configurations' values tables is equal but the lane's agreement rows, which follow the lane's own steps deck at 2 ps: eye_height_agreement 2.64, 2.61, 2.85 and 1.21 % (2.62, 2.68, 2.83 and 1.18) and eye_width_agreement 0.32, 0.64, 0.33 and 0.37 % (0.33, 0.65, 0.34 and 0.38) at typ, slow, slow_cold and fast. The phase-step rows and bank_phase_step read as before at 2 ps.
 
-The clean-clone CI run on 323d68e (the same code and these notes) on all 8 cores returned 0 in 1,939 s (32 min 19 s) with 12,470 CPU s, and every figure equal to the two-core run's. The same benches cost more CPU there (lane 3,758 against 3,466 CPU s, walk 1,451 against 1,322, phase_step 337 against 257), because eight runs share the machine's caches and memory (see "Benches under load"), so the 8-core figure is the higher of the two. The spec run's critical path was one lane (1,031 s) and then one walk (577 s), which started only when the lanes ended; the power-up runs had taken the first free cores. Sign-off took 1,618 s for the receiver's spec items after about 250 s for the sampler bank's configuration.
+The clean-clone CI run on 323d68e (the same code and these notes) on all 8 cores returned 0 in 1,939 s (32 min 19 s) with 12,470 CPU s, and every figure equal to the two-core run's. The same benches cost more CPU there than on two cores (lane 3,758 against 3,466 CPU s, walk 1,451 against 1,322, phase_step 337 against 257) and less in the 06bc979 run below, so this machine's CPU figures for one code move by about 10 % from run to run. The spec run's critical path was one lane (1,031 s) and then one walk (577 s), which started only when the lanes ended; the power-up runs had taken the first free cores. Sign-off took 1,618 s for the receiver's spec items after about 250 s for the sampler bank's configuration.
 
-`make test` now signs off both configurations at once, each on as many jobs as there are cores, and the walk's rows stand first of the project's rows. The clean-clone CI run on 06bc979 on 8 cores, nothing else running, returned 0 in 1,543 s (25 min 43 s) with 11,250 CPU s, and every figure again equal to the two-core run's. The sampler bank's configuration ran inside the receiver's (its spec 196 s, its faults 195 s), the walks started 880 to 892 s into the receiver's spec run as the first lanes ended, and the last power-up run ended it at 1,448 s (1,451 s in all). The code is that of the 323d68e run but for the order, so the 1,220 CPU s between the two runs are the machine's load and not a cut. Its table:
+`make test` now signs off both configurations at once, each on as many jobs as there are cores, and the walk's rows stand first of the project's rows. The clean-clone CI run on 06bc979 on 8 cores, nothing else running, returned 0 in 1,543 s (25 min 43 s) with 11,250 CPU s, and every figure again equal to the two-core run's. The sampler bank's configuration ran inside the receiver's (its spec 196 s, its faults 195 s), the walks started 880 to 892 s into the receiver's spec run as the first lanes ended, and the last power-up run ended it at 1,448 s (1,451 s in all). The code is that of the 323d68e run but for the order, so the 1,220 CPU s between the two runs are not a cut. Its table:
 
 | part | bench | runs | CPU s | longest wall s | ngspice CPU s |
 |---|---|---:|---:|---:|---:|
