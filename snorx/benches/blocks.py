@@ -362,14 +362,14 @@ def small_signal_deck(header, netlist, ports, vdd, vcc, process=None):
     # elsewhere direct iteration fails at the first point of every sweep, whose gmin stepping then finds the
     # same points bit for bit; the noise and ac runs keep it, because their operating point moves by 1e-6
     # without it
-    sweep, small = ([], []) if process == "ff" else (["option noopiter=1"], ["option noopiter=0"])
+    sweep_options, run_options = ([], []) if process == "ff" else (["option noopiter=1"], ["option noopiter=0"])
     for index, code in enumerate(DC_CODES):
         if index:
             control += [f"alter vc{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(6)]
-        control += [*sweep, f"dc vin {DC_SPAN:g} {-DC_SPAN:g} -0.0005",
+        control += [*sweep_options, f"dc vin {DC_SPAN:g} {-DC_SPAN:g} -0.0005",
                     f"write dc{code}.raw v(v-sweep) v(inp) v(inn) v(dlp) v(dln)"]
         if code == model.DAC_ZERO_CODE:
-            control += [*small, f"alter vin dc={NOISE_BIAS:g}",
+            control += [*run_options, f"alter vin dc={NOISE_BIAS:g}",
                         f"noise v(dlp,dln) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}",
                         "setplot previous", "write noise.raw onoise_spectrum inoise_spectrum"]
             control += ac_control()

@@ -338,10 +338,15 @@ def test_thermal_deck_runs_past_its_last_plateau_on_one_thread():
         "v(inp)", "v(inn)", "v(xla.o1p)", "v(xla.o1n)"]
 
 
-def test_small_signal_deck_skips_to_source_stepping_only_at_the_ff_process():
+def small_signal_ports():
     ports = {}
     for name in ("rx_term", "cml_bias", "la_stage", "offset_dac", "clk_buf", "sampler", "sampler_bank"):
         ports.update(blocks.cell_ports(blocks.ROOT / "spice" / f"{name}.sp"))
+    return ports
+
+
+def test_small_signal_deck_skips_to_source_stepping_only_at_the_ff_process():
+    ports = small_signal_ports()
     for process, expected in (("ff", True), ("tt", False), ("ss", False), (None, False)):
         lines = blocks.small_signal_deck("header.spice", "cells.spice", ports, 1.2, 2.5, process).split("\n")
         assert ("option noopiter gminsteps=0" in lines) == expected
@@ -351,9 +356,7 @@ def test_small_signal_deck_skips_to_source_stepping_only_at_the_ff_process():
 
 
 def test_small_signal_deck_skips_direct_iteration_in_its_sweeps_only():
-    ports = {}
-    for name in ("rx_term", "cml_bias", "la_stage", "offset_dac", "clk_buf", "sampler", "sampler_bank"):
-        ports.update(blocks.cell_ports(blocks.ROOT / "spice" / f"{name}.sp"))
+    ports = small_signal_ports()
     lines = blocks.small_signal_deck("header.spice", "cells.spice", ports, 1.2, 2.5, "tt").split("\n")
     setting = None
     analyses = []

@@ -593,6 +593,8 @@ The lane bench's steps deck now runs at 2 ps and the blocks bench's stays at 1 p
 
 The small-signal deck's five operating points each failed direct iteration before gmin stepping found them. Its three DC sweeps now skip direct iteration (`option noopiter=1` before each sweep, `option noopiter=0` before the noise run), and every vector of the deck is equal bit for bit to the old one's, in 48.6 against 56.7 CPU s (hand runs of the typ blocks deck from the 8127b76 run, side by side). Skipping it in the noise and AC runs as well saved 8 s more but moved their vectors by up to 9e-7 of their largest value, so those keep it. The blocks bench at typ on the change printed every figure of the 8127b76 run unchanged.
 
+Three more cuts were tried and not taken. With KLU the small-signal deck's first sweep found no operating point by any stepping or by the transient fallback (hand run at typ). A coarse sweep at 8 mV followed by a 0.5 mV sweep over the bracket alone took 13 against 15 s, because each sweep's operating point costs about 5 s of gmin stepping. Skipping direct iteration in the offset deck moved its vectors by up to 4e-11 V, with side-by-side runs of three samples at slow between 1.5 s faster and 0.7 s slower, so it stays as it was. In the model, the LA's three stages in one loop over the points (one recursion for each stage in the same pass) gave the same figures bit for bit but cost 105 against 71 ns a point with the thermal term, and was dropped.
+
 ### CI on two cores
 
 The clean-clone CI run on 0758185 restricted to two cores (`taskset -c 0,1` on `.ci/run`, so that `nproc` and every job count give 2, empty HOME, the machine's six other cores idle but for short hand runs and one pytest run in its first 25 minutes) returned 0 in 6,245 s (1 h 44 min 5 s) with 11,892 CPU s in all, 190 % of two cores. pytest passed 527 tests, the sampler bank's configuration signed off (SIGNOFF PASS, spec 187 s, faults 428 s), and the receiver's stayed open on the same four pending rows as before (spec 5,536 s, faults 42 s). The configurations then ran one after the other. The table is the one that `make test` printed at its end, with each bench's time-out beside it; the flow's wall time is that of its run folder.
