@@ -251,12 +251,12 @@ The receiver after the late look, the speed work and the front-end repairs was r
      - The model frames its words on the reference clock, while the circuit's demultiplexer, dividers and word clock follow the selected phase's clock, so at every wrap between phases 7 and 0 the model repeats or drops a bit that the circuit does not, and its payload check cannot see it.
      - medium
      - The model's word frame follows the selected clock, payloads are judged on the bit stream as the RTL's checker sees it, and the walk crosses the wrap both ways with the demultiplexed stream checked.
-     - Open.
+     - The closed loops frame words as the demultiplexer does (design notes, "Words framed on the reference clock at a wrap"), with unit tests of both moves across the wrap and a test in which the old frame slips at the wrap. payload_5ppm counts the self-synchronising PRBS31 check's mismatches over 16 payloads of 20,000 bits at +5 and -5 ppm from eight eye positions each, with payload_slips and payload_wraps beside it, and payload_long_errors, payload_long_slips, payload_long_bits and payload_long_wraps judge 1,000,000-bit payloads at +5 and -5 ppm at every corner. The walk bench runs 0, 7, 0, 1 to 6 and checks the demultiplexed stream against the PRBS7 sent (walk_stream_errors, walk_stream_slips, walk_stream_bits at typ, slow and fast; lane manual and design notes, "Walk across the wrap both ways").
    * - W2
      - The pick has no jitter margin and sometimes lands on the edge: acquisition falls to 79 to 80.5 % at 36 ps of deterministic jitter with picks 4 steps off, and single picks 2.6 to 3.5 steps off appear at the specified 18 ps.
      - high
      - A pick that is never more than two steps off, the specification's 99.9 % held at 1.5 and 2 times its jitter, and margin scans.
-     - Open.
+     - Partly. The detector counts every centred word whose data are not one-sided and the restart takes every centred word, the late pick sums six positions and the late look goes on through the burst (design notes, "Picks on the edge at heavy jitter"), each with a unit test held to the RTL and a cocotb case that fails on the old logic. Margin scans at every corner (design notes, "Margin scans"): margin_dj27 gates 99.9 % at 27 ps pp, margin_worst_pick_jitter gates two steps over the DJ (18 to 36 ps pp) and RJ (1 to 3 ps rms) points, and stretch rows print acquisition and worst pick against pulse-width distortion (-0.3 to +0.3 UI), amplitude (20 mVppd and 1 Vppd) and trimmed offset (0 and 5 mV), with a plot (``docs/img/margin_scan.png``). margin_worst_pick over every point stays pending: with the TIA's ones 0.2 UI or more longer than its zeros, or at 20 mVppd, bursts go undeclared and picks lie about 4 steps off.
    * - W3
      - With rst_n held low the dividers' reset switch stands at 1.291 V at fast and 1.394 V at ff, 2.625 V, 100 °C, and the DAC's sn reaches 1.302 V at code 0 there.
      - medium

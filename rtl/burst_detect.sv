@@ -9,6 +9,7 @@ module burst_detect (
   output logic            in_burst,
   output logic            in_burst_next,
   output logic            burst_start,
+  output logic            centred,
   output logic [7:0][2:0] window_counts,
   output logic            window_valid,
   output logic [2:0]      window_phase
@@ -20,8 +21,7 @@ module burst_detect (
   logic            in_burst_q, in_burst_d;
   logic [2:0][7:0] window_q;
 
-  // this word's cluster and centre
-  logic            cluster;
+  // this word's centre
   logic            word_valid;
   logic [2:0]      word_phase;
   logic [7:0][2:0] word_counts;
@@ -32,11 +32,6 @@ module burst_detect (
       window_counts[k] = 3'(flags[k]) + 3'(window_q[0][k]) + 3'(window_q[1][k]) + 3'(window_q[2][k]);
     end
   end
-
-  flag_cluster u_cluster (
-    .flags   (flags),
-    .cluster (cluster)
-  );
 
   phase_pick u_word_pick (
     .counts (word_counts),
@@ -50,15 +45,30 @@ module burst_detect (
     .phase  (window_phase)
   );
 
+  // some flag set and some clear, with a centre, which flags 0 and 4 alone lack; dual-Dirac jitter and a
+  // weak burst's offset split can spread one burst's edges over seven phases
+  assign centred = flags != 8'h00 && flags != 8'hff && word_valid;
+
+  // a word whose data sit at one level counts toward a run only as a narrow cluster, because idle noise
+  // leaves the data at one level and its scattered flags would otherwise build runs
+  logic clustered;
+  logic counted;
+
+  flag_cluster u_cluster (
+    .flags   (flags),
+    .cluster (clustered)
+  );
+
   // an idle line's data sits at one level, a burst's does not
   localparam logic [7:0] ONE_SIDED = 8'd16;
 
   logic one_sided;
 
   assign one_sided = ones <= ONE_SIDED || ones >= 8'd128 - ONE_SIDED;
+  assign counted   = one_sided ? clustered : centred;
 
   // A data sampler that sits on the edges of a weak burst reads the offset, so its word looks idle.
-  // A wide cluster opposite the data phase that holds for seven words starts the burst all the same.
+  // Three to five adjacent flags opposite the data phase that hold for seven words start the burst all the same.
   logic [3:0] flag_total;
   logic [3:0] rises;
   logic [2:0] opposite;
@@ -74,7 +84,7 @@ module burst_detect (
   end
 
   assign opposite = word_phase - data_phase;
-  assign on_edge  = cluster && word_valid && flag_total >= 4'd3 && rises == 4'd1
+  assign on_edge  = centred && flag_total >= 4'd3 && rises == 4'd1
                  && (opposite == 3'd3 || opposite == 3'd4 || opposite == 3'd5);
 
   // centre held within one step of the run's first word
@@ -84,7 +94,7 @@ module burst_detect (
   always_comb begin
     run_d    = run_q;
     anchor_d = anchor_q;
-    if (!cluster) begin
+    if (!counted) begin
       run_d = 3'd0;
     end else if (run_q == 3'd0 || !(distance == 3'd0 || distance == 3'd1 || distance == 3'd7)) begin
       run_d    = 3'd1;
@@ -97,7 +107,7 @@ module burst_detect (
     if (flags == 8'h00 || flags == 8'hff || one_sided) quiet_d = (quiet_q == 4'd15) ? quiet_q : quiet_q + 4'd1;
 
     if (in_burst_q) in_burst_d = quiet_d < quiet_words;
-    else            in_burst_d = cluster && run_d >= hold_words && (!one_sided || (run_d == 3'd7 && on_edge));
+    else            in_burst_d = counted && run_d >= hold_words && (!one_sided || (run_d == 3'd7 && on_edge));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

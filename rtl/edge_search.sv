@@ -4,6 +4,7 @@ module edge_search (
   input  logic            in_burst_next,
   input  logic            burst_start,
   input  logic [7:0]      flags,
+  input  logic            centred,
   input  logic [7:0][2:0] window_counts,
   input  logic            window_valid,
   input  logic [2:0]      window_phase,
@@ -24,7 +25,7 @@ module edge_search (
   localparam logic [2:0] HOLD   = 3'd4;
 
   localparam logic [5:0] DETECT_WORDS = 6'd4;
-  localparam logic [4:0] LATE_LAST    = 5'd24;
+  localparam logic [3:0] LATE_WORDS   = 4'd8;
 
   logic [2:0] state_q, state_d;
   logic [2:0] target_q, target_d;
@@ -35,7 +36,7 @@ module edge_search (
   logic [3:0] position_q, position_d;
   logic [7:0] phase_sel_q, phase_sel_d;
 
-  logic [4:0]      age_q, age_d;
+  logic [3:0]      age_q, age_d;
   logic [7:0][3:0] late_counts_q, late_counts_d;
   logic            arm;
   logic            look;
@@ -52,14 +53,6 @@ module edge_search (
     .away   (away)
   );
 
-  // every flag within five adjacent phases, holes allowed
-  logic       narrow;
-
-  flag_cluster #(.HOLES(5)) u_narrow (
-    .flags   (flags),
-    .cluster (narrow)
-  );
-
   logic       late_valid;
   logic [2:0] late_phase;
   logic [2:0] late_step;
@@ -71,7 +64,7 @@ module edge_search (
   );
 
   assign late_step = late_phase - target_q;
-  assign look      = age_q != 5'd0 && age_q[2:0] == 3'd0;
+  assign look      = age_q == LATE_WORDS;
 
   assign walk_target = force_phase_en ? force_phase : target_q;
   assign walk_done   = position_q == {walk_target, 1'b0};
@@ -124,8 +117,9 @@ module edge_search (
           // a word with no flag is a run of identical bits and changes nothing
           restart_d = restart_q;
           agree_d   = agree_q;
-        end else if (!window_valid || !narrow) begin
-          // edges spread over more than five phases, as in a payload with heavy jitter, give no centre to follow
+        end else if (!window_valid || !centred) begin
+          // edges over all eight phases, or two groups opposite, as in a payload with heavy jitter, give no
+          // centre to follow
         end else if (away) begin
           // a centre that has moved must show in two flagged words running before the search restarts
           if (restart_q) begin
@@ -149,14 +143,14 @@ module edge_search (
       end
     endcase
 
-    // late look every eight words, three times after arming
+    // late look every eight words through the burst
     age_d         = age_q;
     late_counts_d = late_counts_q;
     if (!in_burst_next) begin
-      age_d         = 5'd0;
+      age_d         = 4'd0;
       late_counts_d = '0;
     end else if (arm) begin
-      age_d = 5'd1;
+      age_d = 4'd1;
       for (int k = 0; k < 8; k++) late_counts_d[k] = 4'(flags[k]);
     end else if (look) begin
       // a pick one step from the held phase walks there
@@ -164,15 +158,10 @@ module edge_search (
         state_d  = WALK;
         target_d = late_phase;
       end
-      if (age_q == LATE_LAST) begin
-        age_d         = 5'd0;
-        late_counts_d = '0;
-      end else begin
-        age_d = age_q + 5'd1;
-        for (int k = 0; k < 8; k++) late_counts_d[k] = 4'(flags[k]);
-      end
-    end else if (age_q != 5'd0) begin
-      age_d = age_q + 5'd1;
+      age_d = 4'd1;
+      for (int k = 0; k < 8; k++) late_counts_d[k] = 4'(flags[k]);
+    end else if (age_q != 4'd0) begin
+      age_d = age_q + 4'd1;
       for (int k = 0; k < 8; k++) late_counts_d[k] = late_counts_q[k] + 4'(flags[k]);
     end
   end
@@ -211,7 +200,7 @@ module edge_search (
       agree_q       <= 1'b0;
       position_q    <= 4'd0;
       phase_sel_q   <= 8'h01;
-      age_q         <= 5'd0;
+      age_q         <= 4'd0;
       late_counts_q <= '0;
     end else begin
       state_q       <= state_d;

@@ -4,7 +4,7 @@ module late_pick (
   output logic [2:0]      phase
 );
 
-  localparam int SPAN = 5;
+  localparam int SPAN = 6;
 
   // a cluster starts at a set count whose two predecessors are clear
   logic [7:0] start;
@@ -18,10 +18,10 @@ module late_pick (
     end
   end
 
-  // one start, and nothing set past the five positions from it
-  assign valid = start != 8'd0 && (start & (start - 8'd1)) == 8'd0 && counts[3'(first + 3'(SPAN))] == 4'd0;
+  // one start; its two clear predecessors bound the cluster to the six positions from it
+  assign valid = start != 8'd0 && (start & (start - 8'd1)) == 8'd0;
 
-  // S0 and S1 over the five positions from the first flag
+  // S0 and S1 over the six positions from the first flag
   logic [5:0] s0;
   logic [6:0] s1;
 
@@ -34,7 +34,7 @@ module late_pick (
     end
   end
 
-  // floor(S1/S0) by four compares, so the centroid needs no divider
+  // floor(S1/S0) by five compares, so the centroid needs no divider
   logic [2:0] quotient;
 
   always_comb begin

@@ -22,6 +22,7 @@ module snorx_logic (
   logic [7:0]  ones;
   logic        in_burst_next;
   logic        burst_start;
+  logic        centred;
   logic [7:0][2:0] window_counts;
   logic        window_valid;
   logic [2:0]  window_phase;
@@ -76,6 +77,7 @@ module snorx_logic (
     .in_burst      (in_burst),
     .in_burst_next (in_burst_next),
     .burst_start   (burst_start),
+    .centred       (centred),
     .window_counts (window_counts),
     .window_valid  (window_valid),
     .window_phase  (window_phase)
@@ -87,6 +89,7 @@ module snorx_logic (
     .in_burst_next  (in_burst_next),
     .burst_start    (burst_start),
     .flags          (flags),
+    .centred        (centred),
     .window_counts  (window_counts),
     .window_valid   (window_valid),
     .window_phase   (window_phase),

@@ -14,7 +14,7 @@ from scipy import ndimage, optimize, signal
 from snorx import measure, model
 from snorx.benches import flag, spice, swing
 from snorx.measure import raw
-from snorx.model import stimulus
+from snorx.model import margins, stimulus
 from snorx.model.logic import Logic
 from snorx.model.params import UI
 
@@ -71,6 +71,9 @@ THERMAL_HOLD = 25e-9
 THERMAL_READ = 24e-9
 # the offset is read on settled plateaus, which read the same at a 2, 5 and 10 ps maximum step
 THERMAL_MAX_STEP = 10e-12
+# the steps deck, which sets the stage fits and sampling instants; at 2 ps every instant lies within 0.04 ps and
+# every gain within 0.1 % of the 1 ps deck's at the four corners
+STEPS_MAX_STEP = 2e-12
 THERMAL_FIT_DT = UI / 16
 THERMAL_SETTLED = 2e-9
 THERMAL_TAU_BOUNDS = (0.2e-9, 50e-9)
@@ -79,6 +82,8 @@ THERMAL_FIT_LIMIT = 0.1
 
 WORST_TRIMMED_OFFSET = 5e-3
 BURSTS = 10000
+LONG_PAYLOAD_BITS = 1_000_000
+MARGIN_SEED = 1000
 SEED = 1
 
 
@@ -702,7 +707,7 @@ def run_swing(folder, header, netlist, vdd, vcc):
     return swing.measure(folder, header, netlist, vdd, vcc)
 
 
-def measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step=spice.MAX_STEP, swing=True):
+def measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step=STEPS_MAX_STEP, swing=True):
     """The corner's block parameters (v_os the nominal offset) and the swing figures, two ngspice runs at a time."""
     folder = Path(folder)
     ports = cell_ports(netlist)
@@ -777,7 +782,7 @@ def print_params(params, figures, swing_figures):
     print(f"thermal_tau_ns = {params.thermal_tau * 1e9:.4f}")
 
 
-def bench(folder, header, netlist, vdd, vcc, corner_name, max_step=spice.MAX_STEP):
+def bench(folder, header, netlist, vdd, vcc, corner_name, max_step=STEPS_MAX_STEP):
     params, figures, swing_figures = measure_blocks(folder, header, netlist, vdd, vcc, corner_name, max_step)
     print_params(params, figures, swing_figures)
     print(f"front_fit_error_pct = {figures['front_error_pct']:.3f}")
@@ -789,12 +794,30 @@ def bench(folder, header, netlist, vdd, vcc, corner_name, max_step=spice.MAX_STE
     worst = params.replace(v_os=WORST_TRIMMED_OFFSET)
     for name, value in model.acquisition(worst, Logic, SEED, BURSTS).items():
         print(f"{name} = {value:g}")
-    print(f"payload_errors = {model.payload_errors(worst, SEED, Logic)}")
+    sys.stdout.flush()
+
+    # margin scans on their own schedule of bursts
+    for name, value in margins.scans(worst, Logic, MARGIN_SEED).items():
+        print(f"{name} = {value:g}")
+    sys.stdout.flush()
+
+    # payloads through the demultiplexer's frame, counted as the logic's PRBS31 checker counts them
+    payload = model.payload_errors(worst, SEED, Logic)
+    print(f"payload_errors = {payload['check_errors']}")
+    print(f"payload_bit_errors = {payload['errors']}")
+    print(f"payload_slips = {payload['slips']}")
+    print(f"payload_bits = {payload['bits']}")
+    print(f"payload_wraps = {payload['wraps']}")
+    long = [model.payload_run(worst, SEED + 100 * (k + 1), Logic, LONG_PAYLOAD_BITS, ppm) for k, ppm in enumerate((5.0, -5.0))]
+    for name in ("check_errors", "errors", "slips", "bits", "wraps"):
+        label = {"check_errors": "errors", "errors": "bit_errors"}.get(name, name)
+        print(f"payload_long_{label} = {sum(run[name] for run in long)}")
+    print(f"payload_long_wraps_least = {min(run['wraps'] for run in long)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snorx.benches.blocks")
-    parser.add_argument("--max-step", type=float, default=spice.MAX_STEP, help="transient maximum step in seconds")
+    parser.add_argument("--max-step", type=float, default=STEPS_MAX_STEP, help="steps deck maximum step in seconds")
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")
     args = parser.parse_args(argv)
 

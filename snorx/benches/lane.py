@@ -20,9 +20,6 @@ SEED = 1
 # the lane transient's maximum step, held to 1, 2 and 4 ps runs at every corner; 4.5 ps and more stop at a
 # level shifter's follower with "Timestep too small"
 LANE_STEP = 3e-12
-# the lane's own steps deck, which sets its stage fits and sampling instants for the logic's codes and the
-# model's eye; at 2 ps the codes are those of 1 ps at every corner and the model's eye moves under 0.1 %
-BLOCKS_STEP = 2e-12
 
 
 def deck(header, netlist, ladder, phase_sel, dac_code, t_stop, raw_name, max_step=LANE_STEP, method="trap"):
@@ -154,7 +151,7 @@ def eye_error_pct(model_value, transistor_value):
     return 100 * abs(model_value - transistor_value) / abs(transistor_value)
 
 
-def lane(folder, header, netlist, vdd, vcc, max_step=BLOCKS_STEP, lane_step=LANE_STEP):
+def lane(folder, header, netlist, vdd, vcc, max_step=blocks.STEPS_MAX_STEP, lane_step=LANE_STEP):
     ladder = folder / "channel.sp"
     channel.write_ladder(ladder)
     times = stimulus.timeline()
@@ -221,7 +218,7 @@ def lane(folder, header, netlist, vdd, vcc, max_step=BLOCKS_STEP, lane_step=LANE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snorx.benches.lane")
-    parser.add_argument("--max-step", type=float, default=BLOCKS_STEP,
+    parser.add_argument("--max-step", type=float, default=blocks.STEPS_MAX_STEP,
                         help="maximum step of the block measurements' transients in seconds")
     parser.add_argument("--lane-step", type=float, default=LANE_STEP, help="the lane transient's maximum step in seconds")
     parser.add_argument("--drawn", action="store_true", help="the configuration gives the sampler bank a layout")

@@ -28,8 +28,9 @@ EDGE_OFFSET = 47e-12
 # the walk: one segment a phase, each opening with a two-hot word
 # the bank clocks grow slowly after the supplies ramp, because each clock buffer's cascode bias charges
 # 150 fF through its 50 uA divider; by 3 ns they have 80 % of their swing at typ and 70 % at slow
+# the route crosses the wrap backward and then forward early, so the demultiplexed stream holds both crossings
 FIRST_SEGMENT = 3.0e-9
-SEGMENTS = 9
+ROUTE = [0, 7, 0, 1, 2, 3, 4, 5, 6]
 OVERLAP = 8 * UI
 SETTLED = 0.6e-9
 CLEAR_DELAY = 0.1e-9
@@ -46,6 +47,12 @@ LATENCY_SPAN = 4 * UI
 RUNT_SHARE = 0.4
 LONG_SHARE = 1.5
 CLEAN_LEVEL = 0.1
+
+# demultiplexed stream
+# a slip costs as much as three bit errors, because a stream read at the wrong alignment has about half its bits
+# wrong; a slip within a few bits of the stream's end may be counted as errors instead, which fails as well
+SLIP_COST = 3.0
+SLIP_BAND = 4
 
 # the lane transient's step; at typ every row of the walk holds at 1 to 4 ps
 MAX_STEP = 3e-12
@@ -76,10 +83,29 @@ class Segment:
         return self.start + OVERLAP
 
 
-def schedule():
+def schedule(route=ROUTE):
     segment = OVERLAP + SETTLED
-    return [Segment(index % 8, FIRST_SEGMENT + index * segment, FIRST_SEGMENT + (index + 1) * segment)
-            for index in range(SEGMENTS)]
+    return [Segment(phase, FIRST_SEGMENT + index * segment, FIRST_SEGMENT + (index + 1) * segment)
+            for index, phase in enumerate(route)]
+
+
+def move(previous, phase):
+    """Steps from one selected phase to the next, +1 later or -1 earlier; the walk moves one step at a time."""
+    steps = (phase - previous + 4) % 8 - 4
+    if abs(steps) != 1:
+        raise WalkError(f"the walk moves from phase {previous} to phase {phase}, not one step")
+    return steps
+
+
+def shifts(segments):
+    """Start of each segment after the first and the steps by which it moves the data."""
+    return [(segment.start, move(before.phase, segment.phase)) for before, segment in zip(segments[:-1], segments[1:])]
+
+
+def wraps(segments):
+    """Segments that move the phase across the wrap, with +1 for 7 to 0 and -1 for 0 to 7."""
+    return [(segment, move(before.phase, segment.phase)) for before, segment in zip(segments[:-1], segments[1:])
+            if {before.phase, segment.phase} == {0, 7}]
 
 
 def select_spans(segments):
@@ -94,12 +120,12 @@ def select_spans(segments):
     return spans
 
 
-def bit_boundaries(t_stop, shifts):
-    """Start times of the bits at the pads; each shift delays the bits that follow it by one step."""
+def bit_boundaries(t_stop, moves):
+    """Start times of the bits at the pads; each (time, steps) delays the bits after time by steps steps."""
     times, t = [], DATA_START + EDGE_OFFSET
     while t < t_stop:
         times.append(t)
-        t += UI + STEP * sum(1 for shift in shifts if times[-1] < shift <= times[-1] + UI)
+        t += UI + STEP * sum(steps for shift, steps in moves if times[-1] < shift <= times[-1] + UI)
     return np.array(times)
 
 
@@ -127,7 +153,7 @@ class Stimulus:
 
 def stimulus():
     segments = schedule()
-    boundaries = bit_boundaries(segments[-1].stop, [segment.start for segment in segments[1:]])
+    boundaries = bit_boundaries(segments[-1].stop, shifts(segments))
     return Stimulus(segments, boundaries, prbs.prbs7(len(boundaries), seed=DATA_SEED))
 
 
@@ -135,6 +161,7 @@ def saved_vectors():
     saved = [f"v(f{k})" for k in range(8)]
     saved += [f"v(xlane.{net}{k}{side})" for net in ("q", "ck") for k in range(8) for side in "pn"]
     saved += [f"v({net})" for _, positive, negative, _ in CLOCKS for net in (positive, negative)]
+    saved += [f"v(xlane.dm{k}{side})" for k in range(8) for side in "pn"]
     return saved + ["v(xlane.mdp)", "v(xlane.mdn)"]
 
 
@@ -341,6 +368,68 @@ def toggle_faults(t, output, source, t_from, t_to):
     return int(np.count_nonzero(counts != 1)), len(counts)
 
 
+# demultiplexed stream
+
+def decode_stream(t, lanes, clock, t_from, t_to):
+    """Bits in time order from the demux outputs D0 to D7, read at each fall of the word clock in [t_from, t_to].
+
+    The outputs change after each rise of the word clock, and at a fall output k holds the k-th bit of the word.
+    """
+    if len(lanes) != 8:
+        raise WalkError(f"{len(lanes)} demux outputs given, 8 expected")
+    waves = [clock, *lanes]
+    if len(t) < 2 or any(len(wave) != len(t) for wave in waves):
+        raise WalkError("a demux output or the word clock is empty or of another length than time")
+    if not all(np.all(np.isfinite(wave)) for wave in waves):
+        raise WalkError("a demux output or the word clock holds NaN")
+    strobes = measure.crossings(t, clock, 0.0, -1)
+    strobes = strobes[(strobes >= t_from) & (strobes <= t_to)]
+    if len(strobes) == 0:
+        raise WalkError(f"the word clock does not fall between {t_from:g} and {t_to:g} s")
+    words = np.stack([np.interp(strobes, t, lane) > 0 for lane in lanes], axis=1)
+    return words.reshape(-1), strobes
+
+
+def align_stream(received, sent, slip_cost=SLIP_COST, band=SLIP_BAND):
+    """Bit errors and slips of the received stream against the sent bits, and the sent bit of each received one.
+
+    The offset with the fewest errors over the whole stream is found once. From it a path of offsets, one per
+    received bit and within band bits of the first, explains the stream with the fewest errors plus slip_cost
+    for each bit by which it moves. A dropped bit moves the path up by one, a repeated bit down by one.
+    """
+    received, sent = np.asarray(received, dtype=bool), np.asarray(sent, dtype=bool)
+    count = len(received)
+    if count == 0:
+        raise WalkError("no demultiplexed bit to align")
+    if count > len(sent):
+        raise WalkError(f"{count} bits received, more than the {len(sent)} sent")
+    offset = int(np.argmin([np.count_nonzero(received != sent[start:start + count])
+                            for start in range(len(sent) - count + 1)]))
+
+    # one state for each drift from the offset; a drift past either end of the sent bits is barred
+    drifts = np.arange(-band, band + 1)
+    index = np.arange(count)[:, None] + offset + drifts[None, :]
+    inside = (index >= 0) & (index < len(sent))
+    wrong = (received[:, None] != sent[np.clip(index, 0, len(sent) - 1)]).astype(float)
+    wrong[~inside] = np.inf
+    move_cost = slip_cost * np.abs(drifts[:, None] - drifts[None, :])
+
+    cost = wrong[0].copy()
+    back = np.zeros((count, len(drifts)), dtype=int)
+    for n in range(1, count):
+        total = cost[:, None] + move_cost
+        back[n] = np.argmin(total, axis=0)
+        cost = total[back[n], np.arange(len(drifts))] + wrong[n]
+
+    states = [int(np.argmin(cost))]
+    for n in range(count - 1, 0, -1):
+        states.append(int(back[n][states[-1]]))
+    path = drifts[np.array(states[::-1])]
+    indices = np.arange(count) + offset + path
+    errors = int(np.count_nonzero(received != sent[indices]))
+    return errors, int(np.abs(np.diff(path)).sum()), indices
+
+
 # the run
 
 def vector(vectors, name):
@@ -427,6 +516,24 @@ def check_clocks(vectors, sent):
     return faults, pulses, toggles
 
 
+def check_stream(vectors, sent):
+    t = vector(vectors, "time")
+    lanes = [differential(vectors, f"xlane.dm{k}p", f"xlane.dm{k}n") for k in range(8)]
+    clock = differential(vectors, "xlane.ckop", "xlane.ckon")
+    received, _ = decode_stream(t, lanes, clock, sent.segments[0].start, sent.t_stop)
+    errors, slips, indices = align_stream(received, sent.bits)
+
+    # the stream must hold each crossing from before its move until the old phase is released
+    crossings = wraps(sent.segments)
+    if sorted({steps for _, steps in crossings}) != [-1, 1]:
+        raise WalkError("the walk does not cross the wrap both ways")
+    first, last = sent.boundaries[indices[0]], sent.boundaries[indices[-1]]
+    for segment, _ in crossings:
+        if not first < segment.start < segment.settled < last:
+            raise WalkError(f"the demultiplexed stream does not hold the crossing at {segment.start:g} s")
+    return errors, slips, len(received)
+
+
 def bench(folder, header, netlist, vdd):
     sent = stimulus()
     # trapezoidal steps drive an hbt's self-heating node to NaN at the ss corners
@@ -438,6 +545,7 @@ def bench(folder, header, netlist, vdd):
     flag_wrong, flag_checks = check_flags(vectors, sent, vdd)
     mux_errors, mux_bits, phase_faults, phase_checks, latency = check_mux(vectors, sent)
     clock_faults, clock_pulses, clock_toggles = check_clocks(vectors, sent)
+    stream_errors, stream_slips, stream_bits = check_stream(vectors, sent)
 
     print(f"gear_integration = {int(method == 'gear')}")
     print(f"flag_mismatches = {flag_wrong}")
@@ -450,6 +558,9 @@ def bench(folder, header, netlist, vdd):
     print(f"clock_faults = {clock_faults}")
     print(f"clock_pulses = {clock_pulses}")
     print(f"clock_toggles = {clock_toggles}")
+    print(f"stream_errors = {stream_errors}")
+    print(f"stream_slips = {stream_slips}")
+    print(f"stream_bits = {stream_bits}")
 
 
 def main(argv=None):

@@ -285,6 +285,47 @@ def bathtub(params, source, path):
     return eye
 
 
+# margin scans
+
+MARGIN_CORNERS = ("typ", "slow", "slow_cold", "fast")
+MARGIN_SCANS = (
+    ("DJ (ps pp)", [(18, "dj18"), (24, "dj24"), (27, "dj27"), (30, "dj30"), (36, "dj36")]),
+    ("RJ (ps rms)", [(1, "dj18"), (2, "rj2"), (3, "rj3")]),
+    ("ones longer than zeros (UI)", [(-0.3, "pwdm3"), (-0.2, "pwdm2"), (-0.1, "pwdm1"), (0.0, "dj18"), (0.1, "pwdp1"),
+                                     (0.2, "pwdp2"), (0.3, "pwdp3")]),
+    ("amplitude (mVppd), 155 for 40 to 600", [(20, "vppd20"), (155, "dj18"), (1000, "vppd1000")]),
+    ("trimmed offset (mV)", [(0, "offset0"), (5, "dj18")]),
+)
+
+
+def margin_scan(blocks_bench, path):
+    """Acquisition and worst pick of the model's margin scans at every corner of one blocks run."""
+    corners = [corner for corner in MARGIN_CORNERS if (blocks_bench / corner / "command.log").is_file()]
+    if not corners:
+        raise PlotError(f"{blocks_bench} holds no blocks run of any corner")
+    figures = {corner: read_figures(blocks_bench / corner / "command.log") for corner in corners}
+    fig, axes = plt.subplots(2, len(MARGIN_SCANS), figsize=(12.0, 5.0), dpi=DPI, sharey="row")
+    for column, (label, points) in enumerate(MARGIN_SCANS):
+        for corner in corners:
+            x = [value for value, _ in points]
+            for row, (suffix, limit) in enumerate((("acquired_pct", 99.9), ("worst_steps", 2.0))):
+                y = [figure(figures[corner], f"margin_{name}_{suffix}") for _, name in points]
+                axes[row, column].plot(x, y, marker="o", markersize=3, label=corner)
+                axes[row, column].axhline(limit, color="grey", linewidth=0.6, linestyle="--")
+        if label.startswith("amplitude"):
+            for row in (0, 1):
+                axes[row, column].set_xscale("log")
+        axes[1, column].set_xlabel(label, fontsize=8)
+    axes[0, 0].set_ylabel("acquired (%)")
+    axes[1, 0].set_ylabel("worst pick (steps)")
+    axes[1, 0].set_ylim(0, 4.2)
+    axes[0, 0].legend(fontsize=7)
+    fig.suptitle("Margin scans, model estimate, 2,000 bursts a point; the specification's point is 18 ps pp DJ, "
+                 f"1 ps rms RJ, 40 to 600 mVppd, 5 mV trimmed offset\nblocks runs at {', '.join(corners)}",
+                 fontsize=8)
+    save(fig, path)
+
+
 def save(fig, path):
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
@@ -311,6 +352,7 @@ def main(argv=None):
         model_eye(params, v_os, source, args.out / "sampler_eye_model.png")
         training(params, source, args.out / "training_trace.png")
         bathtub(params, source, args.out / "bathtub.png")
+        margin_scan(args.blocks.resolve().parent, args.out / "margin_scan.png")
     except (PlotError, raw.RawError, measure.MeasureError, model.ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

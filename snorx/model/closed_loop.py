@@ -6,6 +6,7 @@ from snorx.model.link import Burst, WordLink, data_phase
 from snorx.model.params import PHASES, STEP, UI, WORD_BITS
 from snorx.model.stages import latency, referred_pulse
 
+
 ACQUIRE_WINDOW = 400e-9
 WORD_TIME = WORD_BITS * UI
 VPPD_RANGE = (40e-3, 600e-3)
@@ -15,17 +16,72 @@ CALIBRATION_WORDS = 400
 QUIET_WAIT_WORDS = 64
 
 
-class Loop:
-    """The link and a logic reference stepped together, one clk_word cycle a word."""
+class Frame:
+    """The received stream as the demultiplexer frames it, one sample a cycle of the selected clock.
 
-    def __init__(self, link, logic):
+    The link samples on the reference clock, so a move across the wrap from phase 7 to 0 takes one bit
+    twice and a move from 0 to 7 skips one. The demultiplexer's clock follows the selected phase, so its
+    stream holds every bit once and only its word boundary moves a bit. The frame drops the repeated sample
+    and takes the skipped one, from phase 7 in the last UI of the word before, and delivers its words LAG
+    bits behind the samplers, so that forward moves have bits in hand. On an idle line the lag returns to
+    LAG, which moves the word boundary where no data is carried.
+    """
+
+    LAG = 8
+
+    def __init__(self):
+        self.pending = np.zeros(self.LAG, dtype=np.uint8)
+        self.phase = None
+        self.last_row = np.zeros(PHASES, dtype=np.uint8)
+        self.wraps = 0
+
+    def take(self, decisions, phase, idle=False):
+        """The next 128 bits of the stream after a word of decisions (UI by sampler) taken with data phase `phase`."""
+        move = 0 if self.phase is None else (phase - self.phase + PHASES // 2) % PHASES - PHASES // 2
+        if self.phase is not None and self.phase + move >= PHASES:
+            bits = decisions[1:, phase]
+            self.wraps += 1
+        elif self.phase is not None and self.phase + move < 0:
+            bits = np.concatenate(([self.last_row[phase]], decisions[:, phase]))
+            self.wraps += 1
+        else:
+            bits = decisions[:, phase]
+        self.phase = phase
+        self.last_row = decisions[-1].copy()
+
+        pending = np.concatenate((self.pending, bits))
+        if idle and len(pending) != WORD_BITS + self.LAG:
+            pending = np.resize(pending, WORD_BITS + self.LAG)
+        if len(pending) < WORD_BITS:
+            raise ValueError(f"the frame ran {WORD_BITS - len(pending)} bits short after {self.wraps} wraps")
+        self.pending = pending[WORD_BITS:]
+        return pending[:WORD_BITS]
+
+
+def word_value(bits):
+    """The 128 bits as an integer, bit n the n-th bit received."""
+    return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
+
+
+class Loop:
+    """The link and a logic reference stepped together, one clk_word cycle a word, through the demultiplexer's
+    frame; with check set the logic's PRBS checker takes every word."""
+
+    def __init__(self, link, logic, check=False):
         self.link = link
         self.logic = logic
         self.out = logic.output()
+        self.frame = Frame()
+        self.check = check
+        self.bits = None
 
     def step(self):
-        flags, data = self.link.word(self.out.phase_sel, self.out.dac_code)
-        self.out = self.logic.step(flags, data.bit_count())
+        link = self.link
+        t_word = link.t_word
+        flags, _ = link.word(self.out.phase_sel, self.out.dac_code)
+        self.bits = self.frame.take(link.decisions, data_phase(self.out.phase_sel), link.active_burst(t_word) is None)
+        ones = int(np.count_nonzero(self.bits))
+        self.out = self.logic.step(flags, ones, word_value(self.bits) if self.check else None)
         return self.out
 
     def calibrate(self):
@@ -257,26 +313,116 @@ def acquisition(params, logic_factory, seed, bursts=10000, phases=32, per_phase=
     return result
 
 
-def payload_errors(params, seed, logic_factory=None, bits=20000, ppm=5.0, vppd=VPPD_RANGE[0]):
-    """Errors in a PRBS31 payload after a full preamble, at a frequency offset, through the chosen phase."""
-    if logic_factory is None:
-        from snorx.model.logic import Logic as logic_factory
+PRBS31_TAPS = (28, 31)
+ALIGN_SEARCH = 64
+ALIGN_BITS = 64
+SLIP_REACH = 4
+
+
+def prbs_mismatches(stream, first, taps=PRBS31_TAPS):
+    """Mismatches of the self-synchronising check from stream index `first` on, as the logic's checker counts them."""
+    bits = np.asarray(stream, dtype=np.uint8)
+    later = bits[first:]
+    return np.count_nonzero(later ^ bits[first - taps[0]:len(bits) - taps[0]] ^ bits[first - taps[1]:len(bits) - taps[1]])
+
+
+def align(stream, sent, guess, reach=ALIGN_SEARCH, span=ALIGN_BITS):
+    """Stream index at which sent bit 0 lies, from the first `span` bits of `sent`, searched within `reach` of guess."""
+    best = None
+    for offset in range(guess - reach, guess + reach + 1):
+        if offset < 0 or offset + span > len(stream):
+            continue
+        wrong = np.count_nonzero(stream[offset:offset + span] != sent[:span])
+        if best is None or wrong < best[0]:
+            best = (wrong, offset)
+    if best is None or best[0] > span // 8:
+        raise ValueError("the received stream holds no copy of the payload's first bits")
+    return best[1]
+
+
+def stream_check(stream, sent, offset, block=WORD_BITS, reach=SLIP_REACH):
+    """Bit errors and slips of the stream against the sent bits from stream index `offset`.
+
+    Block by block, the alignment that fits best within `reach` bits of the last one is taken; each move is
+    a slip, and the bits of a block in which the alignment moved count as no errors, since a slip reads as
+    errors only up to the move.
+    """
+    errors = slips = checked = 0
+    for start in range(0, len(sent), block):
+        part = sent[start:start + block]
+        fits = []
+        for move in range(-reach, reach + 1):
+            index = offset + move + start
+            if index < 0 or index + len(part) > len(stream):
+                continue
+            fits.append((np.count_nonzero(stream[index:index + len(part)] != part), abs(move), move))
+        if not fits:
+            raise ValueError("the received stream ends inside the payload")
+        wrong, _, move = min(fits)
+        if move:
+            slips += abs(move)
+            offset += move
+        else:
+            errors += wrong
+        checked += len(part)
+    return errors, slips, checked
+
+
+def eye_start(loop, params, vppd, centre_steps, rng):
+    """A start in the word after the next whose eye centre falls centre_steps from sampler 0's instant."""
+    delay = Timing(params)(vppd)
+    t_word = loop.link.t_word + WORD_TIME * (2 + int(rng.integers(0, 4)))
+    target = (loop.link.t_phase[0] + centre_steps * STEP - delay - UI / 2) % UI
+    return t_word + target
+
+
+def payload_run(params, seed, logic_factory, bits, ppm, vppd=VPPD_RANGE[0], centre_steps=None):
+    """A PRBS31 payload after a full preamble, at a frequency offset, through the demultiplexer's frame.
+
+    Returns the logic's checker mismatches over the payload, the bit errors and slips against the sent bits,
+    the bits compared and the phase wraps made during the burst.
+    """
     rng = np.random.default_rng(seed)
     loop, _ = calibrated_loop(params, logic_factory, seed + 1)
     wait_idle(loop, 2)
-    burst = Burst(t_start=next_start(loop, rng), vppd=vppd, payload_bits=bits, ppm=ppm)
+    t_start = next_start(loop, rng) if centre_steps is None else eye_start(loop, params, vppd, centre_steps, rng)
+    burst = Burst(t_start=t_start, vppd=vppd, payload_bits=bits, ppm=ppm, seed=seed)
     loop.link.add(burst)
     sent = burst.bits()
     delay = Timing(params)(vppd)
-    t_phase = loop.link.t_phase
-    errors = 0
-    first_payload = burst.preamble_bits
+
+    # the stream from the word that takes the burst's first bit
+    chunks, first_index = [], None
+    wraps_before = loop.frame.wraps
     while loop.link.t_word < burst.t_end + delay + 2 * WORD_TIME:
-        phase = data_phase(loop.out.phase_sel)
         t_word = loop.link.t_word
         loop.step()
-        t_sample = t_word + np.arange(WORD_BITS) * UI + t_phase[phase] + loop.link.jitter
-        index = np.floor((t_sample - burst.t_start - delay) / burst.ui).astype(int)
-        payload = (index >= first_payload) & (index < len(sent))
-        errors += int(np.count_nonzero(loop.link.decisions[payload, phase] != sent[index[payload]]))
-    return errors
+        if first_index is None and t_word + WORD_TIME > burst.t_start + delay:
+            first_index = int(round((burst.t_start + delay - t_word) / UI)) + Frame.LAG
+        if first_index is not None:
+            chunks.append(loop.bits)
+    stream = np.concatenate(chunks)
+
+    payload = sent[burst.preamble_bits:]
+    offset = align(stream, payload, first_index + burst.preamble_bits)
+    errors, slips, checked = stream_check(stream, payload, offset)
+    mismatches = prbs_mismatches(stream[:offset + len(payload)], offset + PRBS31_TAPS[1])
+    return {"check_errors": int(mismatches), "errors": errors, "slips": slips, "bits": checked,
+            "wraps": loop.frame.wraps - wraps_before}
+
+
+# eye centres 0.2 step above phase k at +5 ppm and 0.3 above it at -5 ppm, which the offset carries past the
+# middle between two phases within 20,000 bits; from phases 0 and 7 that is a move across the wrap
+PAYLOAD_STARTS = tuple((ppm, k + 0.2 if ppm > 0 else k + 0.3) for ppm in (5.0, -5.0) for k in range(PHASES))
+
+
+def payload_errors(params, seed, logic_factory=None, bits=20000, starts=PAYLOAD_STARTS, vppd=VPPD_RANGE[0]):
+    """Payload figures summed over start phases and both signs of the frequency offset."""
+    if logic_factory is None:
+        from snorx.model.logic import Logic as logic_factory
+    total = dict.fromkeys(("check_errors", "errors", "slips", "bits", "wraps"), 0)
+    for index, (ppm, centre) in enumerate(starts):
+        result = payload_run(params, seed + 10 * index, logic_factory, bits, ppm, vppd, centre)
+        for name in total:
+            total[name] += result[name]
+    return total

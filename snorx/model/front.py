@@ -93,3 +93,31 @@ def polyphase_table(params, dt, rows=POLYPHASE_ROWS, ui=UI):
     t = t_pulse + np.arange(rows)[:, None] * dt / rows + np.arange(taps)[None, :] * dt
     t_cut = t_pulse + np.arange(len(pulse)) * pulse_dt
     return np.ascontiguousarray(np.interp(t, t_cut, pulse, left=0.0, right=0.0)), t_pulse
+
+
+def step_response(params, ui=UI):
+    """LA input for a 1 V step across the matched load, the sum of the pulse over every UI before, on the pulse's grid."""
+    t_pulse, pulse_dt, pulse = pulse_table(params, ui)
+    per_ui = ui / pulse_dt
+    n = len(pulse) + int(np.ceil(per_ui))
+    t = t_pulse + np.arange(n) * pulse_dt
+    s = np.zeros(n)
+    for j in range(int(np.ceil(n / per_ui)) + 1):
+        s += np.interp(t - j * ui, t_pulse + np.arange(len(pulse)) * pulse_dt, pulse, left=0.0, right=0.0)
+    return t, s
+
+
+def pwd_table(params, dt, shift, rows=POLYPHASE_ROWS, ui=UI):
+    """Polyphase table of S(t + shift) - S(t), S the step response: what an edge moved `shift` earlier adds.
+
+    Rows as in polyphase_table, for an edge at 0; t_table is the time of column 0 of row 0.
+    """
+    t_step, s = step_response(params, ui)
+    t_first = t_step[0] - max(shift, 0.0)
+    span = t_step[-1] - t_first - ui
+    taps = int(span / dt)
+    t = t_first + np.arange(rows)[:, None] * dt / rows + np.arange(taps)[None, :] * dt
+    level = s[-1]
+    moved = np.interp(t + shift, t_step, s, left=0.0, right=level)
+    held = np.interp(t, t_step, s, left=0.0, right=level)
+    return np.ascontiguousarray(moved - held), t_first

@@ -7,7 +7,7 @@ import numpy as np
 from numba import njit
 
 from snorx.measure import prbs
-from snorx.model.front import PULSE_SPAN_UI, polyphase_table
+from snorx.model.front import PULSE_SPAN_UI, polyphase_table, pwd_table
 from snorx.model.params import DAC_CODES, DAC_ZERO_CODE, PHASES, UI, WORD_BITS, check
 from snorx.model.stages import la_delay, sampling_phases, small_signal_gain, stage_coefficients, thermal_lag
 
@@ -64,6 +64,21 @@ class Burst:
     def symbols(self):
         bits = self.bits()
         return self.t_start + np.arange(len(bits)) * self.ui, self.vppd / 2 * (2.0 * bits - 1.0)
+
+    def edges(self, pwd_ui):
+        """Where a TIA whose ones last pwd_ui longer than its zeros moves each edge, and by how much the level steps.
+
+        A rising edge moves pwd_ui / 2 earlier, and a falling edge's move is taken from its new place, so
+        that both add S(t - t_edge + shift) - S(t - t_edge) with the one shift of pwd_ui / 2. The first and
+        last edges step from and to the idle line's 0 V.
+        """
+        t_bits, levels = self.symbols()
+        steps = np.diff(np.concatenate(([0.0], levels, [0.0])))
+        times = np.append(t_bits, t_bits[-1] + self.ui) if len(t_bits) else np.zeros(0)
+        edge = steps != 0
+        times, steps = times[edge], steps[edge]
+        times = np.where(steps > 0, times, times + pwd_ui / 2 * self.ui)
+        return times, np.abs(steps)
 
 
 def burst_at(word, phase_ui, vppd, **options):
@@ -235,17 +250,15 @@ def pulse_sum(v_in, k_base, dt, bit_time, bit_level, table, t_table, filled, fir
 
 @njit(fastmath=True, error_model="numpy", inline="always")
 def tanh(u):
-    """tanh to 1e-14 with one division, where libm's costs three times as much.
+    """tanh to 3e-13 with one division, where libm's costs three times as much.
 
-    y = v p(v^2) / q(v^2) is the ninth convergent of Lambert's continued fraction at v = u/4, and the
+    y = v p(v^2) / q(v^2) is the seventh convergent of Lambert's continued fraction at v = u/4, and the
     double-angle rule tanh 2v = 2 tanh v / (1 + tanh^2 v), taken twice, is folded into one quotient.
     """
-    u = min(max(u, -20.0), 20.0)
-    v = 0.25 * u
+    v = min(max(0.25 * u, -5.0), 5.0)
     t = v * v
-    p = 34459425.0 + t * (43243200.0 + t * (5270265.0 + t * (132660.0 + t * 685.0)))
-    q = 34459425.0 + t * (54729675.0 + t * (18918900.0 + t * (1001385.0 + t * (12015.0 + t * 19.0))))
-    n = v * p
+    n = v * (135135.0 + t * (17325.0 + t * (378.0 + t)))
+    q = 135135.0 + t * (62370.0 + t * (3150.0 + t * 28.0))
     c = q * q + n * n
     d = 2.0 * n * q
     return 2.0 * d * c / (c * c + d * d)
@@ -257,8 +270,10 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
 
     Stage by stage, and the limiter in its own loop over a slice, so that it vectorises and stays
     off the recursion's critical path. With a thermal term (thermal holds its amplitude, decay and
-    the first stage's gain; heat holds the offset, then the pair's last shares, oldest first) the
-    first stage runs point by point, as snorx.model.stages.heated_stage has it.
+    the first stage's gain; heat holds the offset, then the pair's last shares, oldest first, over a
+    lag of two points or more) the first stage runs in parts of half the lag, each limited after the
+    next one's recursion so that the two overlap. Every offset then takes only shares already known,
+    as snorx.model.stages.heated_stage has it.
     """
     x_in = v_in[i_first:i_stop]
     x = v_out[i_first:i_stop]
@@ -277,17 +292,23 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
         rest = tanh(thermal[2] * v_offset * scale)
         offset = heat[0]
         lag = heat.shape[0] - 1
+        part = lag // 2
         # element loops rather than slice assignment, which costs seconds of compile time
         shares = np.empty(n + lag)
         for j in range(lag):
             shares[j] = heat[1 + j]
-        for i in range(n):
-            u = x_in[i] + v_offset + offset
-            limited = tanh((b0 * u + z1) * scale)
-            x[i] = level * limited
-            shares[i + lag] = (limited - rest) / (1.0 - limited * rest)
-            z1, z2 = c1 * u - a1 * z1 + z2, c2 * u - a2 * z1
-            offset += decay * (amplitude * shares[i] - offset)
+        # one part past the end, where only the last part is limited
+        pending = n
+        for start in range(0, n + part, part):
+            for i in range(start, min(start + part, n)):
+                u = x_in[i] + v_offset + offset
+                x[i] = b0 * u + z1
+                z1, z2 = c1 * u - a1 * z1 + z2, c2 * u - a2 * z1
+                offset += decay * (amplitude * shares[i] - offset)
+            # the part before, whose limiter overlaps this part's recursion
+            stop = min(pending + part, n)
+            heated_limit(x[pending:stop], shares[lag + pending:lag + stop], level, rest)
+            pending = start
         state[0, 0], state[0, 1] = z1, z2
         heat[0] = offset
         for j in range(lag):
@@ -296,6 +317,7 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
     else:
         for i in range(n):
             x[i] = x_in[i] + v_offset
+
     for s in range(first, b.shape[0]):
         b0 = b[s, 0]
         c1 = b[s, 1] - a[s, 1] * b0
@@ -311,6 +333,16 @@ def run_la(v_in, v_out, i_first, i_stop, v_offset, b, a, v_sat, state, thermal, 
 
 
 @njit(fastmath=True, error_model="numpy")
+def heated_limit(x, shares, v_sat, rest):
+    """The limiter, and the pair's share of the tail for the signal alone, tanh(a - b) from tanh a and tanh b."""
+    scale = 1.0 / v_sat
+    for i in range(x.shape[0]):
+        limited = tanh(x[i] * scale)
+        x[i] = v_sat * limited
+        shares[i] = (limited - rest) / (1.0 - limited * rest)
+
+
+@njit(fastmath=True, error_model="numpy")
 def limit(x, v_sat):
     scale = 1.0 / v_sat
     for i in range(x.shape[0]):
@@ -318,14 +350,18 @@ def limit(x, v_sat):
 
 
 @njit
-def uniform(state):
-    """splitmix64, one generator a link so runs repeat whatever else draws numbers."""
+def draw(state):
+    """splitmix64, one generator a tap so runs repeat whatever else draws numbers."""
     state[0] += np.uint64(0x9E3779B97F4A7C15)
     z = state[0]
     z = (z ^ (z >> np.uint64(30))) * np.uint64(0xBF58476D1CE4E5B9)
     z = (z ^ (z >> np.uint64(27))) * np.uint64(0x94D049BB133111EB)
-    z = z ^ (z >> np.uint64(31))
-    return float(z >> np.uint64(11)) * 2.0 ** -53
+    return z ^ (z >> np.uint64(31))
+
+
+@njit
+def uniform(state):
+    return float(draw(state) >> np.uint64(11)) * 2.0 ** -53
 
 
 @njit
@@ -352,25 +388,27 @@ def decide_word(v_out, k_base, dt, t_first, ui, t_phase, t_rj_rms, t_dj_pp, t_ji
     n_ui = decisions.shape[0]
     n_phases = decisions.shape[1]
     reach = 8.0 * v_noise_rms
+    flags = 0
+    previous = last_sample
+    low = np.uint64(0)
+    high = np.uint64(0)
     for m in range(n_ui):
         j = t_rj_rms * normal(random_state) + (0.5 * t_dj_pp if uniform(random_state) < 0.5 else -0.5 * t_dj_pp)
         jitter[m] = min(max(j, -t_jitter_limit), t_jitter_limit)
+        # the samples first, held in the row of noise, and the draws of noise after them
         for k in range(n_phases):
             x = (t_first + m * ui + t_phase[k] + jitter[m]) / dt - k_base
             # floor by truncation, because a generic x86-64 has no rounding instruction and calls libm
             i = int(x)
             if i > x:
                 i -= 1
-            v = v_out[i] + (x - i) * (v_out[i + 1] - v_out[i])
+            noise[m, k] = v_out[i] + (x - i) * (v_out[i + 1] - v_out[i])
+        for k in range(n_phases):
+            v = noise[m, k]
             n = v_noise_rms * normal(random_state) if abs(v) < reach else 0.0
             noise[m, k] = n
             decisions[m, k] = 1 if v + n > 0 else 0
 
-    flags = 0
-    previous = last_sample
-    low = np.uint64(0)
-    high = np.uint64(0)
-    for m in range(n_ui):
         if previous != decisions[m, 0] and not blind[m, n_phases - 1]:
             flags |= 1 << (n_phases - 1)
         for k in range(n_phases - 1):
@@ -395,11 +433,43 @@ def last_nonzero(v):
 
 # word-rate link
 
+class Tap:
+    """One set of eight samplers on the link's LA output, with its own random state, jitter and decisions.
+
+    decisions, jitter and noise are those of the latest word, and previous_last_row holds the decisions
+    of the last UI of the word before it (rows holds that row, then decisions). own_jitter holds the rms
+    and peak-to-peak jitter given to the tap, and t_rj_rms and t_dj_pp those in use, where one given as
+    None follows the burst under way (or the corner), as tap 0's always does.
+    """
+
+    def __init__(self, seed, t_rj_rms=None, t_dj_pp=None):
+        self.random_state = np.array([seed], dtype=np.uint64)
+        self.own_jitter = (t_rj_rms, t_dj_pp)
+        self.t_rj_rms = 0.0 if t_rj_rms is None else t_rj_rms
+        self.t_dj_pp = 0.0 if t_dj_pp is None else t_dj_pp
+        self.phase = 0
+        self.rows = np.zeros((WORD_BITS + 1, PHASES), dtype=np.uint8)
+        self.decisions = self.rows[1:]
+        self.previous_last_row = self.rows[0]
+        self.jitter = np.zeros(WORD_BITS)
+        self.noise = np.zeros((WORD_BITS, PHASES))
+        self.flags = 0
+        self.data = 0
+
+    @property
+    def last_sample(self):
+        return int(self.rows[WORD_BITS, PHASES - 1])
+
+
 class WordLink:
     """The lane from TIA to flags and data, stepped one word (128 UI) at a time.
 
     The offset at the LA input is v_os + dac_lsb * (dac_code - 32); with dac_live False the code is
     ignored and v_os stays, as for a trimmed offset that the loop cannot see.
+
+    The LA output feeds one or more taps (Tap), each a set of samplers with its own seed and jitter.
+    Tap 0 is the link's own, seeded with seed, and decisions, jitter, noise, last_sample and
+    random_state are its. add_tap adds another, and words steps all of them on one LA computation.
     """
 
     BLOCK_WORDS = 16
@@ -407,15 +477,18 @@ class WordLink:
     JITTER_LIMIT_UI = 2.0
     THERMAL_SETTLED = 1e-7
 
-    def __init__(self, params, bursts=(), seed=0, v_os=None, dac_live=True):
+    def __init__(self, params, bursts=(), seed=0, v_os=None, dac_live=True, pwd_ui=0.0):
         check(params)
         self.params = params
         self.v_os = params.v_os if v_os is None else v_os
         self.dac_live = dac_live
-        self.random_state = np.array([seed], dtype=np.uint64)
         self.dt = UI / POINTS_PER_UI
 
         self.table, self.t_table = polyphase_table(params, self.dt)
+        self.pwd_ui = pwd_ui
+        if pwd_ui:
+            self.pwd_table, self.t_pwd = pwd_table(params, self.dt, pwd_ui / 2 * UI)
+            self.edge_cache = {}
         coefficients = [stage_coefficients(stage, self.dt) for stage in params.la_stages]
         self.b = np.array([b for b, _ in coefficients])
         self.a = np.array([a for _, a in coefficients])
@@ -434,7 +507,6 @@ class WordLink:
         self.blind = blind_window(params, self.t_phase)
 
         self.word_index = 0
-        self.last_sample = 0
         self.last_offset = math.nan
         self.quiet_words = 0
         self.k_base = 0
@@ -442,9 +514,12 @@ class WordLink:
         self.k_signal_end = 0
         self.v_in = np.zeros(0)
         self.v_out = np.zeros(0)
-        self.decisions = np.zeros((WORD_BITS, PHASES), dtype=np.uint8)
-        self.jitter = np.zeros(WORD_BITS)
-        self.noise = np.zeros((WORD_BITS, PHASES))
+
+        self.taps = []
+        self.add_tap(seed)
+        own = self.taps[0]
+        self.random_state, self.decisions, self.jitter, self.noise = (own.random_state, own.decisions, own.jitter,
+                                                                      own.noise)
 
         self.bursts = []
         self.burst_starts = []
@@ -452,8 +527,22 @@ class WordLink:
         self.burst_jitter = []
         self.symbol_cache = {}
         self.first_live = 0
+        self.jitter_until = -math.inf
         for burst in bursts:
             self.add(burst)
+
+    def add_tap(self, seed, t_rj_rms=None, t_dj_pp=None):
+        """Add a tap with its own seed and jitter, a jitter left as None following the burst; returns its index.
+
+        The new tap starts as the link's own would on a link that has not yet stepped.
+        """
+        self.taps.append(Tap(seed, t_rj_rms, t_dj_pp))
+        self.jitter_until = -math.inf
+        return len(self.taps) - 1
+
+    @property
+    def last_sample(self):
+        return self.taps[0].last_sample
 
     def add(self, burst):
         """Schedule a burst; one that reaches the block already filled is added to it from the LA's progress on."""
@@ -463,13 +552,19 @@ class WordLink:
         self.burst_starts.append(burst.t_start)
         self.burst_reaches.append(burst.t_end + PULSE_SPAN_UI * UI)
         self.burst_jitter.append((self.params.t_rj_rms if burst.t_rj_rms is None else burst.t_rj_rms,
-                             self.params.t_dj_pp if burst.t_dj_pp is None else burst.t_dj_pp))
+                                  self.params.t_dj_pp if burst.t_dj_pp is None else burst.t_dj_pp))
+        self.jitter_until = -math.inf
         k_end = self.k_base + len(self.v_in)
         if burst.t_start + self.t_table < k_end * self.dt:
             t_bits, v_bits = self.symbol_cache.setdefault(len(self.bursts) - 1, burst.symbols())
             keep = t_bits + self.t_table < k_end * self.dt
             add_bits(self.v_in[self.k_done - self.k_base:], self.k_done, self.dt, t_bits[keep], v_bits[keep],
                      self.table, self.t_table, max(0, self.k_signal_end - self.k_done))
+            if self.pwd_ui:
+                t_edges, steps = self.edge_cache.setdefault(len(self.bursts) - 1, burst.edges(self.pwd_ui))
+                keep = t_edges + self.t_pwd < k_end * self.dt
+                add_bits(self.v_in[self.k_done - self.k_base:], self.k_done, self.dt, t_edges[keep], steps[keep],
+                         self.pwd_table, self.t_pwd)
             self.k_signal_end = self.signal_end()
 
     def signal_end(self):
@@ -488,10 +583,27 @@ class WordLink:
             return None
         return index
 
+    def follow_burst(self, t):
+        """Give the taps that follow the burst its jitter at t, and note until when it holds."""
+        index = self.active_burst(t)
+        rj, dj = (self.params.t_rj_rms, self.params.t_dj_pp) if index is None else self.burst_jitter[index]
+        for tap in self.taps:
+            t_rj_rms, t_dj_pp = tap.own_jitter
+            tap.t_rj_rms = rj if t_rj_rms is None else t_rj_rms
+            tap.t_dj_pp = dj if t_dj_pp is None else t_dj_pp
+
+        # until the next burst starts or this one's pulses have passed; adding a burst or dropping one
+        # from the live ones starts over
+        following = bisect.bisect_right(self.burst_starts, t)
+        self.jitter_until = self.burst_starts[following] if following < len(self.burst_starts) else math.inf
+        if index is not None:
+            self.jitter_until = min(self.jitter_until, self.burst_reaches[index])
+
     def symbols_between(self, t_low, t_high):
         while self.first_live < len(self.bursts) and self.burst_reaches[self.first_live] < t_low - UI:
             self.symbol_cache.pop(self.first_live, None)
             self.first_live += 1
+            self.jitter_until = -math.inf
         times, levels = [], []
         for index in range(self.first_live, len(self.bursts)):
             burst = self.bursts[index]
@@ -507,6 +619,25 @@ class WordLink:
             return np.zeros(0), np.zeros(0)
         return np.concatenate(times), np.concatenate(levels)
 
+    def edges_between(self, t_low, t_high):
+        """Moved edges of the live bursts from the pulse span before t_low to t_high, as symbols_between."""
+        times, steps = [], []
+        for index in range(self.first_live, len(self.bursts)):
+            burst = self.bursts[index]
+            if burst.t_start > t_high:
+                break
+            if index not in self.edge_cache:
+                self.edge_cache[index] = burst.edges(self.pwd_ui)
+            t_edges, v_edges = self.edge_cache[index]
+            keep = slice(np.searchsorted(t_edges, t_low - (PULSE_SPAN_UI + 4) * UI), np.searchsorted(t_edges, t_high))
+            times.append(t_edges[keep])
+            steps.append(v_edges[keep])
+        for index in [index for index in self.edge_cache if index < self.first_live]:
+            del self.edge_cache[index]
+        if not times:
+            return np.zeros(0), np.zeros(0)
+        return np.concatenate(times), np.concatenate(steps)
+
     def refill(self, k_need):
         """Start a new block at the LA's progress, keeping a little history for the samplers."""
         history = self.HISTORY_UI * POINTS_PER_UI
@@ -520,22 +651,41 @@ class WordLink:
         t_low, t_high = k_base * self.dt, (k_base + length) * self.dt
         bit_time, bit_level = self.symbols_between(t_low - self.t_table, t_high - self.t_table)
         add_bits(v_in, k_base, self.dt, bit_time, bit_level, self.table, self.t_table, 0)
+        if self.pwd_ui:
+            edge_time, edge_step = self.edges_between(t_low - self.t_pwd, t_high - self.t_pwd)
+            add_bits(v_in, k_base, self.dt, edge_time, edge_step, self.pwd_table, self.t_pwd)
         self.k_base, self.v_in, self.v_out = k_base, v_in, v_out
         self.k_signal_end = self.signal_end()
 
     def word(self, phase_sel, dac_code):
-        """Advance one word; returns the flags and the 128 data bits of the selected phase."""
+        """Advance one word; returns tap 0's flags and the 128 data bits of its selected phase.
+
+        Any further taps advance too, on the phases that they were last given.
+        """
+        phase = DATA_PHASE.get(phase_sel)
+        self.taps[0].phase = data_phase(phase_sel) if phase is None else phase
+        self.advance(dac_code)
+        return self.taps[0].flags, self.taps[0].data
+
+    def words(self, phase_sels, dac_code):
+        """Advance one word with a phase_sel for each tap; returns each tap's flags and data, in the order of taps."""
+        if len(phase_sels) != len(self.taps):
+            raise ValueError(f"{len(phase_sels)} phase selections given for {len(self.taps)} taps")
+        for tap, phase_sel in zip(self.taps, phase_sels):
+            phase = DATA_PHASE.get(phase_sel)
+            tap.phase = data_phase(phase_sel) if phase is None else phase
+        self.advance(dac_code)
+        return [(tap.flags, tap.data) for tap in self.taps]
+
+    def advance(self, dac_code):
+        """The LA up to the last sample of the word, then every tap's samplers."""
         if not 0 <= dac_code < DAC_CODES:
             raise ValueError(f"dac_code {dac_code} lies outside 0..{DAC_CODES - 1}")
-        phase = DATA_PHASE.get(phase_sel)
-        if phase is None:
-            phase = data_phase(phase_sel)
-        params = self.params
 
         # jitter of the burst under way
         t_first = self.word_index * WORD_BITS * UI
-        index = self.active_burst(t_first)
-        rj, dj = (params.t_rj_rms, params.t_dj_pp) if index is None else self.burst_jitter[index]
+        if t_first >= self.jitter_until:
+            self.follow_burst(t_first)
 
         # limiting amplifier up to the last sample of the word
         k_need = int(math.ceil((t_first + self.t_reach) / self.dt)) + 2
@@ -543,7 +693,7 @@ class WordLink:
         if k_need > k_base + len(self.v_out):
             self.refill(k_need)
             k_base = self.k_base
-        offset = self.v_os + (params.dac_lsb * (dac_code - DAC_ZERO_CODE) if self.dac_live else 0.0)
+        offset = self.v_os + (self.params.dac_lsb * (dac_code - DAC_ZERO_CODE) if self.dac_live else 0.0)
         k_done = self.k_done
         i_first, i_stop = k_done - k_base, k_need - k_base
         if offset == self.last_offset and k_done >= self.k_signal_end:
@@ -561,12 +711,18 @@ class WordLink:
                    self.thermal, self.heat)
         self.k_done = k_need
 
-        flags, low, high, self.last_sample = decide_word(
-            self.v_out, k_base, self.dt, t_first - self.t_la, UI, self.t_phase, rj, dj, self.t_jitter_limit,
-            self.v_noise_out, self.blind, phase, self.last_sample, self.random_state, self.jitter, self.noise,
-            self.decisions)
+        # samplers, each tap's last UI kept for the word after
+        t_sampled = t_first - self.t_la
+        for tap in self.taps:
+            rows = tap.rows
+            last_sample = int(rows[WORD_BITS, PHASES - 1])
+            rows[0] = rows[WORD_BITS]
+            flags, low, high, _ = decide_word(
+                self.v_out, k_base, self.dt, t_sampled, UI, self.t_phase, tap.t_rj_rms, tap.t_dj_pp,
+                self.t_jitter_limit, self.v_noise_out, self.blind, tap.phase, last_sample, tap.random_state,
+                tap.jitter, tap.noise, tap.decisions)
+            tap.flags, tap.data = flags, low | high << 64
         self.word_index += 1
-        return flags, low | high << 64
 
 
 def blind_window(params, t_phase):

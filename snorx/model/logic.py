@@ -23,8 +23,7 @@ DETECT_WORDS = 4
 # the window's counts, in phase_pick's three bits
 COUNT_MAX = 7
 LATE_WORDS = 8
-LATE_LOOKS = 3
-LATE_SPAN = 5
+LATE_SPAN = 6
 ONE_SIDED = 16
 CLUSTER_SPAN = 5
 CAL_SETTLE = 2
@@ -131,12 +130,13 @@ def window_away(words, phase):
 
 
 def late_pick(counts):
-    """a + 5 + floor(S1/S0) from the cluster's first flag a, S0 and S1 summed over the five positions from a.
+    """a + 5 + floor(S1/S0) from the cluster's first flag a, S0 and S1 summed over the six positions from a.
 
     The linear centroid is a + 1/2 + S1/S0, so this is round(c + 4) with ties up as in the first pick; it
     equals the first pick's circular centroid for clusters up to three wide and lies within one step of it.
-    a is a set count whose two predecessors are clear; None unless exactly one phase qualifies and the
-    cluster ends within the five positions, because a wider spread of edges has no centre to follow.
+    a is a set count whose two predecessors are clear; None unless exactly one phase qualifies, because a
+    wider spread of edges has no centre to follow. The two clear predecessors bound the cluster to six
+    positions.
     """
     if len(counts) != PHASES or any(not 0 <= n <= LATE_WORDS for n in counts):
         raise ValueError(f"flag counts {counts} are not eight counts of 0 to {LATE_WORDS}")
@@ -144,22 +144,23 @@ def late_pick(counts):
     if len(starts) != 1:
         return None
     a = starts[0]
-    if counts[(a + LATE_SPAN) % PHASES]:
-        return None
     s0 = sum(counts[(a + j) % PHASES] for j in range(LATE_SPAN))
     s1 = sum(j * counts[(a + j) % PHASES] for j in range(LATE_SPAN))
     quotient = sum(1 for k in range(1, LATE_SPAN) if s1 >= k * s0)
     return (a + 5 + quotient) % PHASES
 
 
-CLUSTER = [is_cluster(flags) for flags in range(1 << PHASES)]
-# every flag within five adjacent phases; dual-Dirac jitter can leave two holes in such a span
-NARROW = [is_cluster(flags, CLUSTER_SPAN) for flags in range(1 << PHASES)]
 WORD_PICK = [pick_phase_code(flag_counts(flags)) if flags else None for flags in range(1 << PHASES)]
+# some flag set and some clear, with a centre, which flags 0 and 4 alone lack; 36 ps of dual-Dirac jitter and
+# the split of a weak burst's rising and falling edges by the trimmed offset spread its edges over seven phases
+CENTRED = [0 < flags < ALL_FLAGS and WORD_PICK[flags] is not None for flags in range(1 << PHASES)]
+# a word whose data sit at one level counts toward a run only as a narrow cluster, because idle noise leaves
+# the data at one level and its scattered flags would otherwise build runs
+CLUSTER = [is_cluster(flags) for flags in range(1 << PHASES)]
 
 
 def on_edge(flags, phase):
-    """True when three to five adjacent flags with no gap lie opposite `phase`, within one step.
+    """True when three or more adjacent flags with no gap lie opposite `phase`, within one step.
 
     A sampler on the edges of a weak burst reads the offset rather than the data, so its word sits
     at one level although the line is busy.
@@ -171,7 +172,7 @@ def rises(flags):
     return sum(1 for k in range(PHASES) if (flags >> k) & 1 and not (flags >> (k - 1) % PHASES) & 1)
 
 
-EDGE_WIDE = [CLUSTER[flags] and flags.bit_count() >= 3 and rises(flags) == 1 for flags in range(1 << PHASES)]
+EDGE_WIDE = [CENTRED[flags] and flags.bit_count() >= 3 and rises(flags) == 1 for flags in range(1 << PHASES)]
 
 
 def walk(position, target):
@@ -330,7 +331,7 @@ class Logic:
         s = self.sync2
         ones_q = self.ones_q
         one_sided = ones_q <= ONE_SIDED or ones_q >= WORD_BITS - ONE_SIDED
-        valid = CLUSTER[s]
+        valid = CLUSTER[s] if one_sided else CENTRED[s]
         run, anchor = self.run, self.anchor
         if not valid:
             run = 0
@@ -382,8 +383,9 @@ class Logic:
             state = IDLE
         elif s == 0:
             restart, agree = self.restart, self.agree
-        elif not NARROW[s] or pick_window(window) is None:
-            # edges spread over more than five phases, as in a payload with heavy jitter, give no centre to follow
+        elif not CENTRED[s] or pick_window(window) is None:
+            # edges over all eight phases, or two groups opposite, as in a payload with heavy jitter, give no
+            # centre to follow
             pass
         elif window_away(window, self.target):
             # a centre that has moved must show in two flagged words running before the search restarts
@@ -398,8 +400,8 @@ class Logic:
             else:
                 agree = True
 
-        # late look: every LATE_WORDS words up to LATE_LOOKS times, the flag counts of the last LATE_WORDS
-        # words pick again, and a pick one step from the held phase walks there
+        # late look: every LATE_WORDS words through the burst, the flag counts of the last LATE_WORDS words
+        # pick again, and a pick one step from the held phase walks there
         age = self.age
         if not in_burst:
             age, late_counts = 0, (0,) * PHASES
@@ -407,15 +409,12 @@ class Logic:
             age, late_counts = 1, FLAG_BITS[s]
         elif age == 0:
             late_counts = self.late_counts
-        elif age % LATE_WORDS == 0:
+        elif age == LATE_WORDS:
             late = late_pick(self.late_counts)
             if (self.state == LOCKED and state == LOCKED and late is not None
                     and (late - self.target) % PHASES in (1, PHASES - 1)):
                 state, target = WALK, late
-            if age == LATE_WORDS * LATE_LOOKS:
-                age, late_counts = 0, (0,) * PHASES
-            else:
-                age, late_counts = age + 1, FLAG_BITS[s]
+            age, late_counts = 1, FLAG_BITS[s]
         else:
             age, late_counts = age + 1, tuple(map(add, self.late_counts, FLAG_BITS[s]))
 

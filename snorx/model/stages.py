@@ -6,7 +6,7 @@ from scipy import signal
 from snorx import measure
 from snorx.model import channel, stimulus
 from snorx.model.front import front_end, pulse_response
-from snorx.model.params import STEP, UI, ParamsError
+from snorx.model.params import UI, ParamsError
 
 THERMAL_PASSES = 60
 THERMAL_TOLERANCE = 1e-12
@@ -63,16 +63,17 @@ def stage_response(stage, x, dt):
 
 
 def thermal_lag(dt):
-    """Points by which the thermal state's drive lags, one step (UI/8) whatever the grid."""
-    return max(1, round(STEP / dt))
+    """Points by which the thermal state's drive lags, four steps (UI/2) whatever the grid."""
+    return max(1, round(UI / 2 / dt))
 
 
 def thermal_response(share, dt, tau):
     """Thermal offset per volt of amplitude for the pair's share of the tail sampled every dt, from rest:
     one pole of time constant tau.
 
-    The drive reaches the state one step late, which lets the link keep its limiter off the recursion's
-    critical path, and a step is a fraction of a percent of any thermal time constant.
+    The drive reaches the state half a UI late, which lets the link run the first stage in parts of four
+    points with its limiter vectorised, and half a UI is under 1 % of the corners' time constants (5.6 ns at
+    typ).
     """
     decay = -math.expm1(-dt / tau)
     return signal.lfilter(np.append(np.zeros(thermal_lag(dt) + 1), decay), [1.0, decay - 1.0], share)

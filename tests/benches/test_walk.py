@@ -217,27 +217,133 @@ def test_divider_toggles_once_per_input_edge():
     assert walk.toggle_faults(T, divided(square(UI)), source, 0.5e-9, 3.5e-9)[0] > 10
 
 
+# demultiplexed stream
+
+WORD = 8 * UI
+SENT = prbs.prbs7(200, seed=walk.DATA_SEED)
+
+
+def demux_outputs(stream, first_rise=0.1e-9, delay=30e-12):
+    """The word clock and D0 to D7, output k taking bit k of each word delay after each rise of the clock."""
+    clock = np.sin(2 * np.pi * (T - first_rise) / WORD)
+    words = np.asarray(stream, dtype=bool)[:len(stream) // 8 * 8].reshape(-1, 8)
+    lanes = []
+    for k in range(8):
+        lane = np.full_like(T, -0.25)
+        for n, word in enumerate(words):
+            lane[T >= first_rise + n * WORD + delay] = 0.25 if word[k] else -0.25
+        lanes.append(lane)
+    return clock, lanes
+
+
+def test_decode_reads_output_k_as_bit_k_of_each_word():
+    stream = SENT[10:58]
+    clock, lanes = demux_outputs(stream)
+    received, strobes = walk.decode_stream(T, lanes, clock, 0.0, T[-1])
+    assert len(strobes) == 5
+    assert np.allclose(np.diff(strobes), WORD)
+    assert received.tolist() == stream[:40].astype(bool).tolist()
+    later, _ = walk.decode_stream(T, lanes, clock, 1.0e-9, T[-1])
+    assert later.tolist() == stream[8:40].astype(bool).tolist()
+
+
+def test_decode_rejects_garbled_input():
+    clock, lanes = demux_outputs(SENT[:48])
+    with pytest.raises(walk.WalkError):
+        walk.decode_stream(T, lanes[:7], clock, 0.0, T[-1])
+    with pytest.raises(walk.WalkError):
+        walk.decode_stream(T, lanes[:7] + [np.where(T > 1e-9, np.nan, lanes[7])], clock, 0.0, T[-1])
+    with pytest.raises(walk.WalkError):
+        walk.decode_stream(T, lanes, clock[:-1], 0.0, T[-1])
+    with pytest.raises(walk.WalkError):
+        walk.decode_stream(T, lanes, clock, 0.6e-9, 1.2e-9)
+
+
+def test_clean_stream_has_no_error_or_slip():
+    errors, slips, indices = walk.align_stream(SENT[20:140], SENT)
+    assert (errors, slips) == (0, 0)
+    assert indices.tolist() == list(range(20, 140))
+
+
+@pytest.mark.parametrize("place", [30, 61, 90])
+def test_dropped_bit_is_one_slip(place):
+    received = np.delete(SENT[20:141], place)
+    errors, slips, indices = walk.align_stream(received, SENT)
+    assert (errors, slips) == (0, 1)
+    assert indices[0] == 20 and indices[-1] == 140
+
+
+@pytest.mark.parametrize("place", [30, 61, 90])
+def test_repeated_bit_is_one_slip(place):
+    received = np.insert(SENT[20:139], place, SENT[20 + place])
+    errors, slips, indices = walk.align_stream(received, SENT)
+    assert (errors, slips) == (0, 1)
+    assert indices[0] == 20 and indices[-1] == 138
+
+
+@pytest.mark.parametrize("place", [0, 61, 119])
+def test_wrong_bit_is_an_error_and_no_slip(place):
+    received = SENT[20:140].copy()
+    received[place] ^= 1
+    errors, slips, indices = walk.align_stream(received, SENT)
+    assert (errors, slips) == (1, 0)
+    assert indices.tolist() == list(range(20, 140))
+
+
+def test_slips_and_errors_add_up():
+    received = np.insert(np.delete(SENT[20:141], 30), 80, SENT[100])
+    received[50] ^= 1
+    received[110] ^= 1
+    assert walk.align_stream(received, SENT)[:2] == (2, 2)
+
+
+def test_decoded_stream_with_a_dropped_bit_fails():
+    stream = np.delete(SENT[10:59], 21)
+    clock, lanes = demux_outputs(stream)
+    received, _ = walk.decode_stream(T, lanes, clock, 0.0, T[-1])
+    assert walk.align_stream(received, SENT)[:2] == (0, 1)
+
+
+def test_stream_alignment_needs_bits():
+    with pytest.raises(walk.WalkError):
+        walk.align_stream([], SENT)
+    with pytest.raises(walk.WalkError):
+        walk.align_stream(SENT, SENT[:100])
+
+
 # stimulus
 
-def test_walk_visits_every_phase_and_wraps_through_overlaps():
+def test_walk_visits_every_phase_and_crosses_the_wrap_both_ways():
     segments = walk.schedule()
-    assert [segment.phase for segment in segments] == [0, 1, 2, 3, 4, 5, 6, 7, 0]
+    phases = [segment.phase for segment in segments]
+    assert sorted(set(phases)) == list(range(8))
+    assert [steps for _, steps in walk.wraps(segments)] == [-1, 1]
     spans = walk.select_spans(segments)
-    for segment in segments[1:]:
+    for before, segment in zip(segments[:-1], segments[1:]):
         probe = segment.start + walk.OVERLAP / 2
         high = [k for k in range(8) if any(start <= probe < stop for start, stop in spans[k])]
-        assert high == sorted([segment.phase, (segment.phase - 1) % 8])
+        assert high == sorted([segment.phase, before.phase])
     for segment in segments:
         probe = (segment.settled + segment.stop) / 2
         assert [k for k in range(8) if any(start <= probe < stop for start, stop in spans[k])] == [segment.phase]
 
 
-def test_data_moves_one_step_at_each_segment():
+def test_walk_moves_one_step_at_a_time():
+    assert walk.move(7, 0) == 1
+    assert walk.move(0, 7) == -1
+    assert walk.move(3, 4) == 1
+    with pytest.raises(walk.WalkError):
+        walk.move(2, 4)
+    with pytest.raises(walk.WalkError):
+        walk.shifts(walk.schedule([0, 1, 1]))
+
+
+def test_data_follows_the_selected_phase():
     segments = walk.schedule()
-    boundaries = walk.bit_boundaries(segments[-1].stop, [segment.start for segment in segments[1:]])
-    for index, segment in enumerate(segments):
+    boundaries = walk.bit_boundaries(segments[-1].stop, walk.shifts(segments))
+    for segment in segments:
         inside = (boundaries > segment.start + UI) & (boundaries < segment.stop)
-        moved = (boundaries[inside] - boundaries[0] - index * STEP + UI / 2) % UI - UI / 2
+        moved = (boundaries[inside] - boundaries[0] - segment.phase * STEP + UI / 2) % UI - UI / 2
         assert np.allclose(moved, 0.0, atol=1e-15)
 
 

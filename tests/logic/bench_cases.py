@@ -18,6 +18,8 @@ BURST_WORD = CALIBRATION_WORDS + 4
 CLEAN = {"t_rj_rms": 0.2e-12, "t_dj_pp": 0.0}
 WEAK_VPPD = 0.04
 STRONG_VPPD = 0.6
+WORST_OFFSET = 5e-3
+HEAVY_DJ = 30e-12
 
 
 async def start(dut):
@@ -205,6 +207,72 @@ for _steps in range(1, 8):
         await no_guard_shift(dut, steps)
     _case.__name__ = _case.__qualname__ = f"no_guard_shift_{_steps}"
     globals()[_case.__name__] = cocotb.test()(_case)
+
+
+# heavy jitter: 30 ps of dual-Dirac jitter against the specified 18, with the worst trimmed offset held, so that
+# a weak burst's rising and falling edges split into groups spread over up to seven phases
+
+async def held_offset(dut, bursts, seed):
+    harness, link = await calibrated(dut, bursts, seed=seed, v_os=WORST_OFFSET)
+    link.dac_live = False
+    return harness, link
+
+
+async def acquired_moves(harness, link, burst, first_word):
+    """The ways a lock ended in the judged burst's first 32 words, once the burst is checked as acquired."""
+    await harness.link_words(link, first_word - harness.word_index + 40)
+    check_acquisition(harness, PARAMS, burst, first_word)
+    return lock_moves(harness, first_word, first_word + ACQUISITION_WORDS)
+
+
+@cocotb.test()
+async def wide_flags_start_a_burst(dut):
+    """The flags of this weak burst from idle spread over seven phases, which the detector takes as a burst."""
+    burst = arrival(PARAMS, BURST_WORD, 0.2, WEAK_VPPD, preamble_bits=4800, t_dj_pp=HEAVY_DJ)
+    harness, link = await held_offset(dut, [burst], seed=30)
+    await harness.link_words(link, BURST_WORD - harness.word_index + 40)
+    check_acquisition(harness, PARAMS, burst, BURST_WORD)
+    spread = max(bin(out["flags"]).count("1") for out in harness.history[BURST_WORD:BURST_WORD + 8])
+    assert spread >= 6, f"the burst's first words flag {spread} phases at most"
+    finish(harness)
+
+
+@cocotb.test()
+async def split_flags_restart_a_lock(dut):
+    """A weak burst six steps after a locked strong one, with no guard time, restarts the search on flags over
+    six phases with holes."""
+    strong = arrival(PARAMS, BURST_WORD, 3.6, STRONG_VPPD, preamble_bits=16 * WORD_BITS, t_dj_pp=HEAVY_DJ)
+    weak = model.Burst(t_start=strong.t_end + 6 * model.STEP, vppd=WEAK_VPPD, preamble_bits=4800, t_dj_pp=HEAVY_DJ)
+    harness, link = await held_offset(dut, [strong, weak], seed=21)
+    moves = await acquired_moves(harness, link, weak, int(weak.t_start / (WORD_BITS * model.UI)))
+    assert any(move[0] == "restart" for move in moves), f"the weak burst did not restart the search: {moves}"
+    finish(harness)
+
+
+@cocotb.test()
+async def late_look_over_six_positions(dut):
+    """A late look whose counts span six positions walks this weak burst from idle one step."""
+    burst = arrival(PARAMS, BURST_WORD, 1.0, WEAK_VPPD, preamble_bits=4800, t_dj_pp=HEAVY_DJ)
+    harness, link = await held_offset(dut, [burst], seed=4)
+    moves = await acquired_moves(harness, link, burst, BURST_WORD)
+    assert any(move[0] == "late" for move in moves), f"no late look walked: {moves}"
+    finish(harness)
+
+
+@cocotb.test()
+async def late_look_through_a_following_burst(dut):
+    """A strong burst one step after a locked one, with no guard time, starts no search and no restart.
+
+    The first burst's first three looks have passed when the second arrives, and a later look walks the
+    held phase one step to the second burst's centre.
+    """
+    first = arrival(PARAMS, BURST_WORD, 4.7, STRONG_VPPD, preamble_bits=40 * WORD_BITS, t_dj_pp=HEAVY_DJ)
+    second = model.Burst(t_start=first.t_end + model.STEP, vppd=STRONG_VPPD, preamble_bits=4800, ppm=-2.9,
+                         t_dj_pp=HEAVY_DJ)
+    harness, link = await held_offset(dut, [first, second], seed=15)
+    moves = await acquired_moves(harness, link, second, int(second.t_start / (WORD_BITS * model.UI)))
+    assert moves and all(move[0] == "late" for move in moves), f"the second burst's lock ended by {moves}"
+    finish(harness)
 
 
 @cocotb.test()

@@ -7,7 +7,7 @@ from snorx import measure
 from snorx.benches import rtl
 from snorx.measure import prbs
 from snorx.model import logic
-from snorx.model.logic import (COUNT_MAX, LATE_LOOKS, LATE_WORDS, REG_CODES, Logic, flag_counts, late_pick,
+from snorx.model.logic import (COUNT_MAX, LATE_WORDS, REG_CODES, Logic, flag_counts, late_pick,
                                pick_phase_code, successive_approximation)
 
 
@@ -144,6 +144,11 @@ def first_locked(outs, start=0):
     return next(index for index in range(start, len(outs)) if outs[index].locked)
 
 
+def looks(states):
+    """Words at which the late look picks, the age having reached LATE_WORDS at the word before."""
+    return [index for index in range(1, len(states)) if states[index - 1][1] == LATE_WORDS]
+
+
 def test_late_pick_on_known_counts():
     assert late_pick((0, 0, 0, 8, 8, 7, 0, 0)) == 0
     assert late_pick((0, 0, 0, 8, 8, 0, 0, 0)) == 0
@@ -182,10 +187,11 @@ def test_late_pick_needs_exactly_one_start():
     assert late_pick(counts_of(0, 1, 2, 4, 5, 6)) is None
 
 
-def test_late_pick_needs_the_cluster_within_five_positions():
+def test_late_pick_takes_a_cluster_six_positions_wide():
     assert late_pick((8, 8, 4, 0, 8, 0, 0, 0)) == 6
-    assert late_pick((8, 8, 4, 0, 8, 8, 0, 0)) is None
-    assert late_pick((0, 0, 1, 8, 8, 8, 8, 1)) is None
+    assert late_pick((8, 8, 4, 0, 8, 8, 0, 0)) == 7
+    assert late_pick((0, 0, 1, 8, 8, 8, 8, 1)) == 1
+    assert late_pick((1, 8, 8, 8, 8, 8, 1, 0)) is None
 
 
 def tie_then_drift():
@@ -221,31 +227,60 @@ def flagless_gaps():
     return [0] * 4 + [SETTLED] * 8 + ([SETTLED] + [0] * 7) * 6
 
 
-def locked_past_the_late_look():
-    return [0] * 4 + [SETTLED] * 30 + [0] * 3
+def locked_on_phase_0():
+    # the probes that follow start at a late look, so the next look comes after them
+    return [0] * 4 + [SETTLED] * 34 + [0] * 3
 
 
 def moved_across_flagless():
-    return locked_past_the_late_look() + [HIGH_SETTLED] + [0] * 3 + [HIGH_SETTLED] + [0] * 3
+    return locked_on_phase_0() + [HIGH_SETTLED] + [0] * 3 + [HIGH_SETTLED] + [0] * 3
 
 
 def moved_apart():
-    return locked_past_the_late_look() + [HIGH_SETTLED] + [0] * 3 + [SETTLED] + [0] * 3 + [HIGH_SETTLED] + [0] * 3
+    return locked_on_phase_0() + [HIGH_SETTLED] + [0] * 3 + [SETTLED] + [0] * 3 + [HIGH_SETTLED] + [0] * 3
 
 
 def moved_through_wide_words():
-    return locked_past_the_late_look() + [HIGH_SETTLED] + [WIDE] + [HIGH_SETTLED] + [WIDE] * 3
+    return locked_on_phase_0() + [HIGH_SETTLED] + [WIDE] + [HIGH_SETTLED] + [WIDE] * 3
+
+
+SEVEN_WIDE = 0b11101111
+SPLIT = 0b11010011
+NEAR_7 = 0b00001100
+NEAR_7_WIDE = 0b10101100
+GROUPS = 0b00101100
+
+
+def seven_wide_burst():
+    return [0] * 4 + [SEVEN_WIDE] * 12
+
+
+def moved_to_a_split_burst():
+    return locked_on_phase_0() + [SPLIT] * 10
+
+
+def locked_on_phase_7():
+    return [0] * 4 + [NEAR_7] * 34 + [0] * 3
+
+
+def late_counts_six_wide():
+    # one wide word in four keeps every window's centre within one step, so only the late look can move
+    return locked_on_phase_7() + ([NEAR_7_WIDE] + [NEAR_7] * 3) * 6
+
+
+def groups_after_the_third_look():
+    return locked_on_phase_7() + [GROUPS] * 40
 
 
 def moved_through_gappy_words():
-    return locked_past_the_late_look() + [GAPPY] * 6
+    return locked_on_phase_0() + [GAPPY] * 6
 
 
 def test_late_look_moves_a_tie_one_step():
     outs, states = run_words(tie_then_drift())
     lock = first_locked(outs)
     assert outs[lock].phase_sel == 1 << 1
-    look = next(index for index, (_, age, _) in enumerate(states) if age == LATE_WORDS + 1)
+    look = looks(states)[0]
     assert states[look - 1][2] == (0, 0, 0, 8, 8, 7, 0, 0)
     assert not outs[look].locked
     assert outs[-1].phase_sel == 1 << 0 and outs[-1].locked
@@ -257,20 +292,21 @@ def test_late_look_keeps_a_tie_that_lasts():
     outs, states = run_words(tie_that_lasts())
     lock = first_locked(outs)
     assert all(out.phase_sel == 1 << 1 and out.locked for out in outs[lock:])
-    assert {age for _, age, _ in states} == set(range(LATE_WORDS * LATE_LOOKS + 1)) and states[-1][1] == 0
+    assert {age for _, age, _ in states[lock:]} == set(range(1, LATE_WORDS + 1)) and states[-1][1] != 0
 
 
-def test_third_late_look_is_the_last():
+def test_late_look_goes_on_after_the_third():
     outs, states = run_words(third_look_then_tie())
-    look = next(index for index, (_, age, _) in enumerate(states) if index and states[index - 1][1] == LATE_WORDS * LATE_LOOKS)
-    assert outs[look - 1].phase_sel == 1 << 1 and not outs[look].locked
-    assert all(age == 0 for _, age, _ in states[look:])
-    assert all(out.phase_sel == 1 << 0 and out.locked for out in outs[look + 3:])
+    third = looks(states)[2]
+    assert outs[third - 1].phase_sel == 1 << 1 and not outs[third].locked
+    later = [look for look in looks(states)[3:] if not outs[look].locked]
+    assert later and outs[later[0] - 1].phase_sel == 1 << 0
+    assert outs[-1].phase_sel == 1 << 1 and outs[-1].locked
 
 
 def test_late_look_does_not_move_two_steps():
     outs, states = run_words(two_steps_away())
-    look = next(index for index, (_, age, _) in enumerate(states) if age == 2 * LATE_WORDS + 1)
+    look = looks(states)[1]
     assert late_pick(states[look - 1][2]) == 2
     lock = first_locked(outs)
     assert all(out.phase_sel == 1 << 0 and out.locked for out in outs[lock:])
@@ -280,7 +316,6 @@ def test_restart_arms_the_late_look_again():
     words = restart_then_drift()
     outs, states = run_words(words)
     restart = next(index for index in range(1, len(outs)) if outs[index - 1].locked and not outs[index].locked)
-    assert states[restart - 1][1] == 0
     assert states[restart][1] == 1 and states[restart][2] == flag_counts(HIGH_TIE)
     relock = first_locked(outs, restart)
     assert outs[relock].phase_sel == 1 << 3
@@ -313,25 +348,56 @@ def test_flagless_words_change_nothing():
 
 
 def test_only_flagged_words_count_toward_a_restart():
-    base = len(locked_past_the_late_look())
-    outs, states = run_words(moved_across_flagless())
-    assert states[base][1] == 0
-    assert not outs[-1].locked
-    outs, _ = run_words(moved_apart())
-    assert all(out.locked and out.phase_sel == 1 << 0 for out in outs[base:])
+    base = len(locked_on_phase_0())
+    _, states = run_words(moved_across_flagless())
+    assert any(state == logic.SEARCH for state, _, _ in states[base:])
+    _, states = run_words(moved_apart())
+    assert all(state in (logic.LOCKED, logic.WALK) for state, _, _ in states[base:])
 
 
 def test_wide_words_count_toward_no_restart():
     outs, _ = run_words(moved_through_wide_words())
-    assert all(out.locked and out.phase_sel == 1 << 0 for out in outs[len(locked_past_the_late_look()):])
-    outs, _ = run_words(locked_past_the_late_look() + [HIGH_SETTLED] * 4)
+    assert all(out.locked and out.phase_sel == 1 << 0 for out in outs[len(locked_on_phase_0()):])
+    outs, _ = run_words(locked_on_phase_0() + [HIGH_SETTLED] * 4)
     assert not outs[-1].locked
 
 
-def test_gappy_words_within_five_phases_restart():
+def test_gappy_words_within_six_phases_restart():
     # dual-Dirac jitter can leave two holes in the flags of one burst, and such a word still has a centre
     outs, _ = run_words(moved_through_gappy_words())
     assert not outs[-1].locked or outs[-1].phase_sel != 1 << 0
+
+
+def test_word_over_seven_phases_starts_a_burst():
+    # 36 ps of dual-Dirac jitter and a weak burst's offset split leave one flag of eight clear
+    outs, states = run_words(seven_wide_burst())
+    start = next(index for index, out in enumerate(outs) if out.in_burst)
+    assert start <= 4 + 2 + 4
+    assert outs[-1].locked and outs[-1].phase_sel == 1 << logic.WORD_PICK[SEVEN_WIDE]
+
+
+def test_split_burst_restarts_a_lock():
+    base = len(locked_on_phase_0())
+    outs, states = run_words(moved_to_a_split_burst())
+    assert any(state == logic.SEARCH for state, _, _ in states[base:])
+    assert logic.WORD_PICK[SPLIT] == 4 and outs[-1].phase_sel != 1 << 0
+
+
+def test_late_look_over_six_positions_walks_one_step():
+    base = len(locked_on_phase_7())
+    outs, states = run_words(late_counts_six_wide())
+    assert outs[base - 1].phase_sel == 1 << 7
+    assert all(state != logic.SEARCH for state, _, _ in states[base:])
+    assert outs[-1].phase_sel == 1 << 0 and outs[-1].locked
+
+
+def test_late_look_moves_after_the_third_look():
+    base = len(locked_on_phase_7())
+    outs, states = run_words(groups_after_the_third_look())
+    walks = [index for index in range(base, len(outs)) if states[index - 1][0] == logic.LOCKED
+             and states[index][0] == logic.WALK]
+    assert walks and len([look for look in looks(states) if look <= walks[0]]) > 3
+    assert outs[-1].phase_sel == 1 << 0 and outs[-1].locked
 
 
 def offset_sign(v_os_mv, lsb_mv=1.3):
@@ -394,7 +460,8 @@ def test_rtl_matches_the_reference_on_random_words(tmp_path):
 @pytest.mark.parametrize("sequence", [tie_then_drift, tie_that_lasts, third_look_then_tie, two_steps_away,
                                       restart_then_drift, hold_then_agree, hold_then_tie, flagless_gaps,
                                       moved_across_flagless, moved_apart, moved_through_wide_words,
-                                      moved_through_gappy_words])
+                                      moved_through_gappy_words, seven_wide_burst, moved_to_a_split_burst,
+                                      late_counts_six_wide, groups_after_the_third_look])
 def test_rtl_matches_the_reference_through_the_late_look(sequence, tmp_path):
     rng = random.Random(11)
     words = [(flags, rng.getrandbits(128), None, REG_CODES) for flags in sequence()]

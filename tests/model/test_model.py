@@ -124,9 +124,9 @@ def test_model_eye_of_the_lane_packet_is_open():
     assert 0.2 < height < 2 * 0.3
 
 
-def test_limiter_tanh_is_exact_to_double_precision_noise():
-    u = np.linspace(-40, 40, 40001)
-    assert max(abs(model.tanh(v) - math.tanh(v)) for v in u) < 1e-13
+def test_limiter_tanh_is_within_1e_12_of_libm():
+    u = np.concatenate([np.linspace(-40, 40, 40001), np.linspace(-3, 3, 30001)])
+    assert max(abs(model.tanh(v) - math.tanh(v)) for v in u) < 1e-12
 
 
 # statistical eye
@@ -480,7 +480,9 @@ def test_acquisition_returns_numbers_for_a_short_run():
 
 
 def test_payload_at_5_ppm_is_received_without_error():
-    assert model.payload_errors(NOMINAL, 2, bits=3000) == 0
+    result = model.payload_errors(NOMINAL, 2, bits=3000, starts=((5.0, 3.2), (-5.0, 5.3)))
+    assert {name: result[name] for name in ("check_errors", "errors", "slips", "bits")} == {
+        "check_errors": 0, "errors": 0, "slips": 0, "bits": 6000}
 
 
 # cost

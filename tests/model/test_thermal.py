@@ -23,13 +23,17 @@ def test_thermal_offset_builds_up_over_a_long_run_and_relaxes_after_it():
     t, heat = held_then_balanced(HEATED)
     v_sat = HEATED.la_stages[0].v_sat
     full = 5e-3 * math.tanh(HEATED.la_stages[0].gain * 0.3 / v_sat)
-    at = np.interp([HEATED.thermal_tau, 30e-9], t, heat)
-    assert at == pytest.approx(full * (1 - np.exp(-np.array([1.0, 30e-9 / HEATED.thermal_tau]))), rel=0.01)
+    # the drive reaches the state half a UI late
+    t_at = np.array([HEATED.thermal_tau, 30e-9])
+    at = np.interp(t_at, t, heat)
+    assert at == pytest.approx(full * (1 - np.exp(-(t_at - UI / 2) / HEATED.thermal_tau)), rel=0.01)
 
-    # the 1010 keeps the first stage linear, where the loop's own gain slows the decay
-    after = np.interp(30e-9 + np.array([1, 2, 3]) * HEATED.thermal_tau, t, heat) / at[1]
+    # the 1010 keeps the first stage linear, where the loop's own gain slows the decay; its ripple is
+    # averaged over a period
+    lapse = np.array([1.0, 2.0, 3.0])
+    after = np.array([heat[np.abs(t - t_mid) < UI].mean() for t_mid in 30e-9 + lapse * HEATED.thermal_tau]) / at[1]
     slowed = 1 - model.thermal_loop_gain(HEATED)
-    assert after == pytest.approx(np.exp(-slowed * np.array([1.0, 2.0, 3.0])), rel=0.02)
+    assert after == pytest.approx(np.exp(-slowed * (lapse - UI / 2 / HEATED.thermal_tau)), rel=0.02)
 
 
 def test_the_offset_follows_the_sign_of_the_run():
@@ -71,8 +75,9 @@ def test_link_matches_the_reference_through_a_strong_run_and_the_idle_after_it()
     bursts = model.sequence(model.Burst(t_start=1e-9, vppd=0.6, preamble_bits=16, payload_bits=48, payload="ones"),
                             model.Burst(t_start=0.0, vppd=0.04, preamble_bits=64))
     link = model.WordLink(params, bursts, seed=1, v_os=1e-3)
-    held = []
+    held, k_starts = [], []
     for _ in range(15):
+        k_starts.append(link.k_done)
         link.word(1, 32)
         held.append(link.quiet_words > 2 and abs(link.heat[0]) < link.THERMAL_SETTLED)
     assert 4 < held.index(True) < 12 and all(held[held.index(True):])
@@ -80,6 +85,10 @@ def test_link_matches_the_reference_through_a_strong_run_and_the_idle_after_it()
     assert link.k_base == 0
     reference = model.la_response(params, link.v_in[:n], link.dt, 1e-3)
     assert np.abs(reference - link.v_out[:n]).max() < 1e-5
+
+    # up to the hold, within what the reference's fixed point leaves
+    k_held = k_starts[held.index(True)]
+    assert np.abs(reference - link.v_out[:n])[:k_held].max() < 1e-11
 
 
 def lane_levels_with_a_run(ones):

@@ -11,7 +11,7 @@ snorx is a 10.3125 Gb/s burst-mode clock and data recovery receiver, an IP block
  C0..C5 (offset code), S0..S7 (phase select), CLR (flag_clr), RSTN (rst_n) from the 1.2 V logic
 ```
 
-One bias block (`cml_bias`) feeds every CML tail. The CMOS shift-and-load (`spice/shift_load.sp`) shifts D0 to D7 in on the falling edge of CKO and loads 64 bits at 161.13 MHz, toggles clk_word on the opposite edge and makes the flags' clear pulse. The SystemVerilog logic in `rtl/` (burst detector, idle offset calibration, edge search, PRBS7 and PRBS31 checker, registers and the last 1:2 to 128 bits) finds the phase and offset codes, and its bit-exact Python reference in `snorx/model/logic.py` closes the model's loops. The logic is placed and routed by the kit's stock OpenROAD flow (`flow/`). The model in `snorx/model/` (NumPy and numba) takes its block parameters from ngspice runs of the same corner and gives the statistical eye and the 10,000-burst acquisition run. The sampler bank is drawn (`layout/sampler_bank.py`), passes the kit's DRC and LVS, and its extracted netlist stands in for the schematic in every bench that holds it. `signoff/pending` lists every row and part that is still open, with its reason.
+One bias block (`cml_bias`) feeds every CML tail. The CMOS shift-and-load (`spice/shift_load.sp`) shifts D0 to D7 in on the falling edge of CKO and loads 64 bits at 161.13 MHz, toggles clk_word on the opposite edge and makes the flags' clear pulse. The SystemVerilog logic in `rtl/` (burst detector, idle offset calibration, edge search, PRBS7 and PRBS31 checker, registers and the last 1:2 to 128 bits) finds the phase and offset codes, and its bit-exact Python reference in `snorx/model/logic.py` closes the model's loops. The logic is placed and routed by the kit's stock OpenROAD flow (`flow/`). The model in `snorx/model/` (NumPy and numba) takes its block parameters from ngspice runs of the same corner and gives the statistical eye, the 10,000-burst acquisition run, margin scans over jitter, pulse-width distortion, amplitude and offset, and payloads of up to 1,000,000 bits framed as the demultiplexer frames them. The sampler bank is drawn (`layout/sampler_bank.py`), passes the kit's DRC and LVS, and its extracted netlist stands in for the schematic in every bench that holds it. `signoff/pending` lists every row and part that is still open, with its reason.
 
 ## Results
 
@@ -47,7 +47,7 @@ Runs: clean-clone CI run on 06bc979 (make test, 1,543 s wall); clean-clone CI ru
 
 <!-- figures: end -->
 
-The transistor lane compares 144 PRBS7 bits at each corner: the specification's 96 and the 48 that follow them, which the replay through the logic needs for one whole data128 word. No error in that many bits shows that the lane carries data. It proves no low error rate, and ngspice's devices make no noise in a transient run. The acquisition and payload figures are model estimates over 10,000 bursts and 20,000 bits with 1 ps rms random and 18 ps peak-to-peak jitter. The benches are described in `docs/lane.md`, `docs/blocks.md` and `docs/flow.md`, and the logic in `docs/logic.md`.
+The transistor lane compares 144 PRBS7 bits at each corner: the specification's 96 and the 48 that follow them, which the replay through the logic needs for one whole data128 word. No error in that many bits shows that the lane carries data. It proves no low error rate, and ngspice's devices make no noise in a transient run. The acquisition and payload figures are model estimates over 10,000 bursts and 320,000 and 2,000,000 payload bits with 1 ps rms random and 18 ps peak-to-peak jitter and the receiver's noise; no payload error in that many bits proves no low error rate either. The benches are described in `docs/lane.md`, `docs/blocks.md` and `docs/flow.md`, and the logic in `docs/logic.md`.
 
 ### Crossed corners
 
@@ -55,7 +55,7 @@ Each block's shortest bench was run once outside CI at corners that cross the lo
 
 ### Plots
 
-`make plots` draws these from the typ runs of the lane and blocks benches and from the built GDS: the channel loss (`docs/img/channel_loss.png`), the transistor lane's eye at the sampler input (`sampler_eye_lane.png`, extracted), the model's eye for the same stimulus (`sampler_eye_model.png`), a training trace of one burst on the model (`training_trace.png`), a bathtub from the statistical eye (`bathtub.png`, a model estimate) and the drawn bank (`sampler_bank_layout.png`). The datasheet names the run behind each.
+`make plots` draws these from the typ runs of the lane and blocks benches and from the built GDS: the channel loss (`docs/img/channel_loss.png`), the transistor lane's eye at the sampler input (`sampler_eye_lane.png`, extracted), the model's eye for the same stimulus (`sampler_eye_model.png`), a training trace of one burst on the model (`training_trace.png`), a bathtub from the statistical eye (`bathtub.png`, a model estimate), the margin scans of acquisition and worst pick against jitter, pulse-width distortion, amplitude and trimmed offset at every corner (`margin_scan.png`, model estimates from the blocks runs) and the drawn bank (`sampler_bank_layout.png`). The datasheet names the run behind each.
 
 ## Use
 

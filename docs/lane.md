@@ -8,7 +8,7 @@ The measurements run two ngspice processes at a time. Every deck holds the bias 
 
 | run | deck | what it gives |
 |---|---|---|
-| steps | transient at a 1 ps maximum step in the blocks bench and 2 ps in the lane bench, powered up from zero with `uic` | each LA stage's fit and the eight sampling instants |
+| steps | transient at a 2 ps maximum step, powered up from zero with `uic` | each LA stage's fit and the eight sampling instants |
 | small | DC sweeps at codes 24, 32 and 40, a `.noise` run and an AC run at code 32, default solver, the sweeps straight to gmin stepping, and every run straight to source stepping at the ff process | nominal offset, DAC LSB, DC gain, input-referred noise and the termination as the pads see it |
 | flag | `snorx.benches.flag.blind_window` | the flags' blind window after flag_clr rises |
 | swing | `snorx.benches.swing.measure` (blocks bench only) | latch swings, largest base-collector forward bias and clock swing |
@@ -25,13 +25,20 @@ The offset is the LA input at which the DC sweep at code 32 nulls the output, wi
 
 ## Blocks bench
 
-The model's acquisition run (`snorx.model.acquisition`) and payload run take the measured parameters with the offset set to the specification's bound on the trimmed offset, 5 mV, at every corner. The bench prints the measured half LSB beside it.
+The model's acquisition run (`snorx.model.acquisition`), margin scans (`snorx.model.margins.scans`) and payload runs take the measured parameters with the offset set to the specification's bound on the trimmed offset, 5 mV, at every corner. The bench prints the measured half LSB beside it.
+
+The margin scans run 2,000 bursts a point on one schedule of arrivals drawn before the run (seed 1000), so that every point sees the same bursts. As in the acquisition run, half the bursts follow the last one with no guard time, 1 to 7 steps later, and the others start at a random point of a word 11 to 14 words after the last one ends. Each burst has a random amplitude from 40 to 600 mVppd (log-uniform) and frequency offset within ±5 ppm, is cut 400 ns after its first edge and is judged there as the acquisition run judges it. The scans step the specification's point (18 ps pp DJ, 1 ps rms RJ, no distortion, random amplitude, 5 mV) away along one axis at a time: DJ at 24, 27, 30 and 36 ps pp, RJ at 2 and 3 ps rms, the TIA's ones longer than its zeros by -0.3 to +0.3 UI in steps of 0.1 UI, every burst at 20 mVppd or at 1 Vppd, and no trimmed offset. The jitter points share one LA run, because jitter acts only where the samplers read the LA's output (several sets of samplers, `WordLink.add_tap`). The distortion moves each rising edge half the distortion earlier and each falling edge half of it later (`Burst.edges`, with the step response's difference `snorx.model.front.pwd_table`). The logic's offset calibration runs on the idle line, but its codes do not reach the link.
+
+The payloads go through the demultiplexer's frame (`snorx.model.closed_loop.Frame`), which follows the selected phase across the wrap, and are counted as the logic's self-synchronising PRBS31 checker counts them, with slips apart (design notes, "Words framed on the reference clock at a wrap"). payload_5ppm sums 16 payloads of 20,000 bits, at +5 and at -5 ppm from eye centres 0.2 and 0.3 step above each phase, so that the offset carries the centre past the middle between two phases and, from phases 0 and 7, across the wrap. The long payloads are 1,000,000 bits at +5 and at -5 ppm from a random start.
 
 | figure | meaning |
 |---|---|
 | `acquired_pct`, `bursts`, `acquire_p999_ns` | share of bursts within one step of the eye centre by 400 ns, bursts simulated to 400 ns and judged, time by which 99.9 % have their phase (model) |
 | `pick_within_0p8_pct`, `pick_within_0p9_pct`, `pick_within_1p0_pct`, `pick_error_p999_steps`, `pick_error_worst_steps` | shares of the judged bursts within 0.8, 0.9 and 1.0 step of the eye centre at 400 ns, and the 99.9th percentile and the largest of that distance (model) |
-| `payload_errors` | errors in a 20,000-bit payload at 5 ppm (model) |
+| `payload_errors`, `payload_bit_errors`, `payload_slips`, `payload_bits`, `payload_wraps` | mismatches of the PRBS31 check, bit errors and slips against the sent bits, bits compared and moves across the wrap, over the 16 payloads of 20,000 bits (model) |
+| `payload_long_errors`, `payload_long_bit_errors`, `payload_long_slips`, `payload_long_bits`, `payload_long_wraps`, `payload_long_wraps_least` | the same over the two 1,000,000-bit payloads, and the fewer moves across the wrap of the two (model) |
+| `margin_NAME_acquired_pct`, `margin_NAME_worst_steps` | share of the point's bursts acquired and the largest pick error, for the points dj18 (the specification's point), dj24, dj27, dj30, dj36, rj2, rj3, pwdm3 to pwdp3, vppd20, vppd1000 and offset0 (model) |
+| `margin_jitter_worst_steps`, `margin_worst_steps` | the largest pick error over the DJ and RJ points, and over every point (model) |
 | other figures of `snorx.model.acquisition` | arrival-phase and no-guard sweeps, idle bursts declared, calibration, pick error, bits simulated (model) |
 | `latch_swing_min_mv`, `latch_swing_max_mv`, `vbc_max_v`, `clock_swing_mv` | from `snorx.benches.swing.measure` |
 | `blind_ps`, `flag_clr_delay_ui`, `blind_span_ps` | flag blind window after flag_clr rises, the designed delay from the read to flag_clr (four CKO cycles, 32 UI), and the span from the read to the end of the window in which the model's flags set nothing |
@@ -84,13 +91,15 @@ The script exits non-zero when ngspice reports an error, a raw file is short, ga
 
 ## Flag and phase-walk bench
 
-The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux and the dividers as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic`, integration method, breakpoint-free TIA source and 3 ps maximum step are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
+The walk bench (`python3 -m snorx.benches.walk`) judges the edge flags, the phase mux, the dividers and the demultiplexed bit stream as the lane wires them. It places the `lane` subcircuit of `spice/lane.sp` in one transient with the TIA model (50 ohm a side) on the pads and no channel. The bench phases, rst_n, output loads, supply ramp, power-up with `uic`, integration method, breakpoint-free TIA source and 3 ps maximum step are those of the lane bench. The data are PRBS7 (seed 0x63) at 200 mVppd with 35 ps edges, and the DAC is at code 32.
 
-The walk has nine segments of 1.376 ns from 3.0 ns, with phases 0, 1, ..., 7, 0. Each segment opens with one word (8 UI) in which the previous and the new phase are both selected, and then holds the new phase alone for 0.6 ns. At the start of each segment the bits move one step (12.1 ps) later, so the data edges fall between samplers j+4 and j+5 while phase j is selected. flag_clr gives one 8 UI pulse 0.1 ns into every segment. The first segment waits until 3.0 ns because the bank's clocks grow slowly after power-up (design notes, "Clock buffers that start late").
+The walk has nine segments of 1.376 ns from 3.0 ns, with phases 0, 7, 0, 1, 2, 3, 4, 5, 6. It selects every phase and crosses the wrap between phases 7 and 0 early, first backward and then forward, so the demultiplexed stream holds both crossings. Each segment opens with one word (8 UI) in which the previous and the new phase are both selected, and then holds the new phase alone for 0.6 ns. At the start of each segment the bits move one step (12.1 ps) with the phase, later for a move up and earlier for a move down, so the data edges fall between samplers j+4 and j+5 while phase j is selected. A route with a move of more than one step is refused. flag_clr gives one 8 UI pulse 0.1 ns into every segment. The first segment waits until 3.0 ns because the bank's clocks grow slowly after power-up (design notes, "Clock buffers that start late").
 
 Each sampler's decision is the sign of QkP - QkN 0.6 UI after each rising edge of its own clock at the bank's pins. Flag k must be set when samples k and k+1 of one UI (sample 7 with sample 0 of the next UI) differ with sample k taken between 0.4 ns after flag_clr rises and 0.25 ns before the read. It must be clear when they differ nowhere from 0.1 ns before the rise to the read, and it is not judged otherwise. The flags are read at F0 to F7 against VDD/2, 50 ps before each segment ends.
 
 DOP - DON is read at every crossing of the first divider's output, from 0.1 ns after the overlap to the end of the segment, and compared with the bit on the pads one latency earlier. The latency is found once for the walk, as the middle of the widest run of delays (quarter steps up to 4 UI) with the fewest errors. In the same windows, the circular mean phase of the DOP - DON crossings and of the rising COP - CON crossings is taken from bench phase j. A wrong data or clock input moves it by whole steps, and a phase more than half a step from the first segment's is a fault. This is the check that catches two neighbouring mux inputs swapped, which give no bit error at the eye centre. From the first segment to one UI before the end, every pulse of COP - CON and of the three divider outputs must last 40 to 150 % of its nominal half-period and reach 100 mV, and each half-period of a divider output must hold exactly one rising crossing of its input.
+
+Because the phase mux passes clock j+4 with data j, the demultiplexer, its dividers and the word clock follow the selected phase. A move across the wrap shifts the demultiplexer's clock by one step like any other move, and the stream must stay whole across it. The outputs D0P - D0N to D7P - D7N of `demux8` (nets dm0p to dm7n of the lane) are read by their sign at every fall of CKOP - CKON from 3.0 ns to the end of the run. Output k holds the k-th bit of each word, and the words are joined in order. The offset into the sent PRBS7 with the fewest errors over the whole stream is found once. From it, a path of offsets within 4 bits, one for each received bit, explains the stream with the fewest errors, each move of the path by a bit counting as three errors. Every move is a slip (a bit dropped or repeated), and every bit that differs from the sent bit along the path is an error. A slip within a few bits of the stream's end may be counted as errors instead. The stream holds both crossings and every later move but the last (5 to 6), because the word that would hold that move is read after the run ends.
 
 | figure | meaning |
 |---|---|
@@ -99,9 +108,10 @@ DOP - DON is read at every crossing of the first divider's output, from 0.1 ns a
 | `mux_phase_faults`, `mux_phase_checks` | mux data and clock phases off the first segment's, and phases compared (18) |
 | `mux_latency_ps` | the latency found |
 | `clock_faults`, `clock_pulses`, `clock_toggles` | faulty pulses and divider half-periods, pulses checked, half-periods checked |
+| `stream_errors`, `stream_slips`, `stream_bits` | demultiplexed bits that differ from the sent PRBS7, bits dropped or repeated, and bits compared |
 | `gear_integration` | 1 where gear integration was used |
 
-The script exits non-zero when ngspice reports an error, the run ends early, a vector is missing or holds NaN, a segment holds no capture or no mux edge, or a flag pair has no sample between a clear and its read. Two miswirings were planted by hand in copies at typ while the bench was brought up (ngspice by hand on the schematic bank with its estimated wire loads, design history), on an earlier form of its stimulus (0.7 ns segments of settled phase, data seed 0x70): flag 3 taking its B input from sampler 5 gave two flag mismatches, and mux data inputs 1 and 2 swapped gave two phase faults and no bit error. They were not repeated on the final stimulus and are not sign-off faults, because each would rerun a 7 to 10 CPU-minute bench at three corners.
+The script exits non-zero when ngspice reports an error, the run ends early, a vector is missing or holds NaN, a segment holds no capture or no mux edge, a flag pair has no sample between a clear and its read, the word clock does not fall, the received stream is longer than the sent one, or the stream does not hold a crossing of the wrap in each direction from before its move to the release of the old phase. Two miswirings were planted by hand in copies at typ while the bench was brought up (ngspice by hand on the schematic bank with its estimated wire loads, design history), on an earlier form of its stimulus (0.7 ns segments of settled phase, data seed 0x70): flag 3 taking its B input from sampler 5 gave two flag mismatches, and mux data inputs 1 and 2 swapped gave two phase faults and no bit error. They were not repeated on the final stimulus and are not sign-off faults, because each would rerun a 7 to 10 CPU-minute bench at three corners.
 
 
 ## Replay through the logic

@@ -35,11 +35,11 @@ Word assembly (`word_assembly`) takes the first load of a word at the falling ed
 
 ## Burst detector
 
-The burst detector (`burst_detect`) declares in_burst from each word's flags and ones. A word's flags form a cluster when the set flags lie within five adjacent phases that begin at a set flag, with at most one clear flag between the first and the last set flag. Flags 0x18 and 0x1b are clusters, while 0x11, 0x00 and 0xff are not. A cluster word also has a pick of its flags alone, made by the phase pick below.
+The burst detector (`burst_detect`) declares in_burst from each word's flags and ones. A word is centred when at least one flag is set and one is clear and its flags alone have a pick, made by the phase pick below. Flags 0x18, 0x1b and 0xef are centred, while 0x11 (two opposite flags, with no centre), 0x00 and 0xff are not. The edges of one burst can spread over seven phases, because 36 ps of dual-Dirac jitter puts each edge at two positions three steps apart and the trimmed offset splits a weak burst's rising and falling edges by up to two steps more.
 
-The run counts cluster words in a row whose pick lies within one step of the pick of the first word of the run. A cluster word farther away starts a new run of one, a word without a cluster clears the run, and the run stops counting at 7. A word is quiet when it has no flag, all eight flags, or one-sided data (ones at most 16 or at least 112), because an idle line's data sit at one level even when offset noise sets a few flags. The quiet count counts quiet words in a row and stops at 15.
+The run counts centred words in a row whose pick lies within one step of the pick of the first word of the run. A word whose data are one-sided (below) counts only when its flags also form a cluster, set flags within five adjacent phases with at most one clear flag between the first and the last (0x18 and 0x1b are clusters, 0x11 and 0xef are not), because idle noise leaves the data at one level and scatters flags that would otherwise build runs. A counted word farther away starts a new run of one, a word that does not count clears the run, and the run stops counting at 7. A word is quiet when it has no flag, all eight flags, or one-sided data (ones at most 16 or at least 112), because an idle line's data sit at one level even when offset noise sets a few flags. The quiet count counts quiet words in a row and stops at 15.
 
-Outside a burst, in_burst rises on a cluster word that brings the run to hold_words (4 at reset) or more, unless the word's data are one-sided. Inside a burst, it falls on the word that brings the quiet count to quiet_words (8 at reset). The edge search and the calibration see the new in_burst at the same edge at which the register takes it.
+Outside a burst, in_burst rises on a counted word that brings the run to hold_words (4 at reset) or more, unless the word's data are one-sided. Inside a burst, it falls on the word that brings the quiet count to quiet_words (8 at reset). The edge search and the calibration see the new in_burst at the same edge at which the register takes it.
 
 A data sampler that sits on the edges of a weak burst reads the offset rather than the data, and its words are one-sided although the line is busy. Such a word still starts a burst when the run has reached 7, its flags are three to five adjacent flags with no clear flag among them, and its pick lies within one step of data_phase + 4. data_phase is the selected phase, or the lower phase of the pair while the phase walks.
 
@@ -67,7 +67,7 @@ The edge search (`edge_search`) holds the state, the target phase and the walk p
 | WALK | phase_sel holds the walk target alone | LOCKED, or IDLE after a burst end | |
 | LOCKED, HOLD | burst end | IDLE | |
 | LOCKED, HOLD | no flag in the word | unchanged | keep the restart and agreement marks |
-| LOCKED, HOLD | no window pick, or the word's flags spread over more than five adjacent phases | unchanged | clear both marks |
+| LOCKED, HOLD | no window pick, or the word is not centred | unchanged | clear both marks |
 | LOCKED, HOLD | centre away from target, restart mark set | SEARCH | clear the word count and search_timeout, arm |
 | LOCKED, HOLD | centre away from target | unchanged | set the restart mark |
 | HOLD | centre agrees with target, agreement mark set | LOCKED | clear search_timeout, arm |
@@ -77,9 +77,9 @@ The edge search (`edge_search`) holds the state, the target phase and the walk p
 
 Any row that neither keeps nor sets a mark clears it. The SEARCH word count starts from one at the first word after entry and stops at 63. A pick after a restart therefore waits for four words, and the window then holds only words taken in SEARCH. A timeout_words below 4 times out before any pick. search_timeout stays set from the time-out until the next burst start, restart or agreement.
 
-In normal operation a burst starts in IDLE with a pick, the walk carries phase_sel to it, and the search locks. Once LOCKED, a word without a flag comes from a run of identical bits and changes nothing. A restart needs the centre of the window one step or more from target in two flagged words running whose flags lie within five adjacent phases, which may be separated by words without a flag. Holes are allowed among those five phases, because dual-Dirac jitter splits the rising and the falling edges of a weak burst with an offset into narrow groups that can leave two of them clear. A flagged word whose flags spread wider, as in a payload whose edges lie about half a UI apart, breaks the pair, since its centroid has almost no direction.
+In normal operation a burst starts in IDLE with a pick, the walk carries phase_sel to it, and the search locks. Once LOCKED, a word without a flag comes from a run of identical bits and changes nothing. A restart needs the centre of the window one step or more from target in two centred words running, which may be separated by words without a flag. A flagged word that is not centred, with all eight flags set as in a payload with heavy jitter or with two opposite groups whose centroid has no direction, breaks the pair.
 
-When SEARCH reaches timeout_words (16 at reset) without a pick, the search enters HOLD and keeps the phase it holds. HOLD leaves to LOCKED when the centre of the window agrees with target, that is when it lies less than one step from it, in two flagged words running whose flags lie within five adjacent phases. The late look is then armed again. Two such words running with the centre away restart the search from HOLD as from LOCKED.
+When SEARCH reaches timeout_words (16 at reset) without a pick, the search enters HOLD and keeps the phase it holds. HOLD leaves to LOCKED when the centre of the window agrees with target, that is when it lies less than one step from it, in two centred words running. The late look is then armed again. Two such words running with the centre away restart the search from HOLD as from LOCKED.
 
 ### Walk
 
@@ -87,9 +87,9 @@ The walk moves phase_sel one stage toward the walk target at each edge, whatever
 
 ### Late look
 
-Once armed, the late look picks again from the flags of eight words, at the 8th, 16th and 24th word after arming. Each look takes the counts of the eight words before it (0 to 8 a flag), from the arming word for the first look and from the previous look's word for the others. Arming sets the counts to the arming word's flags, and each look word starts the next count in the same way. The late look is armed on a burst start, on a restart into SEARCH and on HOLD to LOCKED. It is disarmed after the third look and whenever in_burst falls.
+Once armed, the late look picks again from the flags of eight words, every eighth word for as long as the burst lasts. Each look takes the counts of the eight words before it (0 to 8 a flag), from the arming word for the first look and from the previous look's word for the others. Arming sets the counts to the arming word's flags, and each look word starts the next count in the same way. The late look is armed on a burst start, on a restart into SEARCH and on HOLD to LOCKED, and it is disarmed when in_burst falls. It keeps looking through the burst because a burst that follows another with no guard time starts no search, and a centre less than one step away starts no restart.
 
-The late pick (`late_pick`) starts from the cluster's first flag a, the only position whose count is nonzero while the counts of its two predecessors are zero. It gives no pick when no position or more than one qualifies, or when position a + 5 has a nonzero count. A pick therefore needs all counts within a to a + 4. With S0 the sum of n(a+j) and S1 the sum of j n(a+j) over j = 0 to 4, the pick is a + 5 + floor(S1/S0). The quotient (0 to 4) is the number of k from 1 to 4 with S1 >= k S0, and four compares replace a divider. This is round(c + 4) with halves rounded up for the linear centroid c = a + 1/2 + S1/S0 of the five positions. For counts within three adjacent positions it equals the phase pick, and over four or five positions the two can differ by one step (counts 2, 0, 1, 3 from position a give a + 6 here and a + 7 from the phase pick).
+The late pick (`late_pick`) starts from the cluster's first flag a, the only position whose count is nonzero while the counts of its two predecessors are zero. It gives no pick when no position or more than one qualifies. The two clear predecessors hold every count within a to a + 5. With S0 the sum of n(a+j) and S1 the sum of j n(a+j) over j = 0 to 5, the pick is a + 5 + floor(S1/S0). The quotient (0 to 5) is the number of k from 1 to 5 with S1 >= k S0, and five compares replace a divider. This is round(c + 4) with halves rounded up for the linear centroid c = a + 1/2 + S1/S0 of the six positions. For counts within three adjacent positions it equals the phase pick, and over four to six positions the two can differ by one step (counts 2, 0, 1, 3 from position a give a + 6 here and a + 7 from the phase pick).
 
 A look walks only when the search was LOCKED before the edge and the rules above keep it LOCKED, the late look has a pick, and that pick lies exactly one step from target. target then takes the late pick and the search enters WALK. A pick equal to target, two or more steps from it, or missing leaves the search as it stands, and the count still starts again.
 

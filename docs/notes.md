@@ -468,6 +468,24 @@ Against the clean-clone run on 6b4dcd3, only lane and walk rows moved, and every
 
 The walk bench at typ (`signoff sim signoff/snorx.toml walk --corner typ`) met every row at 1, 2, 3 and 4 ps. At 3 and 4 ps it counted 466 clock pulses and 216 toggles in its window against 467 and 217 at 1 and 2 ps, and its mux latency read 81.8 ps at 2, 3 and 4 ps against 78.8 ps at 1 ps, one quarter-step of its search (3.0 ps). It cost 759, 376, 330 and 269 CPU s.
 
+### Walk across the wrap both ways
+
+The phase mux passes clock j+4 with data j, so the demultiplexer, its dividers and the word clock follow the selected phase. The walk used to run 0, 1, ..., 7, 0, which crosses the wrap once and forward, and it did not read the demultiplexed stream. It now runs 0, 7, 0, 1, ..., 6 in the same nine segments and the same 15.38 ns transient, and it reads D0 to D7 at each fall of CKO (lane manual, "Flag and phase-walk bench"). A route of nine single steps that selects every phase and crosses the wrap both ways has its two crossings either in segments 2 and 3 or in the last two. In the typ run below a word is read about 0.84 ns after its last bit left the pads, and the last read before the run ends holds bits up to 13.79 ns, so a crossing in the last segment (14.0 ns) would not reach the stream. The early crossings leave only the last move (5 to 6) outside it.
+
+Runs with `signoff sim signoff/snorx.toml walk`, one at a time on this machine, with the change on 5265424 and, for the CPU, the unchanged 5265424 at typ:
+
+| figure | typ | slow | typ, unchanged code |
+|---|---|---|---|
+| flag_mismatches, flag_checks | 0, 70 | 0, 70 | 0, 72 |
+| mux_errors, mux_bits | 0, 45 | 0, 46 | 0, 45 |
+| mux_phase_faults, mux_phase_checks | 0, 18 | 0, 18 | 0, 18 |
+| mux_latency_ps | 78.8 | 84.8 | 78.8 |
+| clock_faults, clock_pulses, clock_toggles | 0, 467, 216 | 0, 468, 217 | 0, 466, 216 |
+| stream_errors, stream_slips, stream_bits | 0, 0, 120 | 0, 0, 120 | |
+| bench CPU (s) | 441.9 | 382.2 | 433.5 |
+
+The transient keeps its 5,374 points at typ and 5,376 at slow. Its CPU is 2 % over the unchanged code's in the same conditions, and 5.6 % over the clean-clone CI run on 5265424 (418.6 and 361.9 CPU s), within this machine's spread from run to run. The two flag checks fewer come from the new data pattern in segments 6 and 7 (phases 3 and 4), where flags 6 and 7 see their pair differ only in the margins around the clear or before the read, which the rule leaves unjudged. In the typ run the smallest demultiplexer output at a read was 230 mV, and the stream's bits left the pads from 2.19 to 13.79 ns.
+
 ### Fault on the shortest bench that catches it
 
 The planted swap of two bank clocks ran the blocks bench and its 10,000-burst model run at four corners (about 260 CPU s each, two ngspice runs at a time) to fail acquisition_every_phase. The drawn bank's own bench, which drives the extracted bank alone with ideal phases for 1.2 ns, sees the swap in its phase steps: with the patch applied to a copy, the bank bench at typ read instants of 51.4 ps for sampler 2 and 39.2 ps for sampler 3, a largest step of 84.8 ps (modulo the UI) and a step error of 72.6 ps against the row's 4 ps (`signoff sim signoff/sampler_bank.toml bank --corner typ`). The fault now stands in the sampler bank's configuration and must fail bank_phase_step.
@@ -595,6 +613,10 @@ The small-signal deck's five operating points each failed direct iteration befor
 
 Three more cuts were tried and not taken. With KLU the small-signal deck's first sweep found no operating point by any stepping or by the transient fallback (hand run at typ). A coarse sweep at 8 mV followed by a 0.5 mV sweep over the bracket alone took 13 against 15 s, because each sweep's operating point costs about 5 s of gmin stepping. Skipping direct iteration in the offset deck moved its vectors by up to 4e-11 V, with side-by-side runs of three samples at slow between 1.5 s faster and 0.7 s slower, so it stays as it was. In the model, the LA's three stages in one loop over the points (one recursion for each stage in the same pass) gave the same figures bit for bit but cost 105 against 71 ns a point with the thermal term, and was dropped.
 
+### Blocks bench's steps deck at 2 ps
+
+The blocks bench's steps deck now runs at a 2 ps maximum step, as the lane bench's own has since the cuts above. The two decks of the clean-clone CI run on 5265424 hold the same netlists, so their fits were compared directly: at typ, slow, slow_cold and fast every sampling instant lies within 0.033 ps of the 1 ps deck's, every stage gain within 0.1 %, every v_sat within 0.06 mV, every fit's rms error within 0.02 points and every fn within 3 % (2 % in the effective pole, since every fit stands at zeta = 20). The lane bench's deck cost 71 CPU s at typ against 108 for the blocks bench's.
+
 ### CI on two cores
 
 The clean-clone CI run on 0758185 restricted to two cores (`taskset -c 0,1` on `.ci/run`, so that `nproc` and every job count give 2, empty HOME, the machine's six other cores idle but for short hand runs and one pytest run in its first 25 minutes) returned 0 in 6,245 s (1 h 44 min 5 s) with 11,892 CPU s in all, 190 % of two cores. pytest passed 527 tests, the sampler bank's configuration signed off (SIGNOFF PASS, spec 187 s, faults 428 s), and the receiver's stayed open on the same four pending rows as before (spec 5,536 s, faults 42 s). The configurations then ran one after the other. The table is the one that `make test` printed at its end, with each bench's time-out beside it; the flow's wall time is that of its run folder.
@@ -665,6 +687,32 @@ In the link's bit adder a bit lying within 1/256 of a grid point after it rounde
 
 `CornerParams` kept a 50 ohm termination and 200 fF a side at every corner, while the rppd termination moves by about 10 % either way with the sheet resistance. The blocks bench now runs an AC analysis of the termination with its pads and ESD, loaded by the LA, at the noise run's operating point. At typ it measures 49.8 ohm and 295 fF a side, and a pad-to-input factor of 0.960 (the 48 ohm rppd against the 2 ohm wire). The capacitance sits partly at the pad (about 210 fF) and partly at the LA input behind the wire (about 85 fF), so one pole a side misses the measured LA input by 4.4 % at 15.9 GHz, and the model takes the measured admittance and ratio as a table where the fit misses by more than 2 %. On the typ parameters the model's lane eye at zero offset moves from 538.5 mV and 0.931 UI with the fixed front end to 528.5 mV and 0.928 UI with the measured one (model only, no lane run). Over the corners of the clean-clone CI run on d02420b the termination reads 45.9 to 54.0 ohm and 279 to 314 fF a side, and the model's eye height agrees with the extracted lane's within 1.52, 4.92, 2.08 and 0.90 % at typ, slow, slow_cold and fast, against 0.33, 8.16, 0.93 and 0.18 % on the fixed front end (run on ee93fe8). The slow corner moved most, as the review expected. The others moved away from agreement by about 1 %, and the cause of the 4.9 % left at slow was not looked into.
 
+### Words framed on the reference clock at a wrap
+
+The link samples on the reference clock, and the closed loops took each word's data from the selected phase over the word's 128 UI. The phase mux passes clock j+4 with data j, so in the circuit the demultiplexer and the word clock follow the selected phase, and a move across the wrap shifts their clock by one step like any other move. The loops therefore took one bit twice at a move from phase 7 to 0 and skipped one at a move from 0 to 7, which the circuit does not, and the payload check, which indexed the sent bits by sampling time, saw neither. The loops now frame words as the demultiplexer does (`Frame` in `snorx.model.closed_loop`). A move from 7 to 0 drops the repeated sample, a move from 0 to 7 takes the skipped one from phase 7 in the last UI of the word before, and words are delivered 8 bits behind the samplers so that forward moves have bits in hand. On an idle line the lag returns to 8 bits. Payloads are judged on that stream: the self-synchronising PRBS31 check counts mismatches as the logic's checker does, and the stream's alignment to the sent bits, taken block by block within four bits of the last, counts each move as a slip.
+
+A 1,000,000-bit PRBS31 payload at 40 mVppd with the worst trimmed offset, on the typ parameters of the 5265424 blocks run with the new logic, made 23 moves across the wrap at +5 ppm and 21 at -5 ppm. Framed on the reference clock (the old frame, as a test subclass), the check counted 377 and 331 mismatches and the alignment 23 and 21 slips, one at each wrap. Through the new frame both read 0 mismatches and 0 slips, with 1,000,000 bits compared in each. The moves across the wrap are more than the 5 that the old logic made, because the late look now walks between phases 7 and 0 when the centre sits near their middle. The cocotb bench drives its words from the link without the frame, which is exact while no move crosses the wrap; walk_across_phase_7_to_0 checks the walk and not the data across it.
+
+### Word link cheaper
+
+The margin scans below run about 20,000 bursts a corner on top of the 10,000 of the acquisition row, so the word link was made cheaper. The samplers read a whole UI before drawing its noise, the burst's jitter is looked up only when a burst starts or ends, the limiter's tanh takes the seventh Lambert convergent instead of the ninth (within 2.8e-13 of the exact value over ±25), and the first stage's thermal drive lags half a UI, so that the stage runs in parts of four points with each part's limiter vectorised and overlapping the next part's recursion. With the old tanh, the new code gave the old flags, data, decisions, jitter and noise bit for bit over 300 bursts at nominal parameters. A lag of one UI saved more, but the blocks bench's thermal fit then read a known offset of -2 mV with a 3 ns time constant as -1.94 mV, outside the test's 2 %, so half a UI was taken, at which the fit tests pass. One UI of lag moved the LA output by at most 2.1, 4.3 and 0.8 mV at typ, fast and slow after a 600 mVppd burst that ends in 1,000 ones; half a UI was not measured on its own. A 256-layer ziggurat for the normal draws saved about 6 us a word more, but it changes every draw, and with its draws the cocotb bench's idle case at 3 sigma read one idle word as a burst with the logic of 5265424 as with the new one, so the polar method stays. In `main_run` at typ (1,000 bursts, one process, machine shared), `run_la` now costs 103 against 133 us a word and the whole loop 212 against 221 us a word, the demultiplexer's frame included. Several sets of samplers can read one LA output (`WordLink.add_tap`), each with its own seed and jitter, which the jitter points of the margin scans share.
+
+### Margin scans
+
+Each point of the scans (lane manual, "Blocks bench") runs 2,000 bursts of one schedule drawn before the run, and the jitter points share one LA run. The development run of the blocks bench at typ on the change (`signoff sim signoff/snorx.toml blocks --corner typ`, with a one-UI thermal lag that was later halved) read:
+
+| point | acquired | worst pick, steps |
+|---|---|---|
+| dj18, the specification's point | 99.95 % | 1.01 |
+| dj24, dj27, dj30, dj36 | 100, 100, 100, 100 % | 0.87, 0.97, 0.95, 0.96 |
+| rj2, rj3 | 100, 100 % | 0.89, 0.86 |
+| pwdm3, pwdm2, pwdm1 (ones shorter) | 99.15, 100, 100 % | 3.35, 0.95, 0.90 |
+| pwdp1, pwdp2, pwdp3 (ones longer) | 99.90, 89.65, 53.20 % | 1.28, 3.96, 4.00 |
+| vppd20, vppd1000 | 10.25, 99.05 % | 4.00, 1.05 |
+| offset0 | 100 % | 0.98 |
+
+The jitter scans hold the specification's 99.9 % to 36 ps pp and 3 ps rms with every pick within 1.01 steps (margin_dj27 and margin_worst_pick_jitter). Pulse-width distortion is the weak side. With the TIA's ones 0.2 UI or more longer than its zeros, many bursts are not declared and their picks stay where the last burst left them: 56 % of the words of the first 200 bursts of the +0.3 UI point lay in a declared burst, against 87 % at -0.3 UI and 17 % at 20 mVppd (hand runs of `margin_run` on the typ parameters of the 5265424 blocks run). The distortion's mean, 0.15 of the amplitude at +0.3 UI, adds to the 5 mV trimmed offset on a weak burst, which would leave the data sampler's words one-sided; this was not traced further, and no rule has yet been tried against it (pending margin_worst_pick). At 1 Vppd 19 of 2,000 bursts end beyond one step, the worst at 1.05 steps; their cause was not traced. That run reached the end of the 20,000-bit payloads in 460 CPU s (it stopped there on a name not yet exported, since fixed), against 392.6 CPU s for the whole bench in the clean-clone CI run on 5265424. Amplitude and offset are scanned at their ends only (20 mVppd and 1 Vppd, 0 and 5 mV), because every point that needs its own LA run costs about 17 CPU s a corner and `make test` must stay within its budget.
+
 ## Logic
 
 ### Idle noise read as a burst
@@ -704,7 +752,7 @@ The cluster rule proved too strict for restarts. In the model's 10,000-burst run
 
 ### Weak burst whose flags never form a cluster (observed)
 
-The same model replays at slow and fast, and the blocks bench in the clean-clone CI run on d02420b, show one burst at slow (2.43 steps) and one at fast (2.63 steps) that is never declared. Each is a weak burst from idle at about 40 mVppd with the 5 mV trimmed offset, whose flags read 0, 2, 4 or 2, 4, 6 in most words for the reason above. The detector's cluster rule allows one hole, so no run of four cluster words forms and the previous phase is held. Each is one of 10,000 bursts and the acquisition row is met at every corner with them. Allowing two holes in the detector would also let more idle noise start a run, and it was not tried here.
+The same model replays at slow and fast, and the blocks bench in the clean-clone CI run on d02420b, show one burst at slow (2.43 steps) and one at fast (2.63 steps) that is never declared. Each is a weak burst from idle at about 40 mVppd with the 5 mV trimmed offset, whose flags read 0, 2, 4 or 2, 4, 6 in most words for the reason above. The detector's cluster rule allows one hole, so no run of four cluster words forms and the previous phase is held. Each is one of 10,000 bursts and the acquisition row is met at every corner with them. Allowing two holes in the detector would also let more idle noise start a run, and it was not tried here. The detector now takes every centred word, and the idle sweep still declares no burst ("Picks on the edge at heavy jitter").
 
 ### Second pick that did not synthesise
 
@@ -717,6 +765,29 @@ The first restart rule compared the 4-word window's rounded pick with the held p
 ### Wide-edged payload beyond 44 ps
 
 With 50 ps of dual-Dirac payload jitter the two edge groups lie close to half a UI apart, the centroid loses its direction and the search can pick the opposite phase. The frozen-DAC case (weak_payload_frozen_dac) therefore uses 44 ps, where the eye is still open.
+
+### Picks on the edge at heavy jitter
+
+Past the specified 18 ps the pick fell off the eye. On the parameters of each corner rebuilt from the blocks run of the clean-clone CI run on 5265424 (hand runs of `main_run`, 2,000 bursts, seed 101, 5 mV trimmed offset held), the logic of 5265424 acquired 93.40 % of the bursts at 30 ps pp of dual-Dirac jitter and 78.30 % at 36 ps at typ, with worst picks of 4.00 steps. Traces of the misses showed four causes.
+
+- A weak burst from idle whose flags spread over six or seven phases was never declared. Burst 104 at 30 ps (47.7 mVppd) flagged phases 5, 6, 7, 0, 1 and 2 in every word, which the detector's cluster rule (five adjacent phases, one hole) rejects, so the phase stayed where the last burst had left it. The same happens when 36 ps of jitter and the offset's split of rising and falling edges leave one flag of eight clear.
+- A weak burst straight after a locked one never restarted the search. Burst 65 at 30 ps flagged phases 4, 6, 7, 0 and 1, wider than the five phases a restart took, and ended 1.88 steps off.
+- A late look over counts six positions wide gave no pick, because a count at a + 5 made it give up.
+- A strong burst straight after a locked one, with its centre less than one step from the held phase by the window's centroid, started neither a search nor a restart, and the late look had stopped after its third look in the burst before. Burst 152 (336 mVppd, flags 2, 3 and 5 from the dual-Dirac split) was held 1.42 steps off.
+
+The rules now are these, in the RTL and the Python reference alike. A word is centred when some flag is set and some clear and its flags alone have a pick. A centred word counts toward the detector's run, except that a word whose data are one-sided counts only as a cluster of the old rule, and the restart and agreement rule takes centred words. The late pick sums six positions from the cluster's first flag, whose two clear predecessors bound the cluster. The late look goes on every eight words until in_burst falls. The one-sided start rule keeps its form with three to seven adjacent flags. Each rule has its unit test in `tests/model/test_logic.py` with the RTL held to the reference, and a cocotb case that fails on the logic of 5265424 and passes on the new one (held offset of 5 mV, 30 ps): wide_flags_start_a_burst, split_flags_restart_a_lock, late_look_over_six_positions and late_look_through_a_following_burst. The bench's other 44 cases pass unchanged, the payload case at 44 ps among them. A generic Yosys synthesis of the whole logic (read_slang, synth, check -assert) gives 6,137 cells with no problem found (6,031 in the entry above).
+
+| corner, DJ pp | acquired, worst pick, 5265424 logic | acquired, worst pick, new logic |
+|---|---|---|
+| typ, 24 ps | | 100.00 %, 0.91 step |
+| typ, 27 ps | 99.10 %, 1.47 step with the first two rules only | 100.00 %, 0.93 step |
+| typ, 30 ps | 93.40 %, 4.00 steps | 100.00 %, 0.93 step |
+| typ, 36 ps | 78.30 %, 4.00 steps | 100.00 %, 0.98 step |
+| slow, 30 ps | | 100.00 %, 0.97 step |
+| slow_cold, 36 ps | | 100.00 %, 0.96 step |
+| fast, 36 ps | | 100.00 %, 0.97 step |
+
+With centred words counted whatever the data, the Python reference declared a burst on idle noise in 4 of 30 runs of 1,000 words at 2.5, 3 and 3.5 sigma (nominal parameters, seeds 121 to 130), against 1 with the logic of 5265424, because idle noise leaves the data one-sided and scatters a few flags that now built runs. Holding one-sided words to the old cluster rule left that one run, which the old logic shares and which the draws of the link decide, and it kept 100 % at 36 ps at slow_cold and 99.95 % at typ (worst 1.00 step). Each rule carried its own part of the gain at typ: the first two alone gave 98.90 % at 36 ps, the six-position late pick 99.65 % and the looks through the burst 100 %. A detector span of six phases instead of seven left 99.85 % at 36 ps. Holding a look's walk until the centroid lay a quarter step past the middle between two phases cut the walks from 0.18 to 0.02 a burst but lost acquisition at 18 ps (99.55 against 99.80 % on the first 2,000 bursts of the row's seed at slow_cold), so a look still walks at the middle. The idle sweep declared no burst at 0 to 5 sigma with the new rules (10,000 words a level at typ, fast and slow_cold). The table's runs framed words on the reference clock and counted one-sided words as centred; on the final logic, link and frame the row's 10,000 bursts and seed at 18 ps read 99.98, 99.95, 99.96 and 100.00 % at typ, slow, slow_cold and fast (hand runs on the same parameters), against 100, 99.96, 99.90 and 99.97 % in the CI run on 5265424. With centred words only, the eight misses at slow_cold lay 1.00 to 1.06 steps off, all strong bursts at +2.5 to +4.7 ppm whose three flags are set in every word, so the pick ties and the drift carries it past one step (see "Early pick carried past one step by the drift").
 
 ### Time-out case that could not time out
 
@@ -758,7 +829,7 @@ The first stage carries an input-referred offset v_th with τ·dv_th/dt = A·s �
 
 The static offset is left out of s. The model holds the trimmed residual at the LA input, while the DAC's current flows in the first stage's loads and does not change which side of the pair conducts. A first form drove the state from the stage's output with the offset included. The 5 mV worst trimmed offset of the acquisition runs then added about 0.36 mV of thermal offset at idle at typ, and the 10,000-burst run read 99.90 % with a worst pick of 3.46 steps, against 99.97 % and 1.01 steps without the term (blocks bench at typ on that form). A mismatch of the pair itself, trimmed by the DAC, would add a term that the model leaves out, A times the pair's share at idle, about 0.5 mV for 7 mV of raw offset at typ.
 
-In both paths the drive reaches the state one step (UI/8) late, so the link can keep the first stage's limiter off its recursion's critical path. A step is 0.2 % of the time constant. `la_response` solves the loop as a fixed point, which converges because the loop gain A·G1/v_sat (0.073 at typ, 0.051 at slow) must stay under 0.5 by the parameter check, and it agrees with the link within 1e-12 V. The link holds its idle output only after two quiet words and once |v_th| is under 0.1 uV. A 1010 at 10 or 100 mV at the LA input, with or without 5 mV of static offset, leaves a mean under 0.1 % of A, and a 600 mVppd PRBS7 moves v_th by some percent of A about a mean under 2A/127. The link costs about 10 % more a bit with the term (about 2.2 against 2.0 us, nominal parameters with A = 5 mV, shared machine), and the 10,000-burst run 24 to 30 CPU s more (157 against 127 s at typ and 145 against 121 s at slow, for the same parameters in one process).
+In both paths the drive reached the state one step (UI/8) late, so that the link could keep the first stage's limiter off its recursion's critical path. It now lags half a UI ("Word link cheaper"), under 1 % of the time constant. `la_response` solves the loop as a fixed point, which converges because the loop gain A·G1/v_sat (0.073 at typ, 0.051 at slow) must stay under 0.5 by the parameter check, and it agrees with the link within 1e-12 V. The link holds its idle output only after two quiet words and once |v_th| is under 0.1 uV. A 1010 at 10 or 100 mV at the LA input, with or without 5 mV of static offset, leaves a mean under 0.1 % of A, and a 600 mVppd PRBS7 moves v_th by some percent of A about a mean under 2A/127. The link costs about 10 % more a bit with the term (about 2.2 against 2.0 us, nominal parameters with A = 5 mV, shared machine), and the 10,000-burst run 24 to 30 CPU s more (157 against 127 s at typ and 145 against 121 s at slow, for the same parameters in one process).
 
 ### Fit on the blocks bench
 
