@@ -256,7 +256,7 @@ The receiver after the late look, the speed work and the front-end repairs was r
      - The pick has no jitter margin and sometimes lands on the edge: acquisition falls to 79 to 80.5 % at 36 ps of deterministic jitter with picks 4 steps off, and single picks 2.6 to 3.5 steps off appear at the specified 18 ps.
      - high
      - A pick that is never more than two steps off, the specification's 99.9 % held at 1.5 and 2 times its jitter, and margin scans.
-     - Partly. The detector counts every centred word whose data are not one-sided and the restart takes every centred word, the late pick sums six positions and the late look goes on through the burst (design notes, "Picks on the edge at heavy jitter"), each with a unit test held to the RTL and a cocotb case that fails on the old logic. Margin scans at every corner (design notes, "Margin scans"): margin_dj27 gates 99.9 % at 27 ps pp, margin_worst_pick_jitter gates two steps over the DJ (18 to 36 ps pp) and RJ (1 to 3 ps rms) points, and stretch rows print acquisition and worst pick against pulse-width distortion (-0.3 to +0.3 UI), amplitude (20 mVppd and 1 Vppd) and trimmed offset (0 and 5 mV), with a plot (``docs/img/margin_scan.png``). margin_worst_pick over every point stays pending: with the TIA's ones 0.2 UI or more longer than its zeros, or at 20 mVppd, bursts go undeclared and picks lie about 4 steps off.
+     - Partly. The detector counts every centred word whose data are not one-sided and the restart takes every centred word, the late pick sums six positions and the late look goes on through the burst (design notes, "Picks on the edge at heavy jitter"), each with a unit test held to the RTL and a cocotb case that fails on the old logic. Margin scans at every corner (design notes, "Margin scans"): margin_dj27 gates 99.9 % at 27 ps pp, margin_worst_pick_dj gates two steps over the DJ points (18 to 36 ps pp), and stretch rows print acquisition and worst pick against RJ (1 to 3 ps rms), pulse-width distortion (-0.3 to +0.3 UI), amplitude (20 mVppd and 1 Vppd) and trimmed offset (0 and 5 mV), with a plot (``docs/img/margin_scan.png``). margin_worst_pick over every point stays pending: with the TIA's ones 0.1 UI or more longer than its zeros or 0.3 UI shorter, at 20 mVppd, and in single bursts at 2 and 3 ps rms RJ, picks lie about 4 steps off.
    * - W3
      - With rst_n held low the dividers' reset switch stands at 1.291 V at fast and 1.394 V at ff, 2.625 V, 100 °C, and the DAC's sn reaches 1.302 V at code 0 there.
      - medium

@@ -320,7 +320,7 @@ def margin_scan(blocks_bench, path):
     axes[1, 0].set_ylabel("worst pick (steps)")
     axes[1, 0].set_ylim(0, 4.2)
     axes[0, 0].legend(fontsize=7)
-    fig.suptitle("Margin scans, model estimate, 2,000 bursts a point; the specification's point is 18 ps pp DJ, "
+    fig.suptitle("Margin scans, model estimate, 2,000 bursts a DJ or RJ point and 1,000 at the others; the specification's point is 18 ps pp DJ, "
                  f"1 ps rms RJ, 40 to 600 mVppd, 5 mV trimmed offset\nblocks runs at {', '.join(corners)}",
                  fontsize=8)
     save(fig, path)

@@ -12,6 +12,8 @@ from snorx.model.params import STEP
 # from the end of a burst, eight quiet words for in_burst to fall and two of flag synchronisation
 QUIET_GAP_WORDS = 10
 SCAN_BURSTS = 2000
+# the points that need an LA run of their own, whose rows are stretch rows
+STRETCH_BURSTS = 1000
 
 DJ_PP = (18e-12, 24e-12, 27e-12, 30e-12, 36e-12)
 RJ_RMS = (1e-12, 2e-12, 3e-12)
@@ -121,15 +123,17 @@ def point_figures(errors, acquired):
     return 100.0 * float(np.mean(acquired)), worst
 
 
-def scans(params, logic_factory, seed, bursts=SCAN_BURSTS):
+def scans(params, logic_factory, seed, bursts=SCAN_BURSTS, stretch_bursts=STRETCH_BURSTS):
     """Acquisition and worst pick against DJ, RJ, pulse-width distortion, amplitude and trimmed offset.
 
     Every point runs the same arrivals from one seed, and the point of the specification (the corner's
     jitter, no distortion, random amplitude, params.v_os) stands for the zero of each scan. The jitter points
-    share one link, and so one LA run, because jitter acts only where the samplers read the LA's output.
+    share one link, and so one LA run, because jitter acts only where the samplers read the LA's output; the
+    other points each need their own and run the first stretch_bursts arrivals.
     """
     rng = np.random.default_rng(seed)
     arrivals = schedule(rng, bursts)
+    first = arrivals[:stretch_bursts]
     base_rj, base_dj = params.t_rj_rms, params.t_dj_pp
     names = [f"dj{dj * 1e12:.0f}" for dj in DJ_PP] + [f"rj{rj * 1e12:.0f}" for rj in RJ_RMS if rj != base_rj]
     jitters = [(None, None) if dj == base_dj else (base_rj, dj) for dj in DJ_PP]
@@ -140,16 +144,17 @@ def scans(params, logic_factory, seed, bursts=SCAN_BURSTS):
     for pwd in PWD_UI:
         if pwd:
             name = f"pwd{'m' if pwd < 0 else 'p'}{abs(pwd) * 10:.0f}"
-            points[name] = margin_run(params, logic_factory, seed + 1, arrivals, pwd_ui=pwd, timing=timing)[0]
+            points[name] = margin_run(params, logic_factory, seed + 1, first, pwd_ui=pwd, timing=timing)[0]
     for vppd in VPPD:
-        fixed = [dataclasses.replace(arrival, vppd=vppd) for arrival in arrivals]
+        fixed = [dataclasses.replace(arrival, vppd=vppd) for arrival in first]
         points[f"vppd{vppd * 1e3:.0f}"] = margin_run(params, logic_factory, seed + 1, fixed, timing=timing)[0]
     for v_os in TRIMMED_OFFSET:
-        points[f"offset{v_os * 1e3:.0f}"] = margin_run(params.replace(v_os=v_os), logic_factory, seed + 1, arrivals)[0]
+        points[f"offset{v_os * 1e3:.0f}"] = margin_run(params.replace(v_os=v_os), logic_factory, seed + 1, first,
+                                                       timing=timing)[0]
 
     figures = {}
     for name, (errors, acquired) in points.items():
         figures[f"margin_{name}_acquired_pct"], figures[f"margin_{name}_worst_steps"] = point_figures(errors, acquired)
-    figures["margin_jitter_worst_steps"] = max(figures[f"margin_{name}_worst_steps"] for name in names)
+    figures["margin_dj_worst_steps"] = max(figures[f"margin_dj{dj * 1e12:.0f}_worst_steps"] for dj in DJ_PP)
     figures["margin_worst_steps"] = max(figures[f"margin_{name}_worst_steps"] for name in points)
     return figures

@@ -27,7 +27,7 @@ The offset is the LA input at which the DC sweep at code 32 nulls the output, wi
 
 The model's acquisition run (`snorx.model.acquisition`), margin scans (`snorx.model.margins.scans`) and payload runs take the measured parameters with the offset set to the specification's bound on the trimmed offset, 5 mV, at every corner. The bench prints the measured half LSB beside it.
 
-The margin scans run 2,000 bursts a point on one schedule of arrivals drawn before the run (seed 1000), so that every point sees the same bursts. As in the acquisition run, half the bursts follow the last one with no guard time, 1 to 7 steps later, and the others start at a random point of a word 11 to 14 words after the last one ends. Each burst has a random amplitude from 40 to 600 mVppd (log-uniform) and frequency offset within ±5 ppm, is cut 400 ns after its first edge and is judged there as the acquisition run judges it. The scans step the specification's point (18 ps pp DJ, 1 ps rms RJ, no distortion, random amplitude, 5 mV) away along one axis at a time: DJ at 24, 27, 30 and 36 ps pp, RJ at 2 and 3 ps rms, the TIA's ones longer than its zeros by -0.3 to +0.3 UI in steps of 0.1 UI, every burst at 20 mVppd or at 1 Vppd, and no trimmed offset. The jitter points share one LA run, because jitter acts only where the samplers read the LA's output (several sets of samplers, `WordLink.add_tap`). The distortion moves each rising edge half the distortion earlier and each falling edge half of it later (`Burst.edges`, with the step response's difference `snorx.model.front.pwd_table`). The logic's offset calibration runs on the idle line, but its codes do not reach the link.
+The margin scans run one schedule of arrivals drawn before the run (seed 1000), so that every point sees the same bursts: all 2,000 at the DJ and RJ points, which share one LA run, and the first 1,000 at the points that need an LA run of their own, whose rows are stretch rows. As in the acquisition run, half the bursts follow the last one with no guard time, 1 to 7 steps later, and the others start at a random point of a word 11 to 14 words after the last one ends. Each burst has a random amplitude from 40 to 600 mVppd (log-uniform) and frequency offset within ±5 ppm, is cut 400 ns after its first edge and is judged there as the acquisition run judges it. The scans step the specification's point (18 ps pp DJ, 1 ps rms RJ, no distortion, random amplitude, 5 mV) away along one axis at a time: DJ at 24, 27, 30 and 36 ps pp, RJ at 2 and 3 ps rms, the TIA's ones longer than its zeros by -0.3 to +0.3 UI in steps of 0.1 UI, every burst at 20 mVppd or at 1 Vppd, and no trimmed offset. The jitter points share one LA run, because jitter acts only where the samplers read the LA's output (several sets of samplers, `WordLink.add_tap`). The distortion moves each rising edge half the distortion earlier and each falling edge half of it later (`Burst.edges`, with the step response's difference `snorx.model.front.pwd_table`). The logic's offset calibration runs on the idle line, but its codes do not reach the link.
 
 The payloads go through the demultiplexer's frame (`snorx.model.closed_loop.Frame`), which follows the selected phase across the wrap, and are counted as the logic's self-synchronising PRBS31 checker counts them, with slips apart (design notes, "Words framed on the reference clock at a wrap"). payload_5ppm sums 16 payloads of 20,000 bits, at +5 and at -5 ppm from eye centres 0.2 and 0.3 step above each phase, so that the offset carries the centre past the middle between two phases and, from phases 0 and 7, across the wrap. The long payloads are 1,000,000 bits at +5 and at -5 ppm from a random start.
 
@@ -38,7 +38,7 @@ The payloads go through the demultiplexer's frame (`snorx.model.closed_loop.Fram
 | `payload_errors`, `payload_bit_errors`, `payload_slips`, `payload_bits`, `payload_wraps` | mismatches of the PRBS31 check, bit errors and slips against the sent bits, bits compared and moves across the wrap, over the 16 payloads of 20,000 bits (model) |
 | `payload_long_errors`, `payload_long_bit_errors`, `payload_long_slips`, `payload_long_bits`, `payload_long_wraps`, `payload_long_wraps_least` | the same over the two 1,000,000-bit payloads, and the fewer moves across the wrap of the two (model) |
 | `margin_NAME_acquired_pct`, `margin_NAME_worst_steps` | share of the point's bursts acquired and the largest pick error, for the points dj18 (the specification's point), dj24, dj27, dj30, dj36, rj2, rj3, pwdm3 to pwdp3, vppd20, vppd1000 and offset0 (model) |
-| `margin_jitter_worst_steps`, `margin_worst_steps` | the largest pick error over the DJ and RJ points, and over every point (model) |
+| `margin_dj_worst_steps`, `margin_worst_steps` | the largest pick error over the DJ points, and over every point (model) |
 | other figures of `snorx.model.acquisition` | arrival-phase and no-guard sweeps, idle bursts declared, calibration, pick error, bits simulated (model) |
 | `latch_swing_min_mv`, `latch_swing_max_mv`, `vbc_max_v`, `clock_swing_mv` | from `snorx.benches.swing.measure` |
 | `blind_ps`, `flag_clr_delay_ui`, `blind_span_ps` | flag blind window after flag_clr rises, the designed delay from the read to flag_clr (four CKO cycles, 32 UI), and the span from the read to the end of the window in which the model's flags set nothing |

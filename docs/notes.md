@@ -699,19 +699,30 @@ The margin scans below run about 20,000 bursts a corner on top of the 10,000 of 
 
 ### Margin scans
 
-Each point of the scans (lane manual, "Blocks bench") runs 2,000 bursts of one schedule drawn before the run, and the jitter points share one LA run. The development run of the blocks bench at typ on the change (`signoff sim signoff/snorx.toml blocks --corner typ`, with a one-UI thermal lag that was later halved) read:
+Each point of the scans (lane manual, "Blocks bench") runs bursts of one schedule drawn before the run, and the jitter points share one LA run. The clean-clone CI run on 422c856 ran 2,000 bursts at every point and read, as share acquired and worst pick in steps:
 
-| point | acquired | worst pick, steps |
-|---|---|---|
-| dj18, the specification's point | 99.95 % | 1.01 |
-| dj24, dj27, dj30, dj36 | 100, 100, 100, 100 % | 0.87, 0.97, 0.95, 0.96 |
-| rj2, rj3 | 100, 100 % | 0.89, 0.86 |
-| pwdm3, pwdm2, pwdm1 (ones shorter) | 99.15, 100, 100 % | 3.35, 0.95, 0.90 |
-| pwdp1, pwdp2, pwdp3 (ones longer) | 99.90, 89.65, 53.20 % | 1.28, 3.96, 4.00 |
-| vppd20, vppd1000 | 10.25, 99.05 % | 4.00, 1.05 |
-| offset0 | 100 % | 0.98 |
+| point | typ | slow | slow_cold | fast |
+|---|---|---|---|---|
+| 18 ps pp DJ, the specification's point | 100.00 %, 0.98 | 99.95 %, 1.01 | 99.95 %, 1.00 | 100.00 %, 0.99 |
+| 24 ps pp DJ | 99.95 %, 1.00 | 100.00 %, 0.91 | 100.00 %, 0.92 | 100.00 %, 0.93 |
+| 27 ps pp DJ | 100.00 %, 0.90 | 100.00 %, 0.96 | 100.00 %, 0.91 | 100.00 %, 0.96 |
+| 30 ps pp DJ | 100.00 %, 0.91 | 100.00 %, 1.00 | 100.00 %, 0.95 | 100.00 %, 0.95 |
+| 36 ps pp DJ | 99.95 %, 1.26 | 100.00 %, 0.98 | 100.00 %, 0.95 | 100.00 %, 0.96 |
+| 2 ps rms RJ | 100.00 %, 0.89 | 100.00 %, 0.89 | 100.00 %, 0.98 | 99.90 %, 3.95 |
+| 3 ps rms RJ | 100.00 %, 0.86 | 99.95 %, 3.89 | 100.00 %, 0.84 | 99.85 %, 3.95 |
+| ones 0.3 UI shorter | 95.20 %, 4.00 | 94.50 %, 4.00 | 94.30 %, 4.00 | 94.95 %, 3.99 |
+| ones 0.2 UI shorter | 100.00 %, 0.93 | 100.00 %, 0.94 | 100.00 %, 0.88 | 100.00 %, 0.93 |
+| ones 0.1 UI shorter | 99.95 %, 1.01 | 100.00 %, 0.95 | 100.00 %, 0.95 | 100.00 %, 0.96 |
+| ones 0.1 UI longer | 98.80 %, 3.97 | 98.65 %, 4.00 | 98.70 %, 3.98 | 98.70 %, 4.00 |
+| ones 0.2 UI longer | 84.15 %, 4.00 | 85.35 %, 4.00 | 85.00 %, 4.00 | 85.20 %, 4.00 |
+| ones 0.3 UI longer | 45.95 %, 4.00 | 46.60 %, 4.00 | 45.30 %, 4.00 | 45.60 %, 4.00 |
+| 20 mVppd | 10.25 %, 4.00 | 9.80 %, 4.00 | 10.55 %, 4.00 | 6.70 %, 4.00 |
+| 1 Vppd | 99.20 %, 1.04 | 99.90 %, 1.02 | 99.25 %, 1.06 | 99.60 %, 1.03 |
+| no trimmed offset | 100.00 %, 0.98 | 100.00 %, 0.95 | 99.95 %, 1.00 | 100.00 %, 0.96 |
 
-The jitter scans hold the specification's 99.9 % to 36 ps pp and 3 ps rms with every pick within 1.01 steps (margin_dj27 and margin_worst_pick_jitter). Pulse-width distortion is the weak side. With the TIA's ones 0.2 UI or more longer than its zeros, many bursts are not declared and their picks stay where the last burst left them: 56 % of the words of the first 200 bursts of the +0.3 UI point lay in a declared burst, against 87 % at -0.3 UI and 17 % at 20 mVppd (hand runs of `margin_run` on the typ parameters of the 5265424 blocks run). The distortion's mean, 0.15 of the amplitude at +0.3 UI, adds to the 5 mV trimmed offset on a weak burst, which would leave the data sampler's words one-sided; this was not traced further, and no rule has yet been tried against it (pending margin_worst_pick). At 1 Vppd 19 of 2,000 bursts end beyond one step, the worst at 1.05 steps; their cause was not traced. That run reached the end of the 20,000-bit payloads in 460 CPU s (it stopped there on a name not yet exported, since fixed), against 392.6 CPU s for the whole bench in the clean-clone CI run on 5265424. Amplitude and offset are scanned at their ends only (20 mVppd and 1 Vppd, 0 and 5 mV), because every point that needs its own LA run costs about 17 CPU s a corner and `make test` must stay within its budget.
+The DJ scan holds the specification's 99.9 % to 36 ps pp with every pick within 1.26 steps at every corner (margin_dj27 and margin_worst_pick_dj). RJ does not bound the pick as well: at 3 ps rms one burst of 2,000 at slow ends 3.89 steps off, and at 2 and 3 ps rms one at fast 3.95 steps off, with 99.85 to 100 % acquired; these were not traced. Pulse-width distortion is the weak side, on both signs. In hand runs of `margin_run` on the typ parameters of the 5265424 blocks run, 56 % of the words of the first 200 bursts of the +0.3 UI point lay in a declared burst, against 87 % at -0.3 UI and 17 % at 20 mVppd, so many of those bursts are never declared and their picks stay where the last burst left them. The distortion's mean, 0.15 of the peak-to-peak amplitude at 0.3 UI, adds to or takes from the 5 mV trimmed offset on a weak burst, which would leave the data sampler's words one-sided; this was not traced further, and no rule has yet been tried against it (pending margin_worst_pick). At 1 Vppd 2 to 16 bursts of 2,000 end just beyond one step (worst 1.06), and at 20 mVppd, half the specification's least amplitude, 7 to 11 % are acquired.
+
+That run took 12,240 CPU s in all (`make test`, user and system time of `.ci/run`), over the 12,000 that `make test` may take; the blocks bench took 564 to 586 CPU s a corner against 380 to 430 in the run on 5265424, of which 208 to 239 in ngspice. The points that need an LA run of their own, whose rows are stretch rows, now run the first 1,000 bursts of the schedule, and the DJ and RJ points keep all 2,000. Amplitude and offset are scanned at their ends only (20 mVppd and 1 Vppd, 0 and 5 mV) for the same reason.
 
 ## Logic
 
