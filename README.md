@@ -21,29 +21,29 @@ The datasheet (`docs/datasheet.md`) lists every figure of every row at every cor
 
 | row | about | source | typ | slow | slow_cold | fast | unit | limit | status | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lane | errors in 96 PRBS7 bits of the 40 mVppd packet after the 600 mVppd packet, whole transistor lane, sampler bank extracted | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| lane_bits | PRBS7 bits compared with those sent | extracted | 144 | 144 | 144 | 144 | bits | at least 96 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| power | power from pad to demultiplexer output, clock buffers and dividers included | extracted | 0.6159 |  |  |  | W | at most 1.3 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| eye_height_agreement | model against transistors, eye height at the sampler input | model against extracted | 2.64 | 2.61 | 2.85 | 1.21 | % | at most 20 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| eye_width_agreement | model against transistors, eye width at the sampler input | model against extracted | 0.32 | 0.64 | 0.33 | 0.37 | % | at most 20 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| return_loss | differential return loss, 50 MHz to 5.16 GHz, 200 fF of pad and ESD a side, schematic | schematic | 11.62 | 11.1 | 10.88 | 12.09 | dB | at least 10 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| offset_trimmed | input-referred offset after trim, worst of a fixed-seed mismatch run | schematic |  | 1.286 (20 samples) | 1.049 (20 samples) |  | mV | at most 5 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| eye_width | eye width at the limiting amplifier output, 40 mVppd in, nominal devices, trimmed code | extracted |  | 0.6708 | 0.6803 |  | UI | at least 0.6 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| phase_step_min | smallest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.12 | 12.12 | 12.12 | ps | at least 8.1 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| phase_step_max | largest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.12 | 12.12 | 12.12 | ps | at most 16.1 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| shift_load | CMOS 1:8 shift-and-load to 64 bits at 161.13 MHz, transistor bench | schematic | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| shift_load_bits | bits compared in the shift-and-load bench | schematic | 256 | 256 | 256 | 256 | bits | at least 256 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| shift_load_setup | shift-and-load: worst first-stage setup margin over 32 captures of eight lanes skewed over 300 ps, less the flop's own setup found at the corner | schematic | 223.8 | 187.1 | 191 | 233.8 | ps | at least 25 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| shift_load_hold | shift-and-load: worst first-stage hold margin, as for setup | schematic | 234.2 | 262.5 | 260.1 | 230.6 | ps | at least 25 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| acquisition | model estimate: bursts whose chosen phase is within one step of the eye centre by 400 ns after preamble start, 1 ps rms random and 18 ps peak-to-peak deterministic jitter | model | 100 | 99.96 | 99.9 | 99.97 | % | at least 99.9 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| payload_5ppm | model estimate: errors in a 20,000-bit payload at 5 ppm frequency offset | model | 0 | 0 | 0 | 0 | bits | at most 0 | met (stretch) | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| lane_replay_errors | PRBS7 checker errors of the RTL in the data128 words that lie wholly in the lane's payload with their history, the demux lanes replayed through the shift-and-load's bit order | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| logic_bench | self-checking cocotb bench with its loops closed around the model | RTL | 0 (no corner) |  |  |  | cases | at most 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.649 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.094 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
-| flow_violations | detailed-route violations of the logic in the kit's stock flow | extracted | 0 (the flow's slow and fast corners) |  |  |  | markers | at most 0 | met | clean-clone CI run on 06bc979 (make test, 1,543 s wall) |
+| lane | errors in 96 PRBS7 bits of the 40 mVppd packet after the 600 mVppd packet, whole transistor lane, sampler bank extracted | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| lane_bits | PRBS7 bits compared with those sent | extracted | 144 | 144 | 144 | 144 | bits | at least 96 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| power | power from pad to demultiplexer output, clock buffers and dividers included | extracted | 0.6159 |  |  |  | W | at most 1.3 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| eye_height_agreement | model against transistors, eye height at the sampler input | model against extracted | 2.64 | 2.61 | 2.85 | 1.21 | % | at most 20 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| eye_width_agreement | model against transistors, eye width at the sampler input | model against extracted | 0.32 | 0.64 | 0.33 | 0.37 | % | at most 20 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| return_loss | differential return loss, 50 MHz to 5.16 GHz, 200 fF of pad and ESD a side, schematic | schematic | 11.62 | 11.1 | 10.88 | 12.09 | dB | at least 10 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| offset_trimmed | input-referred offset after trim, worst of a fixed-seed mismatch run | schematic |  | 1.286 (20 samples) | 1.049 (20 samples) |  | mV | at most 5 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| eye_width | eye width at the limiting amplifier output, 40 mVppd in, nominal devices, trimmed code | extracted |  | 0.6708 | 0.6803 |  | UI | at least 0.6 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| phase_step_min | smallest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.12 | 12.12 | 12.12 | ps | at least 8.1 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| phase_step_max | largest adjacent sampling-phase step, wrap-around included, extracted sampler bank | extracted |  | 12.12 | 12.12 | 12.12 | ps | at most 16.1 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| shift_load | CMOS 1:8 shift-and-load to 64 bits at 161.13 MHz, transistor bench | schematic | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| shift_load_bits | bits compared in the shift-and-load bench | schematic | 256 | 256 | 256 | 256 | bits | at least 256 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| shift_load_setup | shift-and-load: worst first-stage setup margin over 32 captures of eight lanes skewed over 300 ps, less the flop's own setup found at the corner | schematic | 223.8 | 187.1 | 191 | 233.8 | ps | at least 25 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| shift_load_hold | shift-and-load: worst first-stage hold margin, as for setup | schematic | 234.2 | 262.5 | 260.1 | 230.6 | ps | at least 25 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| acquisition | model estimate: bursts whose chosen phase is within one step of the eye centre by 400 ns after preamble start, 1 ps rms random and 18 ps peak-to-peak deterministic jitter | model | 100 | 99.93 | 99.95 | 100 | % | at least 99.9 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| payload_5ppm | model estimate: errors in a 20,000-bit payload at 5 ppm frequency offset | model | 0 | 0 | 0 | 0 | bits | at most 0 | met (stretch) | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| lane_replay_errors | PRBS7 checker errors of the RTL in the data128 words that lie wholly in the lane's payload with their history, the demux lanes replayed through the shift-and-load's bit order | extracted | 0 | 0 | 0 | 0 | bits | at most 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| logic_bench | self-checking cocotb bench with its loops closed around the model | RTL | 0 (no corner) |  |  |  | cases | at most 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.57 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | extracted | 0.093 (the flow's slow and fast corners) |  |  |  | ns | at least 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
+| flow_violations | detailed-route violations of the logic in the kit's stock flow | extracted | 0 (the flow's slow and fast corners) |  |  |  | markers | at most 0 | met | clean-clone CI run on eda3915 (make test, 1,467 s wall) |
 
-Runs: clean-clone CI run on 06bc979 (make test, 1,543 s wall); clean-clone CI run on 06bc979 (make test, 1,543 s wall), sampler bank.
+Runs: clean-clone CI run on eda3915 (make test, 1,467 s wall); clean-clone CI run on eda3915 (make test, 1,467 s wall), sampler bank.
 
 <!-- figures: end -->
 

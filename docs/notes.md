@@ -724,6 +724,8 @@ The DJ scan holds the specification's 99.9 % to 36 ps pp with every pick within 
 
 That run took 12,240 CPU s in all (`make test`, user and system time of `.ci/run`), over the 12,000 that `make test` may take; the blocks bench took 564 to 586 CPU s a corner against 380 to 430 in the run on 5265424, of which 208 to 239 in ngspice. The points that need an LA run of their own, whose rows are stretch rows, now run the first 1,000 bursts of the schedule, and the DJ and RJ points keep all 2,000. Amplitude and offset are scanned at their ends only (20 mVppd and 1 Vppd, 0 and 5 mV) for the same reason.
 
+The clean-clone CI run on eda3915, with those points on 1,000 bursts and margin_worst_pick_dj in place of a gate over the DJ and RJ points, returned 0 in 1,467 s (24 min 27 s) with 10,863 CPU s in all on 8 cores, the blocks bench taking 1,742 CPU s over its four corners (806 in ngspice). The machine's CPU figures for one code move by about 10 % from run to run ("CI on two cores"), so the two runs' totals differ by more than the cut. Every row of the receiver's configuration passed but the five pending ones (power_up_mos_terminal, power_up_npn_vce, latch_swing_min, latch_vbc_max and margin_worst_pick), and the sampler bank's signed off. The DJ points' worst pick was 1.26, 1.01, 1.00 and 0.99 steps at typ, slow, slow_cold and fast, margin_dj27 read 100 % at every corner, the acquisition row 100, 99.93, 99.95 and 100 %, the payloads 0 mismatches and 0 slips with 10 to 13 moves across the wrap in payload_5ppm and 13 to 27 in the fewer of the two long payloads, and the walk's stream 0 errors and 0 slips in 120 bits at typ, slow and fast.
+
 ## Logic
 
 ### Idle noise read as a burst
