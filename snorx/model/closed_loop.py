@@ -3,9 +3,9 @@ import math
 import numpy as np
 
 from snorx.model.link import Burst, WordLink, data_phase
+from snorx.model.logic import PRBS_TAPS
 from snorx.model.params import PHASES, STEP, UI, WORD_BITS
 from snorx.model.stages import latency, referred_pulse
-
 
 ACQUIRE_WINDOW = 400e-9
 WORD_TIME = WORD_BITS * UI
@@ -58,30 +58,29 @@ class Frame:
         return pending[:WORD_BITS]
 
 
-def word_value(bits):
-    """The 128 bits as an integer, bit n the n-th bit received."""
-    return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
-
-
 class Loop:
-    """The link and a logic reference stepped together, one clk_word cycle a word, through the demultiplexer's
-    frame; with check set the logic's PRBS checker takes every word."""
+    """A logic reference on one set of samplers of the link (a tap), through its own demultiplexer frame, one
+    clk_word cycle a word."""
 
-    def __init__(self, link, logic, check=False):
+    def __init__(self, link, logic, tap=0):
         self.link = link
         self.logic = logic
+        self.tap = tap
         self.out = logic.output()
         self.frame = Frame()
-        self.check = check
         self.bits = None
 
     def step(self):
-        link = self.link
-        t_word = link.t_word
-        flags, _ = link.word(self.out.phase_sel, self.out.dac_code)
-        self.bits = self.frame.take(link.decisions, data_phase(self.out.phase_sel), link.active_burst(t_word) is None)
-        ones = int(np.count_nonzero(self.bits))
-        self.out = self.logic.step(flags, ones, word_value(self.bits) if self.check else None)
+        """One word of the link, which has this loop's tap alone to step."""
+        idle = self.link.active_burst(self.link.t_word) is None
+        flags, _ = self.link.word(self.out.phase_sel, self.out.dac_code)
+        return self.take(flags, idle)
+
+    def take(self, flags, idle):
+        """The logic's step on the word that the link has just sampled for this loop's tap."""
+        decisions = self.link.taps[self.tap].decisions
+        self.bits = self.frame.take(decisions, data_phase(self.out.phase_sel), idle)
+        self.out = self.logic.step(flags, int(np.count_nonzero(self.bits)))
         return self.out
 
     def calibrate(self):
@@ -313,14 +312,14 @@ def acquisition(params, logic_factory, seed, bursts=10000, phases=32, per_phase=
     return result
 
 
-PRBS31_TAPS = (28, 31)
 ALIGN_SEARCH = 64
 ALIGN_BITS = 64
 SLIP_REACH = 4
 
 
-def prbs_mismatches(stream, first, taps=PRBS31_TAPS):
-    """Mismatches of the self-synchronising check from stream index `first` on, as the logic's checker counts them."""
+def prbs_mismatches(stream, first, taps=PRBS_TAPS[31]):
+    """Mismatches of the self-synchronising check from stream index `first` on, as the logic's checker
+    (snorx.model.logic.prbs_errors) counts them, on a stream that need not start at a word."""
     bits = np.asarray(stream, dtype=np.uint8)
     later = bits[first:]
     return np.count_nonzero(later ^ bits[first - taps[0]:len(bits) - taps[0]] ^ bits[first - taps[1]:len(bits) - taps[1]])
@@ -406,7 +405,7 @@ def payload_run(params, seed, logic_factory, bits, ppm, vppd=VPPD_RANGE[0], cent
     payload = sent[burst.preamble_bits:]
     offset = align(stream, payload, first_index + burst.preamble_bits)
     errors, slips, checked = stream_check(stream, payload, offset)
-    mismatches = prbs_mismatches(stream[:offset + len(payload)], offset + PRBS31_TAPS[1])
+    mismatches = prbs_mismatches(stream[:offset + len(payload)], offset + PRBS_TAPS[31][1])
     return {"check_errors": int(mismatches), "errors": errors, "slips": slips, "bits": checked,
             "wraps": loop.frame.wraps - wraps_before}
 

@@ -604,39 +604,30 @@ class WordLink:
             self.symbol_cache.pop(self.first_live, None)
             self.first_live += 1
             self.jitter_until = -math.inf
+        return self.live_between(self.symbol_cache, lambda burst: burst.symbols(), t_low, t_high)
+
+    def edges_between(self, t_low, t_high):
+        """Moved edges of the live bursts, as symbols_between gives their bits."""
+        for index in [index for index in self.edge_cache if index < self.first_live]:
+            del self.edge_cache[index]
+        return self.live_between(self.edge_cache, lambda burst: burst.edges(self.pwd_ui), t_low, t_high)
+
+    def live_between(self, cache, events, t_low, t_high):
+        """Times and levels from events(burst) of the live bursts, from the pulse span before t_low to t_high."""
         times, levels = [], []
         for index in range(self.first_live, len(self.bursts)):
             burst = self.bursts[index]
             if burst.t_start > t_high:
                 break
-            if index not in self.symbol_cache:
-                self.symbol_cache[index] = burst.symbols()
-            t_bits, v_bits = self.symbol_cache[index]
-            keep = slice(np.searchsorted(t_bits, t_low - (PULSE_SPAN_UI + 4) * UI), np.searchsorted(t_bits, t_high))
-            times.append(t_bits[keep])
-            levels.append(v_bits[keep])
+            if index not in cache:
+                cache[index] = events(burst)
+            t_events, v_events = cache[index]
+            keep = slice(np.searchsorted(t_events, t_low - (PULSE_SPAN_UI + 4) * UI), np.searchsorted(t_events, t_high))
+            times.append(t_events[keep])
+            levels.append(v_events[keep])
         if not times:
             return np.zeros(0), np.zeros(0)
         return np.concatenate(times), np.concatenate(levels)
-
-    def edges_between(self, t_low, t_high):
-        """Moved edges of the live bursts from the pulse span before t_low to t_high, as symbols_between."""
-        times, steps = [], []
-        for index in range(self.first_live, len(self.bursts)):
-            burst = self.bursts[index]
-            if burst.t_start > t_high:
-                break
-            if index not in self.edge_cache:
-                self.edge_cache[index] = burst.edges(self.pwd_ui)
-            t_edges, v_edges = self.edge_cache[index]
-            keep = slice(np.searchsorted(t_edges, t_low - (PULSE_SPAN_UI + 4) * UI), np.searchsorted(t_edges, t_high))
-            times.append(t_edges[keep])
-            steps.append(v_edges[keep])
-        for index in [index for index in self.edge_cache if index < self.first_live]:
-            del self.edge_cache[index]
-        if not times:
-            return np.zeros(0), np.zeros(0)
-        return np.concatenate(times), np.concatenate(steps)
 
     def refill(self, k_need):
         """Start a new block at the LA's progress, keeping a little history for the samplers."""

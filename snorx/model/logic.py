@@ -216,9 +216,13 @@ def successive_approximation(sign_of_code):
     return code, code in (0, DAC_MAX)
 
 
+# the two earlier bits that each bit is checked against, by PRBS order
+PRBS_TAPS = {7: (6, 7), 31: (28, 31)}
+
+
 def prbs_errors(word, history, order):
     """Mismatches of a self-synchronising check over one word, history holding the previous 31 bits."""
-    taps = {7: (6, 7), 31: (28, 31)}[order]
+    taps = PRBS_TAPS[order]
     stream = (word << 31) | history
     check = stream ^ (stream << taps[0]) ^ (stream << taps[1])
     return ((check >> 31) & WORD_MASK).bit_count()

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from snorx.model.closed_loop import (ACQUIRE_WINDOW, PPM_LIMIT, VPPD_RANGE, WORD_TIME, Frame, Timing, cut_bits,
+from snorx.model.closed_loop import (ACQUIRE_WINDOW, PPM_LIMIT, VPPD_RANGE, WORD_TIME, Loop, Timing, cut_bits,
                                      eye_centre, pick_error)
-from snorx.model.link import Burst, WordLink, data_phase
+from snorx.model.link import Burst, WordLink
 from snorx.model.params import STEP
 
 # from the end of a burst, eight quiet words for in_burst to fall and two of flag synchronisation
@@ -49,25 +49,12 @@ def schedule(rng, count, vppd=None):
     return arrivals
 
 
-class Lane:
-    """One logic reference on one set of samplers of a link, through its own demultiplexer frame."""
-
-    def __init__(self, logic, tap):
-        self.logic = logic
-        self.tap = tap
-        self.out = logic.output()
-        self.frame = Frame()
-        self.history = []
-
-
-def step_lanes(link, lanes, dac_code):
-    """One word of the link for every lane; the LA runs once for all of them."""
-    t_word = link.t_word
-    idle = link.active_burst(t_word) is None
-    words = link.words([lane.out.phase_sel for lane in lanes], dac_code)
-    for lane, (flags, _) in zip(lanes, words):
-        bits = lane.frame.take(link.taps[lane.tap].decisions, data_phase(lane.out.phase_sel), idle)
-        lane.out = lane.logic.step(flags, int(np.count_nonzero(bits)))
+def step_loops(link, loops, dac_code):
+    """One word of the link for every loop, each on its own tap; the LA runs once for all of them."""
+    idle = link.active_burst(link.t_word) is None
+    words = link.words([loop.out.phase_sel for loop in loops], dac_code)
+    for loop, (flags, _) in zip(loops, words):
+        loop.take(flags, idle)
 
 
 def margin_run(params, logic_factory, seed, arrivals, jitters=((None, None),), pwd_ui=0.0, timing=None):
@@ -80,12 +67,12 @@ def margin_run(params, logic_factory, seed, arrivals, jitters=((None, None),), p
     """
     timing = Timing(params) if timing is None else timing
     link = WordLink(params, (), seed, v_os=params.v_os, dac_live=False, pwd_ui=pwd_ui)
-    lanes = []
+    loops = []
     for index, (rj, dj) in enumerate(jitters):
         if index == 0 and (rj is not None or dj is not None):
             raise ValueError("the first jitter of a margin run is the corner's own, (None, None)")
         tap = 0 if index == 0 else link.add_tap(seed + 1000 * index, rj, dj)
-        lanes.append(Lane(logic_factory(), tap))
+        loops.append(Loop(link, logic_factory(), tap))
     t_phase = link.t_phase.tolist()
     results = [([], []) for _ in jitters]
 
@@ -100,17 +87,15 @@ def margin_run(params, logic_factory, seed, arrivals, jitters=((None, None),), p
         link.add(burst)
 
         t_eval = burst.t_start + ACQUIRE_WINDOW
-        for lane in lanes:
-            lane.history = [(link.t_word, lane.out.phase_sel)]
+        stepped = False
         while link.t_word + WORD_TIME <= t_eval:
-            step_lanes(link, lanes, 0)
-            for lane in lanes:
-                lane.history.append((link.t_word, lane.out.phase_sel))
+            step_loops(link, loops, 0)
+            stepped = True
 
         centre = eye_centre(burst, timing(burst.vppd), t_eval)
-        for lane, (errors, acquired) in zip(lanes, results):
-            error, within = pick_error(t_phase, lane.history[-1][1], centre)
-            judged = len(lane.history) > 1 and link.t_word <= t_eval and math.isfinite(error)
+        for loop, (errors, acquired) in zip(loops, results):
+            error, within = pick_error(t_phase, loop.out.phase_sel, centre)
+            judged = stepped and link.t_word <= t_eval and math.isfinite(error)
             errors.append(error if judged else math.nan)
             acquired.append(bool(within and judged))
         previous = burst
