@@ -615,7 +615,7 @@ Three more cuts were tried and not taken. With KLU the small-signal deck's first
 
 ### Blocks bench's steps deck at 2 ps
 
-The blocks bench's steps deck now runs at a 2 ps maximum step, as the lane bench's own has since the cuts above. The two decks of the clean-clone CI run on 5265424 hold the same netlists, so their fits were compared directly: at typ, slow, slow_cold and fast every sampling instant lies within 0.033 ps of the 1 ps deck's, every stage gain within 0.1 %, every v_sat within 0.06 mV, every fit's rms error within 0.02 points and every fn within 3 % (2 % in the effective pole, since every fit stands at zeta = 20). The lane bench's deck cost 71 CPU s at typ against 108 for the blocks bench's.
+The blocks bench's steps deck now runs at a 2 ps maximum step, as the lane bench's own has since the cuts above. The two decks of the clean-clone CI run on 5265424 hold the same netlists (schematic blocks with the drawn bank extracted), so their fits were compared directly: at typ, slow, slow_cold and fast every sampling instant lies within 0.033 ps of the 1 ps deck's, every stage gain within 0.1 %, every v_sat within 0.06 mV, every fit's rms error within 0.02 points and every fn within 3 % (2 % in the effective pole, since every fit stands at zeta = 20). The lane bench's deck cost 71 CPU s at typ against 108 for the blocks bench's.
 
 ### CI on two cores
 
@@ -699,7 +699,7 @@ The margin scans below run about 20,000 bursts a corner on top of the 10,000 of 
 
 ### Margin scans
 
-Each point of the scans (lane manual, "Blocks bench") runs bursts of one schedule drawn before the run, and the jitter points share one LA run. The clean-clone CI run on 422c856 ran 2,000 bursts at every point and read, as share acquired and worst pick in steps:
+Each point of the scans (lane manual, "Blocks bench") runs bursts of one schedule drawn before the run, and the jitter points share one LA run. The figures are model estimates on each corner's parameters measured on schematic blocks with the drawn bank extracted. The clean-clone CI run on 422c856 ran 2,000 bursts at every point and read, as share acquired and worst pick in steps:
 
 | point | typ | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -720,7 +720,7 @@ Each point of the scans (lane manual, "Blocks bench") runs bursts of one schedul
 | 1 Vppd | 99.20 %, 1.04 | 99.90 %, 1.02 | 99.25 %, 1.06 | 99.60 %, 1.03 |
 | no trimmed offset | 100.00 %, 0.98 | 100.00 %, 0.95 | 99.95 %, 1.00 | 100.00 %, 0.96 |
 
-The DJ scan holds the specification's 99.9 % to 36 ps pp with every pick within 1.26 steps at every corner (margin_dj27 and margin_worst_pick_dj). RJ does not bound the pick as well: at 3 ps rms one burst of 2,000 at slow ends 3.89 steps off, and at 2 and 3 ps rms one at fast 3.95 steps off, with 99.85 to 100 % acquired; these were not traced. Pulse-width distortion is the weak side, on both signs. In hand runs of `margin_run` on the typ parameters of the 5265424 blocks run, 56 % of the words of the first 200 bursts of the +0.3 UI point lay in a declared burst, against 87 % at -0.3 UI and 17 % at 20 mVppd, so many of those bursts are never declared and their picks stay where the last burst left them. The distortion's mean, 0.15 of the peak-to-peak amplitude at 0.3 UI, adds to or takes from the 5 mV trimmed offset on a weak burst, which would leave the data sampler's words one-sided; this was not traced further, and no rule has yet been tried against it (pending margin_worst_pick). At 1 Vppd 2 to 16 bursts of 2,000 end just beyond one step (worst 1.06), and at 20 mVppd, half the specification's least amplitude, 7 to 11 % are acquired.
+The DJ scan holds the specification's 99.9 % to 36 ps pp with every pick within 1.26 steps at every corner (margin_dj27 and margin_worst_pick_dj). RJ does not bound the pick as well: at 3 ps rms one burst of 2,000 at slow ends 3.89 steps off, and at 2 and 3 ps rms one at fast 3.95 steps off, with 99.85 to 100 % acquired; these were not traced. Pulse-width distortion is the weak side, on both signs. In hand runs of `margin_run` (model) on the typ parameters of the 5265424 blocks run, 56 % of the words of the first 200 bursts of the +0.3 UI point lay in a declared burst, against 87 % at -0.3 UI and 17 % at 20 mVppd, so many of those bursts are never declared and their picks stay where the last burst left them. The distortion's mean, 0.15 of the peak-to-peak amplitude at 0.3 UI, adds to or takes from the 5 mV trimmed offset on a weak burst, which would leave the data sampler's words one-sided; this was not traced further, and no rule has yet been tried against it (pending margin_worst_pick). At 1 Vppd 2 to 16 bursts of 2,000 end just beyond one step (worst 1.06), and at 20 mVppd, half the specification's least amplitude, 7 to 11 % are acquired.
 
 That run took 12,240 CPU s in all (`make test`, user and system time of `.ci/run`), over the 12,000 that `make test` may take; the blocks bench took 564 to 586 CPU s a corner against 380 to 430 in the run on 5265424, of which 208 to 239 in ngspice. The points that need an LA run of their own, whose rows are stretch rows, now run the first 1,000 bursts of the schedule, and the DJ and RJ points keep all 2,000. Amplitude and offset are scanned at their ends only (20 mVppd and 1 Vppd, 0 and 5 mV) for the same reason.
 
