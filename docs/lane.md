@@ -62,7 +62,7 @@ The whole transistor lane then runs once with that phase and DAC code. Its own s
 | TIA model | 50 ohm a side, common mode VCC - 0.4 V, linear edges of 58.3 ps (35 ps from 20 to 80 %) |
 | amplitude | stated across the matched 100 ohm load, so the open-circuit swing is twice the figure |
 | channel | `snorx.model.channel` ladder on each side, 3 dB down at 5.16 GHz |
-| sequence | 1 ns idle, 16 bits of 600 mVppd PRBS7 (seed 0x35), then with no guard time 16 bits of 1010 and 144 bits of PRBS7 (x^7 + x^6 + 1 from the all-ones state) at 40 mVppd, followed by 24 more PRBS7 bits that cover the demultiplexer's latency |
+| sequence | 1 ns idle at zero differential, 16 bits of 600 mVppd PRBS7 (seed 0x35), then with no guard time 16 bits of 1010 and 144 bits of PRBS7 (x^7 + x^6 + 1 from the all-ones state) at 40 mVppd, followed by 24 more PRBS7 bits that cover the demultiplexer's latency |
 | weak packet phase | its bit boundaries lie 0.37 UI after those of the strong packet |
 | bench phases | eight 10.3125 GHz sines 45 degrees apart, common mode VCC - 0.3 V, 0.2 V amplitude a side open circuit, through 50 ohm a side |
 | rst_n | low until 0.6 ns, then a 50 ps edge to VDD through 100 ohm |
