@@ -30,7 +30,7 @@ Both supplies are held within 5 % over 0 to 100 °C. The figures below are given
 
 Every npn13G2 is kept at or below 1.6 V collector to emitter, and every sg13_lv device within 1.32 V across each terminal pair, at every corner.
 
-Between bursts the TIA output must rest at zero differential, within the offset DAC's range, because the logic trims the LA's offset on the idle line and takes the line's level for that offset. The lane row is met with the line idle at zero before the 600 mVppd packet. A 40 mVppd packet that follows, with no guard time, a line held at the 600 mVppd packet's zero level for 21.5 ns is received with errors at slow_cold (whole-lane transient at the lane's codes outside CI, sampler bank extracted). The channel's skin-effect tail and the first LA stage's self-heating after the long one-sided level close the eye, as after a long run within a packet (row eye_after_long_run).
+Between bursts the TIA output must rest at zero differential, within the offset DAC's range, because the logic trims the LA's offset on the idle line and takes the line's level for that offset. The lane row is met with the line idle at zero before the 600 mVppd packet. A 40 mVppd packet that follows, with no guard time, a line held at the 600 mVppd packet's zero level for 21.5 ns is received with errors at slow_cold (whole-lane transient at the lane's codes outside CI, sampler bank extracted). The held level closes the eye as a long run does, for the cause given under row eye_after_long_run.
 
 VDD must reach its level no later than VCC, either first or together with it. With VCC up alone the bias block's PMOS mirror stands at 1.38 V from drain to source at fast (power-up bench, VCC first, `signoff sim` at fast on this design, extracted), over the 1.32 V rating of sg13_lv, because NBIAS and the mirror's cascode gate come from VDD. Every other block holds its ratings with either supply alone. The power-up bench starts the lane from zero with VCC first, VDD first, both in 200 ps and both over 6 ns. In every order some devices still pass their ratings for tens to a few hundred picoseconds at the supply edges, the bias block's replica and mirror most (rows power_up_mos_terminal and power_up_npn_vce, which stay open).
 
